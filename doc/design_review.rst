@@ -1,0 +1,121 @@
+Design review
+=============
+
+The table holds the findings of a review of the plan, held against the design as it is built.
+R1 to R16 come from *Design review of the first release*, and S1 to S5 from a second review of *the hoptile architecture*.
+The S cases concern parts that are not built yet, so each stands in the reason of a ``signoff/pending`` row until its part lands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 7 32 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - Sign-off alone needs over 150 core-minutes, so CI on a two-core machine takes about 90 min against the 60 min limit.
+     - serious
+     - The budget is set on two cores, with 50 min under ``taskset -c 0,1``, 25 min on 8 cores and an allowance per stage. Scan images start from a DC operating point, pixels are clocked at their measured settling time, a fault rebuilds only the cell it touches, and the transient noise run is the shortest that gives the rms within 10 %.
+     - CI wall time on 8 cores and under taskset -c 0,1, reported with each landing that adds a bench or fault
+   * - R2
+     - A pending row such as ``prims:*`` still covers the pair after it passes, so a later LVS break gives SIGNOFF OPEN and CI stays green.
+     - serious
+     - Pending rows name a configuration, a check and a cell (``prims:lvs:pair_npn*``). Rows of parts that pass are removed.
+     - signoff/pending rows are per configuration, check and cell; fault pair_collectors_shorted in signoff/prims.toml (an LVS fault planted on pair_npn, whose rows were removed)
+   * - R3
+     - A run killed for memory or time, or stopped by a traceback, prints no verdict line. A match on the failing words and a bare ``wait`` both let it pass.
+     - serious
+     - ``.ci/run`` waits on each run's process id and passes a run only when it exits 0 with SIGNOFF PASS or SIGNOFF OPEN as its last line. ``hop::check`` applies the same rule.
+     - tests/verdict.test: verdict-exit0-no-line, verdict-killed, verdict-open, verdict-pass, verdict-fail, verdict-fail-exit0, verdict-partial, verdict-empty-log, verdict-missing-log, verdict-garbled-status
+   * - R4
+     - The main deck has no HBT spacing rule and neighbouring tie rings may merge (npnG2.f), so a narrowed pair pitch could pass DRC and the fault would catch nothing.
+     - serious
+     - The fault sets the pitch, or the ntap ring distance, to a stated value below the 1.21 um of npnG2.d and must fail an npnG2.d item of the maximal deck. HBT cells are not flattened and carry only metal over TRANS (SG13G2 Layout Rules, section 6.1).
+     - to be covered with the hbt_spacing_narrowed fault entry (colamp)
+   * - R5
+     - Each tap from a pixel or the column switch cuts the ground Metal1 under the column line for at least 0.65 um, so a strict shield check fails a clean tile. Nets crossing on Metal1 to Metal3 would also cut a shield.
+     - serious
+     - Metal2 shields on both sides and Metal3 above are continuous. The Metal1 underlay may open only around a Via1 of the column net, by at most 0.7 um. Crossing nets run on Metal4 or Metal5.
+     - to be covered with the shield.py tests
+   * - R6
+     - With a diode-connected load from VDD the network gate needs 1.17 V at ss, 85 C, 1.08 V and 100 pA, while the bias follower stops near 0.98 V. The saturation current falls about 100 times and the spread ratio drops far below 0.1.
+     - serious
+     - The load's gate is driven from a bias below VDD, so that each network gate stays at or below VDD - 0.15 V from 100 pA to 1 uA at every corner. The pixel sizing prints this inequality. The level shift in follower G, first offered as an alternative, is dropped under S3.
+     - to be covered with the hres bench (uniform 100 pA at ss) and the scan bench
+   * - R7
+     - The photoreceptor voltage falls with light, so an output of photoreceptor minus network gives a negative ``scan.edge_mv`` at every corner.
+     - serious
+     - The pixel output is network minus photoreceptor, and a brighter pixel gives a higher output.
+     - to be covered with the scan bench's edge case
+   * - R8
+     - A ``psc`` painted in Magic gives Cnt.c and Cnt.g2 markers in the kit deck, and the plan drew every ring and tie that way.
+     - serious
+     - Rings and ties are the kit's ptap1 and ntap1 PCells placed through the helper (ntap1 at least 1 um wide, for NBL.a), or Activ, pSD and Cont drawn as separate layers at the deck's enclosures.
+     - signoff run signoff/prims.toml, drc item of pair_npn, which holds both rings
+   * - R9
+     - ``hop::block colamp`` and ``make`` wrote the same netlist file and ``hop::check`` did not run ``make``, so LVS on a fresh checkout met undefined subcircuits.
+     - serious
+     - Each command writes only its own cell files. ``make`` writes the merged netlist to ``build/lvs/BLOCK.spice``, which the configuration names, and ``hop::check NAME`` runs ``make NAME`` first.
+     - tests/hoptile.test: pair-files-only-own (each command writes only its own three views); make writes build/lvs/prims.spice; the typed-session test is to be covered with hop::check
+   * - R10
+     - At ss, 85 C and 1.08 V the gain row allows 0.81 uS of output conductance, and 0.36 uS of it does not depend on L. Halving the mirror L fails ``dc_gain`` only if the ss gain is below 42.8 dB (44.6 dB if DIBL dominates).
+     - minor
+     - None to the design, because a design is not weakened to catch a fault. The fault stays, and if the finished design does not catch it the miss is listed with these figures.
+     - to be covered with the mirror_l_halved fault entry
+   * - R11
+     - A gamma of 2 leaves out the tail and reference noise, which the 4:1 tail mirror multiplies by 16. The estimate rises from 91 uV to 101 to 121 uV rms, still under 150 uV.
+     - minor
+     - The sizing script uses gamma of 2.5 to 2.9 and shows the tail term.
+     - to be covered with the sizing comparison with the noise bench
+   * - R12
+     - The kit gives each npn13G2 instance a 10 % area sigma whatever its Nx. Four devices a side give 1.83 mV, and the 1 mV stretch target of ``pair_matching`` would need 14.
+     - minor
+     - None. The row is a stretch row, and the datasheet states that the figure follows the kit's model.
+     - to be covered with the pair bench
+   * - R13
+     - At 0.625 uA per device Vbe is 0.57 V (ss) to 0.65 V (tt) against a validated 0.65 to 0.96 V, and Vce at ss is 0.32 V against 0.4 V.
+     - minor
+     - The datasheet states it. The offset and noise benches are run once on a variant with two devices a side at 1.25 uA per device.
+     - to be covered with the recorded comparison run of the two-devices-a-side variant
+   * - R14
+     - ngspice reports a delivering supply as negative ``i(vdd)``, and I_ref drawn from vdd would be counted twice.
+     - minor
+     - The ``op`` bench feeds I_ref from its own source and prints -i(vdd) plus I_ref.
+     - to be covered with the op bench hand check
+   * - R15
+     - A 1:1 mirror with one device a side has no common-centroid arrangement.
+     - minor
+     - Under ``-centroid`` each unit is split into two devices of half width.
+     - to be covered with the hop::mirror tests
+   * - R16
+     - KLayout names a static copy after its PCell (``nmos``), so two sizes of one model overwrite each other in Magic.
+     - minor
+     - ``pcell.py`` names the static cell after the variant, as it names the GDS file.
+     - tests/hoptile.test: device-variants-one-layout
+   * - S1
+     - Both binding scan rows sit on a 100 pA background, so the 10:1 edge reaches only 1 nA and bright light is never judged. At ss the network node is near 0.73 V at 100 pA and, at about 90 mV per decade, near 0.37 V at 1 uA. There an nmos-input follower or output amplifier, which needs V_GS plus about 0.12 V for its tail, can cut off.
+     - serious
+     - The pixel sizing also prints the lower headroom limit. The edge and lone-pixel images are run at the top of the range (100 nA to 1 uA) at each corner against the same limits.
+     - not built yet, listed in signoff/pending in the reasons of ``tile:spec:edge_response*`` and ``tile:spec:surround_smoothing*`` (100 nA and 1 uA backgrounds) and of ``unbuilt:cell:pixel`` (lower headroom limit)
+   * - S2
+     - Offset samples run only at tt. At ss and 85 C the pair alone gives 2.18 mV sigma, and the 0.25 V between the mirror diode node (0.65 V) and the output (0.9 V) adds up to 2.5 mV of systematic offset at 40 dB gain. The spread can reach about 9.2 mV against 9 mV while tt passes.
+     - serious
+     - The offset, pair and mirror mismatch samples also run at ss and ff against the same limits. Where ``signoff`` cannot run them, a small project check does, with a ``tool:`` row in ``signoff/pending``.
+     - not built yet, listed in signoff/pending in the reasons of ``prims:spec:pair_matching*``, ``prims:spec:mirror_matching*``, ``colamp:spec:offset_sigma*`` and ``colamp:spec:offset_spread*``
+   * - S3
+     - The output amplifier senses network minus photoreceptor, so a 0.24 V level shift in follower G alone drives its tanh above 0.99 at ss and 85 C in weak inversion. Every pixel then gives nearly full current of one sign.
+     - serious
+     - The level shift in G alone is removed from the plan. The load's gate bias is lowered, or both inputs of the output amplifier are shifted by the same amount. The edge image is run on the schematic before the pixel is laid out.
+     - not built yet, listed in signoff/pending in the reason of ``unbuilt:cell:pixel``
+   * - S4
+     - After ``hop::block colamp -tail 10u``, ``hop::check`` runs ``make colamp`` with no options and can judge a default amplifier, or keep the user's files depending on file times. A build with ``-cl 4p`` is also not what the benches load.
+     - serious
+     - Each block's options are saved with its views, and ``make`` builds from them. ``hop::check`` raises an error when the options differ from those the sign-off benches cover.
+     - not built yet, listed in signoff/pending in the reason of ``unbuilt:colamp:check``
+   * - S5
+     - The crossings run only the ``op`` bench, which a collapsed tail passes. A tail falling from 5 uA to 1 uA at ss, -40 C and 1.08 V gives 2.25 uA of supply current, while G_m near 25 uS puts the crossover at 4 MHz against 5 MHz.
+     - serious
+     - At each crossing, colamp's ``op`` and ``loop`` benches and one nominal ``offset`` point are run against the existing limits. Other blocks run the benches of their binding rows.
+     - not built yet, listed in signoff/pending as ``unbuilt:crossings``, whose reason names the op, loop and offset benches

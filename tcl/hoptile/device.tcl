@@ -1,0 +1,129 @@
+namespace eval hop::device {
+    # user model -> PCell, kind, SPICE model
+    variable models {
+        npn13G2      {pcell npn13G2 kind hbt  spice npn13G2}
+        sg13_lv_nmos {pcell nmos    kind nmos spice sg13_lv_nmos}
+        sg13_lv_pmos {pcell pmos    kind pmos spice sg13_lv_pmos}
+        ptap1        {pcell ptap1   kind tap  spice {}}
+        ntap1        {pcell ntap1   kind tap  spice {}}
+    }
+    variable loaded [dict create]
+}
+
+proc hop::device::known {model} {
+    variable models
+    return [dict exists $models $model]
+}
+
+proc hop::device::model_info {model} {
+    variable models
+    return [dict get $models $model]
+}
+
+proc hop::device::kind {model} {
+    return [dict get [model_info $model] kind]
+}
+
+# 2 -> 2u, 0.5 -> 0p5u, so that a size can stand in a cell name
+proc hop::device::size_tag {value} {
+    set text [string trimright [string trimright [format %.4f $value] 0] .]
+    return "[string map {. p} $text]u"
+}
+
+proc hop::device::variant_name {model params} {
+    set pcell [dict get [model_info $model] pcell]
+    set parts [list $pcell]
+    foreach {key value} $params {
+        if {[string is double -strict $value] && ![string is integer -strict $value]} {
+            lappend parts [string tolower $key][size_tag $value]
+        } elseif {$key in {w l}} {
+            lappend parts [string tolower $key][size_tag $value]
+        } else {
+            lappend parts [string tolower $key]$value
+        }
+    }
+    return [join $parts _]
+}
+
+# Sizes go to KLayout as strings with the unit, counts as numbers.
+proc hop::device::pcell_params {params} {
+    set words {}
+    foreach {key value} $params {
+        if {$key in {w l}} {
+            lappend words "$key=[format %.4g $value]u"
+        } else {
+            lappend words "$key=$value"
+        }
+    }
+    return [join $words " "]
+}
+
+# KLAYOUT HELPER
+# Runs klayout/pcell.py once per variant. The GDS and its extents file are reused after that.
+proc hop::device::generate {model params} {
+    set pcell [dict get [model_info $model] pcell]
+    return [generate_pcell $pcell [variant_name $model $params] [pcell_params $params]]
+}
+
+proc hop::device::generate_pcell {pcell name words} {
+    set directory [hop::build_dir devices]
+    set gds [file join $directory $name.gds]
+    set info [file join $directory $name.info]
+    if {[file exists $gds] && [file exists $info]} {
+        return $name
+    }
+    file mkdir $directory
+
+    set script [file join $hop::root klayout pcell.py]
+    set klayout_path [file join [hop::kit] libs.tech klayout]
+    set home [hop::build_dir klayout_home]
+    file mkdir $home
+    set command [list env KLAYOUT_PATH=$klayout_path KLAYOUT_HOME=$home \
+        klayout -zz -r $script -rd model=$pcell -rd cell=$name -rd out=$gds -rd params=$words]
+    if {[catch {exec {*}$command 2>@1} output]} {
+        file delete -force $gds $info
+        return -code error -errorcode {HOPTILE klayout} "klayout: [string trim $output]"
+    }
+    if {![file exists $gds] || ![file exists $info]} {
+        file delete -force $gds $info
+        return -code error -errorcode {HOPTILE klayout} "klayout: no GDS written for $name: [string trim $output]"
+    }
+    return $name
+}
+
+proc hop::device::is_device {name} {
+    return [file exists [hop::build_dir devices $name.gds]]
+}
+
+proc hop::device::info {name} {
+    set handle [open [hop::build_dir devices $name.info]]
+    set text [read $handle]
+    close $handle
+    set result [dict create]
+    foreach line [split [string trim $text] \n] {
+        dict set result [lindex $line 0] [lindex $line 1]
+    }
+    return $result
+}
+
+proc hop::device::layer_box {name layer} {
+    set layers [dict get [info $name] layers]
+    if {[dict exists $layers $layer]} {
+        return [dict get $layers $layer]
+    }
+    return {}
+}
+
+# MAGIC
+# The kit's layers are kept as drawn because the cell is read with gds readonly.
+proc hop::device::load {name} {
+    variable loaded
+    if {[dict exists $loaded $name] && [lsearch -exact [cellname list allcells] $name] >= 0} {
+        return $name
+    }
+    gds readonly true
+    gds rescale false
+    gds read [hop::build_dir devices $name.gds]
+    dict set loaded $name 1
+    return $name
+}

@@ -1,0 +1,184 @@
+namespace eval hop {
+    variable library [file dirname [file normalize [info script]]]
+    variable root [file dirname [file dirname $library]]
+    variable build [file join $root build]
+    variable cells [dict create]
+    namespace export pair mirror guardring array block check
+}
+
+# KIT AND TOOLS
+proc hop::pdk_root {} {
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        return $::env(PDK_ROOT)
+    }
+    return /opt/pdk
+}
+
+proc hop::kit {} {
+    return [file join [pdk_root] ihp-sg13g2]
+}
+
+proc hop::build_dir {args} {
+    variable build
+    if {[info exists ::env(HOPTILE_BUILD)] && $::env(HOPTILE_BUILD) ne ""} {
+        return [file join [file normalize $::env(HOPTILE_BUILD)] {*}$args]
+    }
+    return [file join $build {*}$args]
+}
+
+# ERRORS
+proc hop::fail {command message} {
+    return -code error -errorcode [list HOPTILE $command] "$command: $message"
+}
+
+# OPTION PARSING
+# A spec is a list of {option kind default}. Kinds: flag, name, text, count (0 or more),
+# positive (1 or more), length (a number above zero, optional unit u), pattern, ratio,
+# and one-of:a|b. A default of {} means the option is absent unless given.
+proc hop::parse_options {command spec arguments} {
+    set kinds [dict create]
+    set values [dict create]
+    foreach entry $spec {
+        lassign $entry option kind default
+        dict set kinds $option $kind
+        if {$kind eq "flag"} {
+            dict set values $option 0
+        } elseif {$default ne ""} {
+            dict set values $option $default
+        }
+    }
+
+    set index 0
+    set count [llength $arguments]
+    while {$index < $count} {
+        set option [lindex $arguments $index]
+        if {![dict exists $kinds $option]} {
+            fail $command "unknown option '$option'"
+        }
+        set kind [dict get $kinds $option]
+        if {$kind eq "flag"} {
+            dict set values $option 1
+            incr index
+            continue
+        }
+        if {$index + 1 >= $count} {
+            fail $command "option $option needs a value"
+        }
+        set value [lindex $arguments [expr {$index + 1}]]
+        dict set values $option [check_value $command $option $kind $value]
+        incr index 2
+    }
+    return $values
+}
+
+proc hop::check_value {command option kind value} {
+    switch -glob -- $kind {
+        name {
+            if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $value]} {
+                fail $command "option $option '$value' is not a cell or net name"
+            }
+            return $value
+        }
+        text {
+            return $value
+        }
+        count {
+            if {![string is integer -strict $value] || $value < 0} {
+                fail $command "option $option '$value' is not a whole number of 0 or more"
+            }
+            return [expr {int($value)}]
+        }
+        positive {
+            if {![string is integer -strict $value] || $value < 1} {
+                fail $command "option $option '$value' is not a whole number of 1 or more"
+            }
+            return [expr {int($value)}]
+        }
+        length {
+            return [length_um $command $option $value]
+        }
+        pattern {
+            return [parse_pattern $command $option $value]
+        }
+        ratio {
+            return [parse_ratio $command $option $value]
+        }
+        one-of:* {
+            set choices [split [string range $kind 7 end] |]
+            if {$value ni $choices} {
+                fail $command "option $option '$value' is not one of [join $choices {, }]"
+            }
+            return $value
+        }
+        default {
+            error "hop::check_value: no kind '$kind'"
+        }
+    }
+}
+
+# Lengths are given in um, with or without the unit (2, 2u, 0.5um).
+proc hop::length_um {command option value} {
+    if {![regexp {^([0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(u|um)?$} $value -> number]} {
+        fail $command "option $option '$value' is not a length in um"
+    }
+    if {$number <= 0} {
+        fail $command "option $option '$value' must be above zero"
+    }
+    return [expr {double($number)}]
+}
+
+proc hop::parse_pattern {command option value} {
+    if {$value eq ""} {
+        fail $command "option $option is empty"
+    }
+    foreach letter [split $value ""] {
+        if {$letter ni {A B}} {
+            fail $command "option $option '$value' has the letter '$letter', only A and B are allowed"
+        }
+    }
+    set sides [split $value ""]
+    set a [llength [lsearch -all $sides A]]
+    set b [llength [lsearch -all $sides B]]
+    if {$a == 0 || $b == 0} {
+        fail $command "option $option '$value' needs at least one A and one B"
+    }
+    return $value
+}
+
+proc hop::parse_ratio {command option value} {
+    if {![regexp {^([0-9]+):([0-9]+)$} $value -> a b] || $a == 0 || $b == 0} {
+        fail $command "option $option '$value' is not a ratio of two whole numbers above zero (a:b)"
+    }
+    return [list [scan $a %d] [scan $b %d]]
+}
+
+# Letters of a pattern counted by side, in the order A then B.
+proc hop::pattern_counts {pattern} {
+    set sides [split $pattern ""]
+    return [list [llength [lsearch -all $sides A]] [llength [lsearch -all $sides B]]]
+}
+
+# CELL REGISTRY
+# What each command drew, kept so that a later command (a ring, an array) can build on it.
+proc hop::register {cell record} {
+    variable cells
+    dict set cells $cell $record
+}
+
+proc hop::record {command cell} {
+    variable cells
+    if {![dict exists $cells $cell]} {
+        fail $command "no cell '$cell' has been made in this session"
+    }
+    return [dict get $cells $cell]
+}
+
+foreach part {device place route netlist pair guardring mirror array block check} {
+    set path [file join $hop::library $part.tcl]
+    if {[file exists $path]} {
+        source $path
+    }
+}
+unset part path
+
+package provide hoptile 0.1

@@ -1,0 +1,63 @@
+namespace eval hop::route {
+    # cut 0.19 um in a 0.2 um contact area, as Magic's cifoutput draws it
+    variable via_size 0.2
+    variable via_types {1 via1 2 via2 3 via3 4 via4}
+    variable metal_types {1 metal1 2 metal2 3 metal3 4 metal4 5 metal5}
+}
+
+proc hop::route::fmt {value} {
+    return [format %.3f [hop::place::snap $value]]
+}
+
+proc hop::route::rect {layer x1 y1 x2 y2} {
+    box [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] \
+        [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hop::route::metal {level} {
+    variable metal_types
+    return [dict get $metal_types $level]
+}
+
+# A vertical or horizontal wire of WIDTH centred on the line from x1 y1 to x2 y2.
+proc hop::route::wire {level width x1 y1 x2 y2} {
+    set half [expr {$width / 2.0}]
+    if {$x1 == $x2} {
+        rect [metal $level] [expr {$x1 - $half}] $y1 [expr {$x1 + $half}] $y2
+    } elseif {$y1 == $y2} {
+        rect [metal $level] $x1 [expr {$y1 - $half}] $x2 [expr {$y1 + $half}]
+    } else {
+        error "hop::route::wire: only straight wires"
+    }
+}
+
+# One cut between metal FROM and FROM+1 at x y. Both metals reach 0.05 um past the cut on
+# every side, or with ENDS x only on the left and right (0.01 um above and below), where a
+# neighbour leaves no room.
+proc hop::route::via {from x y {ends xy}} {
+    variable via_size
+    variable via_types
+    set half [expr {$via_size / 2.0}]
+    set pad_x [expr {$half + 0.05}]
+    set pad_y [expr {$ends eq "x" ? $half + 0.01 : $half + 0.05}]
+    foreach level [list $from [expr {$from + 1}]] {
+        rect [metal $level] [expr {$x - $pad_x}] [expr {$y - $pad_y}] [expr {$x + $pad_x}] [expr {$y + $pad_y}]
+    }
+    rect [dict get $via_types $from] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# A stack of cuts from metal FROM up to metal TO.
+proc hop::route::stack {from to x y} {
+    for {set level $from} {$level < $to} {incr level} {
+        via $level $x $y
+    }
+}
+
+# A port label on metal LEVEL over the box, numbered in port order.
+proc hop::route::label_port {name level index x1 y1 x2 y2} {
+    box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]
+    label $name c [metal $level]
+    port make $index
+    select clear
+}

@@ -1,0 +1,182 @@
+package require tcltest
+namespace import ::tcltest::*
+package require hoptile
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# Files that a command left for CELL in the three view folders.
+proc views_of {cell} {
+    set found {}
+    foreach folder {mag gds spice} {
+        lappend found {*}[glob -nocomplain -directory [hop::build_dir $folder] $cell.*]
+    }
+    return $found
+}
+
+proc error_and_views {cell script} {
+    set failed [catch {uplevel 1 $script} message]
+    return [list $failed $message [llength [views_of $cell]]]
+}
+
+# HOP::PAIR OPTIONS
+test pair-option-unknown {an unknown option is named, and nothing is written} -body {
+    error_and_views bad1 {hop::pair npn13G2 -name bad1 -bogus 3}
+} -result {1 {hop::pair: unknown option '-bogus'} 0}
+
+test pair-option-missing-value {an option without its value is named} -body {
+    error_and_views bad2 {hop::pair npn13G2 -name bad2 -pattern}
+} -result {1 {hop::pair: option -pattern needs a value} 0}
+
+test pair-option-bad-letter {a pattern letter other than A and B is named with the pattern} -body {
+    error_and_views bad3 {hop::pair npn13G2 -name bad3 -pattern ABCA}
+} -result {1 {hop::pair: option -pattern 'ABCA' has the letter 'C', only A and B are allowed} 0}
+
+test pair-option-one-side {a pattern with one side only is refused} -body {
+    error_and_views bad4 {hop::pair npn13G2 -name bad4 -pattern AAAA}
+} -result {1 {hop::pair: option -pattern 'AAAA' needs at least one A and one B} 0}
+
+test pair-option-zero-nx {an emitter count of zero is refused} -body {
+    error_and_views bad5 {hop::pair npn13G2 -name bad5 -nx 0}
+} -result {1 {hop::pair: option -nx '0' is not a whole number of 1 or more} 0}
+
+test pair-option-nx-above-pcell {an emitter count above the PCell's 10 is refused} -body {
+    error_and_views bad6 {hop::pair npn13G2 -name bad6 -nx 11}
+} -result {1 {hop::pair: option -nx '11' is above the PCell's limit of 10 emitters} 0}
+
+test pair-option-negative-width {a negative width is refused} -body {
+    error_and_views bad7 {hop::pair sg13_lv_nmos -name bad7 -w -2 -l 1}
+} -result {1 {hop::pair: option -w '-2' is not a length in um} 0}
+
+test pair-option-zero-length {a zero length is refused} -body {
+    error_and_views bad8 {hop::pair sg13_lv_pmos -name bad8 -w 2 -l 0}
+} -result {1 {hop::pair: option -l '0' must be above zero} 0}
+
+test pair-option-negative-dummies {a negative dummy count is refused} -body {
+    error_and_views bad9 {hop::pair npn13G2 -name bad9 -dummies -1}
+} -result {1 {hop::pair: option -dummies '-1' is not a whole number of 0 or more} 0}
+
+test pair-option-wrong-kit-model {a model that the PCell library does not have is named} -body {
+    error_and_views bad10 {hop::pair nokit -name bad10}
+} -match glob -result {1 {hop::pair: model 'nokit' is not a device of the SG13_dev PCell library*} 0}
+
+test pair-option-bad-guard {a guard type other than ptap is named} -body {
+    error_and_views bad11 {hop::pair npn13G2 -name bad11 -guard nwell}
+} -result {1 {hop::pair: option -guard 'nwell' is not one of ptap, none} 0}
+
+test pair-option-no-name {the cell name is required} -body {
+    lrange [error_and_views {} {hop::pair npn13G2 -nx 1}] 0 1
+} -result {1 {hop::pair: option -name is required}}
+
+# HOP::GUARDRING OPTIONS
+test guardring-option-unknown {an unknown option is named} -body {
+    error_and_views bad12 {hop::guardring -around bad12 -type ntap -shape round}
+} -result {1 {hop::guardring: unknown option '-shape'} 0}
+
+test guardring-option-bad-type {a ring type other than ptap and ntap is named} -body {
+    error_and_views bad13 {hop::guardring -around bad13 -type nwell}
+} -result {1 {hop::guardring: option -type 'nwell' is not one of ptap, ntap} 0}
+
+test guardring-option-missing-around {the enclosed cell is required} -body {
+    lrange [error_and_views {} {hop::guardring -type ntap -closed}] 0 1
+} -result {1 {hop::guardring: option -around is required}}
+
+test guardring-option-unknown-cell {a cell that no command made is named} -body {
+    error_and_views bad14 {hop::guardring -around bad14 -type ptap}
+} -result {1 {hop::guardring: no cell 'bad14' has been made in this session} 0}
+
+test guardring-option-missing-value {an option without its value is named} -body {
+    error_and_views bad15 {hop::guardring -around}
+} -result {1 {hop::guardring: option -around needs a value} 0}
+
+# PATTERN
+test pattern-more-a {a pattern with more A than B counts each side} -body {
+    hop::pattern_counts AABAB
+} -result {3 2}
+
+test pattern-more-b {a pattern with more B than A counts each side} -body {
+    hop::pattern_counts BABBA
+} -result {2 3}
+
+proc side_counts {cell} {
+    set a 0
+    set b 0
+    foreach line [split [read_text [hop::build_dir spice $cell.spice]] \n] {
+        if {[string match "xqa*" $line]} {incr a}
+        if {[string match "xqb*" $line]} {incr b}
+    }
+    return [list $a $b]
+}
+
+test pattern-netlist-more-a {the netlist has the pattern's count on each side, more A} -body {
+    hop::pair npn13G2 -name pair_aab -pattern AAB
+    side_counts pair_aab
+} -result {2 1}
+
+test pattern-netlist-more-b {the netlist has the pattern's count on each side, more B} -body {
+    hop::pair npn13G2 -name pair_abb -pattern ABB
+    side_counts pair_abb
+} -result {1 2}
+
+# NETLIST
+test netlist-pair-expected {the subcircuit equals the one written out in tests/cases} -body {
+    hop::pair npn13G2 -name pair_small -nx 2 -pattern ABBA -dummies 1
+    read_text [hop::build_dir spice pair_small.spice]
+} -result [read_text [file join [file dirname [info script]] cases pair_small.spice]]
+
+test pair-files-only-own {a command writes its own three views and no other cell's} -body {
+    hop::pair npn13G2 -name pair_own -pattern AB
+    lsort [lmap path [concat [views_of *]] {file tail $path}]
+} -result [lsort {pair_aab.gds pair_aab.mag pair_aab.spice pair_abb.gds pair_abb.mag pair_abb.spice
+    pair_small.gds pair_small.mag pair_small.spice pair_own.gds pair_own.mag pair_own.spice}]
+
+test guardring-adds-port {a ring adds its net as a port of the enclosed cell} -body {
+    hop::pair npn13G2 -name pair_ring -pattern AB -guard ptap
+    hop::guardring -around pair_ring -type ntap -closed
+    lindex [split [read_text [hop::build_dir spice pair_ring.spice]] \n] 0
+} -result {.subckt pair_ring ca cb ba bb e vss vdd}
+
+test guardring-open-records-gap {a ring without -closed is recorded as open} -body {
+    hop::pair npn13G2 -name pair_open -pattern AB
+    hop::guardring -around pair_open -type ptap
+    dict get [lindex [dict get [hop::record test pair_open] rings] end] closed
+} -result 0
+
+# DEVICES
+test device-variants-one-layout {two variants of one model keep their own geometry in one layout} -body {
+    set narrow [hop::device::generate sg13_lv_nmos {w 2 l 1 ng 1}]
+    set wide [hop::device::generate sg13_lv_nmos {w 4 l 1 ng 1}]
+    hop::device::load $narrow
+    hop::device::load $wide
+    set heights {}
+    foreach cell [list $narrow $wide] {
+        load $cell -silent
+        select top cell
+        lassign [box values] x1 y1 x2 y2
+        lappend heights $cell [format %.2f [expr {$y2 - $y1}]]
+    }
+    set heights
+} -result {nmos_w2u_l1u_ng1 2.36 nmos_w4u_l1u_ng1 4.36}
+
+test device-helper-nokit {the PCell helper refuses a model the library does not have} -body {
+    set failed [catch {hop::device::generate_pcell nokit nokit_cell ""} message]
+    list $failed [string match "*'nokit' is not a PCell of SG13_dev*" $message] \
+        [file exists [hop::build_dir devices nokit_cell.gds]]
+} -result {1 1 0}
+
+test device-helper-bad-parameter {the PCell helper refuses a parameter the model does not have} -body {
+    set failed [catch {hop::device::generate_pcell nmos nmos_bad "w=2u girth=3u"} message]
+    list $failed [string match "*has no parameter 'girth'*" $message] \
+        [file exists [hop::build_dir devices nmos_bad.gds]]
+} -result {1 1 0}
+
+test device-helper-garbled-parameter {a parameter that is not key=value is refused} -body {
+    set failed [catch {hop::device::generate_pcell nmos nmos_garbled "w2u"} message]
+    list $failed [string match "*'w2u' is not key=value*" $message]
+} -result {1 1}
+
+cleanupTests

@@ -1,0 +1,50 @@
+# hoptile
+
+hoptile is a Tcl package for Magic 8.3 that draws the analog parts of a retina tile on IHP SG13G2: matched pairs, current mirrors, guard rings, arrays and the blocks built from them. Device geometry comes from the kit's SG13_dev PCells through a small KLayout helper (`klayout/pcell.py`), and placement, straps, dummies, rings and labels are drawn by the package in Magic. Each command leaves three views of its cell: `build/mag/CELL.mag`, `build/gds/CELL.gds` and a SPICE subcircuit `build/spice/CELL.spice`. The subcircuit is written from the command's own device list, never from the drawn geometry, so LVS compares two independent views.
+
+```tcl
+lappend auto_path /path/to/hoptile/tcl
+package require hoptile
+hop::pair npn13G2 -name qin -nx 4 -pattern ABBA -dummies 1 -guard ptap
+hop::guardring -around qin -type ntap -closed
+```
+
+Magic must be started with the kit's rc file (`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`). `tcl/run.tcl` runs a script given in `HOPTILE_RUN` that way in batch and exits 1 on an error.
+
+## Commands
+
+| Command | Draws |
+|---|---|
+| `hop::pair MODEL -name N ?-nx K? ?-pattern P? ?-dummies D? ?-guard ptap\|none?` | one row of devices in the order of `P` (letters A and B), `D` dummies at each end, an emitter strap on Metal2, and collector and base straps of equal length on Metal3, one pair for each side. With `-guard ptap` a ring of the kit's ptap1 surrounds the row. Ports: `ca cb ba bb e vss`. |
+| `hop::guardring -around CELL -type ptap\|ntap ?-closed? ?-net NET?` | a ring of the kit's ptap1 or ntap1 around a cell made in the same session, added to that cell, whose net (`vss` or `vdd` unless `-net` names another) becomes a port. An ntap ring keeps its NWell 1.21 um from every HBT's TRANS (npnG2.d). Without `-closed` the ring keeps a 2 um opening in the middle of its top side. |
+
+A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a model that the PCell library does not have) raises a Tcl error that names the option and its value, and no file is written.
+
+Dummy HBTs have collector, base and emitter joined to the emitter strap, so they are off and are dropped by LVS as shorted devices.
+Only npn13G2 pairs are drawn so far. The options `-w`, `-l` and `-ng` for sg13_lv_nmos and sg13_lv_pmos are parsed, and drawing such a pair raises an error.
+
+## Cells
+
+| Cell | Script | Contents |
+|---|---|---|
+| `pair_npn` | `blocks/colamp/pair_npn.tcl` | the column amplifier's input pair: four npn13G2 (Nx=1) a side as ABBAABBA, one dummy at each end, a ptap ring tied to `vss` and a closed ntap ring tied to `vdd` |
+
+## Building and testing
+
+The machine needs Magic 8.3, KLayout 0.30 with the kit's PCells, netgen, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command.
+
+```sh
+make          # every layout and netlist, and the merged LVS netlists in build/lvs/
+make test     # the Tcl tests; closes with 'N passed, N failed'
+bash .ci/run  # what CI runs: build, tests and sign-off
+```
+
+A failing test that is listed as a `miss:NAME` row in `signoff/pending` is counted but does not fail `make test`.
+
+## Sign-off
+
+Sign-off is the machine's `signoff` command, configured in `signoff/prims.toml` (the pair and the two mirror cells). The specification's limits and corners are in the locked `signoff/*.limits.toml` copies, which are never edited. CI runs `signoff run signoff/prims.toml` whole and passes a run only when it exits 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN (`.ci/verdict`).
+
+Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every row, cell and fault that is not built yet. CI prints that list at its end.
+
+`signoff/prims.toml` also plants one fault of the project's own, `pair_collectors_shorted`, a Metal3 jumper between the two collector straps in layout only, which LVS must catch.
