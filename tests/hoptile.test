@@ -66,11 +66,35 @@ test pair-option-wrong-kit-model {a model that the PCell library does not have i
 
 test pair-option-bad-guard {a guard type other than ptap is named} -body {
     error_and_views bad11 {hop::pair npn13G2 -name bad11 -guard nwell}
-} -result {1 {hop::pair: option -guard 'nwell' is not one of ptap, none} 0}
+} -result {1 {hop::pair: option -guard 'nwell' is not one of ptap, ntap, none} 0}
 
 test pair-option-no-name {the cell name is required} -body {
     lrange [error_and_views {} {hop::pair npn13G2 -nx 1}] 0 1
 } -result {1 {hop::pair: option -name is required}}
+
+test pair-option-finger-below-minimum {a finger narrower than the kit's 0.15 um is refused} -body {
+    error_and_views bad16 {hop::pair sg13_lv_nmos -name bad16 -w 0.2 -l 1 -ng 2}
+} -result {1 {hop::pair: option -w '0.2' gives 0.1 um a finger, below the kit's 0.15 um} 0}
+
+test pair-option-length-below-minimum {a length below the kit's 0.13 um is refused} -body {
+    error_and_views bad17 {hop::pair sg13_lv_pmos -name bad17 -w 1 -l 0.1}
+} -result {1 {hop::pair: option -l '0.1' is below the kit's 0.13 um} 0}
+
+test pair-option-guard-wrong-bulk {a ring that does not tie a pmos bulk is refused} -body {
+    error_and_views bad18 {hop::pair sg13_lv_pmos -name bad18 -w 1 -l 1 -guard ptap}
+} -result {1 {hop::pair: option -guard 'ptap' does not tie the bulk of sg13_lv_pmos; use ntap} 0}
+
+test pair-option-nx-on-mos {the emitter count is refused for a MOS model} -body {
+    error_and_views bad19 {hop::pair sg13_lv_nmos -name bad19 -w 1 -l 1 -nx 2}
+} -result {1 {hop::pair: option -nx applies to npn13G2 only} 0}
+
+test pair-option-width-on-hbt {a width is refused for the HBT} -body {
+    error_and_views bad20 {hop::pair npn13G2 -name bad20 -w 1}
+} -result {1 {hop::pair: option -w does not apply to npn13G2, whose size is set by -nx} 0}
+
+test pair-option-missing-length {a MOS pair needs its length} -body {
+    error_and_views bad21 {hop::pair sg13_lv_nmos -name bad21 -w 1}
+} -result {1 {hop::pair: option -l is required for sg13_lv_nmos} 0}
 
 # HOP::GUARDRING OPTIONS
 test guardring-option-unknown {an unknown option is named} -body {
@@ -145,6 +169,17 @@ test guardring-open-records-gap {a ring without -closed is recorded as open} -bo
     hop::guardring -around pair_open -type ptap
     dict get [lindex [dict get [hop::record test pair_open] rings] end] closed
 } -result 0
+
+test netlist-nmos-pair-expected {a MOS pair's subcircuit equals the one written out in tests/cases} -body {
+    hop::pair sg13_lv_nmos -name pair_nmos_small -w 1 -l 0.5 -ng 2 -pattern AB -dummies 1 -guard ptap
+    read_text [hop::build_dir spice pair_nmos_small.spice]
+} -result [read_text [file join [file dirname [info script]] cases pair_nmos_small.spice]]
+
+test session-request-lines {the request's pair and ring lines, typed as given, leave their views} -body {
+    hop::pair npn13G2 -name qin -nx 4 -pattern ABBA -dummies 1 -guard ptap
+    hop::guardring -around qin -type ntap -closed
+    list [llength [views_of qin]] [lindex [split [read_text [hop::build_dir spice qin.spice]] \n] 0]
+} -result {3 {.subckt qin ca cb ba bb e vss vdd}}
 
 # DEVICES
 test device-variants-one-layout {two variants of one model keep their own geometry in one layout} -body {

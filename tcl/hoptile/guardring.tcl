@@ -5,6 +5,11 @@ namespace eval hop::guardring {
     variable gap 2.0                     ;# opening of a ring that is not closed
 }
 
+proc hop::guardring::strip {type} {
+    variable width
+    return [dict get $width $type]
+}
+
 proc hop::guardring {args} {
     set spec {
         {-around name {}}

@@ -2,7 +2,7 @@ namespace eval hop::pair {
     variable hbt_gap 0.0      ;# extra space between HBT outlines, on top of abutment
     variable strap_width 0.3
     variable strap_pitch 0.6
-    variable ring_width 0.6
+    variable mos_gap 0.36     ;# Activ to Activ, so that neighbouring pSD regions just meet
 }
 
 proc hop::pair {model args} {
@@ -11,7 +11,7 @@ proc hop::pair {model args} {
         {-nx       positive   1}
         {-pattern  pattern    AB}
         {-dummies  count      0}
-        {-guard    one-of:ptap|none none}
+        {-guard    one-of:ptap|ntap|none none}
         {-w        length     {}}
         {-l        length     {}}
         {-ng       positive   1}
@@ -24,24 +24,39 @@ proc hop::pair {model args} {
         hop::fail hop::pair "option -name is required"
     }
     set kind [hop::device::kind $model]
+    set guard [dict get $options -guard]
     if {$kind eq "hbt"} {
-        foreach option {-w -l} {
-            if {[dict exists $options $option]} {
+        foreach option {-w -l -ng} {
+            if {[lsearch -exact $args $option] >= 0} {
                 hop::fail hop::pair "option $option does not apply to $model, whose size is set by -nx"
             }
         }
         if {[dict get $options -nx] > 10} {
             hop::fail hop::pair "option -nx '[dict get $options -nx]' is above the PCell's limit of 10 emitters"
         }
+        if {$guard eq "ntap"} {
+            hop::fail hop::pair "option -guard 'ntap' does not tie the substrate of $model; use ptap, and hop::guardring for an ntap ring"
+        }
         return [pair::draw_hbt $model $options]
+    }
+    if {[lsearch -exact $args -nx] >= 0} {
+        hop::fail hop::pair "option -nx applies to npn13G2 only"
     }
     foreach option {-w -l} {
         if {![dict exists $options $option]} {
             hop::fail hop::pair "option $option is required for $model"
         }
     }
-    if {[lsearch -exact $args -nx] >= 0} {
-        hop::fail hop::pair "option -nx applies to npn13G2 only"
+    set finger [expr {[dict get $options -w] / [dict get $options -ng]}]
+    if {$finger < 0.15 - 1e-9} {
+        hop::fail hop::pair "option -w '[dict get $options -w]' gives [format %.3g $finger] um a finger, below the kit's 0.15 um"
+    }
+    if {[dict get $options -l] < 0.13 - 1e-9} {
+        hop::fail hop::pair "option -l '[dict get $options -l]' is below the kit's 0.13 um"
+    }
+    set bulk_tap [expr {$kind eq "nmos" ? "ptap" : "ntap"}]
+    if {$guard ni [list none $bulk_tap]} {
+        hop::fail hop::pair "option -guard '$guard' does not tie the bulk of $model; use $bulk_tap"
     }
     return [pair::draw_mos $model $options]
 }
@@ -66,12 +81,18 @@ proc hop::pair::device_names {row prefix} {
     return $names
 }
 
+# Straps sit clear of the pair's own ptap ring and of an ntap ring added around it later,
+# so the rings can be closed under them.
+proc hop::pair::strap_clearance {} {
+    return [expr {[hop::guardring::strip ptap] + $hop::guardring::spacing \
+        + [hop::guardring::strip ntap] + $hop::guardring::spacing}]
+}
+
 # HBT PAIR
 proc hop::pair::draw_hbt {model options} {
     variable hbt_gap
     variable strap_width
     variable strap_pitch
-    variable ring_width
 
     set name [dict get $options -name]
     set nx [dict get $options -nx]
@@ -108,8 +129,8 @@ proc hop::pair::draw_hbt {model options} {
     # straps above and below the outline, and the ring between outline and straps
     set ring_inner_top [expr {$oy2 + 0.02}]
     set ring_inner_bottom [expr {$oy1 - 0.02}]
-    set strap_top [expr {$ring_inner_top + $ring_width + 0.62 + 1.0 + 0.62 + $strap_width / 2.0}]
-    set strap_bottom [expr {$ring_inner_bottom - $ring_width - 0.62 - 1.0 - 0.62 - $strap_width / 2.0}]
+    set strap_top [expr {$ring_inner_top + [strap_clearance] + $strap_width / 2.0}]
+    set strap_bottom [expr {$ring_inner_bottom - [strap_clearance] - $strap_width / 2.0}]
     set strap_y [dict create \
         ca $strap_top cb [expr {$strap_top + $strap_pitch}] \
         ba $strap_bottom bb [expr {$strap_bottom - $strap_pitch}]]
@@ -133,9 +154,10 @@ proc hop::pair::draw_hbt {model options} {
 
     # EMITTER STRAP
     # Metal2 across the row through every emitter box, dummies included.
-    set tie_offset [expr {$bx2 + 0.45}]
-    set strap_x1 [expr {[lindex $centres 0] - ($dummies > 0 ? $tie_offset + 0.15 : -[lindex $emitter_metal 0])}]
-    set strap_x2 [expr {[lindex $centres end] + ($dummies > 0 ? $tie_offset + 0.15 : [lindex $emitter_metal 2])}]
+    set tie_left [expr {$bx1 - 0.45}]
+    set tie_right [expr {$bx2 + 0.45}]
+    set strap_x1 [expr {[lindex $centres 0] + ($dummies > 0 ? $tie_left - 0.15 : [lindex $emitter_metal 0])}]
+    set strap_x2 [expr {[lindex $centres end] + ($dummies > 0 ? $tie_right + 0.15 : [lindex $emitter_metal 2])}]
     hop::route::rect metal2 $strap_x1 -0.3 $strap_x2 0.3
 
     # COLLECTORS AND BASES
@@ -163,9 +185,15 @@ proc hop::pair::draw_hbt {model options} {
     foreach slot $row x $centres index [lsearch -all $row *] {
         if {$slot ne "D"} continue
         set sense [expr {$index < [lindex $active 0] ? -1 : 1}]
-        set tie_x [expr {$x + $sense * $tie_offset}]
-        hop::route::rect metal1 [expr {$x - $sense * $cx1}] $cy1 $tie_x $cy2
-        hop::route::rect metal1 [expr {$x - $sense * $bx1}] $by1 $tie_x $by2
+        if {$sense < 0} {
+            set tie_x [expr {$x + $tie_left}]
+            hop::route::rect metal1 [expr {$x + $cx1}] $cy1 $tie_x $cy2
+            hop::route::rect metal1 [expr {$x + $bx1}] $by1 $tie_x $by2
+        } else {
+            set tie_x [expr {$x + $tie_right}]
+            hop::route::rect metal1 [expr {$x + $cx2}] $cy1 $tie_x $cy2
+            hop::route::rect metal1 [expr {$x + $bx2}] $by1 $tie_x $by2
+        }
         hop::route::rect metal1 [expr {$tie_x - 0.15}] $by1 [expr {$tie_x + 0.15}] $cy2
         hop::route::via 1 $tie_x 0
     }
@@ -174,7 +202,7 @@ proc hop::pair::draw_hbt {model options} {
     set extent [list $row_x1 $oy1 $row_x2 $oy2]
     if {$guard eq "ptap"} {
         set inner [hop::place::grow $extent 0.02]
-        set ring [hop::guardring::draw_ring ptap $inner $ring_width 1]
+        set ring [hop::guardring::draw_ring ptap $inner [hop::guardring::strip ptap] 1]
         set extent [dict get $ring outer]
     }
 
@@ -219,6 +247,150 @@ proc hop::pair::trans_boxes {centres trans} {
     return $boxes
 }
 
+# MOS PAIR
+# Devices stand in a row without shared diffusion. Source columns leave downwards to the
+# source strap, drain columns and the gate contact upwards to their side's straps.
 proc hop::pair::draw_mos {model options} {
-    hop::fail hop::pair "$model pairs are not drawn yet"
+    variable strap_width
+    variable strap_pitch
+    variable mos_gap
+
+    set name [dict get $options -name]
+    set pattern [dict get $options -pattern]
+    set dummies [dict get $options -dummies]
+    set guard [dict get $options -guard]
+    set width [dict get $options -w]
+    set length [dict get $options -l]
+    set fingers [dict get $options -ng]
+    set kind [hop::device::kind $model]
+    set bulk [expr {$kind eq "nmos" ? "vss" : "vdd"}]
+
+    set params [list w $width l $length ng $fingers]
+    set variant [hop::device::generate $model $params]
+    set contact [hop::device::generate_pcell via_stack poly_contact \
+        "b_layer=GatPoly t_layer=Metal1 vn_columns=1 vn_rows=1"]
+    set info [hop::device::info $variant]
+    set layers [dict get $info layers]
+    lassign [dict get $layers 1/0] ax1 ay1 ax2 ay2
+    lassign [dict get $info bbox] ox1 oy1 ox2 oy2
+    set height [expr {$ay2 - $ay1}]
+    set finger_pitch [expr {($ax2 - $ax1 - 0.3) / $fingers}]
+    set gate_y [expr {$ay2 + 0.65}]
+    set pitch [hop::place::snap [expr {$ax2 - $ax1 + $mos_gap}]]
+
+    set row [slots $pattern $dummies]
+    set names [device_names $row m]
+    set count [llength $row]
+
+    # device extent with the gate strap, and the straps outside any rings
+    set top [expr {max($oy2, $gate_y + 0.15)}]
+    set margin [expr {$kind eq "nmos" ? 0.5 : 0.8}]
+    set strap_top [expr {$top + $margin + [strap_clearance] + $strap_width / 2.0}]
+    set strap_bottom [expr {$oy1 - $margin - [strap_clearance] - $strap_width / 2.0}]
+    set strap_y [dict create da $strap_top db [expr {$strap_top + $strap_pitch}] \
+        ga [expr {$strap_top + 2 * $strap_pitch}] gb [expr {$strap_top + 3 * $strap_pitch}] \
+        s $strap_bottom]
+
+    hop::device::load $variant
+    hop::device::load $contact
+    hop::place::new_cell $name
+
+    set centres {}
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {$index * $pitch}]
+        lappend centres $x
+        hop::place::instance $variant [lindex $names $index] $x 0
+        hop::place::instance $contact [lindex $names $index]_gate [expr {$x + $ax1 + 0.15}] $gate_y
+    }
+    set active [lsearch -all -not -exact $row D]
+    set first_x [lindex $centres 0]
+    set last_x [expr {[lindex $centres end] + $ax2 - $ax1}]
+
+    foreach slot $row x $centres {
+        # GATE STRAP
+        for {set finger 0} {$finger < $fingers} {incr finger} {
+            set gx [expr {$x + $ax1 + 0.34 + $finger * $finger_pitch}]
+            hop::route::rect poly $gx [expr {$ay2 + 0.18}] [expr {$gx + $length}] [expr {$gate_y - 0.15}]
+        }
+        hop::route::rect poly [expr {$x + $ax1}] [expr {$gate_y - 0.15}] \
+            [expr {$x + $ax1 + 0.34 + ($fingers - 1) * $finger_pitch + $length}] [expr {$gate_y + 0.15}]
+        set contact_x [expr {$x + $ax1 + 0.15}]
+
+        # COLUMNS
+        for {set column 0} {$column <= $fingers} {incr column} {
+            set cx [expr {$x + $ax1 + 0.15 + $column * $finger_pitch}]
+            if {$slot eq "D" || $column % 2 == 0} {
+                set vy [expr {$ay1 + 0.25}]
+                hop::route::via 1 $cx $vy
+                hop::route::wire 2 0.3 $cx [expr {$vy + 0.15}] $cx [dict get $strap_y s]
+                hop::route::via 2 $cx [dict get $strap_y s]
+            } else {
+                set side [string tolower $slot]
+                set vy [expr {$ay2 - 0.25}]
+                hop::route::via 1 $cx $vy
+                hop::route::wire 2 0.3 $cx [expr {$vy - 0.15}] $cx [dict get $strap_y d$side]
+                hop::route::via 2 $cx [dict get $strap_y d$side]
+            }
+        }
+
+        # GATE CONTACT
+        hop::route::via 1 $contact_x $gate_y
+        if {$slot eq "D"} {
+            hop::route::wire 2 0.3 $contact_x $gate_y $contact_x [expr {$ay1 + 0.25}]
+        } else {
+            set side [string tolower $slot]
+            hop::route::wire 2 0.3 $contact_x $gate_y $contact_x [dict get $strap_y g$side]
+            hop::route::via 2 $contact_x [dict get $strap_y g$side]
+        }
+    }
+    set strap_x1 [expr {$first_x + $ax1}]
+    set strap_x2 $last_x
+    foreach strap {da db ga gb s} {
+        hop::route::wire 3 $strap_width $strap_x1 [dict get $strap_y $strap] $strap_x2 [dict get $strap_y $strap]
+    }
+
+    # BULK RING
+    # A pmos row and its ring share one NWell, painted over both.
+    set extent [list [expr {$first_x + $ox1}] $oy1 [expr {[lindex $centres end] + $ox2}] $top]
+    set rings {}
+    if {$guard ne "none"} {
+        set ring [hop::guardring::draw_ring $guard [hop::place::grow $extent $margin] \
+            [hop::guardring::strip $guard] 1]
+        if {$guard eq "ntap"} {
+            hop::route::rect nwell {*}[dict get $ring outer]
+        }
+        set extent [dict get $ring outer]
+        lappend rings $ring
+    } elseif {$kind eq "pmos"} {
+        hop::route::rect nwell {*}[hop::place::grow $extent 0.31]
+    }
+
+    # PORTS
+    set ports [list da db ga gb s $bulk]
+    set index 1
+    foreach strap {da db ga gb s} {
+        set y [dict get $strap_y $strap]
+        hop::route::label_port $strap 3 $index $strap_x1 [expr {$y - 0.15}] [expr {$strap_x1 + 0.3}] [expr {$y + 0.15}]
+        incr index
+    }
+    if {$rings ne ""} {
+        lassign [dict get $ring metal] mx1 my1
+        hop::route::label_port $bulk 1 $index $mx1 $my1 [expr {$mx1 + 0.26}] [expr {$my1 + 0.26}]
+    }
+
+    # NETLIST
+    set devices {}
+    set size [list w [format %gu $width] l [format %gu $length] ng $fingers]
+    foreach slot $row device $names {
+        switch $slot {
+            A {set terminals [list da ga s $bulk]}
+            B {set terminals [list db gb s $bulk]}
+            D {set terminals [list s s s $bulk]}
+        }
+        lappend devices [dict create name $device terminals $terminals \
+            spice [dict get [hop::device::model_info $model] spice] params $size]
+    }
+    set record [dict create kind pair model $model ports $ports devices $devices \
+        extent $extent trans_boxes {} next_port [expr {$index + 1}] rings $rings]
+    return [hop::write_views $name $record]
 }

@@ -15,13 +15,12 @@ Magic must be started with the kit's rc file (`magic -dnull -noconsole -rcfile $
 
 | Command | Draws |
 |---|---|
-| `hop::pair MODEL -name N ?-nx K? ?-pattern P? ?-dummies D? ?-guard ptap\|none?` | one row of devices in the order of `P` (letters A and B), `D` dummies at each end, an emitter strap on Metal2, and collector and base straps of equal length on Metal3, one pair for each side. With `-guard ptap` a ring of the kit's ptap1 surrounds the row. Ports: `ca cb ba bb e vss`. |
+| `hop::pair MODEL -name N ?-pattern P? ?-dummies D? ?-guard ptap\|ntap\|none?` | one row of devices in the order of `P` (letters A and B), `D` dummies at each end, and straps of equal length on Metal3 for each side. For npn13G2 (`-nx K` emitters a device) the emitters join on a Metal2 strap and the ports are `ca cb ba bb e vss`. For sg13_lv_nmos and sg13_lv_pmos (`-w`, `-l` in um and `-ng` fingers, `-w` being the total width) the ports are `da db ga gb s` and the bulk, `vss` or `vdd`. `-guard` puts a ring of the kit's ptap1 (npn13G2, nmos) or ntap1 (pmos, under one NWell with the row) around the row. |
 | `hop::guardring -around CELL -type ptap\|ntap ?-closed? ?-net NET?` | a ring of the kit's ptap1 or ntap1 around a cell made in the same session, added to that cell, whose net (`vss` or `vdd` unless `-net` names another) becomes a port. An ntap ring keeps its NWell 1.21 um from every HBT's TRANS (npnG2.d). Without `-closed` the ring keeps a 2 um opening in the middle of its top side. |
 
 A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a model that the PCell library does not have) raises a Tcl error that names the option and its value, and no file is written.
 
-Dummy HBTs have collector, base and emitter joined to the emitter strap, so they are off and are dropped by LVS as shorted devices.
-Only npn13G2 pairs are drawn so far. The options `-w`, `-l` and `-ng` for sg13_lv_nmos and sg13_lv_pmos are parsed, and drawing such a pair raises an error.
+Dummies are whole devices with every terminal on the emitter or source strap, so they are off, and LVS drops them as shorted devices.
 
 ## Cells
 
