@@ -181,6 +181,18 @@ test session-request-lines {the request's pair and ring lines, typed as given, l
     list [llength [views_of qin]] [lindex [split [read_text [hop::build_dir spice qin.spice]] \n] 0]
 } -result {3 {.subckt qin ca cb ba bb e vss vdd}}
 
+test guardring-second-ptap-same-port {a second substrate ring keeps the one vss port} -body {
+    hop::pair npn13G2 -name pair_two_ptap -pattern AB -guard ptap
+    hop::guardring -around pair_two_ptap -type ptap -closed
+    lindex [split [read_text [hop::build_dir spice pair_two_ptap.spice]] \n] 0
+} -result {.subckt pair_two_ptap ca cb ba bb e vss}
+
+test guardring-duplicate-net {a second ntap ring on a net that is already a port is refused} -body {
+    hop::pair npn13G2 -name pair_two_ntap -pattern AB -guard ptap
+    hop::guardring -around pair_two_ntap -type ntap -closed
+    list [catch {hop::guardring -around pair_two_ntap -type ntap -closed} message] $message
+} -result {1 {hop::guardring: cell 'pair_two_ntap' already has a port 'vdd'; name the ring's net with -net}}
+
 # DEVICES
 test device-variants-one-layout {two variants of one model keep their own geometry in one layout} -body {
     set narrow [hop::device::generate sg13_lv_nmos {w 2 l 1 ng 1}]

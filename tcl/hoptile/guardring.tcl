@@ -27,7 +27,8 @@ proc hop::guardring {args} {
     set type [dict get $options -type]
     set record [hop::record hop::guardring $cell]
     set net [expr {[dict exists $options -net] ? [dict get $options -net] : ($type eq "ptap" ? "vss" : "vdd")}]
-    if {$net in [dict get $record ports] && !($type eq "ptap" && $net eq "vss" && [dict get $record rings] eq "")} {
+    # every ptap ties the one substrate, so a second ptap ring on vss is the same port
+    if {$net in [dict get $record ports] && !($type eq "ptap" && $net eq "vss")} {
         hop::fail hop::guardring "cell '$cell' already has a port '$net'; name the ring's net with -net"
     }
     return [guardring::add $cell $record $type $net [dict get $options -closed]]
