@@ -51,10 +51,8 @@ proc hop::guardring::add {cell record type net closed} {
 
     load $cell -silent
     set ring [draw_ring $type $inner [dict get $width $type] $closed]
-    lassign [dict get $ring metal] mx1 my1 mx2 my2
     set index [dict get $record next_port]
-    hop::route::label_port $net 1 $index $mx1 $my1 [expr {$mx1 + 0.26}] [expr {$my1 + 0.26}]
-    select clear
+    label_ring $ring $net $index
 
     if {$net ni [dict get $record ports]} {
         dict lappend record ports $net
@@ -63,6 +61,12 @@ proc hop::guardring::add {cell record type net closed} {
     dict set record extent [dict get $ring outer]
     dict lappend record rings $ring
     return [hop::write_views $cell $record]
+}
+
+# The ring's net is labelled on its Metal1 at the lower left corner.
+proc hop::guardring::label_ring {ring net index} {
+    lassign [dict get $ring metal] x1 y1
+    hop::route::label_port $net 1 $index $x1 $y1 [expr {$x1 + 0.26}] [expr {$y1 + 0.26}]
 }
 
 # TAP RING

@@ -81,6 +81,18 @@ proc hop::pair::device_names {row prefix} {
     return $names
 }
 
+# The netlist's devices in row order, with the terminals of side A, side B and a dummy.
+proc hop::pair::device_list {model row names params side_a side_b dummy} {
+    set terminals [dict create A $side_a B $side_b D $dummy]
+    set spice [dict get [hop::device::model_info $model] spice]
+    set devices {}
+    foreach slot $row device $names {
+        lappend devices [dict create name $device terminals [dict get $terminals $slot] \
+            spice $spice params $params]
+    }
+    return $devices
+}
+
 # Straps sit clear of the pair's own ptap ring and of an ntap ring added around it later,
 # so the rings can be closed under them.
 proc hop::pair::strap_clearance {} {
@@ -218,21 +230,12 @@ proc hop::pair::draw_hbt {model options} {
     hop::route::label_port e 2 $index [expr {$first_x - 0.3}] -0.3 [expr {$first_x + 0.3}] 0.3
     incr index
     if {$guard eq "ptap"} {
-        lassign [dict get $ring metal] mx1 my1 mx2 my2
-        hop::route::label_port vss 1 $index $mx1 $my1 [expr {$mx1 + 0.26}] [expr {$my1 + 0.26}]
+        hop::guardring::label_ring $ring vss $index
     }
 
     # NETLIST
-    set devices {}
-    foreach slot $row device $names {
-        switch $slot {
-            A {set terminals {ca ba e vss}}
-            B {set terminals {cb bb e vss}}
-            D {set terminals {e e e vss}}
-        }
-        lappend devices [dict create name $device terminals $terminals \
-            spice [dict get [hop::device::model_info $model] spice] params [list Nx $nx]]
-    }
+    set devices [device_list $model $row $names [list Nx $nx] \
+        {ca ba e vss} {cb bb e vss} {e e e vss}]
     set record [dict create kind pair model $model ports $ports devices $devices \
         extent $extent trans_boxes [trans_boxes $centres $trans] next_port [expr {$index + 1}] \
         rings [expr {$guard eq "ptap" ? [list $ring] : {}}]]
@@ -374,22 +377,13 @@ proc hop::pair::draw_mos {model options} {
         incr index
     }
     if {$rings ne ""} {
-        lassign [dict get $ring metal] mx1 my1
-        hop::route::label_port $bulk 1 $index $mx1 $my1 [expr {$mx1 + 0.26}] [expr {$my1 + 0.26}]
+        hop::guardring::label_ring $ring $bulk $index
     }
 
     # NETLIST
-    set devices {}
     set size [list w [format %gu $width] l [format %gu $length] ng $fingers]
-    foreach slot $row device $names {
-        switch $slot {
-            A {set terminals [list da ga s $bulk]}
-            B {set terminals [list db gb s $bulk]}
-            D {set terminals [list s s s $bulk]}
-        }
-        lappend devices [dict create name $device terminals $terminals \
-            spice [dict get [hop::device::model_info $model] spice] params $size]
-    }
+    set devices [device_list $model $row $names $size \
+        [list da ga s $bulk] [list db gb s $bulk] [list s s s $bulk]]
     set record [dict create kind pair model $model ports $ports devices $devices \
         extent $extent trans_boxes {} next_port [expr {$index + 1}] rings $rings]
     return [hop::write_views $name $record]
