@@ -35,7 +35,6 @@ proc hop::guardring {args} {
 }
 
 proc hop::guardring::add {cell record type net closed} {
-    variable width
     variable spacing
     variable trans_spacing
 
@@ -50,7 +49,7 @@ proc hop::guardring::add {cell record type net closed} {
     }
 
     load $cell -silent
-    set ring [draw_ring $type $inner [dict get $width $type] $closed]
+    set ring [draw_ring $type $inner [strip $type] $closed]
     set index [dict get $record next_port]
     label_ring $ring $net $index
 

@@ -276,7 +276,6 @@ proc hop::pair::draw_mos {model options} {
     set layers [dict get $info layers]
     lassign [dict get $layers 1/0] ax1 ay1 ax2 ay2
     lassign [dict get $info bbox] ox1 oy1 ox2 oy2
-    set height [expr {$ay2 - $ay1}]
     set finger_pitch [expr {($ax2 - $ax1 - 0.3) / $fingers}]
     set gate_y [expr {$ay2 + 0.65}]
     set pitch [hop::place::snap [expr {$ax2 - $ax1 + $mos_gap}]]
@@ -305,7 +304,6 @@ proc hop::pair::draw_mos {model options} {
         hop::place::instance $variant [lindex $names $index] $x 0
         hop::place::instance $contact [lindex $names $index]_gate [expr {$x + $ax1 + 0.15}] $gate_y
     }
-    set active [lsearch -all -not -exact $row D]
     set first_x [lindex $centres 0]
     set last_x [expr {[lindex $centres end] + $ax2 - $ax1}]
 
