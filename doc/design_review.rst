@@ -2,8 +2,8 @@ Design review
 =============
 
 The table holds the findings of a review of the plan, held against the design as it is built.
-R1 to R16 come from *Design review of the first release*, and S1 to S5 from a second review of *the hoptile architecture*.
-The S cases concern parts that are not built yet, so each stands in the reason of a ``signoff/pending`` row until its part lands.
+R1 to R17 come from *Design review of the first release*, and S1 to S5 from a second review of *the hoptile architecture*.
+S1 and S3 to S5 concern parts that are not built yet, so each stands in the reason of a ``signoff/pending`` row until its part lands. The fix of S2 is in the locked rows.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +94,11 @@ The S cases concern parts that are not built yet, so each stands in the reason o
      - minor
      - ``pcell.py`` names the static cell after the variant, as it names the GDS file.
      - tests/hoptile.test: device-variants-one-layout
+   * - R17
+     - The kit's SG13_dev library writes a fixed-name file (``bondpad_code_pre.py``) into the temporary folder while KLayout loads it, and deletes it afterwards. Helper calls that start together, as in ``make -j``, a fault run or a second build on the machine, fail with "library SG13_dev not found".
+     - serious
+     - ``hop::device::generate_pcell`` runs each KLayout call with ``TMPDIR`` and ``KLAYOUT_HOME`` set to a folder of its own under ``build/tmp``, removed afterwards whatever the outcome. The helper writes its GDS and extents file there, and both are moved into ``build/devices`` under a lock file, the extents file first, so a reader never pairs one call's GDS with another call's extents.
+     - tests/pcell_parallel.test: pcell-parallel-eight-calls (eight calls at once, two of them for one variant), pcell-parallel-no-leftovers, pcell-private-tmpdir, pcell-private-tmpdir-failed-call, pcell-lock-held, pcell-lock-cannot-make, pcell-install-keeps-first
    * - S1
      - Both binding scan rows sit on a 100 pA background, so the 10:1 edge reaches only 1 nA and bright light is never judged. At ss the network node is near 0.73 V at 100 pA and, at about 90 mV per decade, near 0.37 V at 1 uA. There an nmos-input follower or output amplifier, which needs V_GS plus about 0.12 V for its tail, can cut off.
      - serious
@@ -102,8 +107,8 @@ The S cases concern parts that are not built yet, so each stands in the reason o
    * - S2
      - Offset samples run only at tt. At ss and 85 C the pair alone gives 2.18 mV sigma, and the 0.25 V between the mirror diode node (0.65 V) and the output (0.9 V) adds up to 2.5 mV of systematic offset at 40 dB gain. The spread can reach about 9.2 mV against 9 mV while tt passes.
      - serious
-     - The offset, pair and mirror mismatch samples also run at ss and ff against the same limits. Where ``signoff`` cannot run them, a small project check does, with a ``tool:`` row in ``signoff/pending``.
-     - not built yet, listed in signoff/pending in the reasons of ``prims:spec:pair_matching*``, ``prims:spec:mirror_matching*``, ``colamp:spec:offset_sigma*`` and ``colamp:spec:offset_spread*``
+     - Every locked row with samples carries ``corners = ["tt", "ss", "ff"]``, so its 30 samples run at each of the three corners against the same limits. The project's copies of the lock hold it.
+     - the locked rows themselves, through ``signoff run``: ``pair_matching``, ``mirror_matching``, ``pair_matching_stretch`` and ``tail_ratio`` in signoff/prims.limits.toml, ``offset_sigma`` and ``offset_spread`` in signoff/colamp.limits.toml. Their benches are not written yet, so these rows stand open in signoff/pending.
    * - S3
      - The output amplifier senses network minus photoreceptor, so a 0.24 V level shift in follower G alone drives its tanh above 0.99 at ss and 85 C in weak inversion. Every pixel then gives nearly full current of one sign.
      - serious

@@ -8,6 +8,10 @@ namespace eval hop::device {
         ntap1        {pcell ntap1   kind tap  spice {}}
     }
     variable loaded [dict create]
+    # helper calls made by this process, which name their private folders
+    variable calls 0
+    # a lock still held after this many tries, 50 ms apart, stops the call with an error naming it
+    variable lock_tries 600
 }
 
 proc hop::device::known {model} {
@@ -65,6 +69,9 @@ proc hop::device::generate {model params} {
     return [generate_pcell $pcell [variant_name $model $params] [pcell_params $params]]
 }
 
+# Each call runs KLayout with a temporary folder of its own, because the kit's SG13_dev
+# library writes fixed-name files there while it loads (R17). The helper writes into that
+# folder, and the GDS and its extents file are moved into build/devices together.
 proc hop::device::generate_pcell {pcell name words} {
     set directory [hop::build_dir devices]
     set gds [file join $directory $name.gds]
@@ -74,21 +81,69 @@ proc hop::device::generate_pcell {pcell name words} {
     }
     file mkdir $directory
 
-    set script [file join $hop::root klayout pcell.py]
-    set klayout_path [file join [hop::kit] libs.tech klayout]
-    set home [hop::build_dir klayout_home]
-    file mkdir $home
-    set command [list env KLAYOUT_PATH=$klayout_path KLAYOUT_HOME=$home \
-        klayout -zz -r $script -rd model=$pcell -rd cell=$name -rd out=$gds -rd params=$words]
-    if {[catch {exec {*}$command 2>@1} output]} {
-        file delete -force $gds $info
-        return -code error -errorcode {HOPTILE klayout} "klayout: [string trim $output]"
-    }
-    if {![file exists $gds] || ![file exists $info]} {
-        file delete -force $gds $info
-        return -code error -errorcode {HOPTILE klayout} "klayout: no GDS written for $name: [string trim $output]"
+    set private [private_folder]
+    try {
+        set script [file join $hop::root klayout pcell.py]
+        set klayout_path [file join [hop::kit] libs.tech klayout]
+        set out [file join $private $name.gds]
+        set command [list env KLAYOUT_PATH=$klayout_path KLAYOUT_HOME=$private TMPDIR=$private \
+            klayout -zz -r $script -rd model=$pcell -rd cell=$name -rd out=$out -rd params=$words]
+        if {[catch {exec {*}$command 2>@1} output]} {
+            return -code error -errorcode {HOPTILE klayout} "klayout: [string trim $output]"
+        }
+        if {![file exists $out] || ![file exists [file join $private $name.info]]} {
+            return -code error -errorcode {HOPTILE klayout} \
+                "klayout: no GDS written for $name: [string trim $output]"
+        }
+        install $private $directory $name
+    } finally {
+        file delete -force $private
     }
     return $name
+}
+
+# A folder under build/tmp that no other call uses: the process id and a count within it.
+# A folder left by a dead process of the same id is cleared first.
+proc hop::device::private_folder {} {
+    variable calls
+    incr calls
+    set private [hop::build_dir tmp "pcell-[pid]-$calls"]
+    file delete -force $private
+    file mkdir $private
+    return $private
+}
+
+# Moves NAME.gds and NAME.info from the private folder into place under a lock file, the
+# extents file first, so that a reader that finds both finds one call's pair. A call that
+# finds the pair already installed by another call leaves it as it is.
+proc hop::device::install {private directory name} {
+    variable lock_tries
+    set lock [file join $directory $name.lock]
+    for {set try 1} {1} {incr try} {
+        if {![catch {open $lock {WRONLY CREAT EXCL}} handle]} {
+            break
+        }
+        if {[lindex $::errorCode 1] ne "EEXIST"} {
+            return -code error -errorcode {HOPTILE klayout} "klayout: cannot make the lock $lock: $handle"
+        }
+        if {$try >= $lock_tries} {
+            return -code error -errorcode {HOPTILE klayout} \
+                "klayout: $lock stayed locked through $lock_tries tries; remove it if no build is running"
+        }
+        after 50
+    }
+    try {
+        puts $handle [pid]
+        close $handle
+        set gds [file join $directory $name.gds]
+        set info [file join $directory $name.info]
+        if {![file exists $gds] || ![file exists $info]} {
+            file rename -force [file join $private $name.info] $info
+            file rename -force [file join $private $name.gds] $gds
+        }
+    } finally {
+        file delete -force $lock
+    }
 }
 
 proc hop::device::is_device {name} {

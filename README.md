@@ -11,6 +11,8 @@ hop::guardring -around qin -type ntap -closed
 
 Magic must be started with the kit's rc file (`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`). `tcl/run.tcl` runs a script given in `HOPTILE_RUN` that way in batch and exits 1 on an error.
 
+Each KLayout call of the helper runs with a temporary folder of its own under `build/tmp`, because the kit's PCell library writes fixed-name files into the temporary folder while it loads; builds may therefore run side by side, with `make -j` or in two checkouts at once.
+
 ## Commands
 
 | Command | Draws |
