@@ -2,12 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 package require hoptile
 
-proc read_text {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
+source [file join [file dirname [info script]] lib.tcl]
 
 # Files that a command left for CELL in the three view folders.
 proc views_of {cell} {

@@ -9,6 +9,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 set call [file join $root tests cases pcell_call.tcl]
 source [file join $root tcl hoptile hoptile.tcl]
+source [file join $root tests lib.tcl]
 
 # Starts every call at once and returns {variant exit output} for each, in order.
 proc run_together {build calls} {
@@ -46,10 +47,7 @@ proc whole {build variant} {
     if {[string first $variant $data] < 0} {
         return "GDS without a cell named $variant"
     }
-    set handle [open $info r]
-    set text [read $handle]
-    close $handle
-    if {![regexp {^bbox \{[-0-9. ]+\}} $text]} {
+    if {![regexp {^bbox \{[-0-9. ]+\}} [read_text $info]]} {
         return "extents file without a bbox"
     }
     return ok
@@ -106,7 +104,8 @@ test pcell-parallel-no-leftovers {after the calls, no partial file and no privat
 # The stub klayout records the environment of the call (tests/cases/klayout_stub).
 proc with_stub {build body} {
     global env root
-    set saved [list $env(PATH) [array get env HOPTILE_BUILD] [array get env STUB_FAIL]]
+    set saved [list $env(PATH) [array get env HOPTILE_BUILD] [array get env STUB_FAIL] \
+        [array get env STUB_RECORD]]
     set env(PATH) [file join $root tests cases klayout_stub]:$env(PATH)
     set env(HOPTILE_BUILD) $build
     set env(STUB_RECORD) [file join $build record]
@@ -114,17 +113,15 @@ proc with_stub {build body} {
         uplevel 1 $body
     } finally {
         set env(PATH) [lindex $saved 0]
-        unset -nocomplain env(HOPTILE_BUILD) env(STUB_FAIL)
-        array set env [lindex $saved 1]
-        array set env [lindex $saved 2]
+        unset -nocomplain env(HOPTILE_BUILD) env(STUB_FAIL) env(STUB_RECORD)
+        foreach pairs [lrange $saved 1 end] {
+            array set env $pairs
+        }
     }
 }
 
 proc recorded {build} {
-    set handle [open [file join $build record] r]
-    set words [string trim [read $handle]]
-    close $handle
-    return $words
+    return [string trim [read_text [file join $build record]]]
 }
 
 test pcell-private-tmpdir {each call gets a TMPDIR of its own under build/tmp, a folder while KLayout runs, gone afterwards} -body {
@@ -160,10 +157,13 @@ test pcell-lock-held {a variant whose lock another call holds is not installed, 
     close [open $lock w]
     set saved $hop::device::lock_tries
     set hop::device::lock_tries 3
-    with_stub $build {
-        set failed [catch {hop::device::generate_pcell nmos stub_d "w=1u"} message]
+    try {
+        with_stub $build {
+            set failed [catch {hop::device::generate_pcell nmos stub_d "w=1u"} message]
+        }
+    } finally {
+        set hop::device::lock_tries $saved
     }
-    set hop::device::lock_tries $saved
     list $failed [string match "klayout: $lock stayed locked through 3 tries*" $message] \
         [file exists $lock] [file exists [file join $build devices stub_d.gds]] \
         [glob -nocomplain -directory [file join $build tmp] *]
@@ -186,10 +186,7 @@ test pcell-install-keeps-first {a call that finds the pair already installed lea
         close $handle
     }
     hop::device::install $private $devices stub_e
-    set handle [open [file join $devices stub_e.gds] r]
-    set text [read $handle]
-    close $handle
-    list $text [file exists [file join $devices stub_e.lock]]
+    list [read_text [file join $devices stub_e.gds]] [file exists [file join $devices stub_e.lock]]
 } -result {first 0}
 
 test pcell-lock-cannot-make {a lock that cannot be made stops the call at once with the reason} -body {

@@ -1,0 +1,8 @@
+# Helpers shared by the Tcl test files.
+
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
