@@ -5,10 +5,12 @@ PACKAGE := $(wildcard tcl/hoptile/*.tcl) klayout/pcell.py tcl/run.tcl
 
 PRIMS := pair_npn
 
-.PHONY: all prims test clean
-all: prims
+.PHONY: all prims colamp colamp-side2 test clean
+all: prims colamp
 
 prims: build/lvs/prims.spice $(PRIMS:%=build/gds/%.gds)
+
+colamp: build/lvs/colamp.spice
 
 # CELLS
 build/gds/pair_npn.gds build/spice/pair_npn.spice &: blocks/colamp/pair_npn.tcl $(PACKAGE)
@@ -18,6 +20,21 @@ build/gds/pair_npn.gds build/spice/pair_npn.spice &: blocks/colamp/pair_npn.tcl 
 build/lvs/prims.spice: $(PRIMS:%=build/spice/%.spice)
 	mkdir -p $(@D)
 	cat $^ > $@
+
+build/lvs/colamp.spice: build/spice/pair_npn.spice blocks/colamp/colamp.spice
+	mkdir -p $(@D)
+	cat $^ > $@
+
+# SIZING COMPARISON
+# Offset, noise and operating point of the two-devices-a-side variant at 1.25 uA a device
+# (R13), on its schematic. The variant misses the offset rows at ss, and that miss is part of
+# the comparison, so make goes on past signoff's exit status.
+colamp-side2: build/lvs/colamp_side2.spice
+	-signoff sim signoff/colamp.toml op offset noise -D schematic=$< --schematic --corner tt,ss,ff --out build/signoff/colamp_side2
+
+build/lvs/colamp_side2.spice: blocks/colamp/sizing.tcl signoff/colamp.limits.toml
+	mkdir -p $(@D)
+	tclsh $< -side 2 -spice $@ > build/colamp_side2.sizing
 
 test:
 	bash tests/run

@@ -63,12 +63,12 @@ S1 and S3 to S5 concern parts that are not built yet, so each stands in the reas
      - At ss, 85 C and 1.08 V the gain row allows 0.81 uS of output conductance, and 0.36 uS of it does not depend on L. Halving the mirror L fails ``dc_gain`` only if the ss gain is below 42.8 dB (44.6 dB if DIBL dominates).
      - minor
      - None to the design, because a design is not weakened to catch a fault. The fault stays, and if the finished design does not catch it the miss is listed with these figures.
-     - to be covered with the mirror_l_halved fault entry
+     - to be covered with the mirror_l_halved fault entry. ``blocks/colamp/sizing.tcl`` prints the four conductance terms at each corner (g_weak_us, g_length_us, g_base_us, g_early_us). On the schematic the ss gain is 43.96 dB, inside the window, and a schematic probe with the mirror L at 1 um gave 42.98 dB, so the fault is expected to pass the gain row (doc/colamp.md, section Gain at the slow corner).
    * - R11
      - A gamma of 2 leaves out the tail and reference noise, which the 4:1 tail mirror multiplies by 16. The estimate rises from 91 uV to 101 to 121 uV rms, still under 150 uV.
      - minor
      - The sizing script uses gamma of 2.5 to 2.9 and shows the tail term.
-     - to be covered with the sizing comparison with the noise bench
+     - ``blocks/colamp/sizing.tcl`` prints gamma_tail and gamma at each corner (2.76 with the tail term). tests/colamp_hand.test: hand-schematic-tt compares its tt.vn_uv with ``noise.vn_uv`` on the schematic within 30 %.
    * - R12
      - The kit gives each npn13G2 instance a 10 % area sigma whatever its Nx. Four devices a side give 1.83 mV, and the 1 mV stretch target of ``pair_matching`` would need 14.
      - minor
@@ -78,12 +78,12 @@ S1 and S3 to S5 concern parts that are not built yet, so each stands in the reas
      - At 0.625 uA per device Vbe is 0.57 V (ss) to 0.65 V (tt) against a validated 0.65 to 0.96 V, and Vce at ss is 0.32 V against 0.4 V.
      - minor
      - The datasheet states it. The offset and noise benches are run once on a variant with two devices a side at 1.25 uA per device.
-     - to be covered with the recorded comparison run of the two-devices-a-side variant
+     - ``make colamp-side2`` (offset, noise and operating point of the variant on its schematic at tt, ss and ff), recorded in doc/colamp.md with the HBT operating points against the validated range
    * - R14
      - ngspice reports a delivering supply as negative ``i(vdd)``, and I_ref drawn from vdd would be counted twice.
      - minor
      - The ``op`` bench feeds I_ref from its own source and prints -i(vdd) plus I_ref.
-     - to be covered with the op bench hand check
+     - benches/colamp/op.sp feeds I_ref from a source between ground and ``ibias``. tests/colamp_hand.test: hand-schematic-tt compares ``op.idd_ua`` with the sizing script's (1 + ratio) x I_ref within 30 %, and hand-bench-high, hand-bench-low and hand-garbled test the comparison itself.
    * - R15
      - A 1:1 mirror with one device a side has no common-centroid arrangement.
      - minor
@@ -108,7 +108,7 @@ S1 and S3 to S5 concern parts that are not built yet, so each stands in the reas
      - Offset samples run only at tt. At ss and 85 C the pair alone gives 2.18 mV sigma, and the 0.25 V between the mirror diode node (0.65 V) and the output (0.9 V) adds up to 2.5 mV of systematic offset at 40 dB gain. The spread can reach about 9.2 mV against 9 mV while tt passes.
      - serious
      - Every locked row with samples carries ``corners = ["tt", "ss", "ff"]``, so its 30 samples run at each of the three corners against the same limits. The project's copies of the lock hold it.
-     - the locked rows themselves, through ``signoff run``: ``pair_matching``, ``mirror_matching``, ``pair_matching_stretch`` and ``tail_ratio`` in signoff/prims.limits.toml, ``offset_sigma`` and ``offset_spread`` in signoff/colamp.limits.toml. Their benches are not written yet, so these rows stand open in signoff/pending.
+     - the locked rows themselves, through ``signoff run``: ``pair_matching``, ``mirror_matching``, ``pair_matching_stretch`` and ``tail_ratio`` in signoff/prims.limits.toml, ``offset_sigma`` and ``offset_spread`` in signoff/colamp.limits.toml. The colamp offset rows run 30 samples at each corner on the schematic through benches/colamp/offset.sp. The pair and mirror benches of prims are not written yet, so those rows stand open in signoff/pending.
    * - S3
      - The output amplifier senses network minus photoreceptor, so a 0.24 V level shift in follower G alone drives its tanh above 0.99 at ss and 85 C in weak inversion. Every pixel then gives nearly full current of one sign.
      - serious

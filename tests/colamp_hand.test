@@ -1,0 +1,138 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] lib.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set compare [file join $root benches colamp compare.tcl]
+set sizing [file join $root blocks colamp sizing.tcl]
+set cases [file join $root tests cases colamp_hand]
+set work [file normalize [makeDirectory colamp_hand_work]]
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}
+
+# A copy of the fixtures with one line of one file replaced; returns the compare arguments.
+proc fixture {{file {}} {pattern {}} {replacement {}}} {
+    global cases work
+    set folder [file join $work case[incr ::case_count]]
+    file mkdir $folder
+    foreach name {hand.txt op.log loop.log noise.log tanh.log} {
+        set text [read_text [file join $cases $name]]
+        if {$name eq $file} {
+            set text [regsub -line -- $pattern $text $replacement]
+        }
+        write_text [file join $folder $name] $text
+    }
+    set arguments [list -corner tt -hand [file join $folder hand.txt]]
+    foreach bench {op loop noise tanh} {
+        lappend arguments $bench=[file join $folder $bench.log]
+    }
+    return $arguments
+}
+
+proc run_compare {arguments} {
+    global compare
+    set code [catch {exec tclsh $compare {*}$arguments 2>@1} output]
+    return [list $code $output]
+}
+
+# FIXTURES
+test hand-fixture-pass {the fixture figures agree} -body {
+    run_compare [fixture]
+} -match glob -result {0 *every figure within 30 % at tt*}
+
+test hand-bench-high {a bench figure 31 % over the hand figure fails} -body {
+    run_compare [fixture op.log {^idd_ua = .*$} {idd_ua = 8.1875}]
+} -match glob -result {1 *op.idd_ua*+31.0 %  miss*}
+
+test hand-bench-low {a bench figure 31 % under the hand figure fails} -body {
+    run_compare [fixture tanh.log {^gm_us = .*$} {gm_us = 66.6954}]
+} -match glob -result {1 *tanh.gm_us*-31.0 %  miss*}
+
+test hand-bench-inside {a bench figure 29 % off passes} -body {
+    run_compare [fixture noise.log {^vn_uv = .*$} {vn_uv = 75.828}]
+} -match glob -result {0 *noise.vn_uv*-29.0 %  ok*}
+
+test hand-hand-high {a hand figure 31 % over the bench figure fails} -body {
+    run_compare [fixture hand.txt {^tt\.ugf_mhz = .*$} {tt.ugf_mhz = 15.84}]
+} -match glob -result {1 *loop.ugf_mhz*miss*}
+
+test hand-gain-volts {gains are compared in volts: 2.4 dB is past 30 %} -body {
+    run_compare [fixture loop.log {^gain_db = .*$} {gain_db = 55.01}]
+} -match glob -result {1 *loop.gain_db*+31.8 %  miss*}
+
+test hand-last-print {the last print of a figure counts, not the measure line} -body {
+    run_compare [fixture loop.log {^gain_db +=  .*$} {gain_db             =  9.0}]
+} -match glob -result {0 *every figure*}
+
+test hand-tanh-point {the tanh fit is judged against tanh(1)} -body {
+    run_compare [fixture tanh.log {^at_2vt = .*$} {at_2vt = 0.5}]
+} -match glob -result {1 *tanh.at_2vt*0.7616*-34.3 %  miss*}
+
+test hand-missing-bench-figure {a figure missing from a bench log fails} -body {
+    run_compare [fixture noise.log {^vn_uv = .*$} {}]
+} -match glob -result {1 *bench noise*has no figure vn_uv*}
+
+test hand-missing-hand-figure {a figure missing from the hand figures fails} -body {
+    run_compare [fixture hand.txt {^tt\.gm_us = .*$} {ss.gm_us = 96.66}]
+} -match glob -result {1 *hand figures*has no figure gm_us*}
+
+test hand-garbled {a value that is not a number fails} -body {
+    run_compare [fixture op.log {^idd_ua = .*$} {idd_ua = 6.25e+0x}]
+} -match glob -result {1 *idd_ua is '6.25e+0x', not a number*}
+
+test hand-nan {nan fails} -body {
+    run_compare [fixture loop.log {^pm_deg = .*$} {pm_deg = nan}]
+} -match glob -result {1 *pm_deg is 'nan', not a number*}
+
+test hand-missing-log {a run log that can't be read fails} -body {
+    set arguments [fixture]
+    run_compare [lreplace $arguments end end tanh=[file join $work no_such.log]]
+} -match glob -result {1 *can't read*no_such.log*}
+
+test hand-missing-bench {a bench with no log given fails} -body {
+    run_compare [lrange [fixture] 0 end-1]
+} -match glob -result {1 *no run log was given for bench tanh*}
+
+test hand-no-corner {no corner given fails} -body {
+    run_compare [lrange [fixture] 2 end]
+} -match glob -result {1 *usage*}
+
+# SIZING AND BENCHES
+# The real comparison: the sizing script's typical figures against the benches on the
+# schematic, as signoff simulates them.
+test hand-schematic-tt {sizing.tcl agrees with the benches at tt within 30 %} -body {
+    set hand [file join $work sizing.txt]
+    exec tclsh $sizing > $hand
+    set out [file join $work sim]
+    exec sh -c "cd '$root' && signoff sim signoff/colamp.toml op loop noise tanh --schematic --corner tt --samples 0 --out '$out' >'$work/sim.log' 2>&1"
+    set arguments [list -corner tt -hand $hand]
+    foreach bench {op loop noise tanh} {
+        lappend arguments $bench=[file join $out spec $bench tt run.log]
+    }
+    run_compare $arguments
+} -match glob -result {0 *every figure within 30 % at tt*}
+
+test sizing-schematic-current {colamp.spice is the schematic that sizing.tcl writes} -body {
+    set written [file join $work colamp.spice]
+    exec tclsh $sizing -spice $written
+    expr {[read_text $written] eq [read_text [file join $root blocks colamp colamp.spice]]}
+} -result 1
+
+test sizing-bad-side {-side with a non-number fails and names the option} -body {
+    list [catch {exec tclsh $sizing -side two} output] $output
+} -match glob -result {1 *-side takes a device count, not 'two'*}
+
+test sizing-bad-limits {a corner without vdd fails} -body {
+    set copy [file join $work sizing_copy]
+    file mkdir [file join $copy blocks colamp] [file join $copy signoff]
+    file copy -force $sizing [file join $copy blocks colamp sizing.tcl]
+    set limits [read_text [file join $root signoff colamp.limits.toml]]
+    write_text [file join $copy signoff colamp.limits.toml] [regsub -line {^vdd = 1.08$} $limits {}]
+    list [catch {exec tclsh [file join $copy blocks colamp sizing.tcl]} output] [lindex [split $output \n] end]
+} -match glob -result {1 {*a corner of*colamp.limits.toml has no vdd}}
+
+cleanupTests

@@ -30,6 +30,21 @@ Dummies are whole devices with every terminal on the emitter or source strap, so
 |---|---|---|
 | `pair_npn` | `blocks/colamp/pair_npn.tcl` | the column amplifier's input pair: four npn13G2 (Nx=1) a side as ABBAABBA, one dummy at each end, a ptap ring tied to `vss` and a closed ntap ring tied to `vdd` |
 
+## Column amplifier
+
+The column readout amplifier `colamp` is a single-stage OTA with an npn13G2 input pair (`pair_npn`), an sg13_lv_pmos mirror load and an sg13_lv_nmos tail mirror fed from `ibias`. It runs as a unity-gain follower into 1 pF. Its device sizes are set in `blocks/colamp/sizing.tcl`, which prints the hand figures at each corner of the specification and writes the schematic `blocks/colamp/colamp.spice` (`tclsh blocks/colamp/sizing.tcl -spice blocks/colamp/colamp.spice`). The schematic is committed, and a test checks that it equals what the script writes. `make colamp` merges it with the pair's subcircuit into `build/lvs/colamp.spice`. The benches are ngspice decks in `benches/colamp/`, and `doc/colamp.md` holds the datasheet. The amplifier is not laid out yet, so its rows are judged on the schematic.
+
+| Port | Use |
+|---|---|
+| `inp`, `inn` | non-inverting and inverting inputs, 0.9 V common mode |
+| `out` | output, 1 pF load |
+| `ibias` | reference current (1.25 uA) into the diode-connected tail reference |
+| `vdd`, `vss` | supplies, 1.2 V nominal |
+
+`benches/colamp/compare.tcl -corner tt -hand SIZING_OUTPUT op=LOG loop=LOG noise=LOG tanh=LOG` holds the sizing script's figures at one corner against the benches' run logs, within 30 %, and `make test` runs it at tt on the schematic.
+
+`make colamp-side2` runs the offset, noise and operating-point benches on a variant with two devices a side at 1.25 uA per device, for comparison with the model's validated range.
+
 ## Building and testing
 
 The machine needs Magic 8.3, KLayout 0.30 with the kit's PCells, netgen, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command.
@@ -44,7 +59,7 @@ A failing test that is listed as a `miss:NAME` row in `signoff/pending` is count
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, configured in `signoff/prims.toml` (the pair and the two mirror cells). The specification's limits and corners are in the locked `signoff/*.limits.toml` copies, which are never edited. CI runs `signoff run signoff/prims.toml` whole and passes a run only when it exits 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN (`.ci/verdict`).
+Sign-off is the machine's `signoff` command, configured in `signoff/prims.toml` (the pair and the two mirror cells) and `signoff/colamp.toml` (the column amplifier and its benches). The specification's limits and corners are in the locked `signoff/*.limits.toml` copies, which are never edited. CI runs `signoff run` on both configurations whole and passes a run only when it exits 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN (`.ci/verdict`).
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every row, cell and fault that is not built yet. CI prints that list at its end.
 
