@@ -19,7 +19,7 @@ proc fixture {{file {}} {pattern {}} {replacement {}}} {
     global cases work
     set folder [file join $work case[incr ::case_count]]
     file mkdir $folder
-    foreach name {hand.txt op.log loop.log noise.log tanh.log} {
+    foreach name {hand.txt op.txt loop.txt noise.txt tanh.txt} {
         set text [read_text [file join $cases $name]]
         if {$name eq $file} {
             set text [regsub -line -- $pattern $text $replacement]
@@ -28,7 +28,7 @@ proc fixture {{file {}} {pattern {}} {replacement {}}} {
     }
     set arguments [list -corner tt -hand [file join $folder hand.txt]]
     foreach bench {op loop noise tanh} {
-        lappend arguments $bench=[file join $folder $bench.log]
+        lappend arguments $bench=[file join $folder $bench.txt]
     }
     return $arguments
 }
@@ -45,15 +45,15 @@ test hand-fixture-pass {the fixture figures agree} -body {
 } -match glob -result {0 *every figure within 30 % at tt*}
 
 test hand-bench-high {a bench figure 31 % over the hand figure fails} -body {
-    run_compare [fixture op.log {^idd_ua = .*$} {idd_ua = 8.1875}]
+    run_compare [fixture op.txt {^idd_ua = .*$} {idd_ua = 8.1875}]
 } -match glob -result {1 *op.idd_ua*+31.0 %  miss*}
 
 test hand-bench-low {a bench figure 31 % under the hand figure fails} -body {
-    run_compare [fixture tanh.log {^gm_us = .*$} {gm_us = 66.6954}]
+    run_compare [fixture tanh.txt {^gm_us = .*$} {gm_us = 66.6954}]
 } -match glob -result {1 *tanh.gm_us*-31.0 %  miss*}
 
 test hand-bench-inside {a bench figure 29 % off passes} -body {
-    run_compare [fixture noise.log {^vn_uv = .*$} {vn_uv = 75.828}]
+    run_compare [fixture noise.txt {^vn_uv = .*$} {vn_uv = 75.828}]
 } -match glob -result {0 *noise.vn_uv*-29.0 %  ok*}
 
 test hand-hand-high {a hand figure 31 % over the bench figure fails} -body {
@@ -61,19 +61,19 @@ test hand-hand-high {a hand figure 31 % over the bench figure fails} -body {
 } -match glob -result {1 *loop.ugf_mhz*miss*}
 
 test hand-gain-volts {gains are compared in volts: 2.4 dB is past 30 %} -body {
-    run_compare [fixture loop.log {^gain_db = .*$} {gain_db = 55.01}]
+    run_compare [fixture loop.txt {^gain_db = .*$} {gain_db = 55.01}]
 } -match glob -result {1 *loop.gain_db*+31.8 %  miss*}
 
 test hand-last-print {the last print of a figure counts, not the measure line} -body {
-    run_compare [fixture loop.log {^gain_db +=  .*$} {gain_db             =  9.0}]
+    run_compare [fixture loop.txt {^gain_db +=  .*$} {gain_db             =  9.0}]
 } -match glob -result {0 *every figure*}
 
 test hand-tanh-point {the tanh fit is judged against tanh(1)} -body {
-    run_compare [fixture tanh.log {^at_2vt = .*$} {at_2vt = 0.5}]
+    run_compare [fixture tanh.txt {^at_2vt = .*$} {at_2vt = 0.5}]
 } -match glob -result {1 *tanh.at_2vt*0.7616*-34.3 %  miss*}
 
 test hand-missing-bench-figure {a figure missing from a bench log fails} -body {
-    run_compare [fixture noise.log {^vn_uv = .*$} {}]
+    run_compare [fixture noise.txt {^vn_uv = .*$} {}]
 } -match glob -result {1 *bench noise*has no figure vn_uv*}
 
 test hand-missing-hand-figure {a figure missing from the hand figures fails} -body {
@@ -81,17 +81,17 @@ test hand-missing-hand-figure {a figure missing from the hand figures fails} -bo
 } -match glob -result {1 *hand figures*has no figure gm_us*}
 
 test hand-garbled {a value that is not a number fails} -body {
-    run_compare [fixture op.log {^idd_ua = .*$} {idd_ua = 6.25e+0x}]
+    run_compare [fixture op.txt {^idd_ua = .*$} {idd_ua = 6.25e+0x}]
 } -match glob -result {1 *idd_ua is '6.25e+0x', not a number*}
 
 test hand-nan {nan fails} -body {
-    run_compare [fixture loop.log {^pm_deg = .*$} {pm_deg = nan}]
+    run_compare [fixture loop.txt {^pm_deg = .*$} {pm_deg = nan}]
 } -match glob -result {1 *pm_deg is 'nan', not a number*}
 
 test hand-missing-log {a run log that can't be read fails} -body {
     set arguments [fixture]
-    run_compare [lreplace $arguments end end tanh=[file join $work no_such.log]]
-} -match glob -result {1 *can't read*no_such.log*}
+    run_compare [lreplace $arguments end end tanh=[file join $work no_such.txt]]
+} -match glob -result {1 *can't read*no_such.txt*}
 
 test hand-missing-bench {a bench with no log given fails} -body {
     run_compare [lrange [fixture] 0 end-1]
