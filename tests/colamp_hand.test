@@ -88,6 +88,10 @@ test hand-nan {nan fails} -body {
     run_compare [fixture loop.txt {^pm_deg = .*$} {pm_deg = nan}]
 } -match glob -result {1 *pm_deg is 'nan', not a number*}
 
+test hand-inf {inf fails} -body {
+    run_compare [fixture noise.txt {^vn_uv = .*$} {vn_uv = inf}]
+} -match glob -result {1 *vn_uv is 'inf', not a number*}
+
 test hand-missing-log {a run log that can't be read fails} -body {
     set arguments [fixture]
     run_compare [lreplace $arguments end end tanh=[file join $work no_such.txt]]
@@ -126,10 +130,15 @@ test sizing-bad-side {-side with a non-number fails and names the option} -body 
     list [catch {exec tclsh $sizing -side two} output] $output
 } -match glob -result {1 *-side takes a device count, not 'two'*}
 
+test sizing-no-kit {a kit that can't be read fails} -body {
+    list [catch {exec env PDK_ROOT=[file join $work nokit] tclsh $sizing} output] $output
+} -match glob -result {1 {sizing: can't read *nokit/ihp-sg13g2/*}}
+
 test sizing-bad-limits {a corner without vdd fails} -body {
     set copy [file join $work sizing_copy]
-    file mkdir [file join $copy blocks colamp] [file join $copy signoff]
+    file mkdir [file join $copy blocks colamp] [file join $copy signoff] [file join $copy tcl]
     file copy -force $sizing [file join $copy blocks colamp sizing.tcl]
+    file copy -force [file join $root tcl script.tcl] [file join $copy tcl script.tcl]
     set limits [read_text [file join $root signoff colamp.limits.toml]]
     write_text [file join $copy signoff colamp.limits.toml] [regsub -line {^vdd = 1.08$} $limits {}]
     list [catch {exec tclsh [file join $copy blocks colamp sizing.tcl]} output] [lindex [split $output \n] end]

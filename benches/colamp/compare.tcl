@@ -1,3 +1,5 @@
+source [file join [file dirname [info script]] .. .. tcl script.tcl]
+
 set tolerance 0.30
 
 # hand figure, bench, bench figure; gains in dB are compared as ratios of volts
@@ -13,24 +15,11 @@ set pairs {
 # the tanh fit at dV = 2 V_T against tanh(1)
 set analytic [list tanh at_2vt [expr {tanh(1.0)}]]
 
-proc fail {message} {
-    puts "compare: $message"
-    exit 1
-}
-
-proc read_lines {path} {
-    if {[catch {open $path} handle]} {
-        fail "can't read $path"
-    }
-    set text [read $handle]
-    close $handle
-    return [split $text \n]
-}
 
 # NAME = NUMBER lines; the last one of a name counts, as ngspice prints a measure twice.
 proc read_figures {path pattern} {
     set figures {}
-    foreach line [read_lines $path] {
+    foreach line [split [read_file $path] \n] {
         if {[regexp "^${pattern}\\s*=\\s*(.*?)\\s*$" $line -> name value]} {
             dict set figures $name $value
         }
@@ -43,8 +32,7 @@ proc figure {figures name where} {
         fail "$where has no figure $name"
     }
     set value [dict get $figures $name]
-    # Tcl's own test takes nan and inf as numbers
-    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+    if {![is_number $value]} {
         fail "$where: $name is '$value', not a number"
     }
     return $value

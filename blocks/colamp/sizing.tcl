@@ -1,4 +1,5 @@
 set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tcl script.tcl]
 
 # SIZES
 set sizes {
@@ -28,20 +29,6 @@ set eps_ox          [expr {3.9 * 8.854e-12}]
 set hbt_mismatch    0.1
 set boltzmann       1.380649e-23
 set charge          1.602176634e-19
-
-proc fail {message} {
-    puts stderr "sizing: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {[catch {open $path} handle]} {
-        fail "can't read $path"
-    }
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # Corners of the specification, read from the locked limits file.
 proc read_corners {path} {
@@ -73,34 +60,25 @@ proc read_corners {path} {
                 fail "a corner of $path has no $key"
             }
         }
-        set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-        if {![regexp $number [dict get $corner vdd]] || ![regexp $number [dict get $corner temp]]} {
+        if {![is_number [dict get $corner vdd]] || ![is_number [dict get $corner temp]]} {
             fail "corner [dict get $corner name] of $path has a vdd or temp that is not a number"
         }
     }
     return $corners
 }
 
-# One parameter of a kit library section, such as vbic_is of hbt_wcs.
-proc kit_param {path section name} {
-    set inside 0
-    foreach line [split [read_file $path] \n] {
-        if {[regexp -nocase "^\\.lib\\s+$section\\s*$" [string trim $line]]} { set inside 1; continue }
-        if {$inside && [regexp -nocase {^\.endl} [string trim $line]]} { break }
-        if {$inside && [regexp -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)" [string trim $line] -> value]} {
+# One .param of a kit library, within the section given (such as hbt_wcs) or anywhere.
+proc kit_param {text name {section {}}} {
+    set inside [expr {$section eq {}}]
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$section ne {} && [regexp -nocase "^\\.lib\\s+$section\\s*$" $line]} { set inside 1; continue }
+        if {$section ne {} && $inside && [regexp -nocase {^\.endl} $line]} { break }
+        if {$inside && [regexp -nocase "^\\.param\\s+$name\\s*=\\s*(\\S+)" $line -> value]} {
             return $value
         }
     }
-    fail "no $name in section $section of $path"
-}
-
-proc kit_mismatch {path name} {
-    foreach line [split [read_file $path] \n] {
-        if {[regexp "^\\.param\\s+$name\\s*=\\s*(\\S+)" [string trim $line] -> value]} {
-            return $value
-        }
-    }
-    fail "no $name in $path"
+    fail "no $name in the kit's [expr {$section eq {} ? {mismatch library} : "section $section"}]"
 }
 
 # HBT
@@ -272,8 +250,10 @@ if {![info exists env(PDK_ROOT)]} {
     set env(PDK_ROOT) /opt/pdk
 }
 set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-set pmos_avt   [kit_mismatch [file join $models sg13g2_moslv_mismatch.lib] sg13g2_lv_pmos_delvto_mm]
-set pmos_abeta [kit_mismatch [file join $models sg13g2_moslv_mismatch.lib] sg13g2_lv_pmos_factuo_mm]
+set mismatch [read_file [file join $models sg13g2_moslv_mismatch.lib]]
+set pmos_avt   [kit_param $mismatch sg13g2_lv_pmos_delvto_mm]
+set pmos_abeta [kit_param $mismatch sg13g2_lv_pmos_factuo_mm]
+set hbt_corners [read_file [file join $models cornerHBT.lib]]
 
 set limits [file join $root signoff colamp.limits.toml]
 set misses {}
@@ -281,10 +261,8 @@ foreach corner [read_corners $limits] {
     set name [dict get $corner name]
     set hbt typ
     if {[dict exists $corner hbt]} { set hbt [dict get $corner hbt] }
-    set section hbt_$hbt
-    set library [file join $models cornerHBT.lib]
-    set is_factor [kit_param $library $section vbic_is]
-    set ibei_factor [kit_param $library $section vbic_ibei]
+    set is_factor [kit_param $hbt_corners vbic_is hbt_$hbt]
+    set ibei_factor [kit_param $hbt_corners vbic_ibei hbt_$hbt]
     set result [figures $corner $sizes $is_factor $ibei_factor]
     dict for {figure value} $result {
         puts [format "%s.%s = %.4g" $name $figure $value]
