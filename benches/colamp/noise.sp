@@ -10,11 +10,35 @@ ac dec 20 1 10
 meas ac gain_1hz find vm(out) at=1
 set gain = "$&gain_1hz"
 noise v(out) vin dec 40 1 100meg
-* onoise_total and inoise_total are rms volts, not squared
-let vn_uv = onoise_total/$gain*1e6
-let vn_open_uv = inoise_total*1e6
-print vn_uv vn_open_uv
 setplot previous
+* The spectra are integrated here, each step as a power law. ngspice's inoise_total divides
+* by the gain at one end of each step, which overstates a flat input density by about 8 %
+* above the follower's crossover at 40 points a decade.
+let output_total = 0
+let input_total = 0
+let index = 0
+while index < length(frequency) - 1
+  let ratio = frequency[index + 1]/frequency[index]
+  let output_step = v(onoise_spectrum)[index]^2*frequency[index]
+  let output_slope = 2*ln(v(onoise_spectrum)[index + 1]/v(onoise_spectrum)[index])/ln(ratio) + 1
+  let input_step = v(inoise_spectrum)[index]^2*frequency[index]
+  let input_slope = 2*ln(v(inoise_spectrum)[index + 1]/v(inoise_spectrum)[index])/ln(ratio) + 1
+  * A density falling as 1/f integrates to a logarithm
+  if abs(output_slope) < 1e-6
+    let output_total = output_total + output_step*ln(ratio)
+  else
+    let output_total = output_total + output_step*(ratio^output_slope - 1)/output_slope
+  end
+  if abs(input_slope) < 1e-6
+    let input_total = input_total + input_step*ln(ratio)
+  else
+    let input_total = input_total + input_step*(ratio^input_slope - 1)/input_slope
+  end
+  let index = index + 1
+end
+let vn_uv = sqrt(output_total)/$gain*1e6
+let vn_open_uv = sqrt(input_total)*1e6
+print vn_uv vn_open_uv
 * Flicker corner: the last falling crossing, below 1 MHz, of the input density through
 * sqrt(2) times its least value there, where the 1/f part equals the white floor.
 let density = v(inoise_spectrum)

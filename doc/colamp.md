@@ -33,7 +33,7 @@ We chose the sizes as follows.
 
 ## Hand figures against the benches
 
-The hand figures are those that `tclsh blocks/colamp/sizing.tcl` prints. The bench figures come from `signoff run signoff/colamp.toml` (signoff 1.6c) on the schematic, run on 2026-12-23 on the commit that added this file. I_b and G_m are not rows; they are printed by the same run's `tanh` bench (the asymptotes of the fit, and the slope at the origin).
+The hand figures are those that `tclsh blocks/colamp/sizing.tcl` prints. The bench figures come from `signoff run signoff/colamp.toml` (signoff 1.6c) on the schematic, run on 2026-12-23 on the commit that last changed the benches or the schematic. I_b and G_m are not rows; they are printed by the same run's `tanh` bench (the asymptotes of the fit, and the slope at the origin).
 
 | Figure | tt hand | tt bench | ss hand | ss bench | ff hand | ff bench | Limit |
 |---|---|---|---|---|---|---|---|
@@ -51,6 +51,8 @@ The offset figures are over 30 mismatch samples at each corner. The hand sigma c
 
 `tests/colamp_hand.test` (hand-schematic-tt) repeats the typical column on every `make test`, and fails when a pair of figures differs by more than 30 %, or when a figure is missing or not a number.
 
+The benches' own arithmetic is tested on an ideal stand-in for the amplifier (`tests/cases/colamp_ideal.spice`, `tests/colamp_benches.test`), whose figures are known by calculation: a two-pole loop, a diode noise source with a 10 kHz flicker corner, a tanh output stage, and a fixed supply draw and supply coupling. Every figure of `op`, `loop`, `noise`, `psrr`, `cmrr` and `tanh` lies within 2 % of its calculated value there, and the slew bench is run with the slower edge rising and then falling.
+
 The stretch rows, from the same run:
 
 | Row | tt | ss | ff | Limit |
@@ -60,11 +62,11 @@ The stretch rows, from the same run:
 | slew rate, slower edge (V/us) | 3.13 | 3.00 | 3.12 | at least 2 |
 | 1/f corner (kHz) | 6.27 | 5.97 | 6.72 | at most 100 |
 | tanh fit, largest error (% of I_b) | 3.51 | 3.42 | 3.97 | at most 10 |
-| transient noise ratio | 1.04 | 0.987 | 0.995 | 0.8 to 1.25 |
+| transient noise ratio | 0.941 | 1.01 | 0.985 | 0.8 to 1.25 |
 
 The slew rate is measured on 200 mV steps between 0.8 and 1.0 V, which are too small to slew the whole way, so it stays under I_b/C_L = 5 V/us. The falling edge is the slower one. The tanh fit lies within 4 % of I_b tanh(dV/2V_T) and is 4.4 % under tanh(1) at dV = 2 V_T at tt (0.728 against 0.762). The transient noise case drives the follower with a `trnoise` source in series with `inp`. Its white and 1/f levels come from a fit of white + K/f to the `.noise` input density from 667 Hz to 60 kHz, and the deck compares the rms in a 2 to 20 kHz band (two poles at each edge, 10 ms after 0.5 ms of settling) with the `.noise` integral through the same filter. The source's scaling was checked against an RC filter and a band-pass of known noise bandwidth (scratch decks, not committed). `trnoise` does not repeat from a seed, so the ratio moves from run to run, by 3.3 % (one sigma) over 42 runs at tt while the bench was written.
 
-The open-loop input noise integrated to 100 MHz (`noise.vn_open_uv`, not a row) is 342, 411 and 264 uV.
+The open-loop input noise integrated to 100 MHz (`noise.vn_open_uv`, not a row) is 331, 398 and 256 uV. The bench integrates both noise spectra itself, each step as a power law, because ngspice's `inoise_total` read 4 % high in rms on a flat input density (the stand-in test below).
 
 ## Gain at the slow corner
 
@@ -96,7 +98,7 @@ At ss both variants run below the validated Vbe, by 73 mV with four a side and b
 
 ## Two devices a side
 
-`make colamp-side2` writes the variant's schematic with `sizing.tcl -side 2` (the same tail, so 1.25 uA a device) and runs the `op`, `offset` and `noise` benches on it at tt, ss and ff, 30 samples a corner. The figures are from that run on 2026-12-23, on the commit that added this file.
+`make colamp-side2` writes the variant's schematic with `sizing.tcl -side 2` (the same tail, so 1.25 uA a device) and runs the `op`, `offset` and `noise` benches on it at tt, ss and ff, 30 samples a corner. The figures are from that run on 2026-12-23, on the commit that last changed the benches or the schematic.
 
 | Figure | Corner | 4 a side | 2 a side | 2 a side, hand |
 |---|---|---|---|---|
