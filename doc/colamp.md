@@ -118,6 +118,6 @@ The offset scales with one over the square root of the device count, as the kit'
 
 - Run: every bench of `signoff/colamp.toml` on the schematic at tt, ss and ff, the offset rows with 30 samples at each corner; the variant run above; the sizing script.
 - Not run: anything after extraction, because there is no layout yet. The wiring capacitance on the mirror node will lower the mirror pole and the phase margin.
-- Not run: the corner crossings (sf, fs and the mixed temperature and supply points), which stay in `signoff/pending` as `unbuilt:crossings`.
+- Not run as a set: the corner crossings (sf, fs and the mixed temperature and supply points), which stay in `signoff/pending` as `unbuilt:crossings`. Two crossings were probed with `signoff sim signoff/colamp.toml op loop --schematic` and `--at` on 2026-12-23. At ss, -40 C and 1.08 V the supply current was 5.72 uA, the gain 48.0 dB, the crossover 11.3 MHz and the margin 68.5 deg, so the tail does not collapse there. At ff, 85 C and 1.08 V they were 6.55 uA, 45.9 dB, 8.79 MHz and 69.0 deg.
 - Not run: the faults of the amplifier, which need its layout.
 - The hand model takes the pmos slope factor (1.35) and its Early voltage per um of L (8.5 V/um) as fixed values, the latter read off the diode-connected device of this design in the kit model. Its beta comes from the VBIC card's ideal and non-ideal base currents, without self-heating, and runs higher than the model's (358 against about 280 at ss).
