@@ -8,12 +8,6 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 set work [file normalize [makeDirectory colamp_benches_work]]
 set standin [file join $root tests cases colamp_ideal.spice]
 
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # Runs benches on a netlist and returns BENCH.NAME -> value from the run logs.
 proc run_benches {netlist out benches} {
     global root work

@@ -8,12 +8,6 @@ set sizing [file join $root blocks colamp sizing.tcl]
 set cases [file join $root tests cases colamp_hand]
 set work [file normalize [makeDirectory colamp_hand_work]]
 
-proc write_text {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
 # A copy of the fixtures with one line of one file replaced; returns the compare arguments.
 proc fixture {{file {}} {pattern {}} {replacement {}}} {
     global cases work

@@ -6,3 +6,9 @@ proc read_text {path} {
     close $handle
     return $text
 }
+
+proc write_text {path text} {
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+}

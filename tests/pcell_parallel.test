@@ -176,14 +176,10 @@ test pcell-install-keeps-first {a call that finds the pair already installed lea
     set private [file join $build other]
     file mkdir $private
     foreach {file text} {stub_e.gds first stub_e.info first} {
-        set handle [open [file join $devices $file] w]
-        puts -nonewline $handle $text
-        close $handle
+        write_text [file join $devices $file] $text
     }
     foreach {file text} {stub_e.gds second stub_e.info second} {
-        set handle [open [file join $private $file] w]
-        puts -nonewline $handle $text
-        close $handle
+        write_text [file join $private $file] $text
     }
     hop::device::install $private $devices stub_e
     list [read_text [file join $devices stub_e.gds]] [file exists [file join $devices stub_e.lock]]

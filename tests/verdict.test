@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [info script]] lib.tcl]
 
 set verdict [file normalize [file join [file dirname [info script]] .. .ci verdict]]
 set work [makeDirectory verdict_work]
@@ -7,9 +8,7 @@ set work [makeDirectory verdict_work]
 proc run_verdict {lines status} {
     global verdict work
     set log [file join $work run.log]
-    set handle [open $log w]
-    puts -nonewline $handle [join $lines \n]
-    close $handle
+    write_text $log [join $lines \n]
     return [list [catch {exec bash $verdict $log $status} output] $output]
 }
 
