@@ -10,7 +10,7 @@ set standin [file join $root tests cases colamp_ideal.spice]
 
 # Runs benches on a netlist and returns BENCH.NAME -> value from the run logs.
 proc run_benches {netlist out benches} {
-    global root work
+    global root
     set command [list signoff sim signoff/colamp.toml {*}$benches -D schematic=$netlist \
         --schematic --corner tt --samples 0 --out $out]
     catch {exec sh -c "cd '$root' && [join $command] >'$out.log' 2>&1"}
@@ -58,15 +58,23 @@ set pole [expr {1 / (2 * $pi * 1e3 * 3.1831e-12)}]
 set common 1e-3                               ;# common-mode over differential transconductance
 set loop_factor [expr {1 - $common / 2}]
 
-# Forward gain from the first stage's input to out, and the loop gain of the follower
+# Load at out, forward gain from the first stage's input to out, the loop gain of the
+# follower, and a forward gain closed by that loop
+proc load_impedance {f} {
+    global r_out c_load pi
+    c_div [list $r_out 0] [list 1 [expr {2 * $pi * $f * $r_out * $c_load}]]
+}
 proc forward {f} {
-    global gm r_out c_load pole pi
-    set z [c_div [list $r_out 0] [list 1 [expr {2 * $pi * $f * $r_out * $c_load}]]]
-    c_div [c_mul [list $gm 0] $z] [list 1 [expr {$f / $pole}]]
+    global gm pole
+    c_div [c_mul [list $gm 0] [load_impedance $f]] [list 1 [expr {$f / $pole}]]
 }
 proc loop {f} {
     global loop_factor
     c_mul [list $loop_factor 0] [forward $f]
+}
+proc closed {numerator f} {
+    set t [loop $f]
+    c_div $numerator [list [expr {1 + [lindex $t 0]}] [lindex $t 1]]
 }
 
 set gain_db [expr {20 * log10([c_abs [loop 1]])}]
@@ -78,9 +86,7 @@ for {set step 0} {$step < 100} {incr step} {
 set ugf $f
 set pm [expr {180 + [c_deg [loop $ugf]]}]
 
-set t_khz [loop 1e3]
-set z_khz [c_div [list $r_out 0] [list 1 [expr {2 * $pi * 1e3 * $r_out * $c_load}]]]
-set supply [c_div [c_mul [list 100e-9 0] $z_khz] [list [expr {1 + [lindex $t_khz 0]}] [lindex $t_khz 1]]]
+set supply [closed [c_mul [list 100e-9 0] [load_impedance 1e3]] 1e3]
 set psrr_db [expr {-20 * log10([c_abs $supply])}]
 set cmrr_db [expr {20 * log10((1 + $common / 2) / $common)}]
 
@@ -97,13 +103,10 @@ for {set index 0} {$index < $points} {incr index} {
     set f1 [expr {pow(10, 8.0 * $index / $points)}]
     set f2 [expr {pow(10, 8.0 * ($index + 1) / $points)}]
     set f [expr {sqrt($f1 * $f2)}]
-    set g [forward $f]
-    set h [c_div $g [list [expr {1 + $loop_factor * [lindex $g 0]}] [expr {$loop_factor * [lindex $g 1]}]]]
+    set h [closed [forward $f] $f]
     set closed_total [expr {$closed_total + [c_abs $h] ** 2 * $white * (1 + $corner / $f) * ($f2 - $f1)}]
 }
-set g1 [forward 1]
-set gain_1hz [c_abs [c_div [c_mul [list [expr {1 + $common / 2}] 0] $g1] \
-    [list [expr {1 + $loop_factor * [lindex $g1 0]}] [expr {$loop_factor * [lindex $g1 1]}]]]]
+set gain_1hz [c_abs [closed [c_mul [list [expr {1 + $common / 2}] 0] [forward 1]] 1]]
 set vn_uv [expr {sqrt($closed_total) / $gain_1hz * 1e6}]
 set vn_open_uv [expr {sqrt($open_total) * 1e6}]
 # The bench's corner: where the density squared is twice its least value below 1 MHz

@@ -15,7 +15,6 @@ set pairs {
 # the tanh fit at dV = 2 V_T against tanh(1)
 set analytic [list tanh at_2vt [expr {tanh(1.0)}]]
 
-
 # NAME = NUMBER lines; the last one of a name counts, as ngspice prints a measure twice.
 proc read_figures {path pattern} {
     set figures {}
@@ -62,12 +61,12 @@ dict for {bench path} $logs {
     dict set benches $bench [read_figures $path {(\w+)}]
 }
 
-proc bench_figures {bench} {
-    global benches
+proc bench_figure {bench name} {
+    global benches logs
     if {![dict exists $benches $bench]} {
         fail "no run log was given for bench $bench"
     }
-    return [dict get $benches $bench]
+    figure [dict get $benches $bench] $name "bench $bench ([dict get $logs $bench])"
 }
 
 set misses 0
@@ -87,7 +86,7 @@ proc judge {label expected measured} {
 
 foreach {hand_name bench bench_name} $pairs {
     set expected [figure $hand $hand_name "the $corner hand figures of $hand_path"]
-    set measured [figure [bench_figures $bench] $bench_name "bench $bench ([dict get $logs $bench])"]
+    set measured [bench_figure $bench $bench_name]
     if {[string match *_db $hand_name]} {
         set expected [expr {pow(10, $expected / 20.0)}]
         set measured [expr {pow(10, $measured / 20.0)}]
@@ -95,7 +94,7 @@ foreach {hand_name bench bench_name} $pairs {
     judge $bench.$bench_name $expected $measured
 }
 lassign $analytic bench bench_name expected
-judge $bench.$bench_name $expected [figure [bench_figures $bench] $bench_name "bench $bench ([dict get $logs $bench])"]
+judge $bench.$bench_name $expected [bench_figure $bench $bench_name]
 
 if {$misses} {
     puts "compare: $misses of [expr {[llength $pairs] / 3 + 1}] figures outside [expr {round($tolerance * 100)}] %"

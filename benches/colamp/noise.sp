@@ -11,9 +11,9 @@ meas ac gain_1hz find vm(out) at=1
 set gain = "$&gain_1hz"
 noise v(out) vin dec 40 1 100meg
 setplot previous
-* The spectra are integrated here, each step as a power law. ngspice's inoise_total divides
-* by the gain at one end of each step, which overstates a flat input density by about 8 %
-* above the follower's crossover at 40 points a decade.
+* The spectra are integrated here, each step as a power law. On a flat input density at 40
+* points a decade, ngspice's inoise_total read about 8 % high in power (the ideal stand-in of
+* tests/colamp_benches.test).
 let output_total = 0
 let input_total = 0
 let index = 0

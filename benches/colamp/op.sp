@@ -7,7 +7,7 @@ cl out 0 1p
 
 .control
 op
-let iref_ua = 1.25
+let iref_ua = @iref[dc]*1e6
 let idd_ua = -i(vdd)*1e6 + iref_ua
 let out_v = v(out)
 let tail_v = v(xdut.tail)
