@@ -3,7 +3,7 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PACKAGE := $(wildcard tcl/hoptile/*.tcl) klayout/pcell.py tcl/run.tcl
 
-PRIMS := pair_npn
+PRIMS := pair_npn mirror_pmos mirror_nmos
 
 .PHONY: all prims colamp colamp-side2 test clean
 all: prims colamp
@@ -13,8 +13,8 @@ prims: build/lvs/prims.spice $(PRIMS:%=build/gds/%.gds)
 colamp: build/lvs/colamp.spice
 
 # CELLS
-build/gds/pair_npn.gds build/spice/pair_npn.spice &: blocks/colamp/pair_npn.tcl $(PACKAGE)
-	mkdir -p build && HOPTILE_RUN=$< $(MAGIC) tcl/run.tcl </dev/null >build/pair_npn.log 2>&1 || { tail -20 build/pair_npn.log; exit 1; }
+build/gds/%.gds build/spice/%.spice &: blocks/colamp/%.tcl $(PACKAGE)
+	mkdir -p build && HOPTILE_RUN=$< $(MAGIC) tcl/run.tcl </dev/null >build/$*.log 2>&1 || { tail -20 build/$*.log; exit 1; }
 
 # LVS NETLISTS
 build/lvs/prims.spice: $(PRIMS:%=build/spice/%.spice)

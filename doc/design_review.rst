@@ -87,13 +87,13 @@ S1 and S3 to S5 concern parts that are not built yet, so each stands in the reas
    * - R15
      - A 1:1 mirror with one device a side has no common-centroid arrangement.
      - minor
-     - Under ``-centroid`` each unit is split into two devices of half width.
-     - to be covered with the hop::mirror tests
+     - Under ``-centroid`` each unit is split into two devices of half width. The upper row is the lower one reversed, so each side is point-symmetric about the middle of the array and the two halves of a unit stand in different rows.
+     - tests/hoptile.test: mirror-centroid-one-to-one, mirror-centroid-two-to-three, mirror-centroid-three-to-two, mirror-centroid-row-limit; the cells mirror_pmos (1:1) and mirror_nmos (1:4) through drc, lvs and pex in signoff/prims.toml
    * - R16
      - KLayout names a static copy after its PCell (``nmos``), so two sizes of one model overwrite each other in Magic.
      - minor
      - ``pcell.py`` names the static cell after the variant, as it names the GDS file.
-     - tests/hoptile.test: device-variants-one-layout
+     - tests/hoptile.test: device-variants-one-layout; mirror_pmos holds two sizes of sg13_lv_pmos (units of 40 um in four fingers and dummies of one 10 um finger), which pass lvs in signoff/prims.toml
    * - R17
      - The kit's SG13_dev library writes a fixed-name file (``bondpad_code_pre.py``) into the temporary folder while KLayout loads it, and deletes it afterwards. Helper calls that start together, as in ``make -j``, a fault run or a second build on the machine, fail with "library SG13_dev not found".
      - serious

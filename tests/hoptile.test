@@ -188,6 +188,163 @@ test guardring-duplicate-net {a second ntap ring on a net that is already a port
     list [catch {hop::guardring -around pair_two_ntap -type ntap -closed} message] $message
 } -result {1 {hop::guardring: cell 'pair_two_ntap' already has a port 'vdd'; name the ring's net with -net}}
 
+# HOP::MIRROR OPTIONS
+test mirror-option-unknown {an unknown option is named, and nothing is written} -body {
+    error_and_views mbad1 {hop::mirror sg13_lv_pmos -name mbad1 -w 2 -l 1 -cascode}
+} -result {1 {hop::mirror: unknown option '-cascode'} 0}
+
+test mirror-option-missing-value {an option without its value is named} -body {
+    error_and_views mbad2 {hop::mirror sg13_lv_pmos -name mbad2 -w 2 -l 1 -ratio}
+} -result {1 {hop::mirror: option -ratio needs a value} 0}
+
+test mirror-option-ratio-zero-input {a ratio with no input unit is refused} -body {
+    error_and_views mbad3 {hop::mirror sg13_lv_nmos -name mbad3 -w 2 -l 1 -ratio 0:4}
+} -result {1 {hop::mirror: option -ratio '0:4' is not a ratio of two whole numbers above zero (a:b)} 0}
+
+test mirror-option-ratio-zero-output {a ratio with no output unit is refused} -body {
+    error_and_views mbad4 {hop::mirror sg13_lv_nmos -name mbad4 -w 2 -l 1 -ratio 4:0}
+} -result {1 {hop::mirror: option -ratio '4:0' is not a ratio of two whole numbers above zero (a:b)} 0}
+
+test mirror-option-ratio-fraction {a ratio of fractions is refused} -body {
+    error_and_views mbad5 {hop::mirror sg13_lv_nmos -name mbad5 -w 2 -l 1 -ratio 1.5:2}
+} -result {1 {hop::mirror: option -ratio '1.5:2' is not a ratio of two whole numbers above zero (a:b)} 0}
+
+test mirror-option-ratio-word {a ratio that is not a number is refused} -body {
+    error_and_views mbad6 {hop::mirror sg13_lv_nmos -name mbad6 -w 2 -l 1 -ratio one:two}
+} -result {1 {hop::mirror: option -ratio 'one:two' is not a ratio of two whole numbers above zero (a:b)} 0}
+
+test mirror-option-centroid-row-full {a centroid ratio with 17 devices a row is refused} -body {
+    error_and_views mbad7 {hop::mirror sg13_lv_nmos -name mbad7 -w 2 -l 1 -ratio 1:16 -centroid}
+} -result {1 {hop::mirror: option -ratio '1:16' needs 17 devices a row under -centroid, more than the 16 that its two rows are drawn with} 0}
+
+test mirror-option-finger-below-minimum {a finger below the kit's 0.15 um is refused} -body {
+    error_and_views mbad8 {hop::mirror sg13_lv_nmos -name mbad8 -w 0.2 -l 1 -ng 2}
+} -result {1 {hop::mirror: option -w '0.2' gives 0.1 um a finger, below the kit's 0.15 um} 0}
+
+test mirror-option-centroid-half-below-minimum {a width whose halves fall below the kit's minimum is refused} -body {
+    error_and_views mbad9 {hop::mirror sg13_lv_pmos -name mbad9 -w 0.28 -l 1 -centroid}
+} -result {1 {hop::mirror: option -w '0.28' gives 0.14 um a finger under -centroid, below the kit's 0.15 um} 0}
+
+test mirror-option-centroid-half-off-grid {a half finger off the 10 nm grid is refused} -body {
+    error_and_views mbad10 {hop::mirror sg13_lv_pmos -name mbad10 -w 0.35 -l 1 -centroid}
+} -result {1 {hop::mirror: option -w '0.35' gives 0.175 um a finger under -centroid, which the kit's PCell draws without contacts unless it is a multiple of 10 nm} 0}
+
+test mirror-option-length-below-minimum {a length below the kit's 0.13 um is refused} -body {
+    error_and_views mbad11 {hop::mirror sg13_lv_pmos -name mbad11 -w 2 -l 0.12}
+} -result {1 {hop::mirror: option -l '0.12' is below the kit's 0.13 um} 0}
+
+test mirror-option-missing-width {the width is required} -body {
+    error_and_views mbad12 {hop::mirror sg13_lv_pmos -name mbad12 -l 1}
+} -result {1 {hop::mirror: option -w is required} 0}
+
+test mirror-option-missing-length {the length is required} -body {
+    error_and_views mbad13 {hop::mirror sg13_lv_pmos -name mbad13 -w 1}
+} -result {1 {hop::mirror: option -l is required} 0}
+
+test mirror-option-wrong-kit-model {a model that the PCell library does not have is named} -body {
+    error_and_views mbad14 {hop::mirror nokit -name mbad14 -w 2 -l 1}
+} -match glob -result {1 {hop::mirror: model 'nokit' is not a MOS device of the SG13_dev PCell library*} 0}
+
+test mirror-option-hbt-model {the HBT is refused} -body {
+    error_and_views mbad15 {hop::mirror npn13G2 -name mbad15 -w 2 -l 1}
+} -match glob -result {1 {hop::mirror: model 'npn13G2' is not a MOS device*} 0}
+
+test mirror-option-negative-dummies {a negative dummy count is refused} -body {
+    error_and_views mbad16 {hop::mirror sg13_lv_nmos -name mbad16 -w 2 -l 1 -dummies -1}
+} -result {1 {hop::mirror: option -dummies '-1' is not a whole number of 0 or more} 0}
+
+test mirror-option-zero-fingers {a finger count of zero is refused} -body {
+    error_and_views mbad17 {hop::mirror sg13_lv_nmos -name mbad17 -w 2 -l 1 -ng 0}
+} -result {1 {hop::mirror: option -ng '0' is not a whole number of 1 or more} 0}
+
+test mirror-option-error-default-name {a refused mirror without -name writes no mirror views} -body {
+    set before [llength [views_of mirror_*]]
+    set failed [catch {hop::mirror sg13_lv_pmos -w 2 -l 1 -ratio 2:0 -centroid} message]
+    list $failed [expr {[llength [views_of mirror_*]] - $before}]
+} -result {1 0}
+
+# MIRROR PLACEMENT
+test mirror-row-one-to-four {one input unit stands in the middle of four outputs} -body {
+    hop::mirror::row_pattern 1 4
+} -result {O O I O O}
+
+test mirror-row-two-to-three {two inputs spread among three outputs} -body {
+    hop::mirror::row_pattern 2 3
+} -result {O I O I O}
+
+test mirror-row-three-to-two {three inputs spread among two outputs} -body {
+    hop::mirror::row_pattern 3 2
+} -result {I O I O I}
+
+# Centroids of the input and output devices, and the count of each side in each row.
+proc mirror_centroids {cell} {
+    set sums [dict create]
+    foreach slot [dict get [hop::record test $cell] slots] {
+        set side [dict get $slot side]
+        if {$side eq "D"} continue
+        dict incr sums $side,count
+        dict incr sums $side,row[dict get $slot row]
+        foreach axis {x y} {
+            if {![dict exists $sums $side,$axis]} { dict set sums $side,$axis 0.0 }
+            dict set sums $side,$axis [expr {[dict get $sums $side,$axis] + [dict get $slot $axis]}]
+        }
+    }
+    set result {}
+    foreach side {I O} {
+        set count [dict get $sums $side,count]
+        lappend result $side [dict get $sums $side,row1] [dict get $sums $side,row2] \
+            [format %.3f [expr {[dict get $sums $side,x] / $count}]] \
+            [format %.3f [expr {[dict get $sums $side,y] / $count}]]
+    }
+    return $result
+}
+
+proc centroids_agree {centroids} {
+    lassign $centroids - - - input_x input_y - - - output_x output_y
+    return [expr {$input_x == $output_x && $input_y == $output_y}]
+}
+
+test mirror-centroid-one-to-one {a 1:1 mirror under -centroid has two halves a side, one in each row, about one centroid (R15)} -body {
+    hop::mirror sg13_lv_nmos -name mirror_cc11 -w 2 -l 1 -ratio 1:1 -centroid
+    set centroids [mirror_centroids mirror_cc11]
+    list [lmap index {1 2 6 7} {lindex $centroids $index}] [centroids_agree $centroids]
+} -result {{1 1 1 1} 1}
+
+test mirror-centroid-two-to-three {a 2:3 centroid mirror puts two input and three output halves in each row about one centroid} -body {
+    hop::mirror sg13_lv_nmos -name mirror_cc23 -w 2 -l 1 -ratio 2:3 -centroid -dummies 1
+    set centroids [mirror_centroids mirror_cc23]
+    list [lmap index {1 2 6 7} {lindex $centroids $index}] [centroids_agree $centroids]
+} -result {{2 2 3 3} 1}
+
+test mirror-centroid-three-to-two {a 3:2 centroid mirror puts three input and two output halves in each row about one centroid} -body {
+    hop::mirror sg13_lv_pmos -name mirror_cc32 -w 2 -l 1 -ratio 3:2 -centroid -dummies 1
+    set centroids [mirror_centroids mirror_cc32]
+    list [lmap index {1 2 6 7} {lindex $centroids $index}] [centroids_agree $centroids]
+} -result {{3 3 2 2} 1}
+
+test mirror-centroid-row-limit {a centroid ratio of 16 devices a row is drawn} -body {
+    hop::mirror sg13_lv_nmos -name mirror_cc88 -w 1 -l 0.5 -ratio 8:8 -centroid
+    lrange [mirror_centroids mirror_cc88] 1 2
+} -result {8 8}
+
+test mirror-interdigitated-not-centroid {without -centroid a 1:1 mirror is one row whose sides do not share a centroid} -body {
+    hop::mirror sg13_lv_nmos -name mirror_row11 -w 2 -l 1 -ratio 1:1
+    set slots [dict get [hop::record test mirror_row11] slots]
+    list [lsort -unique [lmap slot $slots {dict get $slot row}]] [lmap slot $slots {dict get $slot side}]
+} -result {1 {O I}}
+
+# MIRROR NETLIST
+test session-request-mirror-line {the request's mirror line, typed as given, leaves its views and the subcircuit written out in tests/cases} -body {
+    set cell [hop::mirror sg13_lv_pmos -w 2 -l 1 -ratio 1:1 -centroid -dummies 1]
+    list $cell [llength [views_of $cell]] \
+        [expr {[read_text [hop::build_dir spice $cell.spice]] eq [read_text [file join [file dirname [info script]] cases mirror_request.spice]]}]
+} -result {mirror_pmos_w2u_l1u_1to1_centroid 3 1}
+
+test netlist-mirror-row-expected {an interdigitated mirror's subcircuit equals the one written out in tests/cases} -body {
+    hop::mirror sg13_lv_nmos -name mirror_row23 -w 3 -l 1 -ng 2 -ratio 2:3 -dummies 1
+    read_text [hop::build_dir spice mirror_row23.spice]
+} -result [read_text [file join [file dirname [info script]] cases mirror_row23.spice]]
+
 # DEVICES
 test device-variants-one-layout {two variants of one model keep their own geometry in one layout} -body {
     set narrow [hop::device::generate sg13_lv_nmos {w 2 l 1 ng 1}]

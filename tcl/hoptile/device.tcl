@@ -28,6 +28,22 @@ proc hop::device::kind {model} {
     return [dict get [model_info $model] kind]
 }
 
+# MOS SIZES
+# A finger under 0.3 um must sit on the 10 nm grid, or the kit's PCell draws it without contacts.
+# GIVEN is the -w value as typed, WIDTH the width of the device drawn for it.
+proc hop::device::check_mos_size {command given width length fingers {context {}}} {
+    set finger [expr {$width / $fingers}]
+    if {$finger < 0.15 - 1e-9} {
+        hop::fail $command "option -w '$given' gives [format %.3g $finger] um a finger$context, below the kit's 0.15 um"
+    }
+    if {$finger < 0.3 && abs($finger * 100 - round($finger * 100)) > 1e-6} {
+        hop::fail $command "option -w '$given' gives [format %.4g $finger] um a finger$context, which the kit's PCell draws without contacts unless it is a multiple of 10 nm"
+    }
+    if {$length < 0.13 - 1e-9} {
+        hop::fail $command "option -l '$length' is below the kit's 0.13 um"
+    }
+}
+
 # 2 -> 2u, 0.5 -> 0p5u, so that a size can stand in a cell name
 proc hop::device::size_tag {value} {
     set text [string trimright [string trimright [format %.4f $value] 0] .]

@@ -47,13 +47,8 @@ proc hop::pair {model args} {
             hop::fail hop::pair "option $option is required for $model"
         }
     }
-    set finger [expr {[dict get $options -w] / [dict get $options -ng]}]
-    if {$finger < 0.15 - 1e-9} {
-        hop::fail hop::pair "option -w '[dict get $options -w]' gives [format %.3g $finger] um a finger, below the kit's 0.15 um"
-    }
-    if {[dict get $options -l] < 0.13 - 1e-9} {
-        hop::fail hop::pair "option -l '[dict get $options -l]' is below the kit's 0.13 um"
-    }
+    hop::device::check_mos_size hop::pair [dict get $options -w] [dict get $options -w] \
+        [dict get $options -l] [dict get $options -ng]
     set bulk_tap [expr {$kind eq "nmos" ? "ptap" : "ntap"}]
     if {$guard ni [list none $bulk_tap]} {
         hop::fail hop::pair "option -guard '$guard' does not tie the bulk of $model; use $bulk_tap"
@@ -308,13 +303,8 @@ proc hop::pair::draw_mos {model options} {
     set last_x [expr {[lindex $centres end] + $ax2 - $ax1}]
 
     foreach slot $row x $centres {
-        # GATE STRAP
-        for {set finger 0} {$finger < $fingers} {incr finger} {
-            set gx [expr {$x + $ax1 + 0.34 + $finger * $finger_pitch}]
-            hop::route::rect poly $gx [expr {$ay2 + 0.18}] [expr {$gx + $length}] [expr {$gate_y - 0.15}]
-        }
-        hop::route::rect poly [expr {$x + $ax1}] [expr {$gate_y - 0.15}] \
-            [expr {$x + $ax1 + 0.34 + ($fingers - 1) * $finger_pitch + $length}] [expr {$gate_y + 0.15}]
+        # GATE
+        hop::route::mos_gate $x $ax1 $ay2 $fingers $finger_pitch $length $gate_y
         set contact_x [expr {$x + $ax1 + 0.15}]
 
         # COLUMNS

@@ -54,6 +54,21 @@ proc hop::route::stack {from to x y} {
     }
 }
 
+# MOS GATE
+# Poly from each finger of a kit MOS device up to a bar above the Activ, which holds the poly
+# contact at the device's left edge. The device's own y maps to ORIGIN + SENSE * y, so a row
+# placed upside down (SENSE -1) is drawn by the same lines.
+proc hop::route::mos_gate {x ax1 ay2 fingers finger_pitch length gate_y {origin 0} {sense 1}} {
+    for {set finger 0} {$finger < $fingers} {incr finger} {
+        set gx [expr {$x + $ax1 + 0.34 + $finger * $finger_pitch}]
+        rect poly $gx [expr {$origin + $sense * ($ay2 + 0.18)}] \
+            [expr {$gx + $length}] [expr {$origin + $sense * ($gate_y - 0.15)}]
+    }
+    rect poly [expr {$x + $ax1}] [expr {$origin + $sense * ($gate_y - 0.15)}] \
+        [expr {$x + $ax1 + 0.34 + ($fingers - 1) * $finger_pitch + $length}] \
+        [expr {$origin + $sense * ($gate_y + 0.15)}]
+}
+
 # A port label on metal LEVEL over the box, numbered in port order.
 proc hop::route::label_port {name level index x1 y1 x2 y2} {
     box [fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2]

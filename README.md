@@ -6,6 +6,7 @@ hoptile is a Tcl package for Magic 8.3 that draws the analog parts of a retina t
 lappend auto_path /path/to/hoptile/tcl
 package require hoptile
 hop::pair npn13G2 -name qin -nx 4 -pattern ABBA -dummies 1 -guard ptap
+hop::mirror sg13_lv_pmos -w 2 -l 1 -ratio 1:1 -centroid -dummies 1
 hop::guardring -around qin -type ntap -closed
 ```
 
@@ -18,9 +19,10 @@ Each KLayout call of the helper runs with a temporary folder of its own under `b
 | Command | Draws |
 |---|---|
 | `hop::pair MODEL -name N ?-pattern P? ?-dummies D? ?-guard ptap\|ntap\|none?` | one row of devices in the order of `P` (letters A and B), `D` dummies at each end, and straps of equal length on Metal3 for each side. For npn13G2 (`-nx K` emitters a device) the emitters join on a Metal2 strap and the ports are `ca cb ba bb e vss`. For sg13_lv_nmos and sg13_lv_pmos (`-w`, `-l` in um and `-ng` fingers, `-w` being the total width) the ports are `da db ga gb s` and the bulk, `vss` or `vdd`. `-guard` puts a ring of the kit's ptap1 (npn13G2, nmos) or ntap1 (pmos, under one NWell with the row) around the row. |
+| `hop::mirror MODEL -w W -l L ?-ng N? ?-ratio a:b? ?-centroid? ?-dummies D? ?-name N?` | a current mirror of sg13_lv_nmos or sg13_lv_pmos with `a` input and `b` output units of `-w` by `-l` (`-ng` fingers), 1:1 unless given. The units are interdigitated in one row, or with `-centroid` split into two devices of half width and placed in two rows, the upper row being the lower one reversed, so each side is point-symmetric about the middle of the array. An even finger count is shared between the halves, and an odd one is kept in each half at half the finger width. The input drains join the gates on the `in` strap (Metal3), the output drains the `out` strap, and the gates of each row also meet on a Metal1 strap. Sources drop on Metal2 to a closed ring of the kit's ptap1 (nmos) or ntap1 (pmos, in one NWell), which ties them to the bulk. The ports are `in`, `out` and the ring's net `vss` or `vdd`. `D` dummies of one finger stand at each row end with every terminal on that net. Without `-name` the cell is named from the model, sizes and ratio (`mirror_pmos_w2u_l1u_1to1_centroid`). |
 | `hop::guardring -around CELL -type ptap\|ntap ?-closed? ?-net NET?` | a ring of the kit's ptap1 or ntap1 around a cell made in the same session, added to that cell, whose net (`vss` or `vdd` unless `-net` names another) becomes a port. An ntap ring keeps its NWell 1.21 um from every HBT's TRANS (npnG2.d). Without `-closed` the ring keeps a 2 um opening in the middle of its top side. |
 
-A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a model that the PCell library does not have) raises a Tcl error that names the option and its value, and no file is written.
+A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a finger narrower than the kit's 0.15 um or off the 10 nm grid below 0.3 um, a ratio with a zero or a term that is not a whole number, a `-centroid` ratio of more than 16 units a row, a model that the PCell library does not have) raises a Tcl error that names the option and its value, and no file is written.
 
 Dummies are whole devices with every terminal on the emitter or source strap, so they are off, and LVS drops them as shorted devices.
 
@@ -29,6 +31,10 @@ Dummies are whole devices with every terminal on the emitter or source strap, so
 | Cell | Script | Contents |
 |---|---|---|
 | `pair_npn` | `blocks/colamp/pair_npn.tcl` | the column amplifier's input pair: four npn13G2 (Nx=1) a side as ABBAABBA, one dummy at each end, a ptap ring tied to `vss` and a closed ntap ring tied to `vdd` |
+| `mirror_pmos` | `blocks/colamp/mirror_pmos.tcl` | the load mirror: 1:1 sg13_lv_pmos, W 80 um and L 2 um a side in fingers of 10 um, as two 40 um devices a side in common centroid, one dummy at each row end, ntap ring on `vdd` |
+| `mirror_nmos` | `blocks/colamp/mirror_nmos.tcl` | the tail mirror: 1:4 sg13_lv_nmos units of W 4 um and L 4 um, each as two 2 um devices in common centroid, one dummy at each row end, ptap ring on `vss` |
+
+The benches of `signoff/prims.toml` are in `benches/prims/`: the pair's base-emitter difference (`pair`) and the ratio error of each mirror (`mirror`, `tail`), each over 30 mismatch samples at tt, ss and ff. `benches/prims/matching.tcl -corner C -netlist SPICE -runs FOLDER/spec` compares their sample sigma with the kit's mismatch model within 30 %, and `make test` runs it at tt on the schematic. `doc/prims.md` holds the figures.
 
 ## Column amplifier
 
