@@ -20,3 +20,11 @@ proc read_file {path} {
 proc is_number {value} {
     regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value
 }
+
+# A whole-number option value of at least LEAST.
+proc count_value {option value least} {
+    if {![string is integer -strict $value] || $value < $least} {
+        fail "$option takes a whole number of $least or more, not '$value'"
+    }
+    return $value
+}

@@ -122,7 +122,7 @@ test sizing-schematic-current {colamp.spice is the schematic that sizing.tcl wri
 
 test sizing-bad-side {-side with a non-number fails and names the option} -body {
     list [catch {exec tclsh $sizing -side two} output] $output
-} -match glob -result {1 *-side takes a device count, not 'two'*}
+} -match glob -result {1 *-side takes a whole number of 1 or more, not 'two'*}
 
 test sizing-no-kit {a kit that can't be read fails} -body {
     list [catch {exec env PDK_ROOT=[file join $work nokit] tclsh $sizing} output] $output

@@ -164,6 +164,10 @@ test matching-fewer-samples {29 samples where 30 are expected fails} -body {
     run_matching [fixture {drop mirror 17}]
 } -match glob -result {1 {*bench mirror has 29 sample runs at tt in *, 30 expected*}}
 
+test matching-garbled-samples {a sample count that is not a number fails} -body {
+    run_matching [concat [fixture] {-samples thirty}]
+} -match glob -result {1 {*-samples takes a whole number of 2 or more, not 'thirty'*}}
+
 test matching-no-pair {a netlist without pair_npn fails} -body {
     run_matching [fixture {netlist {pair_npn} {pair_npn_old}}]
 } -match glob -result {1 {*netlist.spice has no subcircuit pair_npn*}}

@@ -325,12 +325,7 @@ while {[llength $arguments]} {
         -corner  { set corner $value }
         -netlist { set netlist $value }
         -runs    { set runs $value }
-        -samples {
-            if {![string is integer -strict $value] || $value < 2} {
-                fail "-samples takes a count of 2 or more, not '$value'"
-            }
-            set samples $value
-        }
+        -samples { set samples [count_value -samples $value 2] }
         default { fail "unknown option '$argument'" }
     }
 }

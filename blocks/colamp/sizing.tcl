@@ -230,12 +230,7 @@ set side_option {}
 foreach {option value} $argv {
     switch -- $option {
         -spice { set spice $value }
-        -side {
-            if {![string is integer -strict $value] || $value < 1} {
-                fail "-side takes a device count, not '$value'"
-            }
-            set side_option $value
-        }
+        -side { set side_option [count_value -side $value 1] }
         default { fail "unknown option '$option'; usage: sizing.tcl ?-side N? ?-spice FILE?" }
     }
 }
