@@ -154,7 +154,6 @@ proc hop::mirror::draw {model options unit} {
     set devices {}
     set slots {}
     set columns {}
-    set gates {}
     set right 0
     foreach row $rows placement $placements {
         lassign $placement origin sense
@@ -174,9 +173,6 @@ proc hop::mirror::draw {model options unit} {
             lappend slots [dict create name $device side $slot row $row_index \
                 x [expr {$x + ($ax1 + $ax2) / 2.0}] y [expr {$origin + $sense * ($ay1 + $ay2) / 2.0}]]
             lappend columns [list $slot $x $shape $origin $sense]
-            if {$slot ne "D"} {
-                lappend gates [list $row_index [expr {$x + $ax1 + 0.15}] [expr {$origin + $sense * $gate_y}]]
-            }
             set terminals [dict get [dict create I {in in} O {out in} D [list $rail $rail]] $slot]
             lappend devices [dict create name $device terminals [list {*}$terminals $rail $rail] \
                 spice [dict get [hop::device::model_info $model] spice] \
@@ -203,11 +199,17 @@ proc hop::mirror::draw {model options unit} {
     }
 
     # GATE STRAPS
-    foreach row_index {1 2} {
-        set row_gates [lsearch -all -inline -index 0 $gates $row_index]
-        if {[llength $row_gates] < 2} continue
-        set y [lindex $row_gates 0 2]
-        hop::route::wire 1 0.3 [lindex $row_gates 0 1] $y [lindex $row_gates end 1] $y
+    foreach row_sense {1 -1} {
+        set contacts {}
+        foreach column $columns {
+            lassign $column slot x shape origin sense
+            if {$slot eq "D" || $sense != $row_sense} continue
+            lappend contacts [expr {$x + [lindex [dict get $shape activ] 0] + 0.15}]
+            set y [expr {$origin + $sense * $gate_y}]
+        }
+        if {[llength $contacts] > 1} {
+            hop::route::wire 1 0.3 [lindex $contacts 0] $y [lindex $contacts end] $y
+        }
     }
 
     # EXTENT AND RING
