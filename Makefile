@@ -6,24 +6,36 @@ PACKAGE := $(wildcard tcl/hoptile/*.tcl) klayout/pcell.py tcl/run.tcl
 PRIMS := pair_npn mirror_pmos mirror_nmos
 
 .PHONY: all prims colamp colamp-side2 test clean
+.DELETE_ON_ERROR:
 all: prims colamp
 
 prims: build/lvs/prims.spice $(PRIMS:%=build/gds/%.gds)
 
-colamp: build/lvs/colamp.spice
+colamp: build/lvs/colamp.spice build/gds/colamp.gds
 
 # CELLS
 build/gds/%.gds build/spice/%.spice &: blocks/colamp/%.tcl $(PACKAGE)
 	mkdir -p build && HOPTILE_RUN=$< $(MAGIC) tcl/run.tcl </dev/null >build/$*.log 2>&1 || { tail -20 build/$*.log; exit 1; }
+
+# the tail mirror takes its ratio from the amplifier's script
+build/gds/mirror_nmos.gds build/spice/mirror_nmos.spice: blocks/colamp/colamp.tcl
+
+# BLOCKS
+# hop::block draws the primitives that it places again, so it runs after their own rules. It
+# builds from the options saved beside the views, and a newer options file remakes the block.
+build/gds/colamp.gds build/spice/colamp.spice &: blocks/colamp/colamp.tcl $(PRIMS:%=blocks/colamp/%.tcl) \
+		$(PACKAGE) $(wildcard build/colamp.options) | $(PRIMS:%=build/gds/%.gds)
+	mkdir -p build && HOPTILE_BLOCK=colamp $(MAGIC) tcl/run.tcl </dev/null >build/colamp.log 2>&1 || { tail -20 build/colamp.log; exit 1; }
 
 # LVS NETLISTS
 build/lvs/prims.spice: $(PRIMS:%=build/spice/%.spice)
 	mkdir -p $(@D)
 	cat $^ > $@
 
-build/lvs/colamp.spice: build/spice/pair_npn.spice blocks/colamp/colamp.spice
+# A block's subcircuits, followed by its own, which names them in its instance lines.
+build/lvs/colamp.spice: build/spice/colamp.spice
 	mkdir -p $(@D)
-	cat $^ > $@
+	cat $$(awk '$$1 ~ /^x/ {print "build/spice/" $$NF ".spice"}' $< | sort -u) $< > $@
 
 # SIZING COMPARISON
 # Offset, noise and operating point of the two-devices-a-side variant at 1.25 uA a device
@@ -32,9 +44,10 @@ build/lvs/colamp.spice: build/spice/pair_npn.spice blocks/colamp/colamp.spice
 colamp-side2: build/lvs/colamp_side2.spice
 	-signoff sim signoff/colamp.toml op offset noise -D schematic=$< --schematic --corner tt,ss,ff --out build/signoff/colamp_side2
 
-build/lvs/colamp_side2.spice: blocks/colamp/sizing.tcl signoff/colamp.limits.toml
+build/lvs/colamp_side2.spice: blocks/colamp/sizing.tcl signoff/colamp.limits.toml build/spice/mirror_pmos.spice build/spice/mirror_nmos.spice
 	mkdir -p $(@D)
-	tclsh $< -side 2 -spice $@ > build/colamp_side2.sizing
+	tclsh $< -side 2 -spice build/colamp_side2.top.spice > build/colamp_side2.sizing
+	cat build/spice/mirror_pmos.spice build/spice/mirror_nmos.spice build/colamp_side2.top.spice > $@
 
 test:
 	bash tests/run

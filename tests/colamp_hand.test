@@ -114,10 +114,14 @@ test hand-schematic-tt {sizing.tcl agrees with the benches at tt within 30 %} -b
     run_compare $arguments
 } -match glob -result {0 *every figure within 30 % at tt*}
 
-test sizing-schematic-current {colamp.spice is the schematic that sizing.tcl writes} -body {
+test sizing-schematic-current {the amplifier's subcircuit, as hop::block writes it, is the one sizing.tcl writes} -body {
     set written [file join $work colamp.spice]
     exec tclsh $sizing -spice $written
-    expr {[read_text $written] eq [read_text [file join $root blocks colamp colamp.spice]]}
+    set lines {}
+    foreach path [list $written [file join $root build spice colamp.spice]] {
+        lappend lines [lsearch -all -inline -not -regexp [split [string trim [read_text $path]] \n] {^\*}]
+    }
+    expr {[lindex $lines 0] eq [lindex $lines 1]}
 } -result 1
 
 test sizing-bad-side {-side with a non-number fails and names the option} -body {

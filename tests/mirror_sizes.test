@@ -25,29 +25,38 @@ proc side_sizes {path cell drain} {
     return [list [format %g $total] [lsort -unique $sizes]]
 }
 
-set colamp [file join $root blocks colamp colamp.spice]
+# The size table of sizing.tcl, from its size.NAME lines, in um where it is a size.
+set sizes {}
+foreach line [split [exec tclsh [file join $root blocks colamp sizing.tcl]] \n] {
+    if {[regexp {^size\.(\w+) = (\S+)$} $line -> name value]} {
+        dict set sizes $name $value
+    }
+}
+proc um {name} {
+    format %g [expr {[dict get $::sizes $name] * 1e6}]
+}
 set built [file join $root build spice]
+
+# Each side of the load mirror is one unit of the table's width, in fingers of W/ng.
+set load_side [list [um mirror_w] [list [list [um mirror_l] [format %g [expr {[um mirror_w] / [dict get $sizes mirror_ng]}]]]]]
 
 test mirror-pmos-input-sizes {the load mirror's diode side has the sizing's width, length and finger} -body {
     side_sizes [file join $built mirror_pmos.spice] mirror_pmos in
-} -result [side_sizes $colamp colamp ca]
+} -result $load_side
 
 test mirror-pmos-output-sizes {the load mirror's output side has the sizing's width, length and finger} -body {
     side_sizes [file join $built mirror_pmos.spice] mirror_pmos out
-} -result [side_sizes $colamp colamp out]
+} -result $load_side
 
-# The tail's units are single fingers of 4 um, so their centroid halves are fingers of 2 um.
-proc halved_fingers {sizes} {
-    lassign $sizes total shapes
-    return [list $total [lmap shape $shapes {list [lindex $shape 0] [format %g [expr {[lindex $shape 1] / 2.0}]]}]]
-}
+# The tail's units are single fingers, so their centroid halves are fingers of half the width.
+set tail_finger [list [list [um tail_l] [format %g [expr {[um tail_w] / 2.0}]]]]
 
 test mirror-nmos-reference-sizes {the tail mirror's reference has the sizing's width and length in half fingers} -body {
     side_sizes [file join $built mirror_nmos.spice] mirror_nmos in
-} -result [halved_fingers [side_sizes $colamp colamp ibias]]
+} -result [list [um tail_w] $tail_finger]
 
-test mirror-nmos-tail-sizes {the tail mirror's output side has the sizing's width and length in half fingers} -body {
+test mirror-nmos-tail-sizes {the tail mirror's output side has the sizing's ratio of units in half fingers} -body {
     side_sizes [file join $built mirror_nmos.spice] mirror_nmos out
-} -result [halved_fingers [side_sizes $colamp colamp tail]]
+} -result [list [format %g [expr {[um tail_w] * [dict get $sizes ratio]}]] $tail_finger]
 
 cleanupTests

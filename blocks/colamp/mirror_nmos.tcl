@@ -1,5 +1,6 @@
 package require hoptile
+source [file join [file dirname [info script]] colamp.tcl]
 
-# Tail mirror at the sizes of sizing.tcl: a reference unit and four output units of
+# Tail mirror at the amplifier's design tail: a reference unit and four output units of
 # W 4 um and L 4 um, each split in two halves for the common centroid.
-hop::mirror sg13_lv_nmos -name mirror_nmos -w 4 -l 4 -ratio 1:4 -centroid -dummies 1
+hop::blocks::colamp::tail_mirror [hop::blocks::colamp::design_ratio]

@@ -132,5 +132,5 @@ proc hop::guardring::draw_ring {type inner strip closed} {
     set margin [expr {$type eq "ptap" ? 0.03 : 0.24}]
     return [dict create type $type closed $closed inner [list $x1 $y1 $x2 $y2] \
         outer [hop::place::grow [list $outer_x1 $outer_y1 $outer_x2 $outer_y2] $margin] \
-        metal [list $mx1 $my1 $mx2 $my2]]
+        metal [list $mx1 $my1 $mx2 $my2] band $band]
 }

@@ -33,8 +33,9 @@ proc hop::fail {command message} {
 
 # OPTION PARSING
 # A spec is a list of {option kind default}. Kinds: flag, name, text, count (0 or more),
-# positive (1 or more), length (a number above zero, optional unit u), pattern, ratio,
-# and one-of:a|b. A default of {} means the option is absent unless given.
+# positive (1 or more), length (a number above zero, optional unit u), current and
+# capacitance (SPICE numbers such as 5u or 1pF, kept in A and F), pattern, ratio, and
+# one-of:a|b. A default of {} means the option is absent unless given.
 proc hop::parse_options {command spec arguments} {
     set kinds [dict create]
     set values [dict create]
@@ -97,6 +98,12 @@ proc hop::check_value {command option kind value} {
         length {
             return [length_um $command $option $value]
         }
+        current {
+            return [quantity $command $option $value A current]
+        }
+        capacitance {
+            return [quantity $command $option $value F capacitance]
+        }
         pattern {
             return [parse_pattern $command $option $value]
         }
@@ -125,6 +132,31 @@ proc hop::length_um {command option value} {
         fail $command "option $option '$value' must be above zero"
     }
     return [expr {double($number)}]
+}
+
+# A SPICE number with an optional scale letter and unit (5u, 5uA, 1p, 1pF, 1e-12), in A or F.
+proc hop::quantity {command option value unit noun} {
+    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
+    set pattern {^(\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)}
+    append pattern $unit {?$}
+    if {![regexp $pattern $value -> number scale]} {
+        fail $command "option $option '$value' is not a $noun (such as [expr {$unit eq "A" ? "5u" : "1p"}])"
+    }
+    set result [expr {double($number) * [dict get $scales $scale]}]
+    if {$result <= 0} {
+        fail $command "option $option '$value' must be above zero"
+    }
+    return $result
+}
+
+# The shortest SPICE form of a value in A or F (5e-06 gives 5u).
+proc hop::spice_number {value} {
+    foreach {scale factor} {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} {
+        if {abs($value) < $factor * 1000} {
+            return "[format %g [expr {$value / $factor}]]$scale"
+        }
+    }
+    return [format %g $value]
 }
 
 proc hop::parse_pattern {command option value} {

@@ -272,8 +272,12 @@ proc hop::mirror::draw {model options unit} {
     hop::route::label_port out 3 2 0 [expr {$out_y - 0.15}] 0.3 [expr {$out_y + 0.15}]
     hop::guardring::label_ring $ring $rail 3
 
+    set pins [dict create]
+    dict for {strap y} $straps {
+        dict set pins $strap [list 3 0 [expr {$y - $strap_width / 2.0}] $strap_x2 [expr {$y + $strap_width / 2.0}]]
+    }
     set record [dict create kind mirror model $model ports [list in out $rail] devices $devices \
-        slots $slots extent [dict get $ring outer] trans_boxes {} next_port 4 rings [list $ring]]
+        pins $pins slots $slots extent [dict get $ring outer] trans_boxes {} next_port 4 rings [list $ring]]
     return [hop::write_views $name $record]
 }
 

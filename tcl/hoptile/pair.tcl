@@ -214,10 +214,14 @@ proc hop::pair::draw_hbt {model options} {
     }
 
     # PORTS
+    # Each strap's metal and box are kept in the record, so a block can route to its ends.
     set ports {ca cb ba bb e vss}
+    set pins [dict create e [list 2 $strap_x1 -0.3 $strap_x2 0.3]]
     set index 1
     foreach strap {ca cb ba bb} {
         set y [dict get $strap_y $strap]
+        dict set pins $strap [list 3 [expr {$first_x - 0.15}] [expr {$y - 0.15}] \
+            [expr {$last_x + 0.15}] [expr {$y + 0.15}]]
         hop::route::label_port $strap 3 $index [expr {$first_x - 0.15}] [expr {$y - 0.15}] \
             [expr {$first_x + 0.15}] [expr {$y + 0.15}]
         incr index
@@ -231,7 +235,7 @@ proc hop::pair::draw_hbt {model options} {
     # NETLIST
     set devices [device_list $model $row $names [list Nx $nx] \
         {ca ba e vss} {cb bb e vss} {e e e vss}]
-    set record [dict create kind pair model $model ports $ports devices $devices \
+    set record [dict create kind pair model $model ports $ports devices $devices pins $pins \
         extent $extent trans_boxes [trans_boxes $centres $trans] next_port [expr {$index + 1}] \
         rings [expr {$guard eq "ptap" ? [list $ring] : {}}]]
     return [hop::write_views $name $record]

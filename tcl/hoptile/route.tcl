@@ -47,10 +47,17 @@ proc hop::route::via {from x y {ends xy}} {
     rect [dict get $via_types $from] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
-# A stack of cuts from metal FROM up to metal TO.
+# A stack of cuts from metal FROM up to metal TO. Every metal gets a pad of 0.4 um, because
+# a lone 0.3 um pad of Metal2 or Metal3 is under the 0.144 um2 of Mn.d.
 proc hop::route::stack {from to x y} {
-    for {set level $from} {$level < $to} {incr level} {
-        via $level $x $y
+    variable via_size
+    variable via_types
+    set half [expr {$via_size / 2.0}]
+    for {set level $from} {$level <= $to} {incr level} {
+        rect [metal $level] [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+        if {$level < $to} {
+            rect [dict get $via_types $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        }
     }
 }
 
