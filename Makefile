@@ -5,7 +5,7 @@ PACKAGE := $(wildcard tcl/hoptile/*.tcl) klayout/pcell.py tcl/run.tcl
 
 PRIMS := pair_npn mirror_pmos mirror_nmos
 
-.PHONY: all prims colamp colamp-side2 test clean
+.PHONY: all prims colamp colamp-side2 colamp-crossings test clean
 .DELETE_ON_ERROR:
 all: prims colamp
 
@@ -48,6 +48,18 @@ build/lvs/colamp_side2.spice: blocks/colamp/sizing.tcl signoff/colamp.limits.tom
 	mkdir -p $(@D)
 	tclsh $< -side 2 -spice build/colamp_side2.top.spice > build/colamp_side2.sizing
 	cat build/spice/mirror_pmos.spice build/spice/mirror_nmos.spice build/colamp_side2.top.spice > $@
+
+# CORNER CROSSINGS
+# op, loop and one nominal offset point after extraction at the crossings that the ranges
+# allow, outside CI.
+colamp-crossings: build/lvs/colamp.spice build/gds/colamp.gds
+	signoff sim benches/colamp/crossings.toml op loop offset --corner ss_cold,ff_hot_low,tt_slow_passives,tt_fast_passives,sf,fs --samples 0 --out build/signoff/colamp_crossings
+
+# DATASHEET PICTURES
+# Committed, and made again by hand after a layout change.
+PYTHON_EXE ?= python3
+doc/colamp.png: build/gds/colamp.gds klayout/render.py
+	$(PYTHON_EXE) klayout/render.py $< $@ 720
 
 test:
 	bash tests/run

@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of a review of the plan, held against the design as it is built.
 R1 to R17 come from *Design review of the first release*, and S1 to S5 from a second review of *the hoptile architecture*.
-S1 and S3 to S5 concern parts that are not built yet, so each stands in the reason of a ``signoff/pending`` row until its part lands. The fix of S2 is in the locked rows.
+S1 and S3 concern parts that are not built yet, so each stands in the reason of a ``signoff/pending`` row until its part lands. S4 and S5 are covered for the column amplifier. The fix of S2 is in the locked rows.
 
 .. list-table::
    :header-rows: 1
@@ -58,7 +58,7 @@ S1 and S3 to S5 concern parts that are not built yet, so each stands in the reas
      - ``hop::block colamp`` and ``make`` wrote the same netlist file and ``hop::check`` did not run ``make``, so LVS on a fresh checkout met undefined subcircuits.
      - serious
      - Each command writes only its own cell files. ``make`` writes the merged netlist to ``build/lvs/BLOCK.spice``, which the configuration names, and ``hop::check NAME`` runs ``make NAME`` first.
-     - tests/hoptile.test: pair-files-only-own (each command writes only its own three views); make writes build/lvs/prims.spice; the typed-session test is to be covered with hop::check
+     - tests/hoptile.test: pair-files-only-own (each command writes only its own three views). tests/session.test types the request's session into one Magic batch session on a fresh copy of the tracked files: session-check-verdict (``hop::check colamp`` returns SIGNOFF PASS or OPEN there), session-merged-netlist (build/lvs/colamp.spice defines pair_npn, mirror_pmos, mirror_nmos and colamp), session-array-not-written (``hop::array`` raises its error and the session goes on)
    * - R10
      - At ss, 85 C and 1.08 V the gain row allows 0.81 uS of output conductance, and 0.36 uS of it does not depend on L. Halving the mirror L fails ``dc_gain`` only if the ss gain is below 42.8 dB (44.6 dB if DIBL dominates).
      - minor
@@ -123,4 +123,4 @@ S1 and S3 to S5 concern parts that are not built yet, so each stands in the reas
      - The crossings run only the ``op`` bench, which a collapsed tail passes. A tail falling from 5 uA to 1 uA at ss, -40 C and 1.08 V gives 2.25 uA of supply current, while G_m near 25 uS puts the crossover at 4 MHz against 5 MHz.
      - serious
      - At each crossing, colamp's ``op`` and ``loop`` benches and one nominal ``offset`` point are run against the existing limits. Other blocks run the benches of their binding rows.
-     - not built yet, listed in signoff/pending as ``unbuilt:crossings``, whose reason names the op, loop and offset benches
+     - ``make colamp-crossings`` (benches/colamp/crossings.toml): op, loop and one nominal offset point after extraction at ss, -40 C, 1.08 V; ff, 85 C, 1.08 V; tt with slow and with fast passives and bipolars; and sf and fs, all met, recorded in doc/colamp.md. The tail drain is 0.149 V at ss and -40 C. The other blocks' crossings stand in signoff/pending as ``unbuilt:crossings``

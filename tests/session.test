@@ -110,6 +110,11 @@ test session-merged-netlist {make merged the primitives' subcircuits into the ne
     lmap cell {pair_npn mirror_pmos mirror_nmos colamp} {regexp -line "^\\.subckt $cell " $text}
 } -result {1 1 1 1}
 
+# A block's saved options must not look newer than the views that they made.
+test session-make-settled {after hop::check, make finds colamp up to date} -body {
+    list [catch {exec make -C $checkout -q colamp} message] $message
+} -result {0 {}}
+
 # OPTIONS THAT NO BENCH JUDGES
 # After a build for 4 pF, hop::check names -cl and neither makes nor runs anything.
 set refused [file join $work session_cl.tcl]

@@ -25,8 +25,17 @@ proc hop::block {name args} {
     set space [block::load_script hop::block $name]
     set spec [set ${space}::spec]
     set options [hop::parse_options hop::block $spec $args]
-    set cell [${space}::draw $options]
-    block::save $name $spec $options
+
+    # The options are written before the views and put in place after them, so that make
+    # finds them older than the views that they made.
+    set part [block::write_part $name $spec $options]
+    try {
+        set cell [${space}::draw $options]
+    } on error {message details} {
+        file delete $part
+        return -options $details $message
+    }
+    file rename -force $part [block::options_path $name]
     return $cell
 }
 
@@ -57,13 +66,12 @@ proc hop::block::options_text {spec options} {
     return "[join $words]\n"
 }
 
-proc hop::block::save {name spec options} {
-    set path [options_path $name]
+proc hop::block::write_part {name spec options} {
+    set path [options_path $name].part
     file mkdir [file dirname $path]
-    set handle [open $path.part w]
+    set handle [open $path w]
     puts -nonewline $handle [options_text $spec $options]
     close $handle
-    file rename -force $path.part $path
     return $path
 }
 

@@ -8,9 +8,11 @@ package require hoptile
 hop::pair npn13G2 -name qin -nx 4 -pattern ABBA -dummies 1 -guard ptap
 hop::mirror sg13_lv_pmos -w 2 -l 1 -ratio 1:1 -centroid -dummies 1
 hop::guardring -around qin -type ntap -closed
+hop::block colamp -tail 5u -cl 1p
+hop::check colamp
 ```
 
-Magic must be started with the kit's rc file (`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`). `tcl/run.tcl` runs a script given in `HOPTILE_RUN` that way in batch and exits 1 on an error.
+Magic must be started with the kit's rc file (`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`). `tcl/run.tcl` runs a script given in `HOPTILE_RUN` that way in batch, or remakes the block named in `HOPTILE_BLOCK` from its saved options, and exits 1 on an error.
 
 Each KLayout call of the helper runs with a temporary folder of its own under `build/tmp`, because the kit's PCell library writes fixed-name files into the temporary folder while it loads; builds may therefore run side by side, with `make -j` or in two checkouts at once.
 
@@ -22,7 +24,11 @@ Each KLayout call of the helper runs with a temporary folder of its own under `b
 | `hop::mirror MODEL -w W -l L ?-ng N? ?-ratio a:b? ?-centroid? ?-dummies D? ?-name N?` | a current mirror of sg13_lv_nmos or sg13_lv_pmos with `a` input and `b` output units of `-w` by `-l` (`-ng` fingers), 1:1 unless given. The units are interdigitated in one row, or with `-centroid` split into two devices of half width and placed in two rows, the upper row being the lower one reversed, so each side is point-symmetric about the middle of the array. An even finger count is shared between the halves, and an odd one is kept in each half at half the finger width. The input drains join the gates on the `in` strap (Metal3), the output drains the `out` strap, and the gates of each row also meet on a Metal1 strap. Sources drop on Metal2 to a closed ring of the kit's ptap1 (nmos) or ntap1 (pmos, in one NWell), which ties them to the bulk. The ports are `in`, `out` and the ring's net `vss` or `vdd`. `D` dummies of one finger stand at each row end with every terminal on that net. Without `-name` the cell is named from the model, sizes and ratio (`mirror_pmos_w2u_l1u_1to1_centroid`). |
 | `hop::guardring -around CELL -type ptap\|ntap ?-closed? ?-net NET?` | a ring of the kit's ptap1 or ntap1 around a cell made in the same session, added to that cell, whose net (`vss` or `vdd` unless `-net` names another) becomes a port. An ntap ring keeps its NWell 1.21 um from every HBT's TRANS (npnG2.d). Without `-closed` the ring keeps a 2 um opening in the middle of its top side. |
 
-A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a finger narrower than the kit's 0.15 um or off the 10 nm grid below 0.3 um, a ratio with a zero or a term that is not a whole number, a `-centroid` ratio of more than 16 units a row, a model that the PCell library does not have) raises a Tcl error that names the option and its value, and no file is written.
+| `hop::block NAME ?options?` | the block `NAME` from the script `blocks/NAME/NAME.tcl`, which places and routes the primitives' cells as instances. `colamp` takes `-tail` (the tail current, 1 to 15 times the 1.25 uA reference at `ibias`, default 5u) and `-cl` (the load, default 1p). The options are saved beside the views in `build/NAME.options`, and `make NAME` builds from that file when it exists. |
+| `hop::check NAME` | runs `make NAME` and then `signoff run signoff/NAME.toml` in the project's root, prints both as they come, and returns the last line when the run exited 0 and that line is SIGNOFF PASS or SIGNOFF OPEN, the rule of `.ci/verdict`. Otherwise it raises an error. For a block whose saved options differ from its defaults, which are the design that the configuration's benches judge (1 pF, 5 uA of tail), it raises an error that names each such option and builds nothing. |
+| `hop::array` | not written yet; it raises an error that says so. |
+
+A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a finger narrower than the kit's 0.15 um or off the 10 nm grid below 0.3 um, a ratio with a zero or a term that is not a whole number, a `-centroid` ratio of more than 16 units a row, a model that the PCell library does not have, a current or capacitance that is not a SPICE number) raises a Tcl error that names the option and its value, and no file is written.
 
 Dummies are whole devices with every terminal on the emitter or source strap, so they are off, and LVS drops them as shorted devices.
 
@@ -38,7 +44,7 @@ The benches of `signoff/prims.toml` are in `benches/prims/`: the pair's base-emi
 
 ## Column amplifier
 
-The column readout amplifier `colamp` is a single-stage OTA with an npn13G2 input pair (`pair_npn`), an sg13_lv_pmos mirror load and an sg13_lv_nmos tail mirror fed from `ibias`. It runs as a unity-gain follower into 1 pF. Its device sizes are set in `blocks/colamp/sizing.tcl`, which prints the hand figures at each corner of the specification and writes the schematic `blocks/colamp/colamp.spice` (`tclsh blocks/colamp/sizing.tcl -spice blocks/colamp/colamp.spice`). The schematic is committed, and a test checks that it equals what the script writes. `make colamp` merges it with the pair's subcircuit into `build/lvs/colamp.spice`. The benches are ngspice decks in `benches/colamp/`, and `doc/colamp.md` holds the datasheet. The amplifier is not laid out yet, so its rows are judged on the schematic.
+The column readout amplifier `colamp` is a single-stage OTA with an npn13G2 input pair (`pair_npn`), an sg13_lv_pmos mirror load (`mirror_pmos`) and an sg13_lv_nmos tail mirror (`mirror_nmos`) fed from `ibias`. It runs as a unity-gain follower into 1 pF. Its device sizes are set in `blocks/colamp/sizing.tcl`, which prints the hand figures at each corner of the specification and the size table (`size.NAME` lines). `hop::block colamp` (`blocks/colamp/colamp.tcl`) stacks the three cells on one axis, load mirror above and tail mirror below the pair, routes the signals on Metal2 and Metal3 with both sides of the pair alike, and ties the rings to Metal1 rails through Metal4 straps. The block's subcircuit names the cells' subcircuits, and `make colamp` merges them into `build/lvs/colamp.spice`. `sizing.tcl -spice FILE` writes the same subcircuit, and a test checks that the two agree. A `-tail` other than 5u makes a tail cell of its own (`mirror_nmos_1to8` for 10u), so the primitive `mirror_nmos` is never redrawn at another ratio. The benches are ngspice decks in `benches/colamp/`, and `doc/colamp.md` holds the datasheet, with the layout and its figures after extraction against the schematic.
 
 | Port | Use |
 |---|---|
@@ -49,7 +55,7 @@ The column readout amplifier `colamp` is a single-stage OTA with an npn13G2 inpu
 
 `benches/colamp/compare.tcl -corner tt -hand SIZING_OUTPUT op=LOG loop=LOG noise=LOG tanh=LOG` holds the sizing script's figures at one corner against the benches' run logs, within 30 %, and `make test` runs it at tt on the schematic.
 
-`make colamp-side2` runs the offset, noise and operating-point benches on a variant with two devices a side at 1.25 uA per device, for comparison with the model's validated range.
+`make colamp-side2` runs the offset, noise and operating-point benches on a variant with two devices a side at 1.25 uA per device, for comparison with the model's validated range. `make colamp-crossings` runs the `op`, `loop` and `offset` benches after extraction at the corner crossings of `benches/colamp/crossings.toml`, outside CI. `make doc/colamp.png` draws the datasheet's picture of the layout with `klayout/render.py`.
 
 ## Building and testing
 
@@ -57,11 +63,11 @@ The machine needs Magic 8.3, KLayout 0.30 with the kit's PCells, netgen, ngspice
 
 ```sh
 make          # every layout and netlist, and the merged LVS netlists in build/lvs/
-make test     # the Tcl tests; closes with 'N passed, N failed'
+make test     # the Tcl tests, the request's session among them; closes with 'N passed, N failed'
 bash .ci/run  # what CI runs: build, tests and sign-off
 ```
 
-A failing test that is listed as a `miss:NAME` row in `signoff/pending` is counted but does not fail `make test`.
+A failing test that is listed as a `miss:NAME` row in `signoff/pending` is counted but does not fail `make test`. `tests/session.test` copies the tracked files into `build/test/session/hoptile`, types the request's session (`tests/cases/session.tcl`) into one Magic batch session there, and needs `hop::check colamp` to return a verdict line. It is the slowest test, about a minute, because it builds and signs off the amplifier in that copy.
 
 ## Sign-off
 

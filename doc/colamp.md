@@ -10,7 +10,7 @@ The column readout amplifier is the single-stage transconductance amplifier of t
 | `ibias` | input | 1.25 uA into the tail reference |
 | `vdd`, `vss` | supply | 1.2 V nominal |
 
-The amplifier is not laid out yet. Every figure below is from its schematic.
+The amplifier is laid out whole by `hop::block colamp` and signed off after extraction at tt, ss and ff. Every binding row is met there (section Extracted against schematic).
 
 ## Devices
 
@@ -33,19 +33,19 @@ We chose the sizes as follows.
 
 ## Hand figures against the benches
 
-The hand figures are those that `tclsh blocks/colamp/sizing.tcl` prints. The bench figures come from `signoff run signoff/colamp.toml` (signoff 1.6c) on the schematic, run on 2026-12-23 on the commit that last changed the benches or the schematic. I_b and G_m are not rows; they are printed by the same run's `tanh` bench (the asymptotes of the fit, and the slope at the origin).
+The hand figures are those that `tclsh blocks/colamp/sizing.tcl` prints. The bench figures come from `signoff sim signoff/colamp.toml --schematic` (signoff 1.6c) with every bench at tt, ss and ff, run on 2026-12-24 on commit a9f0a2e, whose schematic names the drawn mirror cells. I_b and G_m are not rows; they are printed by the same run's `tanh` bench (the asymptotes of the fit, and the slope at the origin).
 
 | Figure | tt hand | tt bench | ss hand | ss bench | ff hand | ff bench | Limit |
 |---|---|---|---|---|---|---|---|
-| supply current (uA) | 6.25 | 6.19 | 6.25 | 6.35 | 6.25 | 5.94 | at most 10 |
-| tail current I_b (uA) | 5.00 | 5.12 | 5.00 | 5.20 | 5.00 | 4.95 | |
-| G_m (uS) | 96.7 | 92.9 | 81.0 | 78.9 | 124 | 116 | |
+| supply current (uA) | 6.25 | 6.17 | 6.25 | 6.32 | 6.25 | 5.92 | at most 10 |
+| tail current I_b (uA) | 5.00 | 5.09 | 5.00 | 5.17 | 5.00 | 4.93 | |
+| G_m (uS) | 96.7 | 92.5 | 81.0 | 78.6 | 124 | 115 | |
 | gain at 1 Hz (dB) | 52.6 | 51.7 | 44.0 | 44.0 | 56.1 | 56.1 | at least 40 |
-| crossover (MHz) | 10.9 | 9.81 | 9.16 | 8.47 | 14.1 | 11.9 | at least 5 |
+| crossover (MHz) | 10.9 | 9.76 | 9.16 | 8.42 | 14.1 | 11.8 | at least 5 |
 | phase margin (deg) | 70.5 | 68.4 | 70.5 | 69.1 | 70.5 | 67.8 | at least 60 |
-| input noise (uV rms) | 107 | 103 | 117 | 113 | 94.2 | 89.2 | at most 150 |
-| offset sigma (mV) | 1.84 | 1.76 | 2.19 | 2.12 | 1.43 | 1.34 | at most 3 |
-| offset mean +- 3 sigma (mV) | | -5.37 to 5.17 | | -6.87 to 5.83 | | -3.89 to 4.17 | within +-9 |
+| input noise (uV rms) | 107 | 103 | 117 | 113 | 94.2 | 89.1 | at most 150 |
+| offset sigma (mV) | 1.84 | 1.81 | 2.19 | 2.17 | 1.43 | 1.40 | at most 3 |
+| offset mean +- 3 sigma (mV) | | -5.53 to 5.36 | | -7.02 to 6.02 | | -4.05 to 4.36 | within +-9 |
 
 The offset figures are over 30 mismatch samples at each corner. The hand sigma counts the pair (V_T x 0.1 x sqrt(2/4)) and the mirror's threshold and current-factor mismatch from the kit's mismatch cards. The hand crossover is G_m/(2 pi C_L) with the mirror doublet (1 + s/2p)/(1 + s/p). Without the doublet it would be 15.4, 12.9 and 19.8 MHz. The mirror pole p uses a gate capacitance of C_ox W L (n - 1)/n, the weak-inversion value, and came to 7.8, 6.6 and 10.1 MHz. The noise estimate is sqrt(gamma kT/C_L), with gamma = 2.76 (one for the pair, one for the mirror, and 0.76 for the tail and its reference, which reach the output above the mirror pole).
 
@@ -53,20 +53,51 @@ The offset figures are over 30 mismatch samples at each corner. The hand sigma c
 
 The benches' own arithmetic is tested on an ideal stand-in for the amplifier (`tests/cases/colamp_ideal.spice`, `tests/colamp_benches.test`), whose figures are known by calculation: a two-pole loop, a diode noise source with a 10 kHz flicker corner, a tanh output stage, and a fixed supply draw and supply coupling. Every figure of `op`, `loop`, `noise`, `psrr`, `cmrr` and `tanh` lies within 2 % of its calculated value there, and the slew bench is run with the slower edge rising and then falling.
 
-The stretch rows, from the same run:
+## Layout
 
-| Row | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| PSRR at 1 kHz (dB) | 54.6 | 46.8 | 57.4 | at least 40 |
-| CMRR at 1 kHz (dB) | 92.3 | 84.8 | 104 | at least 50 |
-| slew rate, slower edge (V/us) | 3.13 | 3.00 | 3.12 | at least 2 |
-| 1/f corner (kHz) | 6.27 | 5.97 | 6.72 | at most 100 |
-| tanh fit, largest error (% of I_b) | 3.51 | 3.42 | 3.97 | at most 10 |
-| transient noise ratio | 0.941 | 1.01 | 0.985 | 0.8 to 1.25 |
+![colamp layout](colamp.png)
+
+The picture is made from `build/gds/colamp.gds` by `make doc/colamp.png` (klayout/render.py with the kit's layer colours). The block is 76.5 um by 57.7 um, 4416 um2, and holds its three cells as instances on one vertical axis:
+
+| Instance | Cell | Place |
+|---|---|---|
+| `xload` | `mirror_pmos`, common centroid with its ntap ring | top |
+| `xpair` | `pair_npn`, ABBAABBA inside a ptap ring and a closed ntap ring on `vdd` | middle |
+| `xtail` | `mirror_nmos`, 1:4 common centroid with its ptap ring | bottom |
+
+- The collector strap of side A (`ca`) leaves its left end and that of side B (`out`) its right end, each by a Metal2 leg 1 um outside the strap up to the load mirror. Side B lies 0.6 um above side A, and lands on the output strap that lies 0.6 um above the diode strap, so both sides have the same wire length and two Via2 each.
+- The emitter strap is fed from both ends by Metal2 legs 1 um outside the pair, which land on both ends of the tail mirror's upper output strap.
+- `inp` and `inn` leave the base straps on Metal3 to the left and right edges, 14.65 um each. `out` leaves on the right edge and `ibias` on the left edge, both on Metal3.
+- `vdd` and `vss` are Metal1 rails of 1.5 um over the outer bands of the load mirror's and the tail mirror's rings. Metal4 straps 1 um wide join them to the pair's ntap and ptap rings at both sides.
+- Nothing but the pair's own metal lies over the HBTs, and the ntap ring keeps 1.21 um from every TRANS region (npnG2.d).
+
+Extraction (`signoff run`, parasitics "c") finds 174 fF of wiring. The largest couplings are 46 fF from `ca` to `vdd`, 20 fF from `ca` to `out`, where the load mirror's diode and output straps run side by side, and 7.2 fF from `inp` to `inn`, where the two base straps do. In the follower `inn` carries the output, so the last one is bootstrapped.
+
+## Extracted against schematic
+
+Every row at each corner on the schematic (`signoff sim signoff/colamp.toml --schematic`, all benches) and after extraction (`signoff run signoff/colamp.toml`, SIGNOFF PASS), both run on 2026-12-24 on commit a9f0a2e. The offset rows use 30 mismatch samples at each corner. The last six rows are stretch rows.
+
+| Row | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | Limit |
+|---|---|---|---|---|---|---|---|
+| supply current (uA) | 6.17 | 6.17 | 6.32 | 6.32 | 5.92 | 5.92 | at most 10 |
+| DC gain (dB) | 51.7 | 51.7 | 44.0 | 44.0 | 56.1 | 56.1 | at least 40 |
+| unity-gain frequency (MHz) | 9.76 | 9.36 | 8.42 | 8.07 | 11.8 | 11.3 | at least 5 |
+| phase margin (deg) | 68.4 | 69.3 | 69.1 | 69.9 | 67.8 | 68.7 | at least 60 |
+| input noise (uV rms) | 103 | 100 | 113 | 110 | 89.1 | 86.9 | at most 150 |
+| offset sigma (mV) | 1.81 | 1.81 | 2.17 | 2.17 | 1.40 | 1.39 | at most 3 |
+| offset mean +- 3 sigma (mV) | -5.53 to 5.36 | -5.54 to 5.30 | -7.02 to 6.02 | -7.05 to 5.97 | -4.05 to 4.36 | -4.04 to 4.28 | within +-9 |
+| PSRR at 1 kHz (dB) | 54.6 | 54.6 | 46.8 | 46.8 | 57.4 | 57.4 | at least 40 |
+| CMRR at 1 kHz (dB) | 92.4 | 92.4 | 84.8 | 84.8 | 104 | 104 | at least 50 |
+| slew rate, slower edge (V/us) | 3.11 | 2.85 | 2.99 | 2.74 | 3.10 | 2.84 | at least 2 |
+| 1/f corner (kHz) | 6.25 | 6.25 | 5.95 | 5.95 | 6.70 | 6.70 | at most 100 |
+| tanh fit, largest error (% of I_b) | 3.49 | 3.49 | 3.41 | 3.41 | 3.92 | 3.92 | at most 10 |
+| transient noise ratio | 0.969 | 1.06 | 0.986 | 0.972 | 0.968 | 1.05 | 0.8 to 1.25 |
+
+Extraction lowers the crossover by 4 % and the slew rate by 8 %, and raises the phase margin by about 0.9 deg. About 31 fF of wiring loads `out` (20 fF of it through `ca`) on top of the 1 pF, and the drain and collector areas of the drawn devices add to it. The smallest margins after extraction are those of the schematic: the gain at ss (3.97 dB), the offset spread at ss (1.95 mV) and the phase margin (8.7 deg at ff).
 
 The slew rate is measured on 200 mV steps between 0.8 and 1.0 V, which are too small to slew the whole way, so it stays under I_b/C_L = 5 V/us. The falling edge is the slower one. The tanh fit lies within 4 % of I_b tanh(dV/2V_T) and is 4.4 % under tanh(1) at dV = 2 V_T at tt (0.728 against 0.762). The transient noise case drives the follower with a `trnoise` source in series with `inp`. Its white and 1/f levels come from a fit of white + K/f to the `.noise` input density from 667 Hz to 60 kHz, and the deck compares the rms in a 2 to 20 kHz band (two poles at each edge, 10 ms after 0.5 ms of settling) with the `.noise` integral through the same filter. The source's scaling was checked against an RC filter and a band-pass of known noise bandwidth (scratch decks, not committed). `trnoise` does not repeat from a seed, so the ratio moves from run to run, by 3.3 % (one sigma) over 42 runs at tt while the bench was written.
 
-The open-loop input noise integrated to 100 MHz (`noise.vn_open_uv`, not a row) is 331, 398 and 256 uV. The bench integrates both noise spectra itself, each step as a power law, because ngspice's `inoise_total` read 4 % high in rms on a flat input density (the stand-in test below).
+The open-loop input noise integrated to 100 MHz (`noise.vn_open_uv`, not a row) is 332, 400 and 257 uV on the schematic and 339, 410 and 261 uV after extraction. The bench integrates both noise spectra itself, each step as a power law, because ngspice's `inoise_total` read 4 % high in rms on a flat input density (the stand-in test below).
 
 ## Gain at the slow corner
 
@@ -79,11 +110,11 @@ At ss, 85 C and 1.08 V the output conductance has four terms (R10), which the si
 | base load of `inn`, G_m/(2 beta) | 0.113 |
 | npn Early term, I/189 V | 0.013 |
 
-G_m is 81 uS, so the hand gain is 44.0 dB, and the bench gives 43.96 dB. Only the length term depends on L. A schematic run with the mirror L at 1 um (sizes otherwise as above, not committed) gave 42.98 dB at ss, so halving L leaves the gain above 40 dB.
+G_m is 81 uS, so the hand gain is 44.0 dB, and the bench gives 43.97 dB on the schematic and after extraction. Only the length term depends on L. A schematic run with the mirror L at 1 um (sizes otherwise as above, not committed) gave 42.98 dB at ss, so halving L leaves the gain above 40 dB.
 
 ## Headroom and the HBT operating point
 
-The kit validates the npn13G2 model for Vbe from 0.65 to 0.96 V and Vce from 0.4 to 2.0 V. The operating points below are from the `op` bench of the same run and of `make colamp-side2`. The inn side has its collector at `out`, so its Vce equals its Vbe.
+The kit validates the npn13G2 model for Vbe from 0.65 to 0.96 V and Vce from 0.4 to 2.0 V. The operating points below are from the `op` bench of the schematic run above and of `make colamp-side2`. The inn side has its collector at `out`, so its Vce equals its Vbe.
 
 | Corner | Variant | Vbe (V) | Vce, inp side (V) | Vce, inn side (V) | tail drain (V) | mirror output V_SD (V) |
 |---|---|---|---|---|---|---|
@@ -98,26 +129,40 @@ At ss both variants run below the validated Vbe, by 73 mV with four a side and b
 
 ## Two devices a side
 
-`make colamp-side2` writes the variant's schematic with `sizing.tcl -side 2` (the same tail, so 1.25 uA a device) and runs the `op`, `offset` and `noise` benches on it at tt, ss and ff, 30 samples a corner. The figures are from that run on 2026-12-23, on the commit that last changed the benches or the schematic.
+`make colamp-side2` writes the variant's schematic with `sizing.tcl -side 2` (the same tail, so 1.25 uA a device, and the same mirror cells) and runs the `op`, `offset` and `noise` benches on it at tt, ss and ff, 30 samples a corner. The figures are from that run on 2026-12-24 on commit a9f0a2e, and the four-a-side column from the schematic run of the same commit.
 
 | Figure | Corner | 4 a side | 2 a side | 2 a side, hand |
 |---|---|---|---|---|
-| offset sigma (mV) | tt | 1.76 | 2.68 | 2.59 |
-| | ss | 2.12 | 3.22 | 3.09 |
-| | ff | 1.34 | 2.06 | 2.02 |
-| offset mean +- 3 sigma (mV) | tt | -5.37 to 5.17 | -8.92 to 7.16 | |
-| | ss | -6.87 to 5.83 | -11.1 to 8.21 | |
-| | ff | -3.89 to 4.17 | -6.66 to 5.71 | |
+| offset sigma (mV) | tt | 1.81 | 2.71 | 2.59 |
+| | ss | 2.17 | 3.25 | 3.09 |
+| | ff | 1.40 | 2.09 | 2.02 |
+| offset mean +- 3 sigma (mV) | tt | -5.53 to 5.36 | -9.00 to 7.27 | |
+| | ss | -7.02 to 6.02 | -11.2 to 8.32 | |
+| | ff | -4.05 to 4.36 | -6.73 to 5.82 | |
 | input noise (uV rms) | tt | 103 | 103 | |
 | | ss | 113 | 113 | |
-| | ff | 89.2 | 89.5 | |
+| | ff | 89.1 | 89.4 | |
 
 The offset scales with one over the square root of the device count, as the kit's per-instance mismatch predicts, and two a side miss both offset rows at ss. The noise does not depend on the device count, because sqrt(gamma kT/C_L) holds for any bias. Moving the devices closer to the validated range therefore costs the offset rows and buys nothing in noise, and we kept four a side.
 
+## Corner crossings
+
+`make colamp-crossings` runs the `op`, `loop` and `offset` benches once, without mismatch, on the extracted netlist at the crossings that the specification's ranges allow, and at the mixed MOS corners sf and fs, against the same limits (benches/colamp/crossings.toml). The figures are from that run on 2026-12-24, on the layout of commit a9f0a2e.
+
+| Crossing | Process | Supply (V) | Temperature (C) | Passives and HBT | Supply current (uA) | Gain (dB) | Crossover (MHz) | Phase margin (deg) | Offset (mV) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | ss | 1.08 | -40 | slow | 5.70 | 48.0 | 10.8 | 69.3 | -0.51 |
+| ff_hot_low | ff | 1.08 | 85 | fast | 6.53 | 45.9 | 8.39 | 69.8 | -0.24 |
+| tt_slow_passives | tt | 1.2 | 27 | slow | 6.15 | 50.0 | 9.30 | 69.3 | -0.13 |
+| tt_fast_passives | tt | 1.2 | 27 | fast | 6.19 | 52.9 | 9.41 | 69.3 | -0.08 |
+| sf | sf | 1.2 | 27 | typical | 6.12 | 51.8 | 9.28 | 69.3 | -0.06 |
+| fs | fs | 1.2 | 27 | typical | 6.21 | 51.6 | 9.44 | 69.2 | -0.14 |
+
+The tail does not collapse at ss and -40 C, where its drain sits at 0.149 V, and the gain is lowest at ff, 85 C and 1.08 V, 5.9 dB above the limit.
+
 ## What was run and what was not
 
-- Run: every bench of `signoff/colamp.toml` on the schematic at tt, ss and ff, the offset rows with 30 samples at each corner; the variant run above; the sizing script.
-- Not run: anything after extraction, because there is no layout yet. The wiring capacitance on the mirror node will lower the mirror pole and the phase margin.
-- Not run as a set: the corner crossings (sf, fs and the mixed temperature and supply points), which stay in `signoff/pending` as `unbuilt:crossings`. Two crossings were probed with `signoff sim signoff/colamp.toml op loop --schematic` and `--at` on 2026-12-23. At ss, -40 C and 1.08 V the supply current was 5.72 uA, the gain 48.0 dB, the crossover 11.3 MHz and the margin 68.5 deg, so the tail does not collapse there. At ff, 85 C and 1.08 V they were 6.55 uA, 45.9 dB, 8.79 MHz and 69.0 deg.
-- Not run: the faults of the amplifier, which need its layout.
+- Run: every bench of `signoff/colamp.toml` after extraction and on the schematic at tt, ss and ff, the offset rows with 30 samples at each corner; the crossings above; the variant run above; the sizing script.
+- Not run: the faults of the amplifier, which are listed in `signoff/pending` under `unbuilt:colamp:block`.
+- The offset at the crossings is one nominal point each, without mismatch samples.
 - The hand model takes the pmos slope factor (1.35) and its Early voltage per um of L (8.5 V/um) as fixed values, the latter read off the diode-connected device of this design in the kit model. Its beta comes from the VBIC card's ideal and non-ideal base currents, without self-heating, and runs higher than the model's (358 against about 280 at ss).
