@@ -117,8 +117,8 @@ S1 and S3 concern parts that are not built yet, so each stands in the reason of 
    * - S4
      - After ``hop::block colamp -tail 10u``, ``hop::check`` runs ``make colamp`` with no options and can judge a default amplifier, or keep the user's files depending on file times. A build with ``-cl 4p`` is also not what the benches load.
      - serious
-     - Each block's options are saved with its views, and ``make`` builds from them. ``hop::check`` raises an error when the options differ from those the sign-off benches cover.
-     - not built yet, listed in signoff/pending in the reason of ``unbuilt:colamp:check``
+     - Each block's options are saved with its views in ``build/NAME.options``, written before the views and put in place after them, and ``make`` builds from them. A block's defaults are the design that its benches judge (``-tail 5u -cl 1p`` for colamp), and ``hop::check`` raises an error naming each option that differs, before it builds or runs anything. A ``-tail`` other than 5u draws a tail cell of its own name, so the primitive ``mirror_nmos`` is never redrawn at another ratio.
+     - tests/block.test: check-cl-above, check-cl-below, check-tail-above, check-tail-below, check-both-differ (refused, make and signoff never called), block-cl-saved, block-rebuild-saved, block-tail-own-cell, block-tail-design-cell-kept. tests/session.test: session-check-refuses-load and session-check-refusal-writes-nothing (after ``hop::block colamp -cl 4p`` on the fresh copy), session-make-settled (``make -q colamp`` after ``hop::check``)
    * - S5
      - The crossings run only the ``op`` bench, which a collapsed tail passes. A tail falling from 5 uA to 1 uA at ss, -40 C and 1.08 V gives 2.25 uA of supply current, while G_m near 25 uS puts the crossover at 4 MHz against 5 MHz.
      - serious

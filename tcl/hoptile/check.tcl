@@ -31,7 +31,7 @@ proc hop::check::covered {name config} {
     set spec [set ${space}::spec]
     set saved [hop::block::saved hop::check $name]
     if {[catch {hop::parse_options hop::check $spec $saved} options]} {
-        hop::fail hop::check "build/$name.options: $options"
+        hop::fail hop::check "[hop::block::options_path $name]: [regsub {^hop::check: } $options {}]"
     }
     set defaults [hop::parse_options hop::check $spec {}]
     set misses {}
@@ -99,7 +99,12 @@ proc hop::check::stream {command log} {
 }
 
 proc hop::check::signal_number {name} {
-    set numbers {SIGHUP 1 SIGINT 2 SIGQUIT 3 SIGABRT 6 SIGKILL 9 SIGSEGV 11 SIGPIPE 13 SIGALRM 14 SIGTERM 15}
+    set numbers {
+        SIGHUP 1 SIGINT 2 SIGQUIT 3 SIGILL 4 SIGTRAP 5 SIGABRT 6 SIGBUS 7 SIGFPE 8 SIGKILL 9
+        SIGUSR1 10 SIGSEGV 11 SIGUSR2 12 SIGPIPE 13 SIGALRM 14 SIGTERM 15 SIGSTKFLT 16
+        SIGCHLD 17 SIGCONT 18 SIGSTOP 19 SIGTSTP 20 SIGTTIN 21 SIGTTOU 22 SIGURG 23
+        SIGXCPU 24 SIGXFSZ 25 SIGVTALRM 26 SIGPROF 27 SIGWINCH 28 SIGIO 29 SIGPWR 30 SIGSYS 31
+    }
     if {[dict exists $numbers $name]} {
         return [dict get $numbers $name]
     }
@@ -109,8 +114,9 @@ proc hop::check::signal_number {name} {
 # The rule of .ci/run, from the same script: exit 0 and a last line of SIGNOFF PASS or OPEN.
 proc hop::check::verdict {log code} {
     set rule [file join $hop::root .ci verdict]
+    # exec adds a line of its own to the script's one-line answer
     if {[catch {exec bash $rule $log $code} message]} {
-        hop::fail hop::check $message
+        hop::fail hop::check [lindex [split $message \n] 0]
     }
     set last {}
     set handle [open $log]
