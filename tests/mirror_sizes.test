@@ -59,4 +59,19 @@ test mirror-nmos-tail-sizes {the tail mirror's output side has the sizing's rati
     side_sizes [file join $built mirror_nmos.spice] mirror_nmos out
 } -result [list [format %g [expr {[um tail_w] * [dict get $sizes ratio]}]] $tail_finger]
 
+# The pair's devices of each side, counted on their collector nets.
+proc pair_sides {path} {
+    set count [dict create ca 0 cb 0]
+    foreach line [split [read_text $path] \n] {
+        if {[lindex $line end-1] eq "npn13G2" && [dict exists $count [lindex $line 1]]} {
+            dict incr count [lindex $line 1]
+        }
+    }
+    return [dict values $count]
+}
+
+test pair-npn-devices-a-side {the input pair has the sizing's device count on each side} -body {
+    pair_sides [file join $built pair_npn.spice]
+} -result [list [dict get $sizes side] [dict get $sizes side]]
+
 cleanupTests

@@ -14,7 +14,7 @@ The amplifier is laid out whole by `hop::block colamp` and signed off after extr
 
 ## Devices
 
-The sizes are set in the table at the top of `blocks/colamp/sizing.tcl`, which writes `blocks/colamp/colamp.spice`.
+The sizes are set in the table at the top of `blocks/colamp/sizing.tcl`, which prints them beside its hand figures. The drawn cells take them from their scripts, and `tests/mirror_sizes.test` holds the mirrors to the table.
 
 | Device | Model | Size | Count | Current |
 |---|---|---|---|---|
