@@ -112,19 +112,12 @@ proc hop::check::signal_number {name} {
 }
 
 # The rule of .ci/run, from the same script: exit 0 and a last line of SIGNOFF PASS or OPEN.
+# The script answers in one line, "verdict: " and the run's last line when it passes.
 proc hop::check::verdict {log code} {
     set rule [file join $hop::root .ci verdict]
-    # exec adds a line of its own to the script's one-line answer
+    # exec adds a line of its own after a failing script's answer
     if {[catch {exec bash $rule $log $code} message]} {
         hop::fail hop::check [lindex [split $message \n] 0]
     }
-    set last {}
-    set handle [open $log]
-    foreach line [split [read $handle] \n] {
-        if {[string trim $line] ne ""} {
-            set last $line
-        }
-    }
-    close $handle
-    return $last
+    return [regsub {^verdict: } $message {}]
 }
