@@ -62,11 +62,11 @@ proc hop::blocks::colamp::draw {options} {
 
     # PLACEMENT
     set pins [dict get $pair pins]
-    lassign [dict get $pins ca] - ca_x1 ca_y1 ca_x2 ca_y2
+    lassign [dict get $pins ca] - ca_x1 - ca_x2 -
     set axis [expr {($ca_x1 + $ca_x2) / 2.0}]
     set pair_box [hop::place::union [concat [list [dict get $pair extent]] \
         [lmap pin [dict values $pins] {lrange $pin 1 4}]]]
-    lassign $pair_box pair_x1 pair_y1 pair_x2 pair_y2
+    lassign $pair_box pair_x1 pair_y1 - pair_y2
 
     lassign [dict get $load pins in] - in_x1 - in_x2 -
     lassign [dict get $load extent] - load_y1 - -
