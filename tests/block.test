@@ -17,14 +17,6 @@ file mkdir $env(HOPTILE_BUILD)
 
 source [file join $hop::root blocks colamp colamp.tcl]
 
-proc views_of {cell} {
-    set found {}
-    foreach folder {mag gds spice} {
-        lappend found {*}[glob -nocomplain -directory [hop::build_dir $folder] $cell.*]
-    }
-    return $found
-}
-
 proc options_file {} {
     return [hop::build_dir colamp.options]
 }

@@ -4,15 +4,6 @@ package require hoptile
 
 source [file join [file dirname [info script]] lib.tcl]
 
-# Files that a command left for CELL in the three view folders.
-proc views_of {cell} {
-    set found {}
-    foreach folder {mag gds spice} {
-        lappend found {*}[glob -nocomplain -directory [hop::build_dir $folder] $cell.*]
-    }
-    return $found
-}
-
 proc error_and_views {cell script} {
     set failed [catch {uplevel 1 $script} message]
     return [list $failed $message [llength [views_of $cell]]]

@@ -3,6 +3,7 @@ namespace eval hop {
     variable root [file dirname [file dirname $library]]
     variable build [file join $root build]
     variable cells [dict create]
+    variable spice_scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
     namespace export pair mirror guardring array block check
 }
 
@@ -136,7 +137,8 @@ proc hop::length_um {command option value} {
 
 # A SPICE number with an optional scale letter and unit (5u, 5uA, 1p, 1pF, 1e-12), in A or F.
 proc hop::quantity {command option value unit noun} {
-    set scales {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1}
+    variable spice_scales
+    set scales [dict merge $spice_scales {{} 1}]
     set pattern {^(\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)}
     append pattern $unit {?$}
     if {![regexp $pattern $value -> number scale]} {
@@ -151,7 +153,8 @@ proc hop::quantity {command option value unit noun} {
 
 # The shortest SPICE form of a value in A or F (5e-06 gives 5u).
 proc hop::spice_number {value} {
-    foreach {scale factor} {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3} {
+    variable spice_scales
+    foreach {scale factor} $spice_scales {
         if {abs($value) < $factor * 1000} {
             return "[format %g [expr {$value / $factor}]]$scale"
         }
