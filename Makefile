@@ -1,11 +1,12 @@
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 PACKAGE := $(wildcard tcl/hoptile/*.tcl) klayout/pcell.py tcl/run.tcl
 
 PRIMS := pair_npn mirror_pmos mirror_nmos
 
-.PHONY: all prims colamp colamp-side2 colamp-crossings test clean
+.PHONY: all prims colamp colamp-side2 colamp-crossings check-guard test clean
 .DELETE_ON_ERROR:
 all: prims colamp
 
@@ -57,11 +58,20 @@ colamp-crossings: build/lvs/colamp.spice build/gds/colamp.gds
 
 # DATASHEET PICTURES
 # Committed, and made again by hand after a layout change.
-PYTHON_EXE ?= python3
 doc/colamp.png: build/gds/colamp.gds klayout/render.py
 	$(PYTHON_EXE) klayout/render.py $< $@ 720
 
-test:
+# CHECKS
+# Every npn13G2 of every built layout must sit in a closed ntap ring.
+check-guard: all
+	$(PYTHON_EXE) klayout/rules/guard_ring.py build/gds/*.gds
+
+# TESTS
+.venv/bin/pytest:
+	$(PYTHON_EXE) -m venv --system-site-packages .venv
+	.venv/bin/pip install --quiet pytest==9.2.0
+
+test: .venv/bin/pytest
 	bash tests/run
 
 clean:

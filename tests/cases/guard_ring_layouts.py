@@ -1,0 +1,275 @@
+"""Writes the guard ring check's test layouts: guard_ring_layouts.py FOLDER [CASE ...]."""
+import os
+import sys
+
+import klayout.db as db
+
+# SG13G2 LAYERS
+ACTIV = (1, 0)
+CONT = (6, 0)
+NSD_BLOCK = (7, 21)
+METAL1 = (8, 0)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+TRANS = (26, 0)
+NWELL = (31, 0)
+EMWIND = (33, 0)
+
+# RING GEOMETRY
+# in nm, about a device at the origin
+TRANS_HALF = (450, 1250)  # 0.9 x 2.5 um
+RING_SPACE = 1450  # inner Activ edge to TRANS
+STRIP = 1000
+NWELL_OVER = 240
+METAL1_INSET = 80
+CONTACT = 160
+PITCH = 360
+CONTACT_END = 200  # strip end to the first contact
+GAP = 200
+SIDES = ("bottom", "right", "top", "left")
+
+
+def um(value):
+    return round(value * 1000)
+
+
+def box(left, bottom, right, top):
+    return db.Region(db.Box(left, bottom, right, top))
+
+
+def insert(cell, layer, shapes):
+    cell.shapes(cell.layout().layer(*layer)).insert(shapes)
+
+
+def device_cell(layout):
+    cell = layout.cell("npn13G2")
+    if cell is not None:
+        return cell
+    cell = layout.create_cell("npn13G2")
+    width, height = TRANS_HALF
+    insert(cell, TRANS, box(-width, -height, width, height))
+    activ = box(-width - 100, -height - 100, width + 100, height + 100)
+    insert(cell, ACTIV, activ)
+    insert(cell, NSD_BLOCK, activ.sized(300))
+    insert(cell, PSD, activ.sized(300))
+    insert(cell, EMWIND, box(-35, -450, 35, 450))
+    return cell
+
+
+def place(cell, device, name, x, y):
+    instance = cell.insert(db.CellInstArray(device.cell_index(), db.Trans(x, y)))
+    instance.set_property(61, name)
+
+
+def strips(x, y):
+    inner_x = TRANS_HALF[0] + RING_SPACE
+    inner_y = TRANS_HALF[1] + RING_SPACE
+    outer_x = inner_x + STRIP
+    outer_y = inner_y + STRIP
+    return {
+        "bottom": db.Box(x - outer_x, y - outer_y, x + outer_x, y - inner_y),
+        "top": db.Box(x - outer_x, y + inner_y, x + outer_x, y + outer_y),
+        "left": db.Box(x - outer_x, y - inner_y, x - inner_x, y + inner_y),
+        "right": db.Box(x + inner_x, y - inner_y, x + outer_x, y + inner_y),
+    }
+
+
+def contact_row(strip, centres=None):
+    horizontal = strip.width() > strip.height()
+    length = strip.width() if horizontal else strip.height()
+    middle = strip.center()
+    if centres is None:
+        count = (length - 2 * CONTACT_END - CONTACT) // PITCH + 1
+        first = -(count - 1) * PITCH // 2
+        centres = [first + index * PITCH for index in range(count)]
+    row = db.Region()
+    half = CONTACT // 2
+    for offset in centres:
+        x, y = (middle.x + offset, middle.y) if horizontal else (middle.x, middle.y + offset)
+        row.insert(db.Box(x - half, y - half, x + half, y + half))
+    return row
+
+
+def reach_centres(strip, stretch):
+    # contacts only outside a stretch of the side, centred on its middle
+    limit = strip.width() // 2 - CONTACT_END - CONTACT // 2
+    centres = []
+    offset = stretch // 2 + CONTACT // 2
+    while offset <= limit:
+        centres += [-offset, offset]
+        offset += PITCH
+    return sorted(centres)
+
+
+def gap_box(side, x, y):
+    across = STRIP  # past the NWell on both sides of the strip
+    if side in ("top", "bottom"):
+        centre_y = y + (1 if side == "top" else -1) * (TRANS_HALF[1] + RING_SPACE + STRIP // 2)
+        return db.Box(x - GAP // 2, centre_y - across, x + GAP // 2, centre_y + across)
+    centre_x = x + (1 if side == "right" else -1) * (TRANS_HALF[0] + RING_SPACE + STRIP // 2)
+    return db.Box(centre_x - across, y - GAP // 2, centre_x + across, y + GAP // 2)
+
+
+def ring(cell, x=0, y=0, kind="ntap", gap=None, metal_gap=None, stretch=None,
+         nets=("vdd",), tap_cells=False):
+    layout = cell.layout()
+    sides = strips(x, y)
+    activ = db.Region()
+    for strip in sides.values():
+        activ.insert(strip)
+    activ.merge()
+    metal = activ.sized(-METAL1_INSET)
+
+    # a gap cuts every layer across the side, a Metal1 gap only the metal
+    cut = db.Region()
+    if gap:
+        cut.insert(gap_box(gap, x, y))
+    metal_cut = cut.dup()
+    if metal_gap:
+        metal_cut.insert(gap_box(metal_gap, x, y))
+
+    for side, strip in sides.items():
+        centres = reach_centres(strip, stretch) if stretch is not None and side == "top" else None
+        shapes = {
+            ACTIV: db.Region(strip) - cut,
+            CONT: contact_row(strip, centres) - cut,
+            METAL1: (metal & db.Region(strip)) - metal_cut,
+        }
+        if kind == "ntap":
+            shapes[NWELL] = db.Region(strip).sized(NWELL_OVER) - cut
+        else:
+            shapes[PSD] = db.Region(strip).sized(NWELL_OVER) - cut
+        target = cell
+        if tap_cells:
+            target = layout.create_cell(f"{kind}_{side}")
+            cell.insert(db.CellInstArray(target.cell_index(), db.Trans()))
+        for layer, region in shapes.items():
+            insert(target, layer, region)
+
+    # labels along the bottom side, away from the gaps
+    bottom = sides["bottom"]
+    for index, net in enumerate(nets):
+        label = db.Text(net, db.Trans(bottom.left + STRIP // 2 + index * PITCH, bottom.center().y))
+        cell.shapes(layout.layer(*METAL1_TEXT)).insert(label)
+
+
+# CASES
+def closed(top):
+    place(top, device_cell(top.layout()), "xq1", 0, 0)
+    ring(top)
+
+
+def gap_case(side):
+    def draw(top):
+        place(top, device_cell(top.layout()), "xq1", 0, 0)
+        ring(top, gap=side)
+    return draw
+
+
+def metal1_gap(top):
+    place(top, device_cell(top.layout()), "xq1", 0, 0)
+    ring(top, metal_gap="top")
+
+
+def two_devices(round_name, order):
+    def draw(top):
+        device = device_cell(top.layout())
+        spots = {"xq1": (0, 0), "xq2": (um(10), 0)}
+        for name in order:
+            place(top, device, name, *spots[name])
+        ring(top, *spots[round_name])
+    return draw
+
+
+def reach(stretch):
+    def draw(top):
+        place(top, device_cell(top.layout()), "xq1", 0, 0)
+        ring(top, stretch=stretch)
+    return draw
+
+
+def ptap(top):
+    place(top, device_cell(top.layout()), "xq1", 0, 0)
+    ring(top, kind="ptap", nets=("vss",))
+
+
+def two_nets(top):
+    place(top, device_cell(top.layout()), "xq1", 0, 0)
+    ring(top, nets=("vdd", "vss"))
+
+
+def no_net(top):
+    place(top, device_cell(top.layout()), "xq1", 0, 0)
+    ring(top, nets=())
+
+
+def overlap(depth):
+    # the TRANS reaches DEPTH nm into the right side
+    def draw(top):
+        place(top, device_cell(top.layout()), "xq1", RING_SPACE + depth, 0)
+        ring(top)
+    return draw
+
+
+def no_npn(top):
+    ring(top)
+
+
+def nested(gap):
+    def draw(top):
+        layout = top.layout()
+        pair = layout.create_cell("pair")
+        place(pair, device_cell(layout), "xq1", 0, 0)
+        ring(pair, gap=gap, tap_cells=True)
+        placed = top.insert(db.CellInstArray(pair.cell_index(), db.Trans(um(20), um(5))))
+        placed.set_property(61, "xpair")
+    return draw
+
+
+CASES = {
+    "closed": closed,
+    "metal1_gap": metal1_gap,
+    "reach_1p9": reach(um(3.8)),
+    "reach_2p1": reach(um(4.2)),
+    "ptap": ptap,
+    "two_nets": two_nets,
+    "no_net": no_net,
+    "overlap_0p25": overlap(250),
+    "overlap_0p7": overlap(700),
+    "no_npn": no_npn,
+    "nested_closed": nested(None),
+    "nested_open": nested("top"),
+}
+for side in SIDES:
+    CASES[f"gap_{side}"] = gap_case(side)
+for round_name in ("xq1", "xq2"):
+    for order in (("xq1", "xq2"), ("xq2", "xq1")):
+        CASES[f"two_{round_name}_{''.join(order)}"] = two_devices(round_name, order)
+
+
+def write(case, folder):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(case)
+    CASES[case](top)
+    path = os.path.join(folder, f"{case}.gds")
+    layout.write(path)
+    return path
+
+
+def write_empty(folder):
+    no_cells = os.path.join(folder, "no_cells.gds")
+    db.Layout().write(no_cells)
+    layout = db.Layout()
+    layout.create_cell("empty")
+    empty_top = os.path.join(folder, "empty_top.gds")
+    layout.write(empty_top)
+    return no_cells, empty_top
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 2:
+        sys.exit("usage: guard_ring_layouts.py FOLDER [CASE ...]")
+    os.makedirs(sys.argv[1], exist_ok=True)
+    for case in sys.argv[2:] or CASES:
+        print(write(case, sys.argv[1]))
