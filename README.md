@@ -22,7 +22,7 @@ Each KLayout call of the helper runs with a temporary folder of its own under `b
 |---|---|
 | `hop::pair MODEL -name N ?-pattern P? ?-dummies D? ?-guard ptap\|ntap\|none?` | one row of devices in the order of `P` (letters A and B), `D` dummies at each end, and straps of equal length on Metal3 for each side. For npn13G2 (`-nx K` emitters a device) the emitters join on a Metal2 strap and the ports are `ca cb ba bb e vss`. For sg13_lv_nmos and sg13_lv_pmos (`-w`, `-l` in um and `-ng` fingers, `-w` being the total width) the ports are `da db ga gb s` and the bulk, `vss` or `vdd`. `-guard` puts a ring of the kit's ptap1 (npn13G2, nmos) or ntap1 (pmos, under one NWell with the row) around the row. |
 | `hop::mirror MODEL -w W -l L ?-ng N? ?-ratio a:b? ?-centroid? ?-dummies D? ?-name N?` | a current mirror of sg13_lv_nmos or sg13_lv_pmos with `a` input and `b` output units of `-w` by `-l` (`-ng` fingers), 1:1 unless given. The units are interdigitated in one row, or with `-centroid` split into two devices of half width and placed in two rows, the upper row being the lower one reversed, so each side is point-symmetric about the middle of the array. An even finger count is shared between the halves, and an odd one is kept in each half at half the finger width. The input drains join the gates on the `in` strap (Metal3), the output drains the `out` strap, and the gates of each row also meet on a Metal1 strap. Sources drop on Metal2 to a closed ring of the kit's ptap1 (nmos) or ntap1 (pmos, in one NWell), which ties them to the bulk. The ports are `in`, `out` and the ring's net `vss` or `vdd`. `D` dummies of one finger stand at each row end with every terminal on that net. Without `-name` the cell is named from the model, sizes and ratio (`mirror_pmos_w2u_l1u_1to1_centroid`). |
-| `hop::guardring -around CELL -type ptap\|ntap ?-closed? ?-net NET?` | a ring of the kit's ptap1 or ntap1 around a cell made in the same session, added to that cell, whose net (`vss` or `vdd` unless `-net` names another) becomes a port. An ntap ring keeps its NWell 1.21 um from every HBT's TRANS (npnG2.d). Without `-closed` the ring keeps a 2 um opening in the middle of its top side. |
+| `hop::guardring -around CELL -type ptap\|ntap ?-closed? ?-net NET?` | a ring of the kit's ptap1 or ntap1 around a cell made in the same session, added to that cell, whose net (`vss` or `vdd` unless `-net` names another) becomes a port. An ntap ring keeps its NWell at least 1.21 um from every HBT's TRANS (npnG2.d). Without `-closed` the ring keeps a 2 um opening in the middle of its top side. |
 
 | `hop::block NAME ?options?` | the block `NAME` from the script `blocks/NAME/NAME.tcl`, which places and routes the primitives' cells as instances. `colamp` takes `-tail` (the tail current, 1 to 15 times the 1.25 uA reference at `ibias`, default 5u) and `-cl` (the load, default 1p). The options are saved beside the views in `build/NAME.options`, and `make NAME` builds from that file when it exists. |
 | `hop::check NAME` | runs `make NAME` and then `signoff run signoff/NAME.toml` in the project's root, prints both as they come, and returns the last line when the run exited 0 and that line is SIGNOFF PASS or SIGNOFF OPEN, the rule of `.ci/verdict`. Otherwise it raises an error. For a block whose saved options differ from its defaults, which are the design that the configuration's benches judge (1 pF, 5 uA of tail), it raises an error that names each such option and builds nothing. |
@@ -69,10 +69,12 @@ bash .ci/run  # what CI runs: build, tests and sign-off
 
 A failing test that is listed as a `miss:NAME` row in `signoff/pending` is counted but does not fail `make test`. `tests/session.test` copies the tracked files into `build/test/session/hoptile`, types the request's session (`tests/cases/session.tcl`) into one Magic batch session there, and needs `hop::check colamp` to return a verdict line. It is the slowest test, about a minute, because it builds and signs off the amplifier in that copy.
 
+`make check-guard` builds every layout and runs `klayout/rules/guard_ring.py` over each GDS in `build/gds`. It passes when every npn13G2 sits in an ntap ring that is closed in Activ and in Metal1, has a contact within 2.0 um of every point and carries exactly one labelled net. `make test` also runs the Python tests in `tests/` under pytest, from a `.venv` that make sets up with pip the first time.
+
 ## Sign-off
 
 Sign-off is the machine's `signoff` command, configured in `signoff/prims.toml` (the pair and the two mirror cells) and `signoff/colamp.toml` (the column amplifier and its benches). The specification's limits and corners are in the locked `signoff/*.limits.toml` copies, which are never edited. CI runs `signoff run` on both configurations whole and passes a run only when it exits 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN (`.ci/verdict`).
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every row, cell and fault that is not built yet. CI prints that list at its end.
 
-`signoff/prims.toml` also plants one fault of the project's own, `pair_collectors_shorted`, a Metal3 jumper between the two collector straps in layout only, which LVS must catch.
+`signoff/prims.toml` also plants one fault of the project's own, `pair_collectors_shorted`, a Metal3 jumper between the two collector straps in layout only, which LVS must catch. `signoff/colamp.toml` plants the five faults of the specification on the amplifier (`mirror_l_halved`, `emitter_finger_dropped`, `mirror_gate_shorted`, `hbt_spacing_narrowed` and `guard_ring_opened`), each a patch under `tests/faults/`. The last is caught by `make check-guard`, which CI also runs on the built layouts. `mirror_l_halved` is not caught, because halving the load mirror's length leaves the gain above its limit, and it is listed in `signoff/pending` (doc/colamp.md, section Faults).
