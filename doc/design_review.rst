@@ -33,7 +33,7 @@ S1 and S3 concern parts that are not built yet, so each stands in the reason of 
      - The main deck has no HBT spacing rule and neighbouring tie rings may merge (npnG2.f), so a narrowed pair pitch could pass DRC and the fault would catch nothing.
      - serious
      - The fault sets the pitch, or the ntap ring distance, to a stated value below the 1.21 um of npnG2.d and must fail an npnG2.d item of the maximal deck. HBT cells are not flattened and carry only metal over TRANS (SG13G2 Layout Rules, section 6.1).
-     - to be covered with the hbt_spacing_narrowed fault entry (colamp)
+     - fault hbt_spacing_narrowed in signoff/colamp.toml: the ntap ring round pair_npn with its NWell 1.0 um from the TRANS regions, caught by drc:colamp/npnG2.d.NWell (22 markers, signoff run signoff/colamp.toml on commit 007c441). In the design the NWell stands 2.17 um from TRANS, with the ptap ring between.
    * - R5
      - Each tap from a pixel or the column switch cuts the ground Metal1 under the column line for at least 0.65 um, so a strict shield check fails a clean tile. Nets crossing on Metal1 to Metal3 would also cut a shield.
      - serious
@@ -63,7 +63,7 @@ S1 and S3 concern parts that are not built yet, so each stands in the reason of 
      - At ss, 85 C and 1.08 V the gain row allows 0.81 uS of output conductance, and 0.36 uS of it does not depend on L. Halving the mirror L fails ``dc_gain`` only if the ss gain is below 42.8 dB (44.6 dB if DIBL dominates).
      - minor
      - None to the design, because a design is not weakened to catch a fault. The fault stays, and if the finished design does not catch it the miss is listed with these figures.
-     - to be covered with the mirror_l_halved fault entry. ``blocks/colamp/sizing.tcl`` prints the four conductance terms at each corner (g_weak_us, g_length_us, g_base_us, g_early_us). On the schematic the ss gain is 43.96 dB, inside the window, and a schematic probe with the mirror L at 1 um gave 42.98 dB, so the fault is expected to pass the gain row (doc/colamp.md, section Gain at the slow corner).
+     - fault mirror_l_halved in signoff/colamp.toml, not caught and listed in ``signoff/pending``. In signoff run signoff/colamp.toml on commit 007c441 the design gives 43.97 dB at ss after extraction, 1.17 dB above the 42.8 dB below which the fault would fail the row, and the fault gives 42.99 dB, still above the 40 dB row. ``blocks/colamp/sizing.tcl`` prints the four conductance terms at each corner (g_weak_us, g_length_us, g_base_us, g_early_us), and doubling the length term alone gives 41.8 dB by hand (doc/colamp.md, sections Gain at the slow corner and Faults).
    * - R11
      - A gamma of 2 leaves out the tail and reference noise, which the 4:1 tail mirror multiplies by 16. The estimate rises from 91 uV to 101 to 121 uV rms, still under 150 uV.
      - minor

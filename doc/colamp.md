@@ -69,7 +69,7 @@ The picture is made from `build/gds/colamp.gds` by `make doc/colamp.png` (klayou
 - The emitter strap is fed from both ends by Metal2 legs 1 um outside the pair, which land on both ends of the tail mirror's upper output strap.
 - `inp` and `inn` leave the base straps on Metal3 to the left and right edges, 14.65 um each. `out` leaves on the right edge and `ibias` on the left edge, both on Metal3.
 - `vdd` and `vss` are Metal1 rails of 1.5 um over the outer bands of the load mirror's and the tail mirror's rings. Metal4 straps 1 um wide join them to the pair's ntap and ptap rings at both sides.
-- Nothing but the pair's own metal lies over the HBTs, and the ntap ring keeps 1.21 um from every TRANS region (npnG2.d).
+- Nothing but the pair's own metal lies over the HBTs, and the ntap ring's NWell keeps 2.17 um from every TRANS region, against the 1.21 um of npnG2.d (section Faults).
 
 Extraction (`signoff run`, parasitics "c") finds 174 fF of wiring. The largest couplings are 46 fF from `ca` to `vdd`, 20 fF from `ca` to `out`, where the load mirror's diode and output straps run side by side, and 7.2 fF from `inp` to `inn`, where the two base straps do. In the follower `inn` carries the output, so the last one is bootstrapped.
 
@@ -110,7 +110,7 @@ At ss, 85 C and 1.08 V the output conductance has four terms (R10), which the si
 | base load of `inn`, G_m/(2 beta) | 0.113 |
 | npn Early term, I/189 V | 0.013 |
 
-G_m is 81 uS, so the hand gain is 44.0 dB, and the bench gives 43.97 dB on the schematic and after extraction. Only the length term depends on L. A schematic run with the mirror L at 1 um (sizes otherwise as above, not committed) gave 42.98 dB at ss, so halving L leaves the gain above 40 dB.
+G_m is 81 uS, so the hand gain is 44.0 dB, and the bench gives 43.97 dB on the schematic and after extraction. Only the length term depends on L. Doubling it alone gives 41.8 dB by hand, and the extracted layout with the mirror at L 1 um (the fault `mirror_l_halved`, section Faults) gives 42.99 dB at ss, so halving L leaves the gain above 40 dB. The hand length term takes the Early voltage per um that was read off the device at L 2 um, which need not hold at 1 um.
 
 ## Headroom and the HBT operating point
 
@@ -160,9 +160,35 @@ The offset scales with one over the square root of the device count, as the kit'
 
 The tail does not collapse at ss and -40 C, where its drain sits at 0.149 V, and the gain is lowest at ff, 85 C and 1.08 V, 5.9 dB above the limit.
 
+## Faults
+
+Five faults of the specification are planted on the laid-out amplifier. Each is a patch under `tests/faults/` that `signoff run` applies to a copy of the project, followed by `make colamp` with the primitives' own views held back, so that only the block is drawn again. The figures are from `signoff run signoff/colamp.toml` on commit 007c441.
+
+| Fault | Planted as | Must fail | Result |
+|---|---|---|---|
+| `mirror_l_halved` | `mirror_pmos` at L 1 um instead of 2 um, layout and netlist | `spec:dc_gain` | not caught, 42.99 dB at ss |
+| `emitter_finger_dropped` | the first device of side A left out of `pair_npn` (BBAABBA), layout and netlist | `spec:offset_spread` | caught, -17.55 mV at ss against the limit of -9 mV |
+| `mirror_gate_shorted` | a Metal1 wire from the load mirror's lower gate strap to the left side of its ring, layout only | `lvs` | caught, `ca` shorted to `vdd` |
+| `hbt_spacing_narrowed` | the ntap ring round `pair_npn` with its NWell 1.0 um from the TRANS regions | `drc` item npnG2.d.NWell | caught, 22 markers |
+| `guard_ring_opened` | the ntap ring round `pair_npn` drawn without `-closed` | `make check-guard` | caught, all 20 devices of the two layouts fail and the ring of `pair_npn` is named |
+
+The load mirror's length is not the largest term of the output conductance at ss (section Gain at the slow corner), so halving it costs only 1 dB of gain. The fault stays in `signoff/colamp.toml` and stands in `signoff/pending` as a miss with these figures, because a design is not weakened to catch a fault. With the fault the gain is 50.73, 42.99 and 54.90 dB at tt, ss and ff, against 51.7, 43.97 and 56.1 dB for the design.
+
+With a device of side A dropped, the three devices of `inp` carry the current of the four of `inn`, and the follower settles with an offset of U_T ln(4/3) by hand. The same run's samples (30 a corner, mean of the output minus the input) agree within 11 %:
+
+| Corner | Hand (mV) | Mean of the samples (mV) | Sigma (mV) |
+|---|---|---|---|
+| tt, 27 C | -7.44 | -7.89 | 2.13 |
+| ss, 85 C | -8.88 | -9.87 | 2.56 |
+| ff, -40 C | -5.78 | -5.85 | 1.63 |
+
+In `pair_npn` the ptap ring lies between the devices and the ntap ring, and the ntap ring's NWell stands 2.17 um from the nearest TRANS region (a KLayout separation check of the two layers on `build/gds/pair_npn.gds` of commit e920dfe, not committed). An ntap ring nearer than the 1.21 um of npnG2.d must therefore overlap the ptap ring, and the fault's DRC run also reports NW.f, npnG2.d.nBuLay, Cnt.b and Cnt.g2. The fault names the item npnG2.d.NWell, so a run that failed only on the others would not count as a catch.
+
+The guard ring check (`klayout/rules/guard_ring.py`, run by `make check-guard` over every GDS in `build/gds`) finds each npn13G2 by its TRANS shapes and passes only when each sits in the hole of a ring of n+ Activ in NWell that is closed in Activ and in Metal1, has a contact within 2.0 um of every point and carries exactly one labelled net. The n+ Activ is Activ outside pSD and nSD.block, as the kit's LVS derives it, because the kit's ntap1 draws no nSD. On the built layouts it passes all ten devices of `pair_npn` and of `colamp`, each in the closed ntap ring of `pair_npn` on `vdd`.
+
 ## What was run and what was not
 
 - Run: every bench of `signoff/colamp.toml` after extraction and on the schematic at tt, ss and ff, the offset rows with 30 samples at each corner; the crossings above; the variant run above; the sizing script.
-- Not run: the faults of the amplifier, which are listed in `signoff/pending` under `unbuilt:colamp:block`.
+- Run: the five faults of the amplifier, with the full run above.
 - The offset at the crossings is one nominal point each, without mismatch samples.
 - The hand model takes the pmos slope factor (1.35) and its Early voltage per um of L (8.5 V/um) as fixed values, the latter read off the diode-connected device of this design in the kit model. Its beta comes from the VBIC card's ideal and non-ideal base currents, without self-heating, and runs higher than the model's (358 against about 280 at ss).
