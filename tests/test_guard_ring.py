@@ -41,19 +41,24 @@ def test_closed_ring(tmp_path):
     assert device_line(lines, "xq1") == "  xq1 at (0.00, 0.00): pass, closed ntap ring of closed on vdd"
 
 
-@pytest.mark.parametrize("side", layouts.SIDES)
-def test_gap_in_side(tmp_path, side):
-    code, lines = check_case(f"gap_{side}", tmp_path)
-    assert code == 1, lines
-    assert lines[-1] == FAIL_ONE
-    assert device_line(lines, "xq1").endswith(f"FAIL, the ntap ring of gap_{side} round it is open in Activ")
+# Each case holds one device xq1, and its line must end in the reason given.
+ONE_DEVICE_FAILS = [(f"gap_{side}", f"the ntap ring of gap_{side} round it is open in Activ") for side in layouts.SIDES] + [
+    ("metal1_gap", "the ntap ring of metal1_gap round it is open in Metal1"),
+    ("overlap_0p25", "its TRANS overlaps Activ under NWell at (1.91, 0.00)"),
+    ("overlap_0p7", "its TRANS overlaps Activ under NWell at (2.15, 0.00)"),
+    ("ptap", "no ntap ring round it"),
+    ("reach_2p1", "the ntap ring of reach_2p1 has no contact within 2.0 um of (0.00, 3.20)"),
+    ("two_nets", "the ntap ring of two_nets joins nets vdd and vss"),
+    ("no_net", "the ntap ring of no_net is tied to no labelled net"),
+]
 
 
-def test_gap_in_metal1(tmp_path):
-    code, lines = check_case("metal1_gap", tmp_path)
+@pytest.mark.parametrize("case, reason", ONE_DEVICE_FAILS, ids=[case for case, _ in ONE_DEVICE_FAILS])
+def test_one_device_fails(tmp_path, case, reason):
+    code, lines = check_case(case, tmp_path)
     assert code == 1, lines
     assert lines[-1] == FAIL_ONE
-    assert device_line(lines, "xq1").endswith("FAIL, the ntap ring of metal1_gap round it is open in Metal1")
+    assert device_line(lines, "xq1").endswith(f"FAIL, {reason}")
 
 
 @pytest.mark.parametrize("round_name", ["xq1", "xq2"])
@@ -68,51 +73,14 @@ def test_one_ring_two_devices(tmp_path, round_name, order):
     assert device_line(lines, outside).endswith("FAIL, no ntap ring round it")
 
 
-@pytest.mark.parametrize("case, centre", [("overlap_0p25", "(1.91, 0.00)"), ("overlap_0p7", "(2.15, 0.00)")])
-def test_trans_across_ring(tmp_path, case, centre):
-    code, lines = check_case(case, tmp_path)
-    assert code == 1, lines
-    assert lines[-1] == FAIL_ONE
-    assert device_line(lines, "xq1").endswith(f"FAIL, its TRANS overlaps Activ under NWell at {centre}")
-
-
-def test_ptap_ring(tmp_path):
-    code, lines = check_case("ptap", tmp_path)
-    assert code == 1, lines
-    assert lines[-1] == FAIL_ONE
-    assert device_line(lines, "xq1").endswith("FAIL, no ntap ring round it")
-
-
 # CONTACTS
-# The top side keeps its contacts only outside a stretch in its middle, 3.8 um or 4.2 um long,
-# so the middle of the side is 1.9 um or 2.1 um along the side from the nearest contact edge.
+# The top side of reach_1p9 and reach_2p1 keeps its contacts only outside a stretch of 3.8 or
+# 4.2 um in its middle, which lies 1.9 or 2.1 um along the side from the nearest contact edge.
+# reach_2p1 is among the failing cases above.
 def test_contacts_within_reach(tmp_path):
     code, lines = check_case("reach_1p9", tmp_path)
     assert code == 0, lines
     assert lines[-1] == PASS_ONE
-
-
-def test_contacts_out_of_reach(tmp_path):
-    code, lines = check_case("reach_2p1", tmp_path)
-    assert code == 1, lines
-    assert lines[-1] == FAIL_ONE
-    assert device_line(lines, "xq1").endswith(
-        "FAIL, the ntap ring of reach_2p1 has no contact within 2.0 um of (0.00, 3.20)")
-
-
-# NETS
-def test_two_nets(tmp_path):
-    code, lines = check_case("two_nets", tmp_path)
-    assert code == 1, lines
-    assert lines[-1] == FAIL_ONE
-    assert device_line(lines, "xq1").endswith("FAIL, the ntap ring of two_nets joins nets vdd and vss")
-
-
-def test_no_net(tmp_path):
-    code, lines = check_case("no_net", tmp_path)
-    assert code == 1, lines
-    assert lines[-1] == FAIL_ONE
-    assert device_line(lines, "xq1").endswith("FAIL, the ntap ring of no_net is tied to no labelled net")
 
 
 # HIERARCHY

@@ -154,21 +154,12 @@ def ring(cell, x=0, y=0, kind="ntap", gap=None, metal_gap=None, stretch=None,
 
 
 # CASES
-def closed(top):
-    place(top, device_cell(top.layout()), "xq1", 0, 0)
-    ring(top)
-
-
-def gap_case(side):
+def one_device(x=0, **options):
+    # one device at X nm right of the ring's centre, the ring drawn with OPTIONS
     def draw(top):
-        place(top, device_cell(top.layout()), "xq1", 0, 0)
-        ring(top, gap=side)
+        place(top, device_cell(top.layout()), "xq1", x, 0)
+        ring(top, **options)
     return draw
-
-
-def metal1_gap(top):
-    place(top, device_cell(top.layout()), "xq1", 0, 0)
-    ring(top, metal_gap="top")
 
 
 def two_devices(round_name, order):
@@ -178,36 +169,6 @@ def two_devices(round_name, order):
         for name in order:
             place(top, device, name, *spots[name])
         ring(top, *spots[round_name])
-    return draw
-
-
-def reach(stretch):
-    def draw(top):
-        place(top, device_cell(top.layout()), "xq1", 0, 0)
-        ring(top, stretch=stretch)
-    return draw
-
-
-def ptap(top):
-    place(top, device_cell(top.layout()), "xq1", 0, 0)
-    ring(top, kind="ptap", nets=("vss",))
-
-
-def two_nets(top):
-    place(top, device_cell(top.layout()), "xq1", 0, 0)
-    ring(top, nets=("vdd", "vss"))
-
-
-def no_net(top):
-    place(top, device_cell(top.layout()), "xq1", 0, 0)
-    ring(top, nets=())
-
-
-def overlap(depth):
-    # the TRANS reaches DEPTH nm into the right side
-    def draw(top):
-        place(top, device_cell(top.layout()), "xq1", RING_SPACE + depth, 0)
-        ring(top)
     return draw
 
 
@@ -227,21 +188,21 @@ def nested(gap):
 
 
 CASES = {
-    "closed": closed,
-    "metal1_gap": metal1_gap,
-    "reach_1p9": reach(um(3.8)),
-    "reach_2p1": reach(um(4.2)),
-    "ptap": ptap,
-    "two_nets": two_nets,
-    "no_net": no_net,
-    "overlap_0p25": overlap(250),
-    "overlap_0p7": overlap(700),
+    "closed": one_device(),
+    "metal1_gap": one_device(metal_gap="top"),
+    "reach_1p9": one_device(stretch=um(3.8)),
+    "reach_2p1": one_device(stretch=um(4.2)),
+    "ptap": one_device(kind="ptap", nets=("vss",)),
+    "two_nets": one_device(nets=("vdd", "vss")),
+    "no_net": one_device(nets=()),
+    "overlap_0p25": one_device(x=RING_SPACE + 250),
+    "overlap_0p7": one_device(x=RING_SPACE + 700),
     "no_npn": no_npn,
     "nested_closed": nested(None),
     "nested_open": nested("top"),
 }
 for side in SIDES:
-    CASES[f"gap_{side}"] = gap_case(side)
+    CASES[f"gap_{side}"] = one_device(gap=side)
 for round_name in ("xq1", "xq2"):
     for order in (("xq1", "xq2"), ("xq2", "xq1")):
         CASES[f"two_{round_name}_{''.join(order)}"] = two_devices(round_name, order)
