@@ -69,7 +69,7 @@ check-guard: all
 # TESTS
 .venv/bin/pytest:
 	$(PYTHON_EXE) -m venv --system-site-packages .venv
-	.venv/bin/pip install --quiet pytest==9.2.0
+	.venv/bin/pip install --quiet --disable-pip-version-check pytest==9.2.0
 
 test: .venv/bin/pytest
 	bash tests/run
