@@ -73,6 +73,22 @@ def test_one_ring_two_devices(tmp_path, round_name, order):
     assert device_line(lines, outside).endswith("FAIL, no ntap ring round it")
 
 
+# TWO RINGS
+# A device inside two rings passes when either is good, and otherwise the inner ring is named.
+@pytest.mark.parametrize("order", ["inner_outer", "outer_inner"])
+def test_open_ring_inside_closed_one(tmp_path, order):
+    code, lines = check_case(f"rings_open_closed_{order}", tmp_path)
+    assert code == 0, lines
+    assert device_line(lines, "xq1").endswith("pass, closed ntap ring of outer_ring on vdd")
+
+
+@pytest.mark.parametrize("order", ["inner_outer", "outer_inner"])
+def test_two_open_rings(tmp_path, order):
+    code, lines = check_case(f"rings_both_open_{order}", tmp_path)
+    assert code == 1, lines
+    assert device_line(lines, "xq1").endswith("FAIL, the ntap ring of inner_ring round it is open in Activ")
+
+
 # CONTACTS
 # The top side of reach_1p9 and reach_2p1 keeps its contacts only outside a stretch of 3.8 or
 # 4.2 um in its middle, which lies 1.9 or 2.1 um along the side from the nearest contact edge.

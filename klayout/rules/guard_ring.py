@@ -115,21 +115,20 @@ def encloses(polygon, device):
 
 
 def ring_cell(layout, top, polygon):
+    # The deepest cell that holds every Activ shape of the ring. Instances, not cell names,
+    # are compared, so a ring of several tap cells is named after the cell that places them,
+    # even where two of its sides are the same tap cell.
     ring = db.Region(polygon)
     chains = []
     shapes = db.RecursiveShapeIterator(layout, top, layout.find_layer(*ACTIV), polygon.bbox())
     while not shapes.at_end():
         shape = shapes.shape().polygon
         if shape is not None and not (ring & db.Region(shape.transformed(shapes.trans()))).is_empty():
-            chain = [top.name] + [layout.cell(element.inst().cell_index).name for element in shapes.path()]
-
-            # a leaf below the top is a tap cell, which counts as part of the cell that places it
-            if shapes.cell().is_leaf() and shapes.path():
-                chain.pop()
-            chains.append(chain)
+            chains.append([(top.cell_index(), "")] + [
+                (element.inst().cell_index, str(element.specific_cplx_trans())) for element in shapes.path()])
         shapes.next()
-    common = os.path.commonprefix(chains) if chains else [top.name]
-    return common[-1]
+    common = os.path.commonprefix(chains) if chains else [(top.cell_index(), "")]
+    return layout.cell(common[-1][0]).name
 
 
 def judge_ring(polygon, device, layers, cell):

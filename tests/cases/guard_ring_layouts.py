@@ -61,9 +61,9 @@ def place(cell, device, name, x, y):
     instance.set_property(61, name)
 
 
-def strips(x, y):
-    inner_x = TRANS_HALF[0] + RING_SPACE
-    inner_y = TRANS_HALF[1] + RING_SPACE
+def strips(x, y, space=RING_SPACE):
+    inner_x = TRANS_HALF[0] + space
+    inner_y = TRANS_HALF[1] + space
     outer_x = inner_x + STRIP
     outer_y = inner_y + STRIP
     return {
@@ -101,19 +101,19 @@ def reach_centres(strip, stretch):
     return sorted(centres)
 
 
-def gap_box(side, x, y):
+def gap_box(side, x, y, space=RING_SPACE):
     across = STRIP  # past the NWell on both sides of the strip
     if side in ("top", "bottom"):
-        centre_y = y + (1 if side == "top" else -1) * (TRANS_HALF[1] + RING_SPACE + STRIP // 2)
+        centre_y = y + (1 if side == "top" else -1) * (TRANS_HALF[1] + space + STRIP // 2)
         return db.Box(x - GAP // 2, centre_y - across, x + GAP // 2, centre_y + across)
-    centre_x = x + (1 if side == "right" else -1) * (TRANS_HALF[0] + RING_SPACE + STRIP // 2)
+    centre_x = x + (1 if side == "right" else -1) * (TRANS_HALF[0] + space + STRIP // 2)
     return db.Box(centre_x - across, y - GAP // 2, centre_x + across, y + GAP // 2)
 
 
-def ring(cell, x=0, y=0, kind="ntap", gap=None, metal_gap=None, stretch=None,
+def ring(cell, x=0, y=0, kind="ntap", gap=None, metal_gap=None, stretch=None, space=RING_SPACE,
          nets=("vdd",), tap_cells=False):
     layout = cell.layout()
-    sides = strips(x, y)
+    sides = strips(x, y, space)
     activ = db.Region()
     for strip in sides.values():
         activ.insert(strip)
@@ -123,10 +123,10 @@ def ring(cell, x=0, y=0, kind="ntap", gap=None, metal_gap=None, stretch=None,
     # a gap cuts every layer across the side, a Metal1 gap only the metal
     cut = db.Region()
     if gap:
-        cut.insert(gap_box(gap, x, y))
+        cut.insert(gap_box(gap, x, y, space))
     metal_cut = cut.dup()
     if metal_gap:
-        metal_cut.insert(gap_box(metal_gap, x, y))
+        metal_cut.insert(gap_box(metal_gap, x, y, space))
 
     for side, strip in sides.items():
         centres = reach_centres(strip, stretch) if stretch is not None and side == "top" else None
@@ -172,6 +172,20 @@ def two_devices(round_name, order):
     return draw
 
 
+def two_rings(inner_gap, outer_gap, order):
+    # rings in cells of their own, inner_ring and outer_ring, placed in ORDER
+    def draw(top):
+        layout = top.layout()
+        place(top, device_cell(layout), "xq1", 0, 0)
+        spaces = {"inner": RING_SPACE, "outer": RING_SPACE + STRIP + 2 * NWELL_OVER + 1000}
+        gaps = {"inner": inner_gap, "outer": outer_gap}
+        for name in order:
+            cell = layout.create_cell(f"{name}_ring")
+            ring(cell, gap=gaps[name], space=spaces[name])
+            top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
+    return draw
+
+
 def no_npn(top):
     ring(top)
 
@@ -203,6 +217,10 @@ CASES = {
 }
 for side in SIDES:
     CASES[f"gap_{side}"] = one_device(gap=side)
+for order in (("inner", "outer"), ("outer", "inner")):
+    label = "_".join(order)
+    CASES[f"rings_open_closed_{label}"] = two_rings("top", None, order)
+    CASES[f"rings_both_open_{label}"] = two_rings("top", "top", order)
 for round_name in ("xq1", "xq2"):
     for order in (("xq1", "xq2"), ("xq2", "xq1")):
         CASES[f"two_{round_name}_{''.join(order)}"] = two_devices(round_name, order)
