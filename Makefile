@@ -6,7 +6,7 @@ PACKAGE := $(wildcard tcl/hoptile/*.tcl) klayout/pcell.py tcl/run.tcl
 
 PRIMS := pair_npn mirror_pmos mirror_nmos
 
-.PHONY: all prims colamp colamp-side2 colamp-crossings check-guard test clean
+.PHONY: all prims colamp colamp-alone colamp-side2 colamp-crossings check-guard test clean
 .DELETE_ON_ERROR:
 all: prims colamp
 
@@ -27,6 +27,11 @@ build/gds/mirror_nmos.gds build/spice/mirror_nmos.spice: blocks/colamp/colamp.tc
 build/gds/colamp.gds build/spice/colamp.spice &: blocks/colamp/colamp.tcl $(PRIMS:%=blocks/colamp/%.tcl) \
 		$(PACKAGE) $(wildcard build/colamp.options) | $(PRIMS:%=build/gds/%.gds)
 	mkdir -p build && HOPTILE_BLOCK=colamp $(MAGIC) tcl/run.tcl </dev/null >build/colamp.log 2>&1 || { tail -20 build/colamp.log; exit 1; }
+
+# A fault that touches a primitive's script or the package remakes the block alone, which
+# draws the primitives again inside it, and leaves their own rules out.
+colamp-alone:
+	$(MAKE) colamp $(PRIMS:%=-o build/gds/%.gds) $(PRIMS:%=-o build/spice/%.spice)
 
 # LVS NETLISTS
 build/lvs/prims.spice: $(PRIMS:%=build/spice/%.spice)

@@ -77,4 +77,4 @@ Sign-off is the machine's `signoff` command, configured in `signoff/prims.toml` 
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every row, cell and fault that is not built yet. CI prints that list at its end.
 
-`signoff/prims.toml` also plants one fault of the project's own, `pair_collectors_shorted`, a Metal3 jumper between the two collector straps in layout only, which LVS must catch. `signoff/colamp.toml` plants the five faults of the specification on the amplifier (`mirror_l_halved`, `emitter_finger_dropped`, `mirror_gate_shorted`, `hbt_spacing_narrowed` and `guard_ring_opened`), each a patch under `tests/faults/`. The last is caught by `make check-guard`, which CI also runs on the built layouts. `mirror_l_halved` is not caught, because halving the load mirror's length leaves the gain above its limit, and it is listed in `signoff/pending` (doc/colamp.md, section Faults).
+`signoff/prims.toml` also plants one fault of the project's own, `pair_collectors_shorted`, a Metal3 jumper between the two collector straps in layout only, which LVS must catch. `signoff/colamp.toml` plants the five faults of the specification on the amplifier (`mirror_l_halved`, `emitter_finger_dropped`, `mirror_gate_shorted`, `hbt_spacing_narrowed` and `guard_ring_opened`), each a patch under `tests/faults/` that is built with `make colamp-alone` (the block alone, without the primitives' own rules). The last is caught by `make check-guard`, which CI also runs on the built layouts. `mirror_l_halved` is not caught, because halving the load mirror's length leaves the gain above its limit, and it is listed in `signoff/pending` (doc/colamp.md, section Faults).

@@ -162,7 +162,7 @@ The tail does not collapse at ss and -40 C, where its drain sits at 0.149 V, and
 
 ## Faults
 
-Five faults of the specification are planted on the laid-out amplifier. Each is a patch under `tests/faults/` that `signoff run` applies to a copy of the project, followed by `make colamp` with the primitives' own views held back, so that only the block is drawn again. The figures are from `signoff run signoff/colamp.toml` on commit 007c441.
+Five faults of the specification are planted on the laid-out amplifier. Each is a patch under `tests/faults/` that `signoff run` applies to a copy of the project, followed by `make colamp-alone`, which draws the block again without the primitives' own rules. The figures are from `signoff run signoff/colamp.toml` on commit 007c441.
 
 | Fault | Planted as | Must fail | Result |
 |---|---|---|---|
