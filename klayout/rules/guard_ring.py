@@ -96,14 +96,12 @@ def find_devices(layout, top):
 
 
 # RINGS
-def ntap(layout, top):
-    activ = region(layout, top, ACTIV)
-
+def ntap(layout, top, activ, nwell):
     # The kit's ntap1 has no nSD drawn. Its N+ implant is wherever pSD and nSD.block are
     # absent, which is how the kit's LVS finds it, so Activ under nSD is only one of two cases.
     nplus = (activ - (region(layout, top, PSD) | region(layout, top, NSD_BLOCK))) \
         | (activ & region(layout, top, NSD))
-    return ((nplus & region(layout, top, NWELL)) - region(layout, top, GATPOLY)).merged()
+    return ((nplus & nwell) - region(layout, top, GATPOLY)).merged()
 
 
 def encloses(polygon, device):
@@ -179,8 +177,13 @@ def judge(device, rings, layers, cell_of):
     closed = [polygon for polygon in around if encloses(polygon, device)]
     if not closed:
         return False, f"the ntap ring of {cell_of(around[0])} round it is open in Activ"
-    verdicts = [judge_ring(polygon, device, layers, cell_of(polygon)) for polygon in closed]
-    return next((verdict for verdict in verdicts if verdict[0]), verdicts[0])
+    first = None
+    for polygon in closed:
+        verdict = judge_ring(polygon, device, layers, cell_of(polygon))
+        if verdict[0]:
+            return verdict
+        first = first or verdict
+    return first
 
 
 def labels(layout, top):
@@ -200,11 +203,13 @@ def labels(layout, top):
 
 # LAYOUTS
 def check_top(path, layout, top, devices):
-    rings = list(ntap(layout, top).each())
+    activ = region(layout, top, ACTIV)
+    nwell = region(layout, top, NWELL)
+    rings = list(ntap(layout, top, activ, nwell).each())
     layers = {
         "dbu": layout.dbu,
         "metal1": region(layout, top, METAL1),
-        "tap_activ": region(layout, top, ACTIV) & region(layout, top, NWELL),
+        "tap_activ": activ & nwell,
         "cont": region(layout, top, CONT),
         "labels": labels(layout, top),
     }
