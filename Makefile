@@ -8,13 +8,15 @@ COLAMP_CELLS := pair_npn mirror_pmos mirror_nmos
 REQUEST_CELLS := qin mirror_pmos_w2u_l1u_1to1_centroid mirror_nmos_w2u_l1u_2to3
 PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
 
-.PHONY: all prims pairs-alone colamp colamp-alone colamp-side2 colamp-crossings check-guard check-rules rules-kit-deck test clean
+.PHONY: all prims pairs-alone colamp tile pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules rules-kit-deck test clean
 .DELETE_ON_ERROR:
-all: prims colamp
+all: prims colamp tile
 
 prims: build/lvs/prims.spice $(PRIMS:%=build/gds/%.gds)
 
 colamp: build/lvs/colamp.spice build/gds/colamp.gds
+
+tile: build/lvs/tile.spice
 
 # CELLS
 build/gds/%.gds build/spice/%.spice &: blocks/colamp/%.tcl $(PACKAGE)
@@ -53,6 +55,12 @@ build/lvs/colamp.spice: build/spice/colamp.spice
 	mkdir -p $(@D)
 	cat $$(awk '$$1 ~ /^x/ {print "build/spice/" $$NF ".spice"}' $< | sort -u) $< > $@
 
+# The pixel's cells, as blocks/pixel/sizing.tcl writes them, until they are laid out.
+PIXEL_CELLS := photoreceptor hres
+build/lvs/tile.spice: $(PIXEL_CELLS:%=blocks/pixel/%.spice)
+	mkdir -p $(@D)
+	cat $^ > $@
+
 # SIZING COMPARISON
 # Offset, noise and operating point of the two-devices-a-side variant at 1.25 uA a device
 # (R13), on its schematic. The variant misses the offset rows at ss, and that miss is part of
@@ -70,6 +78,24 @@ build/lvs/colamp_side2.spice: blocks/colamp/sizing.tcl signoff/colamp.limits.tom
 # allow, outside CI.
 colamp-crossings: build/lvs/colamp.spice build/gds/colamp.gds
 	signoff sim benches/colamp/crossings.toml op loop offset --corner ss_cold,ff_hot_low,tt_slow_passives,tt_fast_passives,sf,fs --samples 0 --out build/signoff/colamp_crossings
+
+# PIXEL RECORDS
+# The kit's photodiodes at 0.5 V reverse, and the datasheet's plots from the photo and hres
+# benches on the schematic; outside CI.
+pixel-diodes: build/lvs/tile.spice
+	signoff sim benches/pixel/diodes.toml diodes --schematic --corner tt,ss,ff --samples 0 --out build/signoff/pixel_diodes
+
+pixel-crossings: build/lvs/tile.spice
+	-signoff sim benches/pixel/crossings.toml photo hres --schematic --corner ss_cold,ff_hot_low,ss_cold_high,tt_hot_low,sf,fs --samples 0 --out build/signoff/pixel_crossings
+	tclsh blocks/pixel/sizing.tcl -limits benches/pixel/crossings.toml -work build/pixel_crossings_sizing >build/pixel_crossings.sizing || true
+
+pixel-plots: build/lvs/tile.spice .venv-plots/bin/python
+	signoff sim signoff/tile.toml photo hres --schematic --corner tt,ss,ff --samples 0 --out build/signoff/pixel_plots
+	.venv-plots/bin/python benches/pixel/plot.py build/signoff/pixel_plots/spec doc
+
+.venv-plots/bin/python:
+	$(PYTHON_EXE) -m venv .venv-plots
+	.venv-plots/bin/pip install --quiet --disable-pip-version-check matplotlib==3.10.8
 
 # DATASHEET PICTURES
 # Committed, and made again by hand after a layout change.

@@ -1,4 +1,5 @@
-# Helpers shared by the project's tclsh scripts; sourcing it defines fail, read_file and is_number.
+# Helpers shared by the project's tclsh scripts; sourcing it defines fail, read_file, is_number,
+# count_value and read_corners.
 
 set script_name [file rootname [file tail $argv0]]
 
@@ -27,4 +28,41 @@ proc count_value {option value least} {
         fail "$option takes a whole number of $least or more, not '$value'"
     }
     return $value
+}
+
+# Corners of the specification, read from the locked limits file.
+proc read_corners {path} {
+    set corners {}
+    set current {}
+    foreach line [split [read_file $path] \n] {
+        set line [string trim $line]
+        if {$line eq {[[corner]]}} {
+            if {[dict size $current]} { lappend corners $current }
+            set current {name {}}
+            continue
+        }
+        if {[string match {\[*} $line]} {
+            if {[dict size $current]} { lappend corners $current }
+            set current {}
+            continue
+        }
+        if {[dict size $current] && [regexp {^(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
+            dict set current $key $value
+        }
+    }
+    if {[dict size $current]} { lappend corners $current }
+    if {![llength $corners]} {
+        fail "no \[\[corner\]\] in $path"
+    }
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key] || [dict get $corner $key] eq {}} {
+                fail "a corner of $path has no $key"
+            }
+        }
+        if {![is_number [dict get $corner vdd]] || ![is_number [dict get $corner temp]]} {
+            fail "corner [dict get $corner name] of $path has a vdd or temp that is not a number"
+        }
+    }
+    return $corners
 }

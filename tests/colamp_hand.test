@@ -3,7 +3,8 @@ namespace import ::tcltest::*
 source [file join [file dirname [info script]] lib.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-set compare [file join $root benches colamp compare.tcl]
+set compare [file join $root benches compare.tcl]
+set pairs [file join $root benches colamp hand_pairs.txt]
 set sizing [file join $root blocks colamp sizing.tcl]
 set cases [file join $root tests cases colamp_hand]
 set work [file normalize [makeDirectory colamp_hand_work]]
@@ -20,7 +21,7 @@ proc fixture {{file {}} {pattern {}} {replacement {}}} {
         }
         write_text [file join $folder $name] $text
     }
-    set arguments [list -corner tt -hand [file join $folder hand.txt]]
+    set arguments [list -corner tt -hand [file join $folder hand.txt] -pairs $::pairs]
     foreach bench {op loop noise tanh} {
         lappend arguments $bench=[file join $folder $bench.txt]
     }
@@ -36,7 +37,7 @@ proc run_compare {arguments} {
 # FIXTURES
 test hand-fixture-pass {the fixture figures agree} -body {
     run_compare [fixture]
-} -match glob -result {0 *every figure within 30 % at tt*}
+} -match glob -result {0 *every figure within its tolerance (30 %) at tt*}
 
 test hand-bench-high {a bench figure 31 % over the hand figure fails} -body {
     run_compare [fixture op.txt {^idd_ua = .*$} {idd_ua = 8.1875}]
@@ -99,6 +100,35 @@ test hand-no-corner {no corner given fails} -body {
     run_compare [lrange [fixture] 2 end]
 } -match glob -result {1 *usage*}
 
+proc with_pairs {text} {
+    set path [file join $::work pairs[incr ::case_count].txt]
+    write_text $path $text
+    set arguments [fixture]
+    lset arguments 5 $path
+    return $arguments
+}
+
+test hand-pairs-tolerance {each pair is judged against its own tolerance} -body {
+    run_compare [with_pairs "idd_ua op idd_ua 5\ngm_us tanh gm_us 30\n"]
+} -match glob -result {0 *every figure within its tolerance (5, 30 %) at tt*}
+
+test hand-pairs-garbled {a pairs line of three fields fails} -body {
+    run_compare [with_pairs "idd_ua op idd_ua\n"]
+} -match glob -result {1 *can't read the line 'idd_ua op idd_ua'*}
+
+test hand-pairs-bad-tolerance {a tolerance that is not a positive number fails} -body {
+    run_compare [with_pairs "idd_ua op idd_ua 0\n"]
+} -match glob -result {1 *has a tolerance that is not a positive number*}
+
+test hand-pairs-empty {a pairs file with no pair fails} -body {
+    run_compare [with_pairs "# nothing\n"]
+} -match glob -result {1 *holds no pair*}
+
+test hand-no-pairs {no pairs file given fails} -body {
+    set arguments [fixture]
+    run_compare [lreplace $arguments 4 5]
+} -match glob -result {1 *usage*}
+
 # SIZING AND BENCHES
 # The real comparison: the sizing script's typical figures against the benches on the
 # schematic, as signoff simulates them.
@@ -107,12 +137,12 @@ test hand-schematic-tt {sizing.tcl agrees with the benches at tt within 30 %} -b
     exec tclsh $sizing > $hand
     set out [file join $work sim]
     exec sh -c "cd '$root' && signoff sim signoff/colamp.toml op loop noise tanh --schematic --corner tt --samples 0 --out '$out' >'$work/sim.log' 2>&1"
-    set arguments [list -corner tt -hand $hand]
+    set arguments [list -corner tt -hand $hand -pairs $pairs]
     foreach bench {op loop noise tanh} {
         lappend arguments $bench=[file join $out spec $bench tt run.log]
     }
     run_compare $arguments
-} -match glob -result {0 *every figure within 30 % at tt*}
+} -match glob -result {0 *every figure within its tolerance (30 %) at tt*}
 
 test sizing-schematic-current {the amplifier's subcircuit, as hop::block writes it, is the one sizing.tcl writes} -body {
     set written [file join $work colamp.spice]

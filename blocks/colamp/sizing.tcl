@@ -30,43 +30,6 @@ set hbt_mismatch    0.1
 set boltzmann       1.380649e-23
 set charge          1.602176634e-19
 
-# Corners of the specification, read from the locked limits file.
-proc read_corners {path} {
-    set corners {}
-    set current {}
-    foreach line [split [read_file $path] \n] {
-        set line [string trim $line]
-        if {$line eq {[[corner]]}} {
-            if {[dict size $current]} { lappend corners $current }
-            set current {name {}}
-            continue
-        }
-        if {[string match {\[*} $line]} {
-            if {[dict size $current]} { lappend corners $current }
-            set current {}
-            continue
-        }
-        if {[dict size $current] && [regexp {^(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
-            dict set current $key $value
-        }
-    }
-    if {[dict size $current]} { lappend corners $current }
-    if {![llength $corners]} {
-        fail "no \[\[corner\]\] in $path"
-    }
-    foreach corner $corners {
-        foreach key {name process vdd temp} {
-            if {![dict exists $corner $key] || [dict get $corner $key] eq {}} {
-                fail "a corner of $path has no $key"
-            }
-        }
-        if {![is_number [dict get $corner vdd]] || ![is_number [dict get $corner temp]]} {
-            fail "corner [dict get $corner name] of $path has a vdd or temp that is not a number"
-        }
-    }
-    return $corners
-}
-
 # One .param of a kit library, within the section given (such as hbt_wcs) or anywhere.
 proc kit_param {text name {section {}}} {
     set inside [expr {$section eq {}}]

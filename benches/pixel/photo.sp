@@ -1,0 +1,21 @@
+photoreceptor output against photocurrent, 100 pA to 1 uA at eight points a decade
+xdut out vb vdd 0 photoreceptor
+vdd vdd 0 {vdd}
+vb vb 0 {vdd-0.58}
+
+* photocurrent of 100 pA times 10^v(decade), beside the diode
+bphoto out 0 i = 1e-10 * pow(10, v(decade))
+vdecade decade 0 0
+
+* The kit has no card for the planned well's junction to the substrate (144 um2). Its
+* capacitance is taken at the kit's dantenna area value, 0.937 fF/um2.
+cwell out 0 135f
+
+.options gmin=1e-15
+
+.control
+dc vdecade 0 4 0.125
+let vdd_v = v(vdd)
+wrdata photo.txt v(out) vdd_v
+.endc
+.end

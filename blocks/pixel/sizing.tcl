@@ -1,0 +1,369 @@
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root tcl script.tcl]
+
+# SIZES
+# Widths and lengths in metres. Every device of the hres cell is a stacked pair on one gate,
+# {narrow_w narrow_l wide_w wide_l wide_fingers}, the narrow device at its source and the wide
+# one towards its drain. The pass devices and the units of Q_d are one size, with the narrow
+# device at the node. A current source unit carries Ib/2.
+set sizes {
+    diode_w       10e-6
+    diode_l       10e-6
+    well_area_um2 144
+    load_w        40e-6
+    load_l        1e-6
+    load_ng       4
+    gate_drop     0.58
+    ib            10e-9
+    qd_units      4
+    unit          {4e-6 1e-6 16e-6 1e-6 2}
+    input         {8e-6 2e-6 16e-6 1e-6 2}
+    source        {1e-6 10e-6 16e-6 2e-6 2}
+    mirror        {8e-6 2e-6 8e-6 2e-6 1}
+}
+
+# Pixel amplifiers as planned for the pixel: nmos input pairs whose tails must stay in
+# saturation at the brightest light. Their own design comes with the pixel.
+set planned {
+    follower {tail 10e-9 input {4e-6 2e-6 16e-6 2e-6 2}}
+    output   {tail 10e-9 input {4e-6 2e-6 16e-6 2e-6 2}}
+}
+
+# LIMITS
+set gate_room   0.15
+set sweep       0.5
+set least_window 0.5
+set dimmest     100e-12
+set brightest   1e-6
+set weak_excess 0.10
+
+set boltzmann 1.380649e-23
+set charge    1.602176634e-19
+
+# The kit has no card for the planned well's junction to the substrate. Its capacitance is
+# taken at the area value of the kit's dantenna card (F/um2), an N+ junction, the larger of
+# the two.
+set well_cap_per_um2 0.9371e-15
+
+proc thermal_voltage {temp} {
+    global boltzmann charge
+    expr {$boltzmann * ($temp + 273.15) / $charge}
+}
+
+proc metres {value} {
+    format %gu [expr {$value * 1e6}]
+}
+
+proc nmos {name drain gate source width length {fingers 1}} {
+    set line "$name $drain $gate $source vss sg13_lv_nmos w=[metres $width] l=[metres $length]"
+    if {$fingers > 1} { append line " ng=$fingers" }
+    return $line
+}
+
+proc pmos {name drain gate source width length {fingers 1}} {
+    set line "$name $drain $gate $source vdd sg13_lv_pmos w=[metres $width] l=[metres $length]"
+    if {$fingers > 1} { append line " ng=$fingers" }
+    return $line
+}
+
+# A stacked pair on one gate, the narrow device at LOW and the wide one at HIGH; SIZE is
+# {narrow_w narrow_l wide_w wide_l wide_fingers}.
+proc stack {name high gate low size} {
+    lassign $size narrow_w narrow_l wide_w wide_l wide_ng
+    list [nmos ${name}_a ${name}_mid $gate $low $narrow_w $narrow_l] \
+        [nmos ${name}_b $high $gate ${name}_mid $wide_w $wide_l $wide_ng]
+}
+
+# The same for pmos, the narrow device at HIGH (its source) and the wide one at LOW.
+proc pstack {name low gate high size} {
+    lassign $size narrow_w narrow_l wide_w wide_l wide_ng
+    list [pmos ${name}_a ${name}_mid $gate $high $narrow_w $narrow_l] \
+        [pmos ${name}_b $low $gate ${name}_mid $wide_w $wide_l $wide_ng]
+}
+
+# CELLS
+proc photoreceptor_cell {sizes} {
+    dict with sizes {}
+    set lines [list "* Written by blocks/pixel/sizing.tcl from its size table; edit that table, not this file." \
+        ".subckt photoreceptor out vb vdd vss" \
+        "xdiode vss out dpantenna w=[metres $diode_w] l=[metres $diode_l]" \
+        [nmos xload vdd vb out $load_w $load_l $load_ng] \
+        ".ends photoreceptor"]
+    return "[join $lines \n]\n"
+}
+
+proc hres_cell {sizes} {
+    dict with sizes {}
+    set lines [list "* Written by blocks/pixel/sizing.tcl from its size table; edit that table, not this file." \
+        ".subckt hres node e w n s ne sw ib vdd vss"]
+    lappend lines "* current input, tail of Ib, and the sink of Ib/2 that sets the current of Q_d"
+    foreach name {xbias1 xbias2} { lappend lines {*}[stack $name ib ib vss $source] }
+    foreach name {xtail1 xtail2} { lappend lines {*}[stack $name tail ib vss $source] }
+    lappend lines {*}[stack xsink x ib vss $source]
+    lappend lines "* follower amplifier, symmetrical, its output vg on the gates of Q_d and of the pass devices"
+    lappend lines {*}[stack xin in_load node tail $input] {*}[stack xfeedback feedback_load x tail $input] \
+        {*}[pstack xin_load in_load in_load vdd $mirror] {*}[pstack xfeedback_load feedback_load feedback_load vdd $mirror] \
+        {*}[pstack xsource vg in_load vdd $mirror] {*}[pstack xturn turn feedback_load vdd $mirror] \
+        {*}[stack xturn_load turn turn vss $source] {*}[stack xdrain vg turn vss $source]
+    lappend lines "* Q_d, in saturation as the pass devices are, its source x held at the node"
+    for {set index 1} {$index <= $qd_units} {incr index} {
+        lappend lines {*}[stack xqd$index vdd vg x $unit]
+    }
+    lappend lines "* pass devices, one to each connection"
+    foreach port {e w n s ne sw} {
+        lappend lines {*}[stack xpass_$port $port vg node $unit]
+    }
+    lappend lines ".ends hres"
+    return "[join $lines \n]\n"
+}
+
+# DEVICE RUN
+# One ngspice run a corner on the kit's model cards: the log load at both ends of the range
+# and swept, one unit of Q_d at its current with its source at the dimmest level and at the top
+# of the hres bench's sweep, and each nmos input at its tail current with its source at the
+# edge of the tail's saturation (4 U_T).
+proc device_deck {corner sizes planned models osdi} {
+    global dimmest brightest sweep
+    dict with sizes {}
+    set vdd [dict get $corner vdd]
+    set ut [thermal_voltage [dict get $corner temp]]
+    set unit_current [expr {$ib / 2.0 / $qd_units}]
+    set lines [list "* pixel sizing, corner [dict get $corner name]" \
+        ".lib $models/cornerMOSlv.lib mos_[dict get $corner process]" \
+        ".temp [dict get $corner temp]" \
+        ".options gmin=1e-15" \
+        "vdd vdd 0 $vdd" "vss vss 0 0" \
+        "vb vb 0 [expr {$vdd - $gate_drop}]"]
+    lappend lines "* log load" \
+        [nmos xdim vdd vb dim $load_w $load_l $load_ng] "idim dim 0 $dimmest" \
+        [nmos xbright vdd vb bright $load_w $load_l $load_ng] "ibright bright 0 $brightest" \
+        [nmos xswept vdd vb swept $load_w $load_l $load_ng] \
+        "bswept swept 0 i = $dimmest * pow(10, v(decade))" "vdecade decade 0 0"
+    lappend lines "* Q_d unit" \
+        "vqd_dim qd_dim_gate 0 0" "bqd_dim qd_dim_source 0 v = v(dim)" \
+        "vqd_dim_drain qd_dim_drain 0 $vdd" {*}[stack xqd_dim qd_dim_drain qd_dim_gate qd_dim_source $unit] \
+        "vqd_top qd_top_gate 0 0" "bqd_top qd_top_source 0 v = v(bright) + $sweep" \
+        "vqd_top_drain qd_top_drain 0 $vdd" {*}[stack xqd_top qd_top_drain qd_top_gate qd_top_source $unit]
+    lappend lines "* inputs at the tails' saturation edge" "vedge edge 0 [expr {4 * $ut}]"
+    set inputs [list bias [expr {$ib / 2.0}] $input]
+    dict for {name amplifier} $planned {
+        lappend inputs $name [expr {[dict get $amplifier tail] / 2.0}] [dict get $amplifier input]
+    }
+    foreach {name current size} $inputs {
+        lappend lines "vdrain_$name drain_$name 0 $vdd" "vgate_$name gate_$name 0 0" \
+            {*}[stack xinput_$name drain_$name gate_$name edge $size]
+    }
+    lappend lines ".control" "pre_osdi $osdi" "op" \
+        "let dim_v = v(dim)" "let bright_v = v(bright)" "print dim_v bright_v" \
+        "dc vqd_dim 0 2 0.5m" "meas dc qd_dim_gate_v when i(vqd_dim_drain)=-$unit_current" \
+        "dc vqd_top 0 2 0.5m" "meas dc qd_top_gate_v when i(vqd_top_drain)=-$unit_current"
+    foreach {name current size} $inputs {
+        lappend lines "dc vgate_$name -0.5 1.2 0.5m" "meas dc low_${name}_v when i(vdrain_$name)=-$current"
+    }
+    lappend lines "dc vdecade 0 6 0.05" "print v(swept)" ".endc" ".end"
+    return "[join $lines \n]\n"
+}
+
+# NAME = NUMBER lines from the run's output, and the swept load's levels from its print.
+proc run_devices {deck_path} {
+    if {[catch {exec ngspice -b $deck_path 2>@1} output]} {
+        fail "ngspice failed on $deck_path: [lindex [split $output \n] end]"
+    }
+    set figures {}
+    set swept {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]} {
+            if {![is_number $value]} { fail "$deck_path: $name is '$value', not a number" }
+            dict set figures $name $value
+        } elseif {[regexp {^\d+\s+\S+\s+(\S+)\s*$} $line -> value] && [is_number $value]} {
+            lappend swept $value
+        }
+    }
+    foreach name {dim_v bright_v qd_dim_gate_v qd_top_gate_v low_bias_v} {
+        if {![dict exists $figures $name]} {
+            fail "$deck_path: the run gave no $name, so a device did not reach its current within its sweep"
+        }
+    }
+    if {[llength $swept] != 121} {
+        fail "$deck_path: the swept load gave [llength $swept] points, not 121"
+    }
+    dict set figures swept $swept
+    return $figures
+}
+
+# FIGURES
+proc figures {corner sizes planned devices} {
+    global gate_room sweep weak_excess dimmest
+    dict with sizes {}
+    set vdd [dict get $corner vdd]
+    set ut [thermal_voltage [dict get $corner temp]]
+    set dim [dict get $devices dim_v]
+    set bright [dict get $devices bright_v]
+
+    # Slope: the load's gate is held and its source is the sense node
+    set slope [expr {$ut * log(10)}]
+    set swept [dict get $devices swept]
+    set slope_low [expr {([lindex $swept 0] - [lindex $swept 20])}]
+    set weak_end {}
+    for {set index 0} {$index + 5 < [llength $swept]} {incr index} {
+        set local [expr {4 * ([lindex $swept $index] - [lindex $swept [expr {$index + 5}]])}]
+        if {$local > (1 + $weak_excess) * $slope_low} {
+            set weak_end [expr {$dimmest * pow(10, $index / 20.0)}]
+            break
+        }
+    }
+    # past the sweep's end, 100 uA
+    if {$weak_end eq {}} { set weak_end [expr {$dimmest * 1e6}] }
+
+    # Saturation current: each pass device is one unit of Q_d, which carries Ib/2 over its units
+    set vgs_dim [expr {[dict get $devices qd_dim_gate_v] - $dim}]
+    set vgs_top [expr {[dict get $devices qd_top_gate_v] - ($bright + $sweep)}]
+    set isat [expr {$ib / 2.0 / $qd_units}]
+
+    # Headroom
+    set gate [expr {$dim + $vgs_dim}]
+    set gate_limit [expr {$vdd - $gate_room}]
+    set low_bias [dict get $devices low_bias_v]
+    set low $low_bias
+    dict for {name amplifier} $planned {
+        set low [expr {max($low, [dict get $devices low_${name}_v])}]
+    }
+    set window_top [expr {$gate_limit - $vgs_dim}]
+    set sweep_top [expr {$vdd - 4 * $ut - $vgs_top}]
+
+    set result [dict create \
+        ut_mv [expr {$ut * 1e3}] \
+        slope_mv_dec [expr {$slope * 1e3}] \
+        load_slope_mv_dec [expr {$slope_low * 1e3}] \
+        weak_end_ua [expr {$weak_end * 1e6}] \
+        vb_v [expr {$vdd - $gate_drop}] \
+        dim_v $dim \
+        bright_v $bright \
+        swing_v [expr {$dim - $bright}] \
+        qd_vgs_v $vgs_dim \
+        isat_na [expr {$isat * 1e9}] \
+        r_mohm [expr {2 * $ut / $isat / 1e6}] \
+        gate_v $gate \
+        gate_limit_v $gate_limit \
+        gate_margin_v [expr {$gate_limit - $gate}] \
+        low_bias_v $low_bias]
+    dict for {name amplifier} $planned {
+        dict set result low_${name}_v [dict get $devices low_${name}_v]
+    }
+    dict set result low_v $low
+    dict set result low_margin_v [expr {$bright - $low}]
+    dict set result window_v [expr {$window_top - $low_bias}]
+    dict set result sweep_low_margin_v [expr {$dim - $sweep - $low_bias}]
+    dict set result sweep_top_v $sweep_top
+    dict set result sweep_high_margin_v [expr {$sweep_top - ($bright + $sweep)}]
+    return $result
+}
+
+# Limits a corner's figures must hold; returns one line for each that does not.
+proc misses_of {name result} {
+    global least_window brightest
+    set least [list gate_margin_v 0 low_margin_v 0 window_v $least_window \
+        sweep_low_margin_v 0 sweep_high_margin_v 0 weak_end_ua [expr {$brightest * 1e6}]]
+    set misses {}
+    foreach {figure limit} $least {
+        if {![dict exists $result $figure]} {
+            lappend misses "$name.$figure is missing"
+            continue
+        }
+        set value [dict get $result $figure]
+        if {![is_number $value]} {
+            lappend misses "$name.$figure is '$value', not a number"
+        } elseif {$value < $limit} {
+            lappend misses "$name.$figure = [format %.4g $value], limit >= $limit"
+        }
+    }
+    return $misses
+}
+
+# MAIN
+proc main {argv} {
+    global root sizes planned well_cap_per_um2 env
+    set cells_dir {}
+    set work [file join $root build pixel_sizing]
+    set limits [file join $root signoff tile.limits.toml]
+    foreach {option value} $argv {
+        switch -- $option {
+            -cells { set cells_dir $value }
+            -work  { set work $value }
+            -limits { set limits $value }
+            -ib    {
+                if {![is_number $value] || $value <= 0} { fail "-ib takes a current in amperes, not '$value'" }
+                dict set sizes ib $value
+            }
+            -gate-drop {
+                if {![is_number $value]} { fail "-gate-drop takes a voltage, not '$value'" }
+                dict set sizes gate_drop $value
+            }
+            default { fail "unknown option '$option'; usage: sizing.tcl ?-cells DIR? ?-work DIR? ?-limits TOML? ?-ib AMPERES? ?-gate-drop VOLTS?" }
+        }
+    }
+    if {[llength $argv] % 2} {
+        fail "option [lindex $argv end] has no value"
+    }
+
+    if {![info exists env(PDK_ROOT)]} {
+        set env(PDK_ROOT) /opt/pdk
+    }
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set models [file join $kit models]
+    set osdi [file join $kit osdi psp103.osdi]
+    foreach path [list [file join $models cornerMOSlv.lib] $osdi] {
+        if {![file readable $path]} { fail "can't read $path" }
+    }
+    if {[auto_execok ngspice] eq {}} {
+        fail "ngspice is not on PATH"
+    }
+    file mkdir $work
+
+    dict for {name value} $sizes {
+        if {[llength $value] == 1} {
+            puts [format "size.%s = %g" $name $value]
+        } else {
+            foreach key {narrow_w narrow_l wide_w wide_l wide_ng} part $value {
+                puts [format "size.%s_%s = %g" $name $key $part]
+            }
+        }
+    }
+    dict for {name amplifier} $planned {
+        puts [format "planned.%s_tail = %g" $name [dict get $amplifier tail]]
+    }
+    puts [format "well_cap_ff = %.4g" [expr {[dict get $sizes well_area_um2] * $well_cap_per_um2 * 1e15}]]
+
+    set misses {}
+    foreach corner [read_corners $limits] {
+        set name [dict get $corner name]
+        set deck [file join $work $name.sp]
+        set handle [open $deck w]
+        puts -nonewline $handle [device_deck $corner $sizes $planned $models $osdi]
+        close $handle
+        set result [figures $corner $sizes $planned [run_devices $deck]]
+        dict for {figure value} $result {
+            puts [format "%s.%s = %.4g" $name $figure $value]
+        }
+        lappend misses {*}[misses_of $name $result]
+    }
+
+    if {$cells_dir ne {}} {
+        file mkdir $cells_dir
+        foreach {cell text} [list photoreceptor [photoreceptor_cell $sizes] hres [hres_cell $sizes]] {
+            set handle [open [file join $cells_dir $cell.spice] w]
+            puts -nonewline $handle $text
+            close $handle
+        }
+    }
+
+    foreach miss $misses { puts "miss: $miss" }
+    if {[llength $misses]} {
+        exit 1
+    }
+}
+
+# Sourced by a test, the script only defines its procedures.
+if {[file normalize $argv0] eq [file normalize [info script]]} {
+    main $argv
+}

@@ -1,0 +1,214 @@
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] lib.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set sizing [file join $root blocks pixel sizing.tcl]
+set compare [file join $root benches compare.tcl]
+set pairs [file join $root benches pixel hand_pairs.txt]
+set work [file normalize [makeDirectory pixel_sizing_work]]
+
+proc run_sizing {args} {
+    global sizing work
+    set code [catch {exec tclsh $sizing -work [file join $work devices] {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+# Figures of one corner from the script's output.
+proc corner_figures {output corner} {
+    set figures {}
+    foreach {- name value} [regexp -all -inline -line "^$corner\\.(\\w+) = (\\S+)$" $output] {
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+# The sizing script's procedures, in an interpreter of their own.
+interp create sized
+sized eval [list set argv0 [info script]]
+sized eval [list set argv {}]
+sized eval [list source $sizing]
+
+set good {gate_margin_v 0.2 low_margin_v 0.2 window_v 0.7 sweep_low_margin_v 0.02 sweep_high_margin_v 0.02 weak_end_ua 2.5}
+
+# DESIGN
+set design [run_sizing]
+
+test sizing-design-passes {the design's sizing exits 0} -body {
+    lindex $design 0
+} -result 0
+
+test sizing-both-limits {both headroom limits, the window and the sweep margins are printed at every corner} -body {
+    set missing {}
+    foreach corner {tt ss ff} {
+        set figures [corner_figures [lindex $design 1] $corner]
+        foreach name {gate_v gate_limit_v gate_margin_v low_v low_margin_v window_v sweep_low_margin_v sweep_high_margin_v slope_mv_dec weak_end_ua isat_na r_mohm} {
+            if {![dict exists $figures $name]} { lappend missing $corner.$name }
+        }
+    }
+    set missing
+} -result {}
+
+test sizing-window-ss {the node window at ss is at least 0.5 V} -body {
+    expr {[dict get [corner_figures [lindex $design 1] ss] window_v] >= 0.5}
+} -result 1
+
+test sizing-cells-current {the committed cells are those the sizing script writes} -body {
+    set written [file join $work cells]
+    lassign [run_sizing -cells $written] code output
+    set differ {}
+    foreach cell {photoreceptor hres} {
+        if {[read_text [file join $written $cell.spice]] ne [read_text [file join $root blocks pixel $cell.spice]]} {
+            lappend differ $cell
+        }
+    }
+    list $code $differ
+} -result {0 {}}
+
+test sizing-bench-sources {the benches bias the cells as the size table does} -body {
+    set output [lindex $design 1]
+    regexp -line {^size\.gate_drop = (\S+)$} $output -> drop
+    regexp -line {^size\.ib = (\S+)$} $output -> ib
+    set found {}
+    set count 0
+    foreach bench {photo hres hres_step} {
+        set deck [read_text [file join $root benches pixel $bench.sp]]
+        set bench_drop none
+        regexp -line {^vb vb 0 \{vdd-([0-9.]+)\}$} $deck -> bench_drop
+        lappend found [expr {$bench_drop == $drop}]
+        foreach {- current} [regexp -all -inline -line {^i\w+ vdd ib\w* (\S+)$} $deck] {
+            incr count
+            lappend found [expr {[string map {n e-9} $current] == $ib}]
+        }
+    }
+    list $count [lsort -unique $found]
+} -result {5 1}
+
+# LIMITS
+test limits-good {figures inside every limit give no miss} -body {
+    sized eval [list misses_of tt $good]
+} -result {}
+
+test limits-at-edge {figures exactly at each limit give no miss} -body {
+    sized eval [list misses_of tt {gate_margin_v 0 low_margin_v 0 window_v 0.5 sweep_low_margin_v 0 sweep_high_margin_v 0 weak_end_ua 1.0}]
+} -result {}
+
+foreach {figure value} {gate_margin_v -0.001 low_margin_v -0.001 window_v 0.499 sweep_low_margin_v -0.001 sweep_high_margin_v -0.001 weak_end_ua 0.999} {
+    test limits-past-$figure "$figure just past its limit is a miss" -body {
+        sized eval [list misses_of ss [dict replace $good $figure $value]]
+    } -match glob -result "{ss.$figure = $value, limit >= *}"
+}
+
+test limits-missing {a missing figure is a miss} -body {
+    sized eval [list misses_of ff [dict remove $good window_v]]
+} -result {{ff.window_v is missing}}
+
+test limits-garbled {a figure that is not a number is a miss} -body {
+    sized eval [list misses_of ff [dict replace $good low_margin_v nan]]
+} -result {{ff.low_margin_v is 'nan', not a number}}
+
+# FIGURES FROM DEVICE RESULTS
+# A device run's results, made up. The swept load falls 60 mV a decade, and 70 mV a decade from
+# index BEND of the sweep (twentieth decades from 100 pA). With BEND 40 the quarter decade from
+# index 39 falls 3 + 4 x 3.5 = 17 mV, 68 mV a decade, the first past 1.1 x 60: 100 pA x 10^(39/20).
+proc devices {{bend 121} {bias 0.15} {follower 0.12} {output 0.13}} {
+    set swept {}
+    set level 0.8
+    for {set index 0} {$index < 121} {incr index} {
+        lappend swept $level
+        set level [expr {$level - ($index < $bend ? 0.003 : 0.0035)}]
+    }
+    return [dict create dim_v 0.70 bright_v 0.45 qd_dim_gate_v 0.81 qd_top_gate_v 1.06 \
+        low_bias_v $bias low_follower_v $follower low_output_v $output swept $swept]
+}
+set tt_corner {name tt process tt vdd 1.2 temp 27}
+
+test figures-low-greatest {the lower limit is the greatest of the three inputs' limits, in each order} -body {
+    lmap order {{0.20 0.10 0.15} {0.10 0.20 0.15} {0.10 0.15 0.20}} {
+        dict get [sized eval [list figures $tt_corner [sized eval set sizes] [sized eval set planned] [devices 121 {*}$order]]] low_v
+    }
+} -result {0.2 0.2 0.2}
+
+test figures-weak-end {the load leaves weak inversion where its slope over a quarter decade first passes 1.1 times its slope at 100 pA} -body {
+    set result [sized eval [list figures $tt_corner [sized eval set sizes] [sized eval set planned] [devices 40]]]
+    format %.4g [dict get $result weak_end_ua]
+} -result 0.008913
+
+test figures-weak-end-past {a slope that never rises puts the end past the sweep, at 100 uA} -body {
+    set result [sized eval [list figures $tt_corner [sized eval set sizes] [sized eval set planned] [devices]]]
+    list [format %.4g [dict get $result weak_end_ua]] [format %.4g [dict get $result load_slope_mv_dec]]
+} -result {100 60}
+
+test figures-hand {slope, saturation current and gate of the hand figures} -body {
+    set result [sized eval [list figures $tt_corner [sized eval set sizes] [sized eval set planned] [devices]]]
+    lmap name {slope_mv_dec isat_na r_mohm gate_v gate_margin_v} { format %.4g [dict get $result $name] }
+} -result {59.56 1.25 41.38 0.81 0.24}
+
+test sizing-gate-break {a gate bias that breaks R6 exits 1 and names the gate margin} -body {
+    lassign [run_sizing -gate-drop 0.33] code output
+    list $code [regexp -line {^miss: ss\.gate_margin_v = -} $output]
+} -result {1 1}
+
+test sizing-out-of-reach {a device that can't reach its current in the run fails} -body {
+    run_sizing -gate-drop 0.2
+} -match glob -result {1 *the run gave no qd_top_gate_v, so a device did not reach its current*}
+
+# BAD INPUT
+test sizing-bad-option {an unknown option fails} -body {
+    run_sizing -width 3
+} -match glob -result {1 *unknown option '-width'*}
+
+test sizing-no-value {an option without a value fails} -body {
+    run_sizing -cells
+} -match glob -result {1 *-cells has no value*}
+
+test sizing-bad-ib {a current that is not a number fails} -body {
+    run_sizing -ib ten
+} -match glob -result {1 *-ib takes a current in amperes, not 'ten'*}
+
+test sizing-no-kit {a kit that can't be read fails} -body {
+    list [catch {exec env PDK_ROOT=[file join $work nokit] tclsh $sizing -work [file join $work devices]} output] $output
+} -match glob -result {1 {sizing: can't read *nokit/ihp-sg13g2/*}}
+
+test sizing-no-corner {a limits file without corners fails} -body {
+    set copy [file join $work sizing_copy]
+    file mkdir [file join $copy blocks pixel] [file join $copy signoff] [file join $copy tcl]
+    file copy -force $sizing [file join $copy blocks pixel sizing.tcl]
+    file copy -force [file join $root tcl script.tcl] [file join $copy tcl script.tcl]
+    set limits [read_text [file join $root signoff tile.limits.toml]]
+    write_text [file join $copy signoff tile.limits.toml] [regsub -all -line {^\[\[corner\]\]$} $limits {}]
+    list [catch {exec tclsh [file join $copy blocks pixel sizing.tcl] -work [file join $work devices]} output] [lindex [split $output \n] end]
+} -match glob -result {1 {*no \[\[corner\]\] in*tile.limits.toml}}
+
+# HAND AGAINST BENCH
+# The sizing script's slope and saturation current against the benches on the schematic at tt,
+# as signoff simulates them.
+set hand [file join $work sizing.txt]
+write_text $hand [lindex $design 1]
+set out [file join $work sim]
+set sim_code [catch {exec sh -c "cd '$root' && signoff sim signoff/tile.toml photo hres --schematic --corner tt --samples 0 --out '$out' >'$work/sim.log' 2>&1"}]
+proc compare_hand {hand_path} {
+    global compare pairs out
+    set code [catch {exec tclsh $compare -corner tt -hand $hand_path -pairs $pairs \
+        photo=[file join $out spec photo tt post.log] hres=[file join $out spec hres tt post.log] 2>@1} output]
+    return [list $code $output]
+}
+
+test hand-bench-tt {slope and saturation current of the sizing script agree with the benches at tt} -body {
+    list $sim_code [compare_hand $hand]
+} -match glob -result {0 {0 *every figure within its tolerance (10, 15 %) at tt*}}
+
+test hand-bench-n-slope {a slope of n U_T ln 10 (n = 1.21) is caught} -body {
+    set wrong [file join $work sizing_n.txt]
+    write_text $wrong [regsub -line {^tt\.slope_mv_dec = .*$} [lindex $design 1] {tt.slope_mv_dec = 72.07}]
+    compare_hand $wrong
+} -match glob -result {1 *photo.slope_mv_dec*miss*}
+
+test hand-bench-ib {a saturation current of Ib/4 over the units, twice the design's, is caught} -body {
+    set wrong [file join $work sizing_ib.txt]
+    write_text $wrong [regsub -line {^tt\.isat_na = .*$} [lindex $design 1] {tt.isat_na = 2.5}]
+    compare_hand $wrong
+} -match glob -result {1 *hres.isat_na*miss*}
+
+interp delete sized
+cleanupTests
