@@ -3,7 +3,8 @@ Design review
 
 The table holds the findings of a review of the plan, held against the design as it is built.
 R1 to R17 come from *Design review of the first release*, and S1 to S5 from a second review of *the hoptile architecture*.
-S1 and S3 concern parts that are not built yet, so each stands in the reason of a ``signoff/pending`` row until its part lands. S4 and S5 are covered for the column amplifier. The fix of S2 is in the locked rows.
+T1 to T4 come from the first document's review of the pixel plan, and U5 and U7 from its review of the pixel assembly, as the two findings there that concern the photoreceptor and hres cells.
+S1 and S3 concern the pixel as a whole. Their headroom limits and the place of the level shift are covered by the pixel sizing, and their images stand in the reasons of ``signoff/pending`` rows until the scan bench lands. S4 and S5 are covered for the column amplifier. The fix of S2 is in the locked rows. T3 is covered later, by the scan bench.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +44,7 @@ S1 and S3 concern parts that are not built yet, so each stands in the reason of 
      - With a diode-connected load from VDD the network gate needs 1.17 V at ss, 85 C, 1.08 V and 100 pA, while the bias follower stops near 0.98 V. The saturation current falls about 100 times and the spread ratio drops far below 0.1.
      - serious
      - The load's gate is driven from a bias below VDD, so that each network gate stays at or below VDD - 0.15 V from 100 pA to 1 uA at every corner. The pixel sizing prints this inequality. The level shift in follower G, first offered as an alternative, is dropped under S3.
-     - to be covered with the hres bench (uniform 100 pA at ss) and the scan bench
+     - ``tclsh blocks/pixel/sizing.tcl`` (gate_margin_v at tt, ss and ff, 0.239, 0.211 and 0.274 V; tests/pixel_sizing.test: sizing-design-passes, sizing-gate-break, limits-past-gate_margin_v) and the hres bench, which prints each gate at the 100 pA level against VDD - 0.15 V (212 mV of margin at ss, doc/pixel.md). The lone-pixel and edge images on a 100 pA background are to be covered with the scan bench
    * - R7
      - The photoreceptor voltage falls with light, so an output of photoreceptor minus network gives a negative ``scan.edge_mv`` at every corner.
      - serious
@@ -103,7 +104,7 @@ S1 and S3 concern parts that are not built yet, so each stands in the reason of 
      - Both binding scan rows sit on a 100 pA background, so the 10:1 edge reaches only 1 nA and bright light is never judged. At ss the network node is near 0.73 V at 100 pA and, at about 90 mV per decade, near 0.37 V at 1 uA. There an nmos-input follower or output amplifier, which needs V_GS plus about 0.12 V for its tail, can cut off.
      - serious
      - The pixel sizing also prints the lower headroom limit. The edge and lone-pixel images are run at the top of the range (100 nA to 1 uA) at each corner against the same limits.
-     - not built yet, listed in signoff/pending in the reasons of ``tile:spec:edge_response*`` and ``tile:spec:surround_smoothing*`` (100 nA and 1 uA backgrounds) and of ``unbuilt:cell:pixel`` (lower headroom limit)
+     - the lower limit: ``tclsh blocks/pixel/sizing.tcl`` prints the lowest node for the tails of the bias follower and of the planned follower G and output amplifier, and the margin of the level at 1 uA above it (0.270, 0.186 and 0.344 V at tt, ss and ff; tests/pixel_sizing.test: limits-past-low_margin_v, figures-low-greatest). The images at 100 nA and 1 uA are not built yet and stand in the reasons of ``tile:spec:edge_response*`` and ``tile:spec:surround_smoothing*``
    * - S2
      - Offset samples run only at tt. At ss and 85 C the pair alone gives 2.18 mV sigma, and the 0.25 V between the mirror diode node (0.65 V) and the output (0.9 V) adds up to 2.5 mV of systematic offset at 40 dB gain. The spread can reach about 9.2 mV against 9 mV while tt passes.
      - serious
@@ -113,7 +114,7 @@ S1 and S3 concern parts that are not built yet, so each stands in the reason of 
      - The output amplifier senses network minus photoreceptor, so a 0.24 V level shift in follower G alone drives its tanh above 0.99 at ss and 85 C in weak inversion. Every pixel then gives nearly full current of one sign.
      - serious
      - The level shift in G alone is removed from the plan. The load's gate bias is lowered, or both inputs of the output amplifier are shifted by the same amount. The edge image is run on the schematic before the pixel is laid out.
-     - not built yet, listed in signoff/pending in the reason of ``unbuilt:cell:pixel``
+     - the photoreceptor's gate bias, VDD - 0.58 V, carries the level shift (blocks/pixel/sizing.tcl, gate_drop; tests/pixel_sizing.test: sizing-bench-sources holds the benches to it). Follower G is not designed yet (``unbuilt:cell:pixel``), and the edge image stands in the reason of ``tile:spec:edge_response*``
    * - S4
      - After ``hop::block colamp -tail 10u``, ``hop::check`` runs ``make colamp`` with no options and can judge a default amplifier, or keep the user's files depending on file times. A build with ``-cl 4p`` is also not what the benches load.
      - serious
@@ -124,6 +125,37 @@ S1 and S3 concern parts that are not built yet, so each stands in the reason of 
      - serious
      - At each crossing, colamp's ``op`` and ``loop`` benches and one nominal ``offset`` point are run against the existing limits. Other blocks run the benches of their binding rows.
      - ``make colamp-crossings`` (benches/colamp/crossings.toml): op, loop and one nominal offset point after extraction at ss, -40 C, 1.08 V; ff, 85 C, 1.08 V; tt with slow and with fast passives and bipolars; and sf and fs, all met, recorded in doc/colamp.md. The tail drain is 0.149 V at ss and -40 C. The other blocks' crossings stand in signoff/pending as ``unbuilt:crossings``
+   * - T1
+     - The ``dantenna`` card leaks 225 pA at 0.5 V and 85 C whatever its size, more than the 100 pA at the dim end of the range, so the 100 pA background at ss is really 325 pA and the log error reaches 8 to 10 %.
+     - serious
+     - The photodiode is the kit's ``dpantenna`` with its p+ anode on ``vss`` and its NWell cathode as the sense node. The benches add the well's capacitance and set ``gmin`` below 1e-12 S.
+     - ``make pixel-diodes`` (benches/pixel/diodes.sp): dantenna 224 pA at ss and 85 C at 10 um by 10 um and at 1 um by 1 um, dpantenna 0.021 pA (doc/pixel.md). The photo bench at ss: photoreceptor_log 0.303 %, on the schematic
+   * - T2
+     - Two plain sg13_lv_nmos pass devices in series give I(500 mV)/I(250 mV) of 1.34 at L 1 um and 1.13 to 1.14 even at 16 um, against 1.15.
+     - serious
+     - Each pass device is a stacked pair on one gate, W 4 um, L 1 um at the node and W 16 um, L 1 um towards the connection (U7).
+     - the hres bench (hres_saturation on the schematic: 1.041, 1.043 and 1.037 at tt, ss and ff, both polarities at the 100 pA and 1 uA levels; 1.036 to 1.047 over 30 mismatch samples at each corner, doc/pixel.md). After extraction: not yet, the cells are not laid out (``tile:spec:hres_saturation``)
+   * - T3
+     - An nmos at zero gate voltage carries 0.6 nA at ss and 8.6 nA at ff and 85 C, so a deselected pixel's output amplifier on a 10 nA tail still drives the column.
+     - serious
+     - The output amplifier has a series switch driven rail to rail by its row select.
+     - not built yet; to be covered by the scan bench's case of one row lit with the others dark (``unbuilt:tile:scanner``, ``tile:spec:edge_response*``)
+   * - T4
+     - A bias follower out of range at the 500 mV point lowers the current there, so the ratio can pass at ss on a cell that fails at tt.
+     - minor
+     - The hres bench prints both Q_d currents at every point and fails when either moves more than 5 % from its value at 0 V, and the sizing shows a window of at least 0.5 V at ss. Q_d's current is set by a sink in this cell, so the bench also fails when a pass device's drive, Q_d's current per unit times exp((x - node)/U_T), moves more than 5 %.
+     - benches/pixel/hres_figures.py in the hres bench (largest Q_d shift 2.51 %, largest drive shift 2.68 %, at ss); tests/test_pixel_figures.py: test_hres_qd_shift at 4.9 and 5.1 % both ways for each cell, test_hres_drive_shift at the same; ``tclsh blocks/pixel/sizing.tcl`` window_v 0.724 V at ss (tests/pixel_sizing.test: sizing-window-ss, limits-past-window_v)
+   * - U5
+     - With the load's gate held and its source as the sense node the photoreceptor moves U_T ln 10 a decade, not n U_T ln 10; a sizing script with n is 25 to 30 % high.
+     - minor
+     - The sizing script uses U_T ln 10 for this load.
+     - tests/pixel_sizing.test: hand-bench-tt (59.56 mV hand, 62.58 mV bench at tt, 10 % tolerance) and hand-bench-n-slope (72.07 mV, n = 1.21, is caught)
+   * - U7
+     - A cascode from a second diode puts its gate at least 4 U_T/kappa above the pass gate, which shrinks the 0.48 V window of T4 to about 0.32 V.
+     - minor
+     - The pass device is a stacked pair on one gate with the wider device at the connection, which costs no headroom.
+     - blocks/pixel/hres.spice (xpass_*_a and xpass_*_b on vg); ``tclsh blocks/pixel/sizing.tcl`` gate and sweep margins at tt, ss and ff, the hres bench's Q_d and drive checks
+
 
 Own rule scripts against the kit's deck
 ---------------------------------------

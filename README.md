@@ -57,9 +57,20 @@ The column readout amplifier `colamp` is a single-stage OTA with an npn13G2 inpu
 | `ibias` | reference current (1.25 uA) into the diode-connected tail reference |
 | `vdd`, `vss` | supplies, 1.2 V nominal |
 
-`benches/colamp/compare.tcl -corner tt -hand SIZING_OUTPUT op=LOG loop=LOG noise=LOG tanh=LOG` holds the sizing script's figures at one corner against the benches' run logs, within 30 %, and `make test` runs it at tt on the schematic.
+`benches/compare.tcl -corner tt -hand SIZING_OUTPUT -pairs benches/colamp/hand_pairs.txt op=LOG loop=LOG noise=LOG tanh=LOG` holds the sizing script's figures at one corner against the benches' run logs, each within the tolerance that the pairs file gives it (30 % for the amplifier), and `make test` runs it at tt on the schematic.
 
 `make colamp-side2` runs the offset, noise and operating-point benches on a variant with two devices a side at 1.25 uA per device, for comparison with the model's validated range. `make colamp-crossings` runs the `op`, `loop` and `offset` benches after extraction at the corner crossings of `benches/colamp/crossings.toml`, outside CI. `make doc/colamp.png` draws the datasheet's picture of the layout with `klayout/render.py`.
+
+## Pixel cells
+
+The retina pixel's own cells are designed on the schematic first. `blocks/pixel/sizing.tcl` holds their size table, runs the kit's model cards in ngspice on single devices at each corner of `signoff/tile.limits.toml`, prints the hand figures and both headroom limits of the network, and exits 1 when a limit is broken. With `-cells DIR` it writes the two subcircuits, which are committed as `blocks/pixel/photoreceptor.spice` and `blocks/pixel/hres.spice`, and a test checks that they agree with the script. `make tile` merges them into `build/lvs/tile.spice`. They are not laid out yet.
+
+| Cell | Contents | Ports |
+|---|---|---|
+| `photoreceptor` | the kit's `dpantenna` photodiode (10 um by 10 um) on an sg13_lv_nmos log load (W 40 um, L 1 um) whose gate is `vb` | `out vb vdd vss` |
+| `hres` | one network node's bias circuit (a symmetrical follower that holds Q_d's source at the node, Q_d at Ib/2 from a sink) and its six pass devices, each a stacked pair on one gate | `node e w n s ne sw ib vdd vss` |
+
+`signoff/tile.toml` judges them with the benches in `benches/pixel/`: `photo` (photoreceptor_log), `hres` (hres_saturation) and `hres_step`, whose figures come from `photo_figures.py` and `hres_figures.py`. `benches/compare.tcl` holds the sizing script's slope and saturation current against the benches at tt (`benches/pixel/hand_pairs.txt`). Outside CI, `make pixel-diodes` measures the kit's photodiodes at 0.5 V and 85 C, `make pixel-crossings` runs both benches at the corner crossings, and `make pixel-plots` draws the datasheet's plots with matplotlib in `.venv-plots`. `doc/pixel.md` holds the datasheet.
 
 ## Building and testing
 
