@@ -23,7 +23,7 @@ We chose the load wide so that it stays in weak inversion to the top of the rang
 
 ### Kit photodiodes at 85 C
 
-`make pixel-diodes` (benches/pixel/diodes.sp) holds each kit diode at 0.5 V of reverse bias, with `gmin` at 1e-18 S so that it adds nothing. The `dantenna` card leaks the same at any size, as review finding T1 said, and more than the 100 pA at the dim end of the range at 85 C.
+`make pixel-diodes` (benches/pixel/diodes.sp) holds each kit diode at 0.5 V of reverse bias, with `gmin` at 1e-18 S so that it adds nothing. The `dantenna` card leaks the same at any size, as review finding T1 said, and more than the 100 pA at the dim end of the range at 85 C. By hand, the breakdown tail of its area diode, IBV exp(-(BV - 0.5 V)/(NBV U_T)) with IBV 0.346 uA, BV 11.64 V and NBV 48.9, which ngspice does not scale with area, gives 51.8 pA at 27 C and 215 pA at 85 C.
 
 | Diode | tt, 27 C (pA) | ss, 85 C (pA) | ff, -40 C (pA) |
 |---|---|---|---|
@@ -139,6 +139,8 @@ The rows carry no mismatch samples. We ran the `hres` bench with 30 samples at e
 |---|---|---|---|---|
 | slope (mV a decade) | 59.56 | 62.58 | +5.1 % | 10 % |
 | saturation current (nA) | 1.250 | 1.167 | -6.7 % | 15 % |
+
+The sizing script's levels and gate voltage come from its own single-device runs and agree with the benches to within 1 mV at tt: 0.7028 against 0.7027 V at 100 pA, 0.4521 against 0.4521 V at 1 uA, and a pass gate of 0.8107 against 0.8104 V.
 
 The tolerances are set to catch the mistakes that the review named. A slope of n U_T ln 10 with n = 1.21 gives 72.1 mV, 13 % over the bench (hand-bench-n-slope), and a saturation current of Ib/2 through each pass device instead of over Q_d's units is twice the bench's (hand-bench-ib). The tests also hold the committed cells to those the script writes, and the benches' gate bias and bias currents to the size table.
 
