@@ -80,8 +80,9 @@ colamp-crossings: build/lvs/colamp.spice build/gds/colamp.gds
 	signoff sim benches/colamp/crossings.toml op loop offset --corner ss_cold,ff_hot_low,tt_slow_passives,tt_fast_passives,sf,fs --samples 0 --out build/signoff/colamp_crossings
 
 # PIXEL RECORDS
-# The kit's photodiodes at 0.5 V reverse, and the datasheet's plots from the photo and hres
-# benches on the schematic; outside CI.
+# The kit's photodiodes at 0.5 V reverse, the corner crossings, and the datasheet's plots from
+# the photo and hres benches on the schematic; outside CI. The hres bench fails at two of the
+# crossings (doc/pixel.md), and that result is the record, so make goes on past it.
 pixel-diodes: build/lvs/tile.spice
 	signoff sim benches/pixel/diodes.toml diodes --schematic --corner tt,ss,ff --samples 0 --out build/signoff/pixel_diodes
 

@@ -98,18 +98,20 @@ proc judge {label expected measured tolerance} {
 }
 
 foreach pair $pairs {
-    dict with pair {}
+    set bench [dict get $pair bench]
+    set name [dict get $pair name]
+    set hand [dict get $pair hand]
     set measured [bench_figure $bench $name]
     if {$hand eq "analytic"} {
-        judge $bench.$name $expected $measured $tolerance
-        continue
+        set expected [dict get $pair expected]
+    } else {
+        set expected [figure $hand_figures $hand "the $corner hand figures of $hand_path"]
     }
-    set expected [figure $hand_figures $hand "the $corner hand figures of $hand_path"]
     if {[string match *_db $hand]} {
         set expected [expr {pow(10, $expected / 20.0)}]
         set measured [expr {pow(10, $measured / 20.0)}]
     }
-    judge $bench.$name $expected $measured $tolerance
+    judge $bench.$name $expected $measured [dict get $pair tolerance]
 }
 
 set tolerances [lsort -unique -real [lmap pair $pairs {expr {round([dict get $pair tolerance] * 100)}}]]
