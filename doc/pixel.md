@@ -164,4 +164,5 @@ At ss, -40 C and 1.08 V the levels fall to 0.442 V at 100 pA and 0.245 V at 1 uA
 - Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script.
 - Nothing is laid out, so nothing is extracted. The NWell junction of the photodiode is modelled only as a capacitance, estimated from another junction's card.
 - `vb` and `ib` are ideal sources in the benches.
+- The `hres` bench reads Q_d's current by its device names, which hold on the schematic. The extracted netlist renumbers devices, so the bench must measure that current another way once the cells are laid out.
 - Follower G and the output amplifier are not designed. Only their planned input pairs enter the headroom.
