@@ -204,7 +204,7 @@ test hand-bench-n-slope {a slope of n U_T ln 10 (n = 1.21) is caught} -body {
     compare_hand $wrong
 } -match glob -result {1 *photo.slope_mv_dec*miss*}
 
-test hand-bench-ib {a saturation current of Ib/4 over the units, twice the design's, is caught} -body {
+test hand-bench-ib {a saturation current worked from Ib instead of Ib/2 through Q_d, twice the design's, is caught} -body {
     set wrong [file join $work sizing_ib.txt]
     write_text $wrong [regsub -line {^tt\.isat_na = .*$} [lindex $design 1] {tt.isat_na = 2.5}]
     compare_hand $wrong

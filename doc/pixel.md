@@ -142,7 +142,7 @@ The rows carry no mismatch samples. We ran the `hres` bench with 30 samples at e
 
 The sizing script's levels and gate voltage come from its own single-device runs and agree with the benches to within 1 mV at tt: 0.7028 against 0.7027 V at 100 pA, 0.4521 against 0.4521 V at 1 uA, and a pass gate of 0.8107 against 0.8104 V.
 
-The tolerances are set to catch the mistakes that the review named. A slope of n U_T ln 10 with n = 1.21 gives 72.1 mV, 13 % over the bench (hand-bench-n-slope), and a saturation current of Ib/2 through each pass device instead of over Q_d's units is twice the bench's (hand-bench-ib). The tests also hold the committed cells to those the script writes, and the benches' gate bias and bias currents to the size table.
+The tolerances are set to catch the mistakes that the review named. A slope of n U_T ln 10 with n = 1.21 gives 72.1 mV, against which the bench reads 13 % low (hand-bench-n-slope). A saturation current worked from Ib instead of Ib/2 through Q_d, 2.5 nA, is twice the design's, and the bench reads 53 % low against it (hand-bench-ib). The tests also hold the committed cells to those the script writes, and the benches' gate bias and bias currents to the size table.
 
 ## Corner crossings
 
