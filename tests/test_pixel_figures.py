@@ -144,6 +144,7 @@ def test_hres_wrong_sign_fails(tmp_path):
     ("garbled", "not a number"),
     ("short_line", "fields, not"),
     ("nan", "nan or inf"),
+    ("sweep_apart", "different sweep points"),
 ])
 def test_bad_input(tmp_path, script, writer, bad, message):
     path = tmp_path / "data.txt"
@@ -159,6 +160,10 @@ def test_bad_input(tmp_path, script, writer, bad, message):
         elif bad == "nan":
             fields = lines[3].split()
             fields[1] = "nan"
+            lines[3] = " ".join(fields)
+        elif bad == "sweep_apart":
+            fields = lines[3].split()
+            fields[2] = f"{float(fields[2]) + 1e-3:.9e}"
             lines[3] = " ".join(fields)
         path.write_text("\n".join(lines) + ("\n" if lines else ""))
     code, figures, out = run(script, path, data.TEMP)

@@ -40,6 +40,8 @@ def read_columns(path, names):
             raise BenchError(f"{path} line {number} holds a field that is not a number: {line.strip()}")
         if not all(math.isfinite(value) for value in values):
             raise BenchError(f"{path} line {number} holds nan or inf")
+        if any(value != values[0] for value in values[0::2]):
+            raise BenchError(f"{path} line {number} gives its vectors at different sweep points")
         sweep.append(values[0])
         for index, name in enumerate(names):
             columns[name].append(values[2 * index + 1])
