@@ -153,6 +153,51 @@ test sizing-out-of-reach {a device that can't reach its current in the run fails
     run_sizing -gate-drop 0.2
 } -match glob -result {1 *the run gave no qd_top_gate_v, so a device did not reach its current*}
 
+# A run's output as ngspice prints it: NAME = NUMBER lines, then the swept load's 121 levels.
+proc device_output {names} {
+    set lines [lmap name $names { format "%-20s=  7.000000e-01" $name }]
+    for {set index 0} {$index < 121} {incr index} {
+        lappend lines [format "%d\t%e\t%e" $index [expr {$index * 0.05}] [expr {0.8 - 0.003 * $index}]]
+    }
+    join $lines \n
+}
+set required {dim_v bright_v qd_dim_gate_v qd_top_gate_v low_bias_v low_follower_v low_output_v}
+
+# parse_devices in a tclsh of its own, because it exits on a failure; returns the exit code and
+# what it printed.
+proc parse_run {output} {
+    global sizing work required
+    set path [file join $work device_output.txt]
+    set handle [open $path w]
+    puts -nonewline $handle $output
+    close $handle
+    set script [format {
+        set argv0 parse
+        set argv {}
+        source %s
+        set figures [parse_devices deck.sp [read_file %s] %s]
+        puts "[dict get $figures low_output_v] [llength [dict get $figures swept]]"
+    } [list $sizing] [list $path] [list $required]]
+    set code [catch {exec tclsh << $script 2>@1} result]
+    return [list $code $result]
+}
+
+test parse-devices-all {a run that gives every figure and 121 levels is read} -body {
+    parse_run [device_output $required]
+} -result {0 {7.000000e-01 121}}
+
+test parse-devices-no-output-input {a run without the output amplifier's input figure fails} -body {
+    parse_run [device_output [lrange $required 0 end-1]]
+} -match glob -result {1 *the run gave no low_output_v, so a device did not reach its current*}
+
+test parse-devices-garbled {a figure that is not a number fails} -body {
+    parse_run [string map {"low_bias_v          =  7.000000e-01" "low_bias_v          =  nan"} [device_output $required]]
+} -match glob -result {1 *low_bias_v is 'nan', not a number*}
+
+test parse-devices-short-sweep {a sweep of fewer than 121 levels fails} -body {
+    parse_run [join [lrange [split [device_output $required] \n] 0 end-1] \n]
+} -match glob -result {1 *gave 120 points, not 121*}
+
 # BAD INPUT
 test sizing-bad-option {an unknown option fails} -body {
     run_sizing -width 3

@@ -164,11 +164,16 @@ proc device_deck {corner sizes planned models osdi} {
     return "[join $lines \n]\n"
 }
 
-# NAME = NUMBER lines from the run's output, and the swept load's levels from its print.
-proc run_devices {deck_path} {
+# Runs a corner's device deck; REQUIRED names the figures the run must give.
+proc run_devices {deck_path required} {
     if {[catch {exec ngspice -b $deck_path 2>@1} output]} {
         fail "ngspice failed on $deck_path: [lindex [split $output \n] end]"
     }
+    parse_devices $deck_path $output $required
+}
+
+# NAME = NUMBER lines from the run's output, and the swept load's levels from its print.
+proc parse_devices {deck_path output required} {
     set figures {}
     set swept {}
     foreach line [split $output \n] {
@@ -179,7 +184,7 @@ proc run_devices {deck_path} {
             lappend swept $value
         }
     }
-    foreach name {dim_v bright_v qd_dim_gate_v qd_top_gate_v low_bias_v} {
+    foreach name $required {
         if {![dict exists $figures $name]} {
             fail "$deck_path: the run gave no $name, so a device did not reach its current within its sweep"
         }
@@ -334,6 +339,8 @@ proc main {argv} {
     }
     puts [format "well_cap_ff = %.4g" [expr {[dict get $sizes well_area_um2] * $well_cap_per_um2 * 1e15}]]
 
+    set required {dim_v bright_v qd_dim_gate_v qd_top_gate_v low_bias_v}
+    foreach name [dict keys $planned] { lappend required low_${name}_v }
     set misses {}
     foreach corner [read_corners $limits] {
         set name [dict get $corner name]
@@ -341,7 +348,7 @@ proc main {argv} {
         set handle [open $deck w]
         puts -nonewline $handle [device_deck $corner $sizes $planned $models $osdi]
         close $handle
-        set result [figures $corner $sizes $planned [run_devices $deck]]
+        set result [figures $corner $sizes $planned [run_devices $deck $required]]
         dict for {figure value} $result {
             puts [format "%s.%s = %.4g" $name $figure $value]
         }
