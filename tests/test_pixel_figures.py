@@ -67,6 +67,15 @@ def test_photo_rising_output_fails(tmp_path):
     assert "slope_mv_dec" not in figures
 
 
+# A sweep that runs past 1 uA, bent beyond it, is judged on 100 pA to 1 uA only: the figures of
+# the straight line.
+def test_photo_points_past_range_left_out(tmp_path):
+    code, figures, out = run(PHOTO, data.photo(tmp_path / "photo.txt", last=5.0, bumps={4.5: 0.05, 5.0: 0.1}))
+    assert code == 0, out
+    assert float(figures["slope_mv_dec"]) == pytest.approx(60.0, abs=1e-4)
+    assert float(figures["log_error_pct"]) == pytest.approx(0.0, abs=1e-6)
+
+
 def test_photo_range_short_fails(tmp_path):
     code, _, out = run(PHOTO, data.photo(tmp_path / "photo.txt", per_decade=8, last=3.5))
     assert code == 1 and "no point at 4" in out

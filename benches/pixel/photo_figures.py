@@ -19,12 +19,13 @@ def figures(argv):
     if swing <= 0:
         raise BenchError(f"the output does not fall with light: {dim:.4f} V at 100 pA, {bright:.4f} V at 1 uA")
 
-    # least-squares line through v against log10 of the photocurrent
-    count = len(decade)
-    mean_x = sum(decade) / count
-    mean_y = sum(out) / count
-    slope = sum((x - mean_x) * (y - mean_y) for x, y in zip(decade, out)) / sum((x - mean_x) ** 2 for x in decade)
-    error = max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in zip(decade, out))
+    # least-squares line through v against log10 of the photocurrent, over 100 pA to 1 uA only
+    pairs = [(x, y) for x, y in zip(decade, out) if -1e-6 <= x <= DECADES + 1e-6]
+    count = len(pairs)
+    mean_x = sum(x for x, _ in pairs) / count
+    mean_y = sum(y for _, y in pairs) / count
+    slope = sum((x - mean_x) * (y - mean_y) for x, y in pairs) / sum((x - mean_x) ** 2 for x, _ in pairs)
+    error = max(abs(y - (mean_y + slope * (x - mean_x))) for x, y in pairs)
 
     print(f"dim_v = {dim:.6g}")
     print(f"bright_v = {bright:.6g}")
