@@ -10,17 +10,17 @@ def figures(argv):
     path = data_path("photo.txt", argv)
     decade, columns = read_columns(path, ["out", "vdd"])
     out = columns["out"]
-    points = [x for x in decade if -1e-6 <= x <= DECADES + 1e-6]
-    if len(points) < DECADES * LEAST_PER_DECADE + 1:
-        raise BenchError(f"{path} holds {len(points)} points from 100 pA to 1 uA, fewer than {LEAST_PER_DECADE} a decade")
+    # the points from 100 pA to 1 uA, the only ones judged
+    pairs = [(x, y) for x, y in zip(decade, out) if -1e-6 <= x <= DECADES + 1e-6]
+    if len(pairs) < DECADES * LEAST_PER_DECADE + 1:
+        raise BenchError(f"{path} holds {len(pairs)} points from 100 pA to 1 uA, fewer than {LEAST_PER_DECADE} a decade")
     dim = at(decade, out, 0, path)
     bright = at(decade, out, DECADES, path)
     swing = dim - bright
     if swing <= 0:
         raise BenchError(f"the output does not fall with light: {dim:.4f} V at 100 pA, {bright:.4f} V at 1 uA")
 
-    # least-squares line through v against log10 of the photocurrent, over 100 pA to 1 uA only
-    pairs = [(x, y) for x, y in zip(decade, out) if -1e-6 <= x <= DECADES + 1e-6]
+    # least-squares line through v against log10 of the photocurrent
     count = len(pairs)
     mean_x = sum(x for x, _ in pairs) / count
     mean_y = sum(y for _, y in pairs) / count
