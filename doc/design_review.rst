@@ -44,7 +44,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - With a diode-connected load from VDD the network gate needs 1.17 V at ss, 85 C, 1.08 V and 100 pA, while the bias follower stops near 0.98 V. The saturation current falls about 100 times and the spread ratio drops far below 0.1.
      - serious
      - The load's gate is driven from a bias below VDD, so that each network gate stays at or below VDD - 0.15 V from 100 pA to 1 uA at every corner. The pixel sizing prints this inequality. The level shift in follower G, first offered as an alternative, is dropped under S3.
-     - ``tclsh blocks/pixel/sizing.tcl`` (gate_margin_v at tt, ss and ff, 0.239, 0.211 and 0.274 V; tests/pixel_sizing.test: sizing-design-passes, sizing-gate-break, limits-past-gate_margin_v) and the hres bench, which prints each gate at the 100 pA level against VDD - 0.15 V (212 mV of margin at ss, doc/pixel.md). The lone-pixel and edge images on a 100 pA background are to be covered with the scan bench
+     - ``tclsh blocks/pixel/sizing.tcl`` (gate_margin_v at tt, ss and ff, 0.239, 0.211 and 0.274 V; tests/pixel_sizing.test: sizing-design-passes, sizing-gate-break, limits-past-gate_margin_v) and the hres bench, which prints each gate at the 100 pA level against VDD - 0.15 V and fails above it (212 mV of margin at ss, doc/pixel.md; tests/test_pixel_figures.py: test_hres_gate_past_limit_fails, test_hres_gate_just_inside_passes). The lone-pixel and edge images on a 100 pA background are to be covered with the scan bench
    * - R7
      - The photoreceptor voltage falls with light, so an output of photoreceptor minus network gives a negative ``scan.edge_mv`` at every corner.
      - serious

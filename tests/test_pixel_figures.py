@@ -91,6 +91,28 @@ def test_hres_figures(tmp_path):
     assert "Q_d currents" in out
 
 
+# The higher gate sets the margin, in both orders; a gate 0.1 mV above VDD - 0.15 V fails and
+# is named, and one 0.1 mV below passes.
+@pytest.mark.parametrize("gates", [(0.80, 0.95), (0.95, 0.80)])
+def test_hres_gate_higher(tmp_path, gates):
+    code, figures, out = hres(tmp_path, gates=gates)
+    assert code == 0, out
+    assert float(figures["gate_margin_mv"]) == pytest.approx(100.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("gates, name", [((1.0501, 0.80), "gate1_dim"), ((0.80, 1.0501), "gate2_dim")])
+def test_hres_gate_past_limit_fails(tmp_path, gates, name):
+    code, figures, out = hres(tmp_path, gates=gates)
+    assert code == 1 and f"{name} reaches 1.0501 V" in out and "R6" in out
+    assert "sat_ratio" not in figures
+
+
+def test_hres_gate_just_inside_passes(tmp_path):
+    code, figures, out = hres(tmp_path, gates=(1.0499, 1.0499))
+    assert code == 0, out
+    assert float(figures["gate_margin_mv"]) == pytest.approx(0.1, abs=1e-3)
+
+
 # The worst of four ratios, each case the worst once; and two unequal ones in both orders.
 @pytest.mark.parametrize("worst", ["dim_pos", "dim_neg", "bright_pos", "bright_neg"])
 def test_hres_worst_ratio(tmp_path, worst):

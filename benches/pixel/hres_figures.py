@@ -68,9 +68,12 @@ def figures(argv):
     vdd = at(diff, columns["vdd"], 0, path)
     for name in ("gate1_dim", "gate2_dim"):
         print(f"{name}_v = {at(diff, columns[name], 0, path):.6g}")
-    gate = max(max(columns["gate1_dim"]), max(columns["gate2_dim"]))
+    gate, gate_name = max((max(columns[name]), name) for name in ("gate1_dim", "gate2_dim"))
     print(f"gate_limit_v = {vdd - GATE_ROOM:.6g}")
     print(f"gate_margin_mv = {(vdd - GATE_ROOM - gate) * 1e3:.6g}")
+    if gate > vdd - GATE_ROOM:
+        raise BenchError(f"{gate_name} reaches {gate:.4f} V at the dimmest level, above VDD - {GATE_ROOM:g} V "
+                         f"= {vdd - GATE_ROOM:.4f} V (review finding R6)")
 
     # ratios, both polarities at both levels
     ratios = {}

@@ -51,16 +51,17 @@ def ratio(excess):
     return (1 + excess) * math.tanh(0.5 / (2 * UT)) / math.tanh(0.25 / (2 * UT))
 
 
-def hres(path, ratios=None, qd_shift=None, error_shift=None, isat=1.2e-9, qd=5e-9, garble=None):
+def hres(path, ratios=None, qd_shift=None, error_shift=None, isat=1.2e-9, qd=5e-9, garble=None, gates=(0.80, 0.80)):
     """RATIOS: I(500)/I(250) - 1 for dim_pos, dim_neg, bright_pos, bright_neg. QD_SHIFT and
     ERROR_SHIFT: (column, relative change or volts) reached at V1 - V2 = +500 mV, growing
-    linearly from zero at 0 V."""
+    linearly from zero at 0 V. GATES: the two cells' gates at the dimmest level, in volts, with
+    VDD at 1.2 V and so the limit at 1.05 V."""
     ratios = dict(dict(dim_pos=0.04, dim_neg=0.04, bright_pos=0.04, bright_neg=0.04), **(ratios or {}))
     diff = [round(-0.5 + index * 0.025, 6) for index in range(41)]
     columns = {
         "i_dim": tanh_curve(diff, isat, ratios["dim_pos"], ratios["dim_neg"]),
         "i_bright": tanh_curve(diff, isat, ratios["bright_pos"], ratios["bright_neg"]),
-        "gate1_dim": [0.80] * 41, "gate2_dim": [0.80] * 41,
+        "gate1_dim": [gates[0]] * 41, "gate2_dim": [gates[1]] * 41,
         "dim": [0.69] * 41, "bright": [0.44] * 41, "vdd": [1.2] * 41,
     }
     for name in HRES_NAMES[2:6]:

@@ -92,7 +92,7 @@ The two sweep margins are the tightest figures of the design. They come from han
 Both benches are ngspice decks in `benches/pixel/`. Each writes its sweep with `wrdata`, and a Python script of ours (`photo_figures.py`, `hres_figures.py`) prints the figures from that file. A missing, empty or garbled file, or a point missing from the sweep, makes the script exit 1 without the figures. `tests/test_pixel_figures.py` holds both scripts to synthetic sweeps whose figures are worked by hand in `tests/cases/pixel_bench_data.py`.
 
 - `photo` sweeps the photocurrent, a source beside the photodiode, from 100 pA to 1 uA at 8 points a decade, with the well's capacitance on `out`. It fits a line to `out` against log10 of the current over 100 pA to 1 uA, leaving out any point of the sweep past either end. `photo.slope_mv_dec` is the fall per decade, and `photo.log_error_pct` is the largest distance from the line, as a share of the swing. The script refuses fewer than 4 points a decade.
-- `hres` joins two cells at one connection, `e` of the first to `w` of the second. Each node is held by a voltage source, taken from photoreceptors at 100 pA and at 1 uA in the same deck. At the 100 pA level the higher node stays at the level and the lower one moves down; at the 1 uA level the lower node stays and the higher one moves up. So each sweep keeps to the side of its level that the network can reach. V1 - V2 runs from -500 to +500 mV in steps of 25 mV. `hres.sat_ratio` is the worst of the four ratios I(500 mV)/I(250 mV), both polarities at both levels, and `hres.isat_na` is the mean magnitude of the current at +-250 mV. The script prints both Q_d currents and both follower errors at every point, each gate at the dim level against VDD - 0.15 V, and fails when a Q_d current or a pass device's drive moves more than 5 % from its value at V1 = V2.
+- `hres` joins two cells at one connection, `e` of the first to `w` of the second. Each node is held by a voltage source, taken from photoreceptors at 100 pA and at 1 uA in the same deck. At the 100 pA level the higher node stays at the level and the lower one moves down; at the 1 uA level the lower node stays and the higher one moves up. So each sweep keeps to the side of its level that the network can reach. V1 - V2 runs from -500 to +500 mV in steps of 25 mV. `hres.sat_ratio` is the worst of the four ratios I(500 mV)/I(250 mV), both polarities at both levels, and `hres.isat_na` is the mean magnitude of the current at +-250 mV. The script prints both Q_d currents and both follower errors at every point, each gate at the dim level against VDD - 0.15 V, and fails when either gate rises above VDD - 0.15 V at any point of the sweep, or when a Q_d current or a pass device's drive moves more than 5 % from its value at V1 = V2.
 - `hres_step` steps one cell's node by 10 mV and prints the overshoot and the 99 % rise time of `x`. No row judges it.
 
 ### Figures on the schematic
