@@ -8,7 +8,7 @@ COLAMP_CELLS := pair_npn mirror_pmos mirror_nmos
 REQUEST_CELLS := qin mirror_pmos_w2u_l1u_1to1_centroid mirror_nmos_w2u_l1u_2to3
 PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
 
-.PHONY: all prims pairs-alone colamp tile pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules rules-kit-deck test clean
+.PHONY: all prims pairs-alone colamp tile pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules check-symmetry rules-kit-deck test clean
 .DELETE_ON_ERROR:
 all: prims colamp tile
 
@@ -31,7 +31,8 @@ build/gds/mirror_nmos.gds build/spice/mirror_nmos.spice: blocks/colamp/colamp.tc
 # BLOCKS
 # hop::block draws the primitives that it places again, so it runs after their own rules. It
 # builds from the options saved beside the views, and a newer options file remakes the block.
-build/gds/colamp.gds build/spice/colamp.spice &: blocks/colamp/colamp.tcl $(COLAMP_CELLS:%=blocks/colamp/%.tcl) \
+# Beside them it writes the block's declared axis and departures.
+build/gds/colamp.gds build/spice/colamp.spice build/colamp.symmetry &: blocks/colamp/colamp.tcl $(COLAMP_CELLS:%=blocks/colamp/%.tcl) \
 		$(PACKAGE) $(wildcard build/colamp.options) | $(COLAMP_CELLS:%=build/gds/%.gds)
 	mkdir -p build && HOPTILE_BLOCK=colamp $(MAGIC) tcl/run.tcl </dev/null >build/colamp.log 2>&1 || { tail -20 build/colamp.log; exit 1; }
 
@@ -115,6 +116,10 @@ check-rules: all .venv/bin/pytest
 	.venv/bin/python klayout/rules/latchup.py build/gds/*.gds || status=1; \
 	.venv/bin/python klayout/rules/wide_spacing.py build/gds/*.gds || status=1; \
 	exit $$status
+
+# The block's own wiring measured against its declared axis, departures and equal routes.
+check-symmetry: colamp
+	$(PYTHON_EXE) klayout/rules/symmetry.py build/gds/colamp.gds build/colamp.symmetry
 
 # The kit's deck, through signoff's drc, on the test layouts at each side of each rule, beside
 # the own scripts on the same layouts. Outside CI.

@@ -187,6 +187,90 @@ test block-tail-design-cell-kept {the design's mirror_nmos stays the 1:4 mirror}
         [count_lines mirror_nmos xmo*]
 } -result {1 8}
 
+# DECLARED SYMMETRY
+proc symmetry_lines {} {
+    return [lmap line [split [string trim [read_text [hop::symmetry::path colamp]]] \n] {
+        if {[string match #* $line]} continue
+        set line
+    }]
+}
+
+proc symmetry_groups {} {
+    set groups {}
+    foreach line [lrange [symmetry_lines] 2 end] {
+        lappend groups [lrange $line 0 [expr {[lindex $line 0] eq "equal" ? 2 : 1}]]
+    }
+    return [lsort -unique $groups]
+}
+
+test block-symmetry-written {the 1:8 build declares the pair's axis, three departures and two equal routes} -body {
+    list {*}[lrange [symmetry_lines] 0 1] [symmetry_groups]
+} -match glob -result {{cell colamp} {axis x *} {{departure ibias} {departure load_outline} {departure out} {equal base_wires a} {equal base_wires b} {equal collector_legs a} {equal collector_legs b}}}
+
+test block-symmetry-axis {the declared axis is the middle of the block's outline} -body {
+    lassign [lindex [symmetry_lines] 1] - - axis
+    lassign [dict get [hop::record test colamp] extent] x1 - x2 -
+    expr {abs($axis - ($x1 + $x2) / 2.0) < 1e-9}
+} -result 1
+
+test symmetry-no-axis-no-file {a draw that names no axis leaves no declaration, and an old one goes} -body {
+    write_text [hop::symmetry::path nokit] "cell nokit\n"
+    hop::symmetry::reset
+    list [hop::symmetry::write nokit] [file exists [hop::symmetry::path nokit]]
+} -result {{} 0}
+
+proc symmetry_error {script} {
+    hop::place::new_cell symmetry_scratch
+    hop::symmetry::reset
+    set failed [catch {uplevel 1 $script} message]
+    hop::symmetry::reset
+    return [list $failed $message]
+}
+
+test symmetry-departure-without-axis {departures without an axis are refused} -body {
+    symmetry_error {
+        hop::symmetry::departure stub {hop::route::rect metal1 0 0 1 1}
+        hop::symmetry::write nokit
+    }
+} -result {1 {hop::symmetry: nokit declares departures but no axis}}
+
+test symmetry-one-side {an equal route with one side is refused} -body {
+    symmetry_error {
+        hop::symmetry::axis x 0
+        hop::symmetry::equal legs a {hop::route::rect metal2 0 0 1 1}
+        hop::symmetry::write nokit
+    }
+} -result {1 {hop::symmetry: equal route legs has sides a, not two}}
+
+test symmetry-poly-refused {a shape off the wiring layers is refused in a group} -body {
+    symmetry_error {hop::symmetry::departure gate {hop::route::rect poly 0 0 1 1}}
+} -result {1 {hop::symmetry: gate: poly is not a wiring layer}}
+
+test symmetry-bad-axis {an axis that is not x or y, or not a number, is refused} -body {
+    list [symmetry_error {hop::symmetry::axis z 1}] [symmetry_error {hop::symmetry::axis x 1x}]
+} -result {{1 {hop::symmetry: axis direction 'z' is not x or y}} {1 {hop::symmetry: axis position '1x' is not a number}}}
+
+test symmetry-innermost-group {a shape goes to the innermost group only, and the group ends with its body} -body {
+    hop::place::new_cell symmetry_scratch
+    hop::symmetry::reset
+    hop::symmetry::axis y 0.5
+    hop::symmetry::departure outer {
+        hop::route::rect metal1 0 0 1 1
+        hop::symmetry::equal inner a {hop::route::rect metal2 0 0 1 0.3}
+    }
+    hop::symmetry::equal inner b {hop::route::rect metal2 0 0.7 1 1}
+    hop::route::rect metal3 0 0 1 1
+    set path [hop::symmetry::write nokit]
+    set lines [lrange [split [string trim [read_text $path]] \n] 1 end]
+    file delete $path
+    hop::symmetry::reset
+    set lines
+} -result {{cell nokit} {axis y 0.500} {departure outer shape Metal1 0.000 0.000 1.000 1.000} {equal inner a shape Metal2 0.000 0.000 1.000 0.300} {equal inner b shape Metal2 0.000 0.700 1.000 1.000}}
+
+test symmetry-turned-instance {a turned instance cannot be declared} -body {
+    symmetry_error {hop::symmetry::departure turned {hop::place::instance pair_npn xturned 0 0 90}}
+} -result {1 {hop::symmetry: turned: instance xturned is turned, and only unturned instances can be declared}}
+
 # REBUILD FROM A GARBLED FILE
 test block-rebuild-not-list {a rebuild from an options file that is not a list fails and leaves the file} -body {
     save_options "-tail 5u -cl \{1p"

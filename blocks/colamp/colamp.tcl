@@ -42,7 +42,8 @@ proc hop::blocks::colamp::tail_mirror {ratio} {
 # mirror below it. Each collector strap reaches its mirror strap by one Metal2 leg outside
 # the pair, mirrored about the axis, so both sides have the same wire length and via count.
 # The emitter strap is fed from both ends by two mirrored legs, and the base straps leave
-# to the left (inp) and right (inn) edges on Metal3.
+# to the left (inp) and right (inn) edges on Metal3. The block's own wiring is drawn about
+# the pair's axis, and what departs from the mirror image is declared to hop::symmetry.
 proc hop::blocks::colamp::draw {options} {
     variable gap
     variable margin
@@ -64,6 +65,7 @@ proc hop::blocks::colamp::draw {options} {
     set pins [dict get $pair pins]
     lassign [dict get $pins ca] - ca_x1 - ca_x2 -
     set axis [expr {($ca_x1 + $ca_x2) / 2.0}]
+    hop::symmetry::axis x $axis
     set pair_box [hop::place::union [concat [list [dict get $pair extent]] \
         [lmap pin [dict values $pins] {lrange $pin 1 4}]]]
     lassign $pair_box pair_x1 pair_y1 - pair_y2
@@ -80,7 +82,12 @@ proc hop::blocks::colamp::draw {options} {
 
     hop::place::new_cell colamp
     hop::place::instance pair_npn xpair 0 0
-    hop::place::instance mirror_pmos xload $load_dx $load_dy
+
+    # The out straps of the load mirror's two rows join past the right end of the rows, so
+    # its straps are centred on the axis and its outline is not.
+    hop::symmetry::departure load_outline {
+        hop::place::instance mirror_pmos xload $load_dx $load_dy
+    }
     hop::place::instance $tail_cell xtail $tail_dx $tail_dy
 
     set load_pins [shifted_pins $load $load_dx $load_dy]
@@ -92,14 +99,20 @@ proc hop::blocks::colamp::draw {options} {
     # COLLECTORS
     # ca to the load's diode strap on the left, cb to its output strap on the right. The
     # output strap above the diode strap is taken, because cb lies above ca by the same pitch.
+    # That step of 0.6 um keeps the legs from being mirror images, so they are declared
+    # equal instead.
     set a_x [expr {$ca_x1 - $leg_offset}]
     set b_x [expr {2 * $axis - $a_x}]
     set ca_y [centre_y [dict get $pins ca]]
     set cb_y [centre_y [dict get $pins cb]]
     set in_y [centre_y [dict get $load_pins in]]
     set out_y [centre_y [dict get $load_pins out2]]
-    leg $a_x $ca_y $in_y [lindex [dict get $pins ca] 1] [lindex [dict get $load_pins in] 1]
-    leg $b_x $cb_y $out_y [lindex [dict get $pins cb] 3] [lindex [dict get $load_pins out2] 3]
+    hop::symmetry::equal collector_legs a {
+        leg $a_x $ca_y $in_y [lindex [dict get $pins ca] 1] [lindex [dict get $load_pins in] 1]
+    }
+    hop::symmetry::equal collector_legs b {
+        leg $b_x $cb_y $out_y [lindex [dict get $pins cb] 3] [lindex [dict get $load_pins out2] 3]
+    }
 
     # TAIL
     set e_y [centre_y [dict get $pins e]]
@@ -115,13 +128,22 @@ proc hop::blocks::colamp::draw {options} {
     }
 
     # SIGNALS TO THE EDGES
+    # The base straps have the collectors' step, and out and ibias leave on opposite edges.
     set ba_y [centre_y [dict get $pins ba]]
     set bb_y [centre_y [dict get $pins bb]]
     set ibias_y [centre_y [dict get $tail_pins in]]
-    hop::route::wire 3 0.3 $edge_x $ba_y [expr {[lindex [dict get $pins ba] 1] + 0.3}] $ba_y
-    hop::route::wire 3 0.3 [expr {[lindex [dict get $pins bb] 3] - 0.3}] $bb_y $right_edge_x $bb_y
-    hop::route::wire 3 0.3 $b_x $out_y $right_edge_x $out_y
-    hop::route::wire 3 0.3 $edge_x $ibias_y [expr {[lindex [dict get $tail_pins in] 1] + 0.3}] $ibias_y
+    hop::symmetry::equal base_wires a {
+        hop::route::wire 3 0.3 $edge_x $ba_y [expr {[lindex [dict get $pins ba] 1] + 0.3}] $ba_y
+    }
+    hop::symmetry::equal base_wires b {
+        hop::route::wire 3 0.3 [expr {[lindex [dict get $pins bb] 3] - 0.3}] $bb_y $right_edge_x $bb_y
+    }
+    hop::symmetry::departure out {
+        hop::route::wire 3 0.3 $b_x $out_y $right_edge_x $out_y
+    }
+    hop::symmetry::departure ibias {
+        hop::route::wire 3 0.3 $edge_x $ibias_y [expr {[lindex [dict get $tail_pins in] 1] + 0.3}] $ibias_y
+    }
 
     # SUPPLIES
     # Metal1 rails over the outer bands of the two mirrors' rings, and Metal4 straps from the

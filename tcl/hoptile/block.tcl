@@ -27,10 +27,12 @@ proc hop::block {name args} {
     set options [hop::parse_options hop::block $spec $args]
 
     # The options are written before the views and put in place after them, so that make
-    # finds them older than the views that they made.
+    # finds them older than the views that they made. The declared symmetry is a view.
     set part [block::write_part $name $spec $options]
+    hop::symmetry::reset
     try {
         set cell [${space}::draw $options]
+        hop::symmetry::write $name
     } on error {message details} {
         file delete $part
         return -options $details $message

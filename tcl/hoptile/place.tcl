@@ -25,6 +25,7 @@ proc hop::place::instance {cell instance x y {orientation 0}} {
     }
     identify $instance
     select clear
+    hop::symmetry::record_instance $instance $cell $x $y $orientation
     return $instance
 }
 

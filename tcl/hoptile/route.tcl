@@ -10,9 +10,11 @@ proc hop::route::fmt {value} {
 }
 
 proc hop::route::rect {layer x1 y1 x2 y2} {
-    box [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] \
-        [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]
+    set corners [list [fmt [expr {min($x1, $x2)}]] [fmt [expr {min($y1, $y2)}]] \
+        [fmt [expr {max($x1, $x2)}]] [fmt [expr {max($y1, $y2)}]]]
+    box {*}$corners
     paint $layer
+    hop::symmetry::record_shape $layer {*}$corners
 }
 
 proc hop::route::metal {level} {

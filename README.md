@@ -23,7 +23,7 @@ Each KLayout call of the helper runs with a temporary folder of its own under `b
 | `hop::pair MODEL -name N ?-pattern P? ?-dummies D? ?-guard ptap\|ntap\|none?` | one row of devices in the order of `P` (letters A and B), `D` dummies at each end, and straps of equal length on Metal3 for each side. For npn13G2 (`-nx K` emitters a device) the emitters join on a Metal2 strap and the ports are `ca cb ba bb e vss`. For sg13_lv_nmos and sg13_lv_pmos (`-w`, `-l` in um and `-ng` fingers, `-w` being the total width) the ports are `da db ga gb s` and the bulk, `vss` or `vdd`. `-guard` puts a ring of the kit's ptap1 (npn13G2, nmos) or ntap1 (pmos, under one NWell with the row) around the row. |
 | `hop::mirror MODEL -w W -l L ?-ng N? ?-ratio a:b? ?-centroid? ?-dummies D? ?-name N?` | a current mirror of sg13_lv_nmos or sg13_lv_pmos with `a` input and `b` output units of `-w` by `-l` (`-ng` fingers), 1:1 unless given. The units are interdigitated in one row, or with `-centroid` split into two devices of half width and placed in two rows, the upper row being the lower one reversed, so each side is point-symmetric about the middle of the array. An even finger count is shared between the halves, and an odd one is kept in each half at half the finger width. The input drains join the gates on the `in` strap (Metal3), the output drains the `out` strap, and the gates of each row also meet on a Metal1 strap. Sources drop on Metal2 to a closed ring of the kit's ptap1 (nmos) or ntap1 (pmos, in one NWell), which ties them to the bulk. The ports are `in`, `out` and the ring's net `vss` or `vdd`. `D` dummies of one finger stand at each row end with every terminal on that net. Without `-name` the cell is named from the model, sizes and ratio (`mirror_pmos_w2u_l1u_1to1_centroid`). |
 | `hop::guardring -around CELL -type ptap\|ntap ?-closed? ?-net NET?` | a ring of the kit's ptap1 or ntap1 around a cell made in the same session, added to that cell, whose net (`vss` or `vdd` unless `-net` names another) becomes a port. An ntap ring keeps its NWell at least 1.21 um from every HBT's TRANS (npnG2.d). Without `-closed` the ring keeps a 2 um opening in the middle of its top side. |
-| `hop::block NAME ?options?` | the block `NAME` from the script `blocks/NAME/NAME.tcl`, which places and routes the primitives' cells as instances. `colamp` takes `-tail` (the tail current, 1 to 15 times the 1.25 uA reference at `ibias`, default 5u) and `-cl` (the load, default 1p). The options are saved beside the views in `build/NAME.options`, and `make NAME` builds from that file when it exists. |
+| `hop::block NAME ?options?` | the block `NAME` from the script `blocks/NAME/NAME.tcl`, which places and routes the primitives' cells as instances. `colamp` takes `-tail` (the tail current, 1 to 15 times the 1.25 uA reference at `ibias`, default 5u) and `-cl` (the load, default 1p). The options are saved beside the views in `build/NAME.options`, and `make NAME` builds from that file when it exists. A block's script names the axis of its own wiring with `hop::symmetry::axis x POSITION`, and draws what departs from the mirror image inside `hop::symmetry::departure NAME {...}` or, for two routes that must stay equal without being mirror images, `hop::symmetry::equal NAME SIDE {...}`. `hop::block` writes these to `build/NAME.symmetry` for `make check-symmetry`. |
 | `hop::check NAME` | runs `make NAME` and then `signoff run signoff/NAME.toml` in the project's root, prints both as they come, and returns the last line when the run exited 0 and that line is SIGNOFF PASS or SIGNOFF OPEN, the rule of `.ci/verdict`. Otherwise it raises an error. For a block whose saved options differ from its defaults, which are the design that the configuration's benches judge (1 pF, 5 uA of tail), it raises an error that names each such option and builds nothing. |
 | `hop::array` | not written yet; it raises an error that says so. |
 
@@ -88,6 +88,8 @@ A failing test that is listed as a `miss:NAME` row in `signoff/pending` is count
 
 - `klayout/rules/latchup.py` (LU.b) takes every N+ area in PWell (Activ outside pSD and nSD.block, outside NWell and PWell.block) and finds the point of it that lies farthest from a tied ptap, that is pSD Activ in PWell with a contact whose Metal1 reaches a labelled net through the metal stack. It prints that point and its distance for each cell, exact to 1 nm, against at most 20 um, so a worst point less than 1 nm beyond 20 um can read as 20.000 um and pass.
 - `klayout/rules/wide_spacing.py` takes the wide part of each metal layer as the kit's deck does (wider than 0.3 um on Metal1, 0.39 um on Metal2 to Metal5, 10 um for the .f rules, 5 um on TopMetal2) and measures the space to every facing edge over a parallel run above the rule's (1, 10 or 50 um). It prints the least space and its margin for each rule and layer of each cell, with the two facing sides, and reports a rule as not triggered when no such neighbour lies within 1 um of the rule's space.
+
+`make check-symmetry` measures the column amplifier's own wiring (the shapes of its top cell on Cont, Metal1 to Metal5 and Via1 to Via4, and its instances) against the axis and departures that `hop::block` writes beside its views in `build/colamp.symmetry`, with `klayout/rules/symmetry.py`. Every shape outside the declarations must have its mirror image on the same layer, and every instance one of the same cell. Each declared departure must be drawn and have no image, and the two sides of each declared equal route must have the same length and area on every metal and the same number of cuts on every cut layer. The check prints each part without an image with its position and the position where its image was expected. It compares merged geometry, so a shape that lies inside other metal of its layer and cell is not seen, and it does not look inside the instances.
 
 `make rules-kit-deck` runs the kit's deck, through `signoff run --only drc`, on the test layouts at each side of each rule, and both scripts on the same layouts, outside CI (doc/design_review.rst has the comparison). `make test` also runs the Python tests in `tests/` under pytest, from a `.venv` that make sets up with pip the first time (pytest, and numpy where the machine's Python lacks it). `make check-rules` runs the scripts from that `.venv` too.
 
