@@ -4,6 +4,7 @@ Design review
 The table holds the findings of a review of the plan, held against the design as it is built.
 R1 to R17 come from *Design review of the first release*, and S1 to S5 from a second review of *the hoptile architecture*.
 T1 to T4 come from the first document's review of the pixel plan, and U5 and U7 from its review of the pixel assembly, as the two findings there that concern the photoreceptor and hres cells.
+L1 comes from a draw of single shapes deleted from the built column amplifier.
 S1 and S3 concern the pixel as a whole. Their headroom limits and the place of the level shift are covered by the pixel sizing, and their images stand in the reasons of ``signoff/pending`` rows until the scan bench lands. S4 and S5 are covered for the column amplifier. The fix of S2 is in the locked rows. T3 is covered later, by the scan bench.
 
 .. list-table::
@@ -155,6 +156,11 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - minor
      - The pass device is a stacked pair on one gate with the wider device at the connection, which costs no headroom.
      - blocks/pixel/hres.spice (xpass_*_a and xpass_*_b on vg); ``tclsh blocks/pixel/sizing.tcl`` gate and sweep margins at tt, ss and ff, the hres bench's Q_d and drive checks
+   * - L1
+     - One shape of Metal1 to Metal3, Via1, Via2 or Cont deleted at random from colamp's top cell (ten seeds, nine distinct copies) passed ``signoff run signoff/colamp.toml --only drc,lvs`` three times. Two of those break the drawn design with every net the same: the only Via1 of one of the two stacks that tie the pair's ptap ring to ``vss``, and the Via2 at the foot of one of the two emitter feeds. Extraction and the benches see nothing either.
+     - serious
+     - The block declares its axis, its departures and its equal routes through ``hop::symmetry``, and ``make check-symmetry`` (klayout/rules/symmetry.py) measures every shape of the top cell on Cont, Metal1 to Metal5 and Via1 to Via4 and every instance against its mirror image, and the two sides of each equal route for length, area and cuts per layer. CI runs it.
+     - tests/test_symmetry.py: test_deleted_shape_fails (ptap_strap_cut, emitter_feed_cut, ptap_pad_cut), test_strap_moved_one_step_fails, test_instance_moved_one_step_fails, test_declared_departure_removed_fails, test_extra_via_on_one_leg_fails, test_leg_one_step_longer_fails; ``make check-symmetry`` passes colamp on commit ebcde7d (doc/colamp.md, section Mirrored wiring)
 
 
 Own rule scripts against the kit's deck

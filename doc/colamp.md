@@ -71,6 +71,27 @@ The picture is made from `build/gds/colamp.gds` by `make doc/colamp.png` (klayou
 - `vdd` and `vss` are Metal1 rails of 1.5 um over the outer bands of the load mirror's and the tail mirror's rings. Metal4 straps 1 um wide join them to the pair's ntap and ptap rings at both sides.
 - Nothing but the pair's own metal lies over the HBTs, and the ntap ring's NWell keeps 2.17 um from every TRANS region, against the 1.21 um of npnG2.d (section Faults).
 
+### Mirrored wiring
+
+The block's own wiring is drawn about the pair's axis, at x = 30.150 um, and the drawing declares what departs from the mirror image. `hop::block` writes the declarations to `build/colamp.symmetry`, and `make check-symmetry` (`klayout/rules/symmetry.py`) measures the layout against them. DRC and LVS cannot see this part of the design: with a single shape deleted from the top cell, the only Via1 of one of the two stacks that tie the pair's ptap ring to `vss`, or the Via2 at the foot of one of the two emitter feeds, every net stays the same and both pass, while the ring is tied on one side or the strap fed from one end.
+
+| Declared | Kind | Reason |
+|---|---|---|
+| `load_outline` | departure, instance `xload` at (16.660, 11.390) | the out straps of the load mirror's two rows join past the right end of its rows, so its straps are centred on the axis and its outline lies 0.155 um left of it |
+| `out`, `ibias` | departures, one Metal3 wire each | they leave on the right and the left edge |
+| `collector_legs` | equal routes, sides a and b | side B's 0.6 um step, Metal2 16.750 um, Metal3 13.010 um and two Via2 a side |
+| `base_wires` | equal routes, sides a and b | the base straps have the same step, Metal3 14.950 um a side (0.3 um of it over the strap) |
+
+The check takes the shapes of the top cell on Cont, Metal1 to Metal5 and Via1 to Via4, merged per layer, and the instances. Outside the declared shapes every part of every layer must have its mirror image on the same layer, and every instance an instance of the same cell whose outline is its own mirrored. A declared departure must be drawn where it is declared and must have no image, so a departure that is removed, moved or given an image fails the check. The two sides of an equal route must have the same length (the longer side of each merged piece) and area on every metal, and the same number of cuts on every cut layer. On the built colamp of commit ebcde7d it passes, with 56 merged shapes and 3 instances that have their images, 3 departures held and both equal routes alike. The drawing itself was not changed for the check. Its tests (`tests/test_symmetry.py`) write changed copies of the built layout and find each of the following: both deletions above, the Metal1 pad of a ptap stack deleted (which also passes DRC and LVS), a Metal4 strap or the tail mirror moved by one 5 nm step, the load mirror moved off its declared place, the `ibias` wire removed or given an image, an extra Via2 on either collector leg, and either leg one step longer or wider than the other.
+
+The check leaves these out:
+
+- the wiring inside the instances, which the primitives' own layouts and the guard ring check cover,
+- a shape that lies inside other metal of its layer in the top cell, because the layers are merged first,
+- the orientation of an instance that is its own image, of which only the outline is compared,
+- labels and pin shapes,
+- a pair of mirrored shapes deleted together, such as both ptap stack vias, which leaves the wiring symmetric and is seen only if DRC or LVS sees it.
+
 Extraction (`signoff run`, parasitics "c") finds 174 fF of wiring. The largest couplings are 46 fF from `ca` to `vdd`, 20 fF from `ca` to `out`, where the load mirror's diode and output straps run side by side, and 7.2 fF from `inp` to `inn`, where the two base straps do. In the follower `inn` carries the output, so the last one is bootstrapped.
 
 ## Extracted against schematic
@@ -202,6 +223,7 @@ The block has 24 N+ areas and two tied ptaps, the ptap rings of `pair_npn` and `
 
 - Run: every bench of `signoff/colamp.toml` after extraction and on the schematic at tt, ss and ff, the offset rows with 30 samples at each corner; the crossings above; the variant run above; the sizing script.
 - Run: the five faults of the amplifier, with the full run above.
+- Run: `make check-symmetry` on the built layout of commit ebcde7d (section Mirrored wiring).
 - Run: `make check-rules` (LU.b and wide-line spacing) and `make check-guard` on the built layout. The block passes both scripts and the kit's deck in the drc check of `signoff`. The deck and the scripts were compared rule by rule on test layouts (`make rules-kit-deck`, doc/design_review.rst).
 - The offset at the crossings is one nominal point each, without mismatch samples.
 - The hand model takes the pmos slope factor (1.35) and its Early voltage per um of L (8.5 V/um) as fixed values, the latter read off the diode-connected device of this design in the kit model. Its beta comes from the VBIC card's ideal and non-ideal base currents, without self-heating, and runs higher than the model's (358 against about 280 at ss).
