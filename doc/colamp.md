@@ -82,7 +82,7 @@ The block's own wiring is drawn about the pair's axis, at x = 30.150 um, and the
 | `collector_legs` | equal routes, sides a and b | side B's 0.6 um step, Metal2 16.750 um, Metal3 13.010 um and two Via2 a side |
 | `base_wires` | equal routes, sides a and b | the base straps have the same step, Metal3 14.950 um a side (0.3 um of it over the strap) |
 
-The check takes the shapes of the top cell on Cont, Metal1 to Metal5 and Via1 to Via4, merged per layer, and the instances. Outside the declared shapes every part of every layer must have its mirror image on the same layer, and every instance an instance of the same cell whose outline is its own mirrored. A declared departure must be drawn where it is declared and must have no image, so a departure that is removed, moved or given an image fails the check. The two sides of an equal route must have the same length (the longer side of each merged piece) and area on every metal, and the same number of cuts on every cut layer. On the built colamp of commit ebcde7d it passes, with 56 merged shapes and 3 instances that have their images, 3 departures held and both equal routes alike. The drawing itself was not changed for the check. Its tests (`tests/test_symmetry.py`) write changed copies of the built layout and find each of the following: both deletions above, the Metal1 pad of a ptap stack deleted (which also passes DRC and LVS), a Metal4 strap or the tail mirror moved by one 5 nm step, the load mirror moved off its declared place, the `ibias` wire removed or given an image, an extra Via2 on either collector leg, and either leg one step longer or wider than the other.
+The check takes the shapes of the top cell on Cont, Metal1 to Metal5 and Via1 to Via4, merged per layer, and the instances. Outside the declared shapes every part of every layer must have its mirror image on the same layer, and every instance an instance of the same cell whose outline is its own mirrored. A declared departure must be drawn where it is declared and must have no image, so a departure that is removed, moved or given an image fails the check. The two sides of an equal route must have the same length (the longer side of each merged piece) and area on every metal, and the same number of cuts on every cut layer. On the built colamp of commit ebcde7d it passes, with 56 merged shapes and 3 instances that have their images, 3 departures held and both equal routes alike. The drawing itself was not changed for the check: a flat XOR of every layer of the built colamp against the one built from commit 5d6fc4e is empty. Its tests (`tests/test_symmetry.py`) write changed copies of the built layout and find each of the following: both deletions above, the Metal1 pad of a ptap stack deleted (which also passes DRC and LVS), a Metal4 strap or the tail mirror moved by one 5 nm step, the load mirror moved off its declared place, the `ibias` wire removed or given an image, an extra Via2 on either collector leg, and either leg one step longer or wider than the other.
 
 The check leaves these out:
 
