@@ -127,14 +127,15 @@ test session-check-refuses-load {hop::check colamp after hop::block colamp -cl 4
     lrange [lindex $refusal 2] 1 2
 } -match glob -result {1 {hop::check: colamp was built with -cl 4p (the benches of signoff/colamp.toml judge 1p)*}}
 
-# hop::block writes its views, the primitives' and their device cells again; nothing else may change.
+# hop::block writes its views and declared symmetry, the primitives' and their device cells
+# again; nothing else may change.
 test session-check-refusal-writes-nothing {after the refusal, no file outside the block's views changed} -body {
     set build [file join $checkout build]
     set changed {}
     dict for {path time} $after {
         if {[dict exists $before $path] && [dict get $before $path] == $time} continue
         set relative [string range $path [string length $build/] end]
-        if {[lindex [file split $relative] 0] in {mag gds spice devices} || $relative eq "colamp.options"} continue
+        if {[lindex [file split $relative] 0] in {mag gds spice devices} || $relative in {colamp.options colamp.symmetry}} continue
         lappend changed $relative
     }
     set changed
