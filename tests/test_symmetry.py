@@ -94,7 +94,7 @@ def test_strap_moved_one_step_fails(tmp_path, case):
 
 
 def test_instance_moved_one_step_fails(tmp_path):
-    code, lines, box = check_case("tail_moved", tmp_path)
+    code, lines, _ = check_case("tail_moved", tmp_path)
     assert code == 1, lines
     assert any(line.startswith("  instance xtail of mirror_nmos at (") for line in lines), lines
     assert lines[-1] == "symmetry: fail, colamp: instance xtail without an image"

@@ -192,8 +192,8 @@ def check_instances(declaration, layout, top, mirror, problems):
     instances = list(top.each_inst())
     declared = {}
     for name, group in declaration.departures.items():
-        for instance_name_, cell, x, y in group["instances"]:
-            declared[instance_name_] = (name, cell, db.Trans(to_dbu(x, dbu, "origin"), to_dbu(y, dbu, "origin")))
+        for declared_name, cell, x, y in group["instances"]:
+            declared[declared_name] = (name, cell, db.Trans(to_dbu(x, dbu, "origin"), to_dbu(y, dbu, "origin")))
 
     held = set()
     for instance in instances:
@@ -318,8 +318,8 @@ def check_block(layout_path, declaration_path):
     try:
         mirror = mirror_of(declaration.axis, dbu)
         drawn = {}
-        for layer, (number_, datatype) in WIRING.items():
-            index = layout.find_layer(number_, datatype)
+        for layer, (layer_number, datatype) in WIRING.items():
+            index = layout.find_layer(layer_number, datatype)
             drawn[layer] = db.Region() if index is None else db.Region(top.shapes(index)).merged()
         direction, position = declaration.axis
         print(f"{layout_path}: {top.name} about {direction} = {position:.3f} um, as {declaration_path} declares")
