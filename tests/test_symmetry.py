@@ -20,10 +20,23 @@ PASS = "symmetry: pass, 1 block"
 UNCHECKED = "symmetry: fail, 1 of 1 blocks cannot be checked"
 
 
+def load():
+    spec = importlib.util.spec_from_file_location("symmetry", SCRIPT)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+# The cases call the check in this process, because a Python and KLayout start for each would
+# take most of the file's time. The command line is tested on its own below.
+symmetry = load()
+
+
 def check(*paths):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)],
-                            capture_output=True, text=True, timeout=300)
-    return result.returncode, result.stdout.splitlines()
+    output = io.StringIO()
+    with redirect_stdout(output):
+        code = symmetry.run([str(path) for path in paths])
+    return code, output.getvalue().splitlines()
 
 
 def check_case(case, folder):
@@ -288,22 +301,32 @@ def test_bad_block_beside_good_one(tmp_path):
 
 
 def test_exception_fails(monkeypatch):
-    spec = importlib.util.spec_from_file_location("symmetry", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-
     def broken(*arguments):
         raise RuntimeError("broken on purpose")
 
-    monkeypatch.setattr(module, "check_shapes", broken)
-    output = io.StringIO()
-    with redirect_stdout(output):
-        code = module.run([str(layouts.BUILT), str(layouts.DECLARED)])
+    monkeypatch.setattr(symmetry, "check_shapes", broken)
+    code, lines = check(layouts.BUILT, layouts.DECLARED)
     assert code == 1
-    assert output.getvalue().splitlines()[-1] == "symmetry: fail, RuntimeError: broken on purpose"
+    assert lines[-1] == "symmetry: fail, RuntimeError: broken on purpose"
 
 
-# KLAYOUT BATCH MODE
+# COMMAND LINE
+@pytest.mark.parametrize("case, status", [("drawn", 0), ("ptap_strap_cut", 1)])
+def test_command_line(tmp_path, case, status):
+    layout, declaration, _ = layouts.write(case, tmp_path)
+    result = subprocess.run([sys.executable, str(SCRIPT), layout, declaration],
+                            capture_output=True, text=True, timeout=300)
+    assert result.returncode == status, result.stdout + result.stderr
+    expected = PASS if status == 0 else "symmetry: fail, colamp: 1 part on Via1 without an image"
+    assert result.stdout.splitlines()[-1] == expected
+
+
+def test_command_line_without_arguments():
+    result = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, timeout=300)
+    assert result.returncode == 1
+    assert result.stdout.splitlines()[-1] == "symmetry: fail, no layout and declaration given"
+
+
 def test_klayout_batch():
     klayout = shutil.which("klayout")
     assert klayout, "klayout is not on PATH"

@@ -153,7 +153,8 @@ proc device_deck {corner sizes planned models osdi} {
         lappend lines "vdrain_$name drain_$name 0 $vdd" "vgate_$name gate_$name 0 0" \
             {*}[stack xinput_$name drain_$name gate_$name edge $size]
     }
-    lappend lines ".control" "pre_osdi $osdi" "op" \
+    # ngspice's device load otherwise takes a second thread, which spins for as long again
+    lappend lines ".control" "set num_threads=1" "pre_osdi $osdi" "op" \
         "let dim_v = v(dim)" "let bright_v = v(bright)" "print dim_v bright_v" \
         "dc vqd_dim 0 2 0.5m" "meas dc qd_dim_gate_v when i(vqd_dim_drain)=-$unit_current" \
         "dc vqd_top 0 2 0.5m" "meas dc qd_top_gate_v when i(vqd_top_drain)=-$unit_current"
