@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "klayout" / "rules" / "guard_ring.py"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import case_files  # noqa: E402
 import guard_ring_layouts as layouts  # noqa: E402
 
 PASS_ONE = "guard ring: pass, 1 npn13G2 in 1 layout, each inside a closed ntap ring"
@@ -15,10 +16,7 @@ FAIL_ONE = "guard ring: fail, 1 of 1 npn13G2 are not inside a closed ntap ring"
 UNREADABLE = "guard ring: fail, 1 of 1 layouts cannot be checked"
 
 
-def check(*paths):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)],
-                            capture_output=True, text=True, timeout=300)
-    return result.returncode, result.stdout.splitlines()
+script, check = case_files.in_process(SCRIPT)
 
 
 def device_line(lines, name):

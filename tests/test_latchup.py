@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "klayout" / "rules" / "latchup.py"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import case_files  # noqa: E402
 import latchup_layouts as layouts  # noqa: E402
 
 ENVIRONMENT = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
@@ -22,10 +23,7 @@ NUMBER = r"-?\d+\.\d{3}"
 ACCURACY = 0.0015
 
 
-def check(*paths):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)], env=ENVIRONMENT,
-                            capture_output=True, text=True, timeout=300)
-    return result.returncode, result.stdout.splitlines()
+script, check = case_files.in_process(SCRIPT)
 
 
 def measure(case, folder):
@@ -198,16 +196,14 @@ def test_no_arguments():
     assert lines[-1] == "latchup: fail, no layout given"
 
 
-def test_exception_fails(tmp_path, monkeypatch, capsys):
-    sys.path.insert(0, str(SCRIPT.parent))
-    import latchup
-
+def test_exception_fails(tmp_path, monkeypatch):
     def broken(layout, top):
         raise ValueError("broken measurement")
 
-    monkeypatch.setattr(latchup, "check_top", broken)
-    assert latchup.run([layouts.write("far_19p9", tmp_path)]) == 1
-    assert capsys.readouterr().out.splitlines()[-1] == "latchup: fail, ValueError: broken measurement"
+    monkeypatch.setattr(script, "check_top", broken)
+    code, lines = check(layouts.write("far_19p9", tmp_path))
+    assert code == 1
+    assert lines[-1] == "latchup: fail, ValueError: broken measurement"
 
 
 # KLAYOUT BATCH MODE

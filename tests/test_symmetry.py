@@ -1,10 +1,7 @@
-import importlib.util
-import io
 import re
 import shutil
 import subprocess
 import sys
-from contextlib import redirect_stdout
 from pathlib import Path
 
 import klayout.db as db
@@ -20,23 +17,7 @@ PASS = "symmetry: pass, 1 block"
 UNCHECKED = "symmetry: fail, 1 of 1 blocks cannot be checked"
 
 
-def load():
-    spec = importlib.util.spec_from_file_location("symmetry", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
-# The cases call the check in this process, because a Python and KLayout start for each would
-# take most of the file's time. The command line is tested on its own below.
-symmetry = load()
-
-
-def check(*paths):
-    output = io.StringIO()
-    with redirect_stdout(output):
-        code = symmetry.run([str(path) for path in paths])
-    return code, output.getvalue().splitlines()
+symmetry, check = case_files.in_process(SCRIPT)
 
 
 def check_case(case, folder):

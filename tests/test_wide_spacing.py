@@ -1,10 +1,7 @@
-import importlib.util
-import io
 import re
 import shutil
 import subprocess
 import sys
-from contextlib import redirect_stdout
 from pathlib import Path
 
 import pytest
@@ -12,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "klayout" / "rules" / "wide_spacing.py"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
+import case_files  # noqa: E402
 import wide_spacing_layouts as layouts  # noqa: E402
 
 RULE_COUNT = 11
@@ -19,10 +17,7 @@ LAYER_COUNT = 6
 NOTHING = "wide spacing: pass, no rule triggered in 1 layout"
 
 
-def check(*paths):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, paths)],
-                            capture_output=True, text=True, timeout=300)
-    return result.returncode, result.stdout.splitlines()
+script, check = case_files.in_process(SCRIPT)
 
 
 def check_case(case, folder):
@@ -284,19 +279,13 @@ def test_no_arguments():
 
 
 def test_exception_fails(tmp_path, monkeypatch):
-    spec = importlib.util.spec_from_file_location("wide_spacing", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-
     def broken(layout, top):
         raise RuntimeError("broken on purpose")
 
-    monkeypatch.setattr(module, "check_top", broken)
-    output = io.StringIO()
-    with redirect_stdout(output):
-        code = module.run([layouts.write("m1e_0p225", tmp_path)])
+    monkeypatch.setattr(script, "check_top", broken)
+    code, lines = check(layouts.write("m1e_0p225", tmp_path))
     assert code == 1
-    assert output.getvalue().splitlines()[-1] == "wide spacing: fail, RuntimeError: broken on purpose"
+    assert lines[-1] == "wide spacing: fail, RuntimeError: broken on purpose"
 
 
 # KLAYOUT BATCH MODE

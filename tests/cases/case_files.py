@@ -1,7 +1,10 @@
 """Writes the layout checks' test layouts from a table of case builders, and the bad inputs."""
+import importlib.util
+import io
 import os
 import random
 import sys
+from contextlib import redirect_stdout
 
 import klayout.db as db
 
@@ -47,3 +50,20 @@ def main(cases, arguments):
     os.makedirs(arguments[1], exist_ok=True)
     for case in arguments[2:] or cases:
         print(write(cases, case, arguments[1]))
+
+
+# A check script loaded into the test's own process, and a call that returns its status and
+# printed lines. A Python and KLayout start for every case would take most of a test file's
+# time, so only the command-line tests start the script on its own.
+def in_process(script):
+    spec = importlib.util.spec_from_file_location(os.path.splitext(os.path.basename(script))[0], script)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+
+    def check(*paths):
+        output = io.StringIO()
+        with redirect_stdout(output):
+            code = module.run([str(path) for path in paths])
+        return code, output.getvalue().splitlines()
+
+    return module, check
