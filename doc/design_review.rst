@@ -160,7 +160,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - One shape of Metal1 to Metal3, Via1, Via2 or Cont deleted at random from colamp's top cell (ten seeds, nine distinct copies) passed ``signoff run signoff/colamp.toml --only drc,lvs`` three times. Two of those break the drawn design with every net the same: the only Via1 of one of the two stacks that tie the pair's ptap ring to ``vss``, and the Via2 at the foot of one of the two emitter feeds. Extraction and the benches see nothing either.
      - serious
      - The block declares its axis, its departures and its equal routes through ``hop::symmetry``, and ``make check-symmetry`` (klayout/rules/symmetry.py) measures every shape of the top cell on Cont, Metal1 to Metal5 and Via1 to Via4 and every instance against its mirror image, and the two sides of each equal route for length, area and cuts per layer. CI runs it.
-     - tests/test_symmetry.py: test_deleted_shape_fails (ptap_strap_cut, emitter_feed_cut, ptap_pad_cut), test_strap_moved_one_step_fails, test_instance_moved_one_step_fails, test_declared_departure_removed_fails, test_extra_via_on_one_leg_fails, test_leg_one_step_longer_fails; ``make check-symmetry`` passes colamp on commit ebcde7d (doc/colamp.md, section Mirrored wiring)
+     - tests/test_symmetry.py: test_deleted_shape_fails (ptap_strap_cut, emitter_feed_cut, ptap_pad_cut), test_strap_moved_one_step_fails, test_instance_moved_one_step_fails, test_declared_departure_removed_fails, test_extra_via_on_one_leg_fails, test_leg_one_step_unequal_fails (longer and wider, each side); ``make check-symmetry`` passes colamp on commit ebcde7d (doc/colamp.md, section Mirrored wiring)
 
 
 Own rule scripts against the kit's deck

@@ -137,21 +137,16 @@ def test_extra_via_on_one_leg_fails(tmp_path, side, counts):
                          "colamp: equal collector_legs unequal")
 
 
-@pytest.mark.parametrize("side, lengths", [("a", "16.755 um on a and 16.750 um on b"),
-                                           ("b", "16.750 um on a and 16.755 um on b")])
-def test_leg_one_step_longer_fails(tmp_path, side, lengths):
-    code, lines, _ = check_case(f"longer_{side}", tmp_path)
+@pytest.mark.parametrize("case, difference", [
+    ("longer_a", "length 16.755 um on a and 16.750 um on b, longer on a"),
+    ("longer_b", "length 16.750 um on a and 16.755 um on b, longer on b"),
+    ("wider_a", "area 5.0300 um2 on a and 5.0250 um2 on b, larger on a"),
+    ("wider_b", "area 5.0250 um2 on a and 5.0300 um2 on b, larger on b"),
+])
+def test_leg_one_step_unequal_fails(tmp_path, case, difference):
+    code, lines, _ = check_case(case, tmp_path)
     assert code == 1, lines
-    assert f"  equal collector_legs: Metal2 length {lengths}, longer on {side}" in lines
-    assert lines[-1] == "symmetry: fail, colamp: equal collector_legs unequal"
-
-
-@pytest.mark.parametrize("side, areas", [("a", "5.0300 um2 on a and 5.0250 um2 on b"),
-                                         ("b", "5.0250 um2 on a and 5.0300 um2 on b")])
-def test_leg_one_step_wider_fails(tmp_path, side, areas):
-    code, lines, _ = check_case(f"wider_{side}", tmp_path)
-    assert code == 1, lines
-    assert f"  equal collector_legs: Metal2 area {areas}, larger on {side}" in lines
+    assert f"  equal collector_legs: Metal2 {difference}" in lines
     assert lines[-1] == "symmetry: fail, colamp: equal collector_legs unequal"
 
 
