@@ -251,6 +251,11 @@ def test_equal_route_with_one_side(tmp_path):
     assert bad_declaration(tmp_path, text) == "equal route base_wires has 1 side, not 2"
 
 
+def test_corner_off_grid(tmp_path):
+    text = re.sub(r"(departure ibias shape Metal3) (\S+)", r"\g<1> \g<2>03", declaration_text())
+    assert re.fullmatch(r"corner -?\d+\.\d+03 is off the 1 nm grid", bad_declaration(tmp_path, text))
+
+
 def test_axis_off_grid(tmp_path):
     assert bad_declaration(tmp_path, replaced("axis x 30.150", "axis x 30.1503")) == \
         "twice the axis 60.3006 is off the 1 nm grid"

@@ -116,8 +116,16 @@ def to_dbu(value, dbu, what):
     return round(units)
 
 
-def box_of(corners, dbu):
-    return db.Box(*(to_dbu(value, dbu, "corner") for value in corners))
+# The declared corners, in um, become boxes in the layout's units once it is read.
+def in_dbu(declaration, dbu):
+    def boxes(shapes):
+        return [(layer, db.Box(*(to_dbu(value, dbu, "corner") for value in corners))) for layer, corners in shapes]
+
+    for group in declaration.departures.values():
+        group["shapes"] = boxes(group["shapes"])
+    for sides in declaration.equal.values():
+        for side, shapes in sides.items():
+            sides[side] = boxes(shapes)
 
 
 def mirror_of(axis, dbu):
@@ -149,27 +157,26 @@ def plural(count, word):
 
 
 # CHECK
-def declared_boxes(declaration, dbu):
+def declared_boxes(declaration):
     boxes = {layer: db.Region() for layer in WIRING}
     for group in declaration.departures.values():
-        for layer, corners in group["shapes"]:
-            boxes[layer].insert(box_of(corners, dbu))
+        for layer, box in group["shapes"]:
+            boxes[layer].insert(box)
     for sides in declaration.equal.values():
         for shapes in sides.values():
-            for layer, corners in shapes:
-                boxes[layer].insert(box_of(corners, dbu))
+            for layer, box in shapes:
+                boxes[layer].insert(box)
     return {layer: region.merged() for layer, region in boxes.items()}
 
 
-def missing_parts(layer, corners, drawn, dbu):
-    box = box_of(corners, dbu)
+def missing_parts(layer, box, drawn):
     if layer in CUTS:
         return [] if not drawn[layer].inside(db.Region(box)).is_empty() else [box]
     return [polygon.bbox() for polygon in (db.Region(box) - drawn[layer]).each()]
 
 
 def check_shapes(declaration, drawn, mirror, dbu, problems):
-    exempt = declared_boxes(declaration, dbu)
+    exempt = declared_boxes(declaration)
     total = 0
     for layer in WIRING:
         checked = (drawn[layer] - exempt[layer]).merged()
@@ -229,9 +236,9 @@ def check_departures(declaration, drawn, mirror, dbu, problems):
             continue
         missing = []
         lonely = 0
-        for layer, corners in group["shapes"]:
-            missing += [(layer, box) for box in missing_parts(layer, corners, drawn, dbu)]
-            part = drawn[layer] & db.Region(box_of(corners, dbu))
+        for layer, box in group["shapes"]:
+            missing += [(layer, gap) for gap in missing_parts(layer, box, drawn)]
+            part = drawn[layer] & db.Region(box)
             lonely += not (part - drawn[layer].transformed(mirror)).is_empty()
         for layer, box in missing:
             print(f"  departure {name}: {layer} {where(box, dbu)} is not drawn")
@@ -244,11 +251,10 @@ def check_departures(declaration, drawn, mirror, dbu, problems):
             print(f"  departure {name}: {plural(len(group['shapes']), 'shape')} drawn, {lonely} without an image")
 
 
-def measure_side(shapes, drawn, dbu):
+def measure_side(shapes, drawn):
     footprint = db.Region()
     by_layer = {layer: db.Region() for layer in WIRING}
-    for layer, corners in shapes:
-        box = box_of(corners, dbu)
+    for layer, box in shapes:
         footprint.insert(box)
         by_layer[layer].insert(box)
     footprint.merge()
@@ -265,12 +271,12 @@ def measure_side(shapes, drawn, dbu):
 def check_equal(declaration, drawn, dbu, problems):
     for name, sides in declaration.equal.items():
         for side, shapes in sides.items():
-            for layer, corners in shapes:
-                for box in missing_parts(layer, corners, drawn, dbu):
+            for layer, declared in shapes:
+                for box in missing_parts(layer, declared, drawn):
                     print(f"  equal {name}: {layer} {where(box, dbu)} of side {side} is not drawn")
                     problems.append(f"equal {name} side {side} not drawn")
         (first, first_shapes), (second, second_shapes) = sides.items()
-        one, other = measure_side(first_shapes, drawn, dbu), measure_side(second_shapes, drawn, dbu)
+        one, other = measure_side(first_shapes, drawn), measure_side(second_shapes, drawn)
         unequal = False
         for layer in WIRING:
             if one[layer] == other[layer]:
@@ -317,6 +323,7 @@ def check_block(layout_path, declaration_path):
     dbu = layout.dbu
     try:
         mirror = mirror_of(declaration.axis, dbu)
+        in_dbu(declaration, dbu)
         drawn = {}
         for layer, (layer_number, datatype) in WIRING.items():
             index = layout.find_layer(layer_number, datatype)
