@@ -57,7 +57,7 @@ build/lvs/colamp.spice: build/spice/colamp.spice
 	cat $$(awk '$$1 ~ /^x/ {print "build/spice/" $$NF ".spice"}' $< | sort -u) $< > $@
 
 # The pixel's cells, as blocks/pixel/sizing.tcl writes them, until they are laid out.
-PIXEL_CELLS := photoreceptor hres
+PIXEL_CELLS := photoreceptor hres pixel tile_4x4
 build/lvs/tile.spice: $(PIXEL_CELLS:%=blocks/pixel/%.spice)
 	mkdir -p $(@D)
 	cat $^ > $@

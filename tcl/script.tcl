@@ -66,3 +66,34 @@ proc read_corners {path} {
     }
     return $corners
 }
+
+# Bounds of the named [[spec]] rows of a limits file, as {NAME {min VALUE max VALUE}}; each named
+# row must be there with at least one bound.
+proc read_spec_limits {path names} {
+    set rows {}
+    set current {}
+    foreach line [split [read_file $path] \n] {
+        set line [string trim $line]
+        if {[string match {\[*} $line]} {
+            if {[dict exists $current name]} { dict set rows [dict get $current name] [dict remove $current name] }
+            set current [expr {$line eq {[[spec]]} ? {spec 1} : {}}]
+            continue
+        }
+        if {![dict exists $current spec]} { continue }
+        if {[regexp {^name\s*=\s*"([^"]*)"} $line -> name]} {
+            dict set current name $name
+        } elseif {[regexp {^(min|max)\s*=\s*(\S+)} $line -> bound value]} {
+            if {![is_number $value]} { fail "$path: the $bound of a spec row is '$value', not a number" }
+            dict set current $bound $value
+        }
+    }
+    if {[dict exists $current name]} { dict set rows [dict get $current name] [dict remove $current name] }
+    set limits {}
+    foreach name $names {
+        if {![dict exists $rows $name]} { fail "$path has no spec row $name" }
+        set bounds [dict remove [dict get $rows $name] spec]
+        if {![dict size $bounds]} { fail "spec row $name of $path has no min or max" }
+        dict set limits $name $bounds
+    }
+    return $limits
+}

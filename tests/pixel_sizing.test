@@ -29,10 +29,13 @@ sized eval [list set argv0 [info script]]
 sized eval [list set argv {}]
 sized eval [list source $sizing]
 
-set good {gate_margin_v 0.2 low_margin_v 0.2 window_v 0.7 sweep_low_margin_v 0.02 sweep_high_margin_v 0.02 weak_end_ua 2.5}
+set good {gate_margin_v 0.2 low_margin_v 0.2 window_v 0.7 sweep_low_margin_v 0.02 sweep_high_margin_v 0.02 weak_end_ua 2.5
+    spread_ratio_100p 0.5 spread_ratio_100n 0.5 edge_mv_100p 60 edge_mv_100n 60}
+set spec {surround_smoothing {min 0.1 max 0.9} edge_response {min 20}}
 
 # DESIGN
-set design [run_sizing]
+set written [file join $work cells]
+set design [run_sizing -cells $written]
 
 test sizing-design-passes {the design's sizing exits 0} -body {
     lindex $design 0
@@ -54,58 +57,85 @@ test sizing-window-ss {the node window at ss is at least 0.5 V} -body {
 } -result 1
 
 test sizing-cells-current {the committed cells are those the sizing script writes} -body {
-    set written [file join $work cells]
-    lassign [run_sizing -cells $written] code output
     set differ {}
-    foreach cell {photoreceptor hres} {
+    foreach cell {photoreceptor hres pixel} {
         if {[read_text [file join $written $cell.spice]] ne [read_text [file join $root blocks pixel $cell.spice]]} {
             lappend differ $cell
         }
     }
-    list $code $differ
-} -result {0 {}}
+    set differ
+} -result {}
 
-test sizing-bench-sources {the benches bias the cells as the size table does} -body {
+test sizing-bench-sources {the benches bias the cells as the size table does, the image bench four pixels to a row line} -body {
     set output [lindex $design 1]
     regexp -line {^size\.gate_drop = (\S+)$} $output -> drop
-    regexp -line {^size\.ib = (\S+)$} $output -> ib
+    foreach name {ib ig io} { regexp -line "^size\\.$name = (\\S+)\$" $output -> size($name) }
     set found {}
     set count 0
-    foreach bench {photo hres hres_step} {
+    foreach {bench pixels} {photo 1 hres 1 hres_step 1 image 4} {
         set deck [read_text [file join $root benches pixel $bench.sp]]
         set bench_drop none
         regexp -line {^vb vb 0 \{vdd-([0-9.]+)\}$} $deck -> bench_drop
         lappend found [expr {$bench_drop == $drop}]
-        foreach {- current} [regexp -all -inline -line {^i\w+ vdd ib\w* (\S+)$} $deck] {
+        foreach {- line current} [regexp -all -inline -line {^i\w+ vdd (ib|ibg|ibo)\w* (\S+)$} $deck] {
             incr count
-            lappend found [expr {[string map {n e-9} $current] == $ib}]
+            set name [dict get {ib ib ibg ig ibo io} $line]
+            lappend found [expr {abs([string map {n e-9} $current] / double($pixels) / $size($name) - 1) < 1e-9}]
         }
     }
     list $count [lsort -unique $found]
-} -result {5 1}
+} -result {17 1}
 
 # LIMITS
 test limits-good {figures inside every limit give no miss} -body {
-    sized eval [list misses_of tt $good]
+    sized eval [list misses_of tt $good $spec]
 } -result {}
 
 test limits-at-edge {figures exactly at each limit give no miss} -body {
-    sized eval [list misses_of tt {gate_margin_v 0 low_margin_v 0 window_v 0.5 sweep_low_margin_v 0 sweep_high_margin_v 0 weak_end_ua 1.0}]
+    sized eval [list misses_of tt {gate_margin_v 0 low_margin_v 0 window_v 0.5 sweep_low_margin_v 0 sweep_high_margin_v 0 weak_end_ua 1.0
+        spread_ratio_100p 0.1 spread_ratio_100n 0.9 edge_mv_100p 20 edge_mv_100n 20} $spec]
 } -result {}
 
-foreach {figure value} {gate_margin_v -0.001 low_margin_v -0.001 window_v 0.499 sweep_low_margin_v -0.001 sweep_high_margin_v -0.001 weak_end_ua 0.999} {
-    test limits-past-$figure "$figure just past its limit is a miss" -body {
-        sized eval [list misses_of ss [dict replace $good $figure $value]]
+foreach {figure value} {gate_margin_v -0.001 low_margin_v -0.001 window_v 0.499 sweep_low_margin_v -0.001 sweep_high_margin_v -0.001 weak_end_ua 0.999
+        spread_ratio_100p 0.0999 spread_ratio_100n 0.0999 edge_mv_100p 19.99 edge_mv_100n 19.99} {
+    test limits-past-$figure "$figure just past its lower limit is a miss" -body {
+        sized eval [list misses_of ss [dict replace $good $figure $value] $spec]
     } -match glob -result "{ss.$figure = $value, limit >= *}"
 }
 
+foreach figure {spread_ratio_100p spread_ratio_100n} {
+    test limits-above-$figure "$figure just past its upper limit is a miss" -body {
+        sized eval [list misses_of ss [dict replace $good $figure 0.9001] $spec]
+    } -result "{ss.$figure = 0.9001, limit <= 0.9}"
+}
+
 test limits-missing {a missing figure is a miss} -body {
-    sized eval [list misses_of ff [dict remove $good window_v]]
+    sized eval [list misses_of ff [dict remove $good window_v] $spec]
 } -result {{ff.window_v is missing}}
 
+test limits-missing-edge {a missing image figure is a miss} -body {
+    sized eval [list misses_of ff [dict remove $good edge_mv_100n] $spec]
+} -result {{ff.edge_mv_100n is missing}}
+
 test limits-garbled {a figure that is not a number is a miss} -body {
-    sized eval [list misses_of ff [dict replace $good low_margin_v nan]]
+    sized eval [list misses_of ff [dict replace $good low_margin_v nan] $spec]
 } -result {{ff.low_margin_v is 'nan', not a number}}
+
+test limits-from-file {the image rows' bounds are read from the locked limits} -body {
+    sized eval [list read_spec_limits [file join $root signoff tile.limits.toml] {edge_response surround_smoothing}]
+} -result {edge_response {min 20} surround_smoothing {min 0.1 max 0.9}}
+
+test limits-file-no-row {a limits file without an image row fails} -body {
+    set path [file join $work no_row.toml]
+    write_text $path "\[\[spec\]\]\nname = \"edge_response\"\nmin = 20\n"
+    list [catch {exec tclsh << [format {set argv0 x; set argv {}; source %s; read_spec_limits %s {edge_response surround_smoothing}} [list $sizing] [list $path]] 2>@1} output] $output
+} -match glob -result {1 {*has no spec row surround_smoothing*}}
+
+test limits-file-garbled {a bound that is not a number fails} -body {
+    set path [file join $work garbled.toml]
+    write_text $path "\[\[spec\]\]\nname = \"edge_response\"\nmin = twenty\n"
+    list [catch {exec tclsh << [format {set argv0 x; set argv {}; source %s; read_spec_limits %s {edge_response}} [list $sizing] [list $path]] 2>@1} output] $output
+} -match glob -result {1 {*the min of a spec row is 'twenty', not a number*}}
 
 # FIGURES FROM DEVICE RESULTS
 # A device run's results, made up. The swept load falls 60 mV a decade, and 70 mV a decade from
@@ -118,31 +148,66 @@ proc devices {{bend 121} {bias 0.15} {follower 0.12} {output 0.13}} {
         lappend swept $level
         set level [expr {$level - ($index < $bend ? 0.003 : 0.0035)}]
     }
-    return [dict create dim_v 0.70 bright_v 0.45 qd_dim_gate_v 0.81 qd_top_gate_v 1.06 \
-        low_bias_v $bias low_follower_v $follower low_output_v $output swept $swept]
+    # kappa 0.8 on both amplifiers: a gate step of U_T ln 2 / 0.8 at 27 C
+    set step [expr {1.380649e-23 * 300.15 / 1.602176634e-19 * log(2) / 0.8}]
+    return [dict create dim_v 0.70 bright_v 0.45 load_ohm 2e6 qd_dim_gate_v 0.81 qd_top_gate_v 1.06 \
+        low_bias_v $bias low_follower_v $follower low_output_v $output \
+        working_follower_v 0.5 twice_follower_v [expr {0.5 + $step}] working_output_v 0.6 twice_output_v [expr {0.6 + $step}] \
+        swept $swept]
 }
 set tt_corner {name tt process tt vdd 1.2 temp 27}
 
 test figures-low-greatest {the lower limit is the greatest of the three inputs' limits, in each order} -body {
     lmap order {{0.20 0.10 0.15} {0.10 0.20 0.15} {0.10 0.15 0.20}} {
-        dict get [sized eval [list figures $tt_corner [sized eval set sizes] [sized eval set planned] [devices 121 {*}$order]]] low_v
+        dict get [sized eval [list figures $tt_corner [sized eval set sizes] [devices 121 {*}$order]]] low_v
     }
 } -result {0.2 0.2 0.2}
 
 test figures-weak-end {the load leaves weak inversion where its slope over a quarter decade first passes 1.1 times its slope at 100 pA} -body {
-    set result [sized eval [list figures $tt_corner [sized eval set sizes] [sized eval set planned] [devices 40]]]
+    set result [sized eval [list figures $tt_corner [sized eval set sizes] [devices 40]]]
     format %.4g [dict get $result weak_end_ua]
 } -result 0.008913
 
 test figures-weak-end-past {a slope that never rises puts the end past the sweep, at 100 uA} -body {
-    set result [sized eval [list figures $tt_corner [sized eval set sizes] [sized eval set planned] [devices]]]
+    set result [sized eval [list figures $tt_corner [sized eval set sizes] [devices]]]
     list [format %.4g [dict get $result weak_end_ua]] [format %.4g [dict get $result load_slope_mv_dec]]
 } -result {100 60}
 
 test figures-hand {slope, saturation current and gate of the hand figures} -body {
-    set result [sized eval [list figures $tt_corner [sized eval set sizes] [sized eval set planned] [devices]]]
+    set result [sized eval [list figures $tt_corner [sized eval set sizes] [devices]]]
     lmap name {slope_mv_dec isat_na r_mohm gate_v gate_margin_v} { format %.4g [dict get $result $name] }
 } -result {59.56 1.25 41.38 0.81 0.24}
+
+# With kappa 0.8, I_sat 1.25 nA and a follower tail of 0.5 nA the ratio is 1.25 / 0.4. The spread
+# and edge were solved apart in numpy on the same 4x4 network: 0.558459 east, 0.550193 north-east,
+# and with 2 MOhm, 40 nA and a 60 mV step, 59.0684 mV in rows 0 and 3 against 59.9013 in rows 1 and 2.
+test figures-network {conductance ratio, space constant, spread and edge of the linear network} -body {
+    set result [sized eval [list figures $tt_corner [sized eval set sizes] [devices]]]
+    lmap name {kappa_follower conductance_ratio space_constant spread_e spread_ne spread_ratio_100p edge_mv_100p edge_mv_100n} {
+        format %.6g [dict get $result $name]
+    }
+} -result {0.8 3.125 1.76777 0.558459 0.550193 0.558459 59.0684 59.0684}
+
+test figures-least-edge {the least row of the edge is picked wherever it stands} -body {
+    set rows {}
+    foreach least {0 3 1} {
+        set outputs {}
+        for {set row 0} {$row < 4} {incr row} {
+            set step [expr {$row == $least ? 0.01 : 0.02 + 0.001 * $row}]
+            lappend outputs 0.0 0.0 $step $step
+        }
+        lappend rows [sized eval [list least_edge $outputs]]
+    }
+    set rows
+} -result {0.01 0.01 0.01}
+
+test figures-network-uncoupled {with no connection each node sits at its photoreceptor} -body {
+    sized eval {network 0.0 [lmap index [tile_indices] {expr {[lindex $index 0] + 0.1 * [lindex $index 1]}}]}
+} -result {0.0 0.1 0.2 0.30000000000000004 1.0 1.1 1.2 1.3 2.0 2.1 2.2 2.3 3.0 3.1 3.2 3.3}
+
+test figures-solve-singular {a singular network fails} -body {
+    list [catch {sized eval {solve {{1.0 1.0} {1.0 1.0}} {1.0 2.0}}} message] $message
+} -result {1 {the network matrix is singular}}
 
 test sizing-gate-break {a gate bias that breaks R6 exits 1 and names the gate margin} -body {
     lassign [run_sizing -gate-drop 0.33] code output
@@ -161,7 +226,8 @@ proc device_output {names} {
     }
     join $lines \n
 }
-set required {dim_v bright_v qd_dim_gate_v qd_top_gate_v low_bias_v low_follower_v low_output_v}
+set required {dim_v bright_v load_ohm qd_dim_gate_v qd_top_gate_v low_bias_v low_follower_v working_follower_v twice_follower_v
+    low_output_v working_output_v twice_output_v}
 
 # parse_devices in a tclsh of its own, because it exits on a failure; returns the exit code and
 # what it printed.
@@ -176,7 +242,7 @@ proc parse_run {output} {
         set argv {}
         source %s
         set figures [parse_devices deck.sp [read_file %s] %s]
-        puts "[dict get $figures low_output_v] [llength [dict get $figures swept]]"
+        puts "[dict get $figures twice_output_v] [llength [dict get $figures swept]]"
     } [list $sizing] [list $path] [list $required]]
     set code [catch {exec tclsh << $script 2>@1} result]
     return [list $code $result]
@@ -188,7 +254,7 @@ test parse-devices-all {a run that gives every figure and 121 levels is read} -b
 
 test parse-devices-no-output-input {a run without the output amplifier's input figure fails} -body {
     parse_run [device_output [lrange $required 0 end-1]]
-} -match glob -result {1 *the run gave no low_output_v, so a device did not reach its current*}
+} -match glob -result {1 *the run gave no twice_output_v, so a device did not reach its current*}
 
 test parse-devices-garbled {a figure that is not a number fails} -body {
     parse_run [string map {"low_bias_v          =  7.000000e-01" "low_bias_v          =  nan"} [device_output $required]]
@@ -226,22 +292,39 @@ test sizing-no-corner {a limits file without corners fails} -body {
 } -match glob -result {1 {*no \[\[corner\]\] in*tile.limits.toml}}
 
 # HAND AGAINST BENCH
-# The sizing script's slope and saturation current against the benches on the schematic at tt,
-# as signoff simulates them.
+# The sizing script's slope, saturation current, edge and spreads against the benches on the
+# schematic at tt, as signoff simulates them. The temperature is given so that a row's hot case
+# adds no second run.
 set hand [file join $work sizing.txt]
 write_text $hand [lindex $design 1]
 set out [file join $work sim]
-set sim_code [catch {exec sh -c "cd '$root' && signoff sim signoff/tile.toml photo hres --schematic --corner tt --samples 0 --out '$out' >'$work/sim.log' 2>&1"}]
+set sim_code [catch {exec sh -c "cd '$root' && signoff sim signoff/tile.toml photo hres image --schematic --corner tt --at temp=27 --samples 0 --out '$out' >'$work/sim.log' 2>&1"}]
 proc compare_hand {hand_path} {
     global compare pairs out
-    set code [catch {exec tclsh $compare -corner tt -hand $hand_path -pairs $pairs \
-        photo=[file join $out spec photo tt post.log] hres=[file join $out spec hres tt post.log] 2>@1} output]
+    set logs {}
+    foreach bench {photo hres image} {
+        lappend logs $bench=[lindex [glob -nocomplain [file join $out spec $bench tt* post.log]] 0]
+    }
+    set code [catch {exec tclsh $compare -corner tt -hand $hand_path -pairs $pairs {*}$logs 2>@1} output]
     return [list $code $output]
 }
 
-test hand-bench-tt {slope and saturation current of the sizing script agree with the benches at tt} -body {
+test hand-bench-tt {slope, saturation current, edge and spreads of the sizing script agree with the benches at tt} -body {
     list $sim_code [compare_hand $hand]
 } -match glob -result {0 {0 *every figure within its tolerance (10, 15 %) at tt*}}
+
+test hand-bench-no-diagonal {a north-east spread of a network without diagonals, 0.293, is caught} -body {
+    set wrong [file join $work sizing_diagonal.txt]
+    write_text $wrong [regsub -line {^tt\.spread_ne = .*$} [lindex $design 1] {tt.spread_ne = 0.293}]
+    compare_hand $wrong
+} -match glob -result {1 *image.spread_ne_step*miss*}
+
+test hand-bench-edge-sign {an edge of photoreceptor minus network, the wrong sign, is caught} -body {
+    set wrong [file join $work sizing_sign.txt]
+    regexp -line {^tt\.edge_mv_100p = (\S+)$} [lindex $design 1] -> edge
+    write_text $wrong [regsub -line {^tt\.edge_mv_100p = .*$} [lindex $design 1] "tt.edge_mv_100p = [expr {-$edge}]"]
+    compare_hand $wrong
+} -match glob -result {1 *image.edge_mv_100p*miss*}
 
 test hand-bench-n-slope {a slope of n U_T ln 10 (n = 1.21) is caught} -body {
     set wrong [file join $work sizing_n.txt]

@@ -20,13 +20,21 @@ set sizes {
     input         {8e-6 2e-6 16e-6 1e-6 2}
     source        {1e-6 10e-6 16e-6 2e-6 2}
     mirror        {8e-6 2e-6 8e-6 2e-6 1}
+    ig            0.5e-9
+    follower_source {0.5e-6 20e-6 4e-6 2e-6 1}
+    io            40e-9
+    output_source {2e-6 4e-6 16e-6 2e-6 2}
+    output_mirror {8e-6 1e-6 8e-6 1e-6 1}
+    switch        {1e-6 0.5e-6}
+    column_load   {0.5e-6 676e-6}
+    vref          0.9
 }
 
-# Pixel amplifiers as planned for the pixel: nmos input pairs whose tails must stay in
-# saturation at the brightest light. Their own design comes with the pixel.
-set planned {
-    follower {tail 10e-9 input {4e-6 2e-6 16e-6 2e-6 2}}
-    output   {tail 10e-9 input {4e-6 2e-6 16e-6 2e-6 2}}
+# The pixel's two amplifiers, whose nmos input pairs must keep their tails in saturation at the
+# brightest light.
+proc amplifiers {sizes} {
+    dict with sizes {}
+    dict create follower [list tail $ig input $input] output [list tail $io input $input]
 }
 
 # LIMITS
@@ -36,6 +44,7 @@ set least_window 0.5
 set dimmest     100e-12
 set brightest   1e-6
 set weak_excess 0.10
+set tile_size   4
 
 set boltzmann 1.380649e-23
 set charge    1.602176634e-19
@@ -117,19 +126,63 @@ proc hres_cell {sizes} {
     return "[join $lines \n]\n"
 }
 
+# A symmetrical transconductance amplifier, as the hres cell's follower: an nmos input pair on a
+# tail mirrored from BIAS, pmos mirrors from both input drains, and an nmos mirror that turns the
+# MINUS side's current, so OUT sources I_tail tanh(kappa (PLUS - MINUS) / 2 U_T). Device names
+# begin with PREFIX.
+proc amplifier {prefix plus minus out bias sources input mirrors} {
+    concat [stack ${prefix}bias $bias $bias vss $sources] \
+        [stack ${prefix}tail ${prefix}tail $bias vss $sources] \
+        [stack ${prefix}plus ${prefix}plus_load $plus ${prefix}tail $input] \
+        [stack ${prefix}minus ${prefix}minus_load $minus ${prefix}tail $input] \
+        [pstack ${prefix}plus_load ${prefix}plus_load ${prefix}plus_load vdd $mirrors] \
+        [pstack ${prefix}minus_load ${prefix}minus_load ${prefix}minus_load vdd $mirrors] \
+        [pstack ${prefix}source $out ${prefix}plus_load vdd $mirrors] \
+        [pstack ${prefix}turn ${prefix}turn ${prefix}minus_load vdd $mirrors] \
+        [stack ${prefix}turn_load ${prefix}turn ${prefix}turn vss $sources] \
+        [stack ${prefix}sink $out ${prefix}turn vss $sources]
+}
+
+# HOLD false gives the pixel with a series switch alone, for the study of a row selected again.
+proc pixel_cell {sizes {name pixel} {hold true}} {
+    dict with sizes {}
+    lassign $switch switch_w switch_l
+    set lines [list "* Written by blocks/pixel/sizing.tcl from its size table; edit that table, not this file." \
+        ".subckt $name col sel selb vref vb ib ibg ibo e w n s ne sw ft vdd vss" \
+        "xphoto photo vb vdd vss photoreceptor" \
+        "xhres node e w n s ne sw ib vdd vss hres"]
+    lappend lines "* follower G, which drives the network node towards the photoreceptor"
+    lappend lines {*}[amplifier xg_ photo node node ibg $follower_source $input $mirror]
+    lappend lines "* output amplifier, network minus photoreceptor"
+    lappend lines {*}[amplifier xo_ node photo amp ibo $output_source $input $output_mirror]
+    if {$hold} {
+        lappend lines "* row switches: amp onto the column while selected, held at vref otherwise"
+        lappend lines [pmos xswitch col selb amp $switch_w $switch_l] [pmos xhold vref sel amp $switch_w $switch_l]
+    } else {
+        lappend lines "* series row switch alone; amp is left to the amplifier while deselected"
+        lappend lines [pmos xswitch col selb amp $switch_w $switch_l]
+    }
+    lappend lines ".ends $name"
+    return "[join $lines \n]\n"
+}
+
 # DEVICE RUN
 # One ngspice run a corner on the kit's model cards: the log load at both ends of the range
 # and swept, one unit of Q_d at its current with its source at the dimmest level and at the top
-# of the hres bench's sweep, and each nmos input at its tail current with its source at the
-# edge of the tail's saturation (4 U_T).
-proc device_deck {corner sizes planned models osdi} {
+# of the hres bench's sweep, each nmos input at its tail current and at twice that with its
+# source at the edge of the tail's saturation (4 U_T), and the column load.
+proc device_deck {corner sizes models osdi} {
     global dimmest brightest sweep
     dict with sizes {}
     set vdd [dict get $corner vdd]
     set ut [thermal_voltage [dict get $corner temp]]
     set unit_current [expr {$ib / 2.0 / $qd_units}]
+    set res typ
+    if {[dict exists $corner res]} { set res [dict get $corner res] }
+    lassign $column_load load_width load_length
     set lines [list "* pixel sizing, corner [dict get $corner name]" \
         ".lib $models/cornerMOSlv.lib mos_[dict get $corner process]" \
+        ".lib $models/cornerRES.lib res_$res" \
         ".temp [dict get $corner temp]" \
         ".options gmin=1e-15" \
         "vdd vdd 0 $vdd" "vss vss 0 0" \
@@ -146,20 +199,35 @@ proc device_deck {corner sizes planned models osdi} {
         "vqd_top_drain qd_top_drain 0 $vdd" {*}[stack xqd_top qd_top_drain qd_top_gate qd_top_source $unit]
     lappend lines "* inputs at the tails' saturation edge" "vedge edge 0 [expr {4 * $ut}]"
     set inputs [list bias [expr {$ib / 2.0}] $input]
-    dict for {name amplifier} $planned {
+    dict for {name amplifier} [amplifiers $sizes] {
         lappend inputs $name [expr {[dict get $amplifier tail] / 2.0}] [dict get $amplifier input]
     }
     foreach {name current size} $inputs {
         lappend lines "vdrain_$name drain_$name 0 $vdd" "vgate_$name gate_$name 0 0" \
             {*}[stack xinput_$name drain_$name gate_$name edge $size]
     }
+    # the amplifiers' tails sit about 0.15 V under their inputs, which gives their kappa
+    lappend lines "* amplifier inputs at their working source level" "bworking working 0 v = v(dim) - 0.15"
+    dict for {name amplifier} [amplifiers $sizes] {
+        lappend lines "vdrain_${name}_working drain_${name}_working 0 $vdd" "vgate_${name}_working gate_${name}_working 0 0" \
+            {*}[stack xworking_$name drain_${name}_working gate_${name}_working working [dict get $amplifier input]]
+    }
+    lappend lines "* column load, 1 V across" "vload load 0 1" \
+        "xload load 0 vss rhigh w=[metres $load_width] l=[metres $load_length]"
     # ngspice's device load otherwise takes a second thread, which spins for as long again
-    lappend lines ".control" "set num_threads=1" "pre_osdi $osdi" "op" \
-        "let dim_v = v(dim)" "let bright_v = v(bright)" "print dim_v bright_v" \
+    lappend lines ".control" "set num_threads=1" {*}[lmap path $osdi {format "pre_osdi %s" $path}] "op" \
+        "let dim_v = v(dim)" "let bright_v = v(bright)" "let load_ohm = -1 / i(vload)" "print dim_v bright_v load_ohm" \
         "dc vqd_dim 0 2 0.5m" "meas dc qd_dim_gate_v when i(vqd_dim_drain)=-$unit_current" \
         "dc vqd_top 0 2 0.5m" "meas dc qd_top_gate_v when i(vqd_top_drain)=-$unit_current"
+    # The last crossing, because a high drain voltage gives a gate-induced leakage at negative gates.
     foreach {name current size} $inputs {
-        lappend lines "dc vgate_$name -0.5 1.2 0.5m" "meas dc low_${name}_v when i(vdrain_$name)=-$current"
+        lappend lines "dc vgate_$name -0.5 1.2 0.5m" "meas dc low_${name}_v when i(vdrain_$name)=-$current cross=last"
+    }
+    dict for {name amplifier} [amplifiers $sizes] {
+        set current [expr {[dict get $amplifier tail] / 2.0}]
+        lappend lines "dc vgate_${name}_working 0 1.32 0.5m" \
+            "meas dc working_${name}_v when i(vdrain_${name}_working)=-$current cross=last" \
+            "meas dc twice_${name}_v when i(vdrain_${name}_working)=-[expr {2 * $current}] cross=last"
     }
     lappend lines "dc vdecade 0 6 0.05" "print v(swept)" ".endc" ".end"
     return "[join $lines \n]\n"
@@ -198,7 +266,7 @@ proc parse_devices {deck_path output required} {
 }
 
 # FIGURES
-proc figures {corner sizes planned devices} {
+proc figures {corner sizes devices} {
     global gate_room sweep weak_excess dimmest
     dict with sizes {}
     set vdd [dict get $corner vdd]
@@ -231,7 +299,7 @@ proc figures {corner sizes planned devices} {
     set gate_limit [expr {$vdd - $gate_room}]
     set low_bias [dict get $devices low_bias_v]
     set low $low_bias
-    dict for {name amplifier} $planned {
+    dict for {name amplifier} [amplifiers $sizes] {
         set low [expr {max($low, [dict get $devices low_${name}_v])}]
     }
     set window_top [expr {$gate_limit - $vgs_dim}]
@@ -253,7 +321,7 @@ proc figures {corner sizes planned devices} {
         gate_limit_v $gate_limit \
         gate_margin_v [expr {$gate_limit - $gate}] \
         low_bias_v $low_bias]
-    dict for {name amplifier} $planned {
+    dict for {name amplifier} [amplifiers $sizes] {
         dict set result low_${name}_v [dict get $devices low_${name}_v]
     }
     dict set result low_v $low
@@ -262,16 +330,159 @@ proc figures {corner sizes planned devices} {
     dict set result sweep_low_margin_v [expr {$dim - $sweep - $low_bias}]
     dict set result sweep_top_v $sweep_top
     dict set result sweep_high_margin_v [expr {$sweep_top - ($bright + $sweep)}]
+    return [dict merge $result [network_figures $sizes $ut $isat $devices]]
+}
+
+# NETWORK
+# Conductances in weak inversion: a connection passes I_sat tanh((V1 - V2)/2 U_T), and follower
+# G and the output amplifier I_tail tanh(kappa (V+ - V-)/2 U_T). Kappa comes from each input's
+# gate step between its current and twice that, with its source at the working level.
+proc network_figures {sizes ut isat devices} {
+    global tile_size
+    dict with sizes {}
+    set kappa_follower [expr {$ut * log(2) / ([dict get $devices twice_follower_v] - [dict get $devices working_follower_v])}]
+    set kappa_output [expr {$ut * log(2) / ([dict get $devices twice_output_v] - [dict get $devices working_output_v])}]
+    set connection [expr {$isat / (2 * $ut)}]
+    set follower [expr {$kappa_follower * $ig / (2 * $ut)}]
+    set ratio [expr {$connection / $follower}]
+    set load [dict get $devices load_ohm]
+    set result [dict create \
+        kappa_follower $kappa_follower \
+        kappa_output $kappa_output \
+        connection_ns [expr {$connection * 1e9}] \
+        follower_ns [expr {$follower * 1e9}] \
+        conductance_ratio $ratio \
+        space_constant [expr {sqrt($ratio)}] \
+        output_gm_ns [expr {$kappa_output * $io / (2 * $ut) * 1e9}] \
+        output_max_na [expr {$io * 1e9}] \
+        column_load_mohm [expr {$load / 1e6}] \
+        column_gain [expr {$load * $kappa_output * $io / (2 * $ut)}]]
+
+    # a lone pixel at the second row and column, and a vertical edge between the second and third columns
+    set lone [network $ratio [lmap index [tile_indices] {expr {$index eq {1 1} ? 1.0 : 0.0}}]]
+    set centre [lindex $lone [tile_index 1 1]]
+    dict set result spread_e [expr {[lindex $lone [tile_index 1 2]] / $centre}]
+    dict set result spread_ne [expr {[lindex $lone [tile_index 2 2]] / $centre}]
+    set swept [dict get $devices swept]
+    foreach {background first} {100p 0 100n 60} {
+        # one decade of the swept load, twenty points a decade
+        set step [expr {[lindex $swept $first] - [lindex $swept [expr {$first + 20}]]}]
+        set photo [lmap index [tile_indices] {expr {[lindex $index 1] >= $tile_size / 2 ? -$step : 0.0}}]
+        set outputs {}
+        foreach level [network $ratio $photo] input $photo {
+            lappend outputs [expr {$load * $io * tanh($kappa_output * ($level - $input) / (2 * $ut))}]
+        }
+        set edge [least_edge $outputs]
+        dict set result step_mv_$background [expr {$step * 1e3}]
+        dict set result spread_ratio_$background [dict get $result spread_e]
+        dict set result edge_mv_$background [expr {$edge * 1e3}]
+    }
     return $result
 }
 
-# Limits a corner's figures must hold; returns one line for each that does not.
-proc misses_of {name result} {
+# Bright minus dark output across the edge, the least row.
+proc least_edge {outputs} {
+    global tile_size
+    set column [expr {$tile_size / 2}]
+    set edge {}
+    for {set row 0} {$row < $tile_size} {incr row} {
+        set difference [expr {[lindex $outputs [tile_index $row $column]] - [lindex $outputs [tile_index $row [expr {$column - 1}]]]}]
+        if {$edge eq {} || $difference < $edge} { set edge $difference }
+    }
+    return $edge
+}
+
+# Nodes of the tile in rows from the south, {row column}, and their place in a node list.
+proc tile_indices {} {
+    global tile_size
+    set indices {}
+    for {set row 0} {$row < $tile_size} {incr row} {
+        for {set column 0} {$column < $tile_size} {incr column} { lappend indices [list $row $column] }
+    }
+    return $indices
+}
+
+proc tile_index {row column} {
+    global tile_size
+    expr {$row * $tile_size + $column}
+}
+
+# Node levels of a linear network on the tile, each node tied to its photoreceptor level by G and
+# to its east, north and north-east neighbours by RATIO times G, with open edges.
+proc network {ratio photo} {
+    global tile_size
+    set count [expr {$tile_size * $tile_size}]
+    set matrix [lrepeat $count [lrepeat $count 0.0]]
+    for {set node 0} {$node < $count} {incr node} { lset matrix $node $node 1.0 }
+    foreach index [tile_indices] {
+        lassign $index row column
+        foreach {up right} {0 1 1 0 1 1} {
+            set other_row [expr {$row + $up}]
+            set other_column [expr {$column + $right}]
+            if {$other_row >= $tile_size || $other_column >= $tile_size} { continue }
+            set a [tile_index $row $column]
+            set b [tile_index $other_row $other_column]
+            lset matrix $a $a [expr {[lindex $matrix $a $a] + $ratio}]
+            lset matrix $b $b [expr {[lindex $matrix $b $b] + $ratio}]
+            lset matrix $a $b [expr {[lindex $matrix $a $b] - $ratio}]
+            lset matrix $b $a [expr {[lindex $matrix $b $a] - $ratio}]
+        }
+    }
+    solve $matrix $photo
+}
+
+# Gaussian elimination with partial pivoting.
+proc solve {matrix vector} {
+    set count [llength $vector]
+    for {set pivot 0} {$pivot < $count} {incr pivot} {
+        set best $pivot
+        for {set row [expr {$pivot + 1}]} {$row < $count} {incr row} {
+            if {abs([lindex $matrix $row $pivot]) > abs([lindex $matrix $best $pivot])} { set best $row }
+        }
+        if {[lindex $matrix $best $pivot] == 0} { error "the network matrix is singular" }
+        if {$best != $pivot} {
+            set swap [lindex $matrix $pivot]
+            lset matrix $pivot [lindex $matrix $best]
+            lset matrix $best $swap
+            set swap [lindex $vector $pivot]
+            lset vector $pivot [lindex $vector $best]
+            lset vector $best $swap
+        }
+        for {set row [expr {$pivot + 1}]} {$row < $count} {incr row} {
+            set factor [expr {[lindex $matrix $row $pivot] / [lindex $matrix $pivot $pivot]}]
+            if {$factor == 0} { continue }
+            for {set column $pivot} {$column < $count} {incr column} {
+                lset matrix $row $column [expr {[lindex $matrix $row $column] - $factor * [lindex $matrix $pivot $column]}]
+            }
+            lset vector $row [expr {[lindex $vector $row] - $factor * [lindex $vector $pivot]}]
+        }
+    }
+    set result [lrepeat $count 0.0]
+    for {set row [expr {$count - 1}]} {$row >= 0} {incr row -1} {
+        set sum [lindex $vector $row]
+        for {set column [expr {$row + 1}]} {$column < $count} {incr column} {
+            set sum [expr {$sum - [lindex $matrix $row $column] * [lindex $result $column]}]
+        }
+        lset result $row [expr {$sum / [lindex $matrix $row $row]}]
+    }
+    return $result
+}
+
+# Limits a corner's figures must hold; returns one line for each that does not. SPEC holds the
+# bounds of the specification's image rows, as read_spec_limits gives them.
+proc misses_of {name result spec} {
     global least_window brightest
-    set least [list gate_margin_v 0 low_margin_v 0 window_v $least_window \
-        sweep_low_margin_v 0 sweep_high_margin_v 0 weak_end_ua [expr {$brightest * 1e6}]]
+    set bounds [list gate_margin_v 0 {} low_margin_v 0 {} window_v $least_window {} \
+        sweep_low_margin_v 0 {} sweep_high_margin_v 0 {} weak_end_ua [expr {$brightest * 1e6}] {}]
+    foreach {row figure} {surround_smoothing spread_ratio edge_response edge_mv} {
+        set least {}
+        set most {}
+        if {[dict exists $spec $row min]} { set least [dict get $spec $row min] }
+        if {[dict exists $spec $row max]} { set most [dict get $spec $row max] }
+        foreach background {100p 100n} { lappend bounds ${figure}_$background $least $most }
+    }
     set misses {}
-    foreach {figure limit} $least {
+    foreach {figure least most} $bounds {
         if {![dict exists $result $figure]} {
             lappend misses "$name.$figure is missing"
             continue
@@ -279,8 +490,10 @@ proc misses_of {name result} {
         set value [dict get $result $figure]
         if {![is_number $value]} {
             lappend misses "$name.$figure is '$value', not a number"
-        } elseif {$value < $limit} {
-            lappend misses "$name.$figure = [format %.4g $value], limit >= $limit"
+        } elseif {$least ne {} && $value < $least} {
+            lappend misses "$name.$figure = [format %.4g $value], limit >= $least"
+        } elseif {$most ne {} && $value > $most} {
+            lappend misses "$name.$figure = [format %.4g $value], limit <= $most"
         }
     }
     return $misses
@@ -288,8 +501,9 @@ proc misses_of {name result} {
 
 # MAIN
 proc main {argv} {
-    global root sizes planned well_cap_per_um2 env
+    global root sizes well_cap_per_um2 env
     set cells_dir {}
+    set series_path {}
     set work [file join $root build pixel_sizing]
     set limits [file join $root signoff tile.limits.toml]
     foreach {option value} $argv {
@@ -301,11 +515,14 @@ proc main {argv} {
                 if {![is_number $value] || $value <= 0} { fail "-ib takes a current in amperes, not '$value'" }
                 dict set sizes ib $value
             }
+            -series-cell {
+                set series_path $value
+            }
             -gate-drop {
                 if {![is_number $value]} { fail "-gate-drop takes a voltage, not '$value'" }
                 dict set sizes gate_drop $value
             }
-            default { fail "unknown option '$option'; usage: sizing.tcl ?-cells DIR? ?-work DIR? ?-limits TOML? ?-ib AMPERES? ?-gate-drop VOLTS?" }
+            default { fail "unknown option '$option'; usage: sizing.tcl ?-cells DIR? ?-series-cell FILE? ?-work DIR? ?-limits TOML? ?-ib AMPERES? ?-gate-drop VOLTS?" }
         }
     }
     if {[llength $argv] % 2} {
@@ -317,8 +534,8 @@ proc main {argv} {
     }
     set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set models [file join $kit models]
-    set osdi [file join $kit osdi psp103.osdi]
-    foreach path [list [file join $models cornerMOSlv.lib] $osdi] {
+    set osdi [list [file join $kit osdi psp103.osdi] [file join $kit osdi r3_cmc.osdi]]
+    foreach path [list [file join $models cornerMOSlv.lib] [file join $models cornerRES.lib] {*}$osdi] {
         if {![file readable $path]} { fail "can't read $path" }
     }
     if {[auto_execok ngspice] eq {}} {
@@ -329,40 +546,47 @@ proc main {argv} {
     dict for {name value} $sizes {
         if {[llength $value] == 1} {
             puts [format "size.%s = %g" $name $value]
+        } elseif {[llength $value] == 2} {
+            foreach key {w l} part $value { puts [format "size.%s_%s = %g" $name $key $part] }
         } else {
             foreach key {narrow_w narrow_l wide_w wide_l wide_ng} part $value {
                 puts [format "size.%s_%s = %g" $name $key $part]
             }
         }
     }
-    dict for {name amplifier} $planned {
-        puts [format "planned.%s_tail = %g" $name [dict get $amplifier tail]]
-    }
     puts [format "well_cap_ff = %.4g" [expr {[dict get $sizes well_area_um2] * $well_cap_per_um2 * 1e15}]]
 
-    set required {dim_v bright_v qd_dim_gate_v qd_top_gate_v low_bias_v}
-    foreach name [dict keys $planned] { lappend required low_${name}_v }
+    set required {dim_v bright_v load_ohm qd_dim_gate_v qd_top_gate_v low_bias_v}
+    foreach name [dict keys [amplifiers $sizes]] { lappend required low_${name}_v working_${name}_v twice_${name}_v }
+    set spec [read_spec_limits $limits {edge_response surround_smoothing}]
     set misses {}
     foreach corner [read_corners $limits] {
         set name [dict get $corner name]
         set deck [file join $work $name.sp]
         set handle [open $deck w]
-        puts -nonewline $handle [device_deck $corner $sizes $planned $models $osdi]
+        puts -nonewline $handle [device_deck $corner $sizes $models $osdi]
         close $handle
-        set result [figures $corner $sizes $planned [run_devices $deck $required]]
+        set result [figures $corner $sizes [run_devices $deck $required]]
         dict for {figure value} $result {
             puts [format "%s.%s = %.4g" $name $figure $value]
         }
-        lappend misses {*}[misses_of $name $result]
+        lappend misses {*}[misses_of $name $result $spec]
     }
 
     if {$cells_dir ne {}} {
         file mkdir $cells_dir
-        foreach {cell text} [list photoreceptor [photoreceptor_cell $sizes] hres [hres_cell $sizes]] {
+        foreach {cell text} [list photoreceptor [photoreceptor_cell $sizes] hres [hres_cell $sizes] pixel [pixel_cell $sizes]] {
             set handle [open [file join $cells_dir $cell.spice] w]
             puts -nonewline $handle $text
             close $handle
         }
+    }
+
+    if {$series_path ne {}} {
+        file mkdir [file dirname $series_path]
+        set handle [open $series_path w]
+        puts -nonewline $handle [pixel_cell $sizes pixel_series false]
+        close $handle
     }
 
     foreach miss $misses { puts "miss: $miss" }

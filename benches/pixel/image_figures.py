@@ -1,0 +1,143 @@
+"""Figures of the image bench: edge, spread, segmentation, the deselected rows and the supply."""
+
+import images
+from bench_data import BenchError, data_path, main, read_columns
+
+LEAST_CURRENT = 1e-12      # a column current below this gives no load resistance
+KIRCHHOFF = 0.01           # switch currents against the load current
+
+
+def read_points(path):
+    names = [name for name, _ in images.vectors()]
+    sweep, columns = read_columns(path, names)
+    points = images.points()
+    if [round(x) for x in sweep] != list(range(len(points))) or any(abs(x - round(x)) > 1e-6 for x in sweep):
+        raise BenchError(f"{path} holds the points {sweep[:3]}... , not 0 to {len(points) - 1} in steps of 1")
+    values = {}
+    for index, (name, _, row) in enumerate(points):
+        # a second point of an image replaces the first
+        values[name, row] = {key: column[index] for key, column in columns.items()}
+    return values
+
+
+def column_output(values, image, row, column):
+    return values[image, row][f"col_{column}"]
+
+
+def node(values, image, row, column):
+    return values[image, images.LIT_ROW if (image, images.LIT_ROW) in values else 0][f"node_{row}{column}"]
+
+
+def photo(values, image, row, column):
+    return values[image, images.LIT_ROW if (image, images.LIT_ROW) in values else 0][f"photo_{row}{column}"]
+
+
+def edge(values, image):
+    """Bright minus dark output across the edge in each row; the least, and its row."""
+    bright, dark = images.EDGE_COLUMN, images.EDGE_COLUMN - 1
+    rows = [(column_output(values, image, row, bright) - column_output(values, image, row, dark), row)
+            for row in range(images.SIZE)]
+    return min(rows)
+
+
+def spread(values, image, reference, neighbour):
+    """Change of the network at NEIGHBOUR over its change at the lit pixel, against REFERENCE."""
+    lit = node(values, image, *images.LONE) - node(values, reference, *images.LONE)
+    if lit == 0:
+        raise BenchError(f"the network at the lit pixel of {image} does not move from {reference}")
+    return (node(values, image, *neighbour) - node(values, reference, *neighbour)) / lit
+
+
+def network_step(values, image, row):
+    """Network step across the edge in ROW over the photoreceptor step there."""
+    bright, dark = images.EDGE_COLUMN, images.EDGE_COLUMN - 1
+    photo_step = photo(values, image, row, dark) - photo(values, image, row, bright)
+    if photo_step <= 0:
+        raise BenchError(f"the photoreceptors of {image} do not fall across the edge in row {row}")
+    return (node(values, image, row, dark) - node(values, image, row, bright)) / photo_step
+
+
+def segmentation(values):
+    """The 1000:1 edge's network step over the 1.1:1 edge's, each over its photoreceptor step; the
+    least row."""
+    ratios = []
+    for row in range(images.SIZE):
+        small = network_step(values, "edge_step_100p", row)
+        if small <= 0:
+            raise BenchError(f"the network does not step across the 1.1:1 edge in row {row}")
+        ratios.append((network_step(values, "edge1000_100p", row) / small, row))
+    return min(ratios)
+
+
+def deselected(values, image):
+    """The largest part of a column's voltage, in V, that the deselected rows can put there, and its
+    column: their switches' drain currents times the column's load resistance. The model gives a
+    pmos drain current in the sense of its channel, whichever terminal leads, so the magnitudes
+    are added, which bounds the part from above. The selected switch must carry the load's
+    current, within the deselected ones and 1 %."""
+    row = images.LIT_ROW
+    point = values[image, row]
+    worst = (0.0, 0)
+    for column in range(images.SIZE):
+        total = point[f"load_{column}"]
+        if abs(total) < LEAST_CURRENT:
+            raise BenchError(f"column {column} of {image} carries {total:.3g} A, too little to give its load resistance")
+        leak = sum(abs(point[f"switch_{other}{column}"]) for other in range(images.SIZE) if other != row)
+        selected = abs(point[f"switch_{row}{column}"])
+        if abs(selected - abs(total)) > leak + KIRCHHOFF * abs(total):
+            raise BenchError(f"the selected switch of column {column} of {image} carries {selected:.4g} A, "
+                             f"and the column's load {abs(total):.4g} A")
+        load = (point[f"col_{column}"] - point["vref"]) / total
+        if load <= 0:
+            raise BenchError(f"column {column} of {image} gives a load resistance of {load:.4g} Ohm")
+        worst = max(worst, (leak * load, column))
+    return worst
+
+
+def figures(argv):
+    values = read_points(data_path("image.txt", argv))
+    lone = images.LONE
+    east = (lone[0], lone[1] + 1)
+    north_east = (lone[0] + 1, lone[1] + 1)
+
+    print("column outputs (V) and network minus photoreceptor (mV), rows from the north")
+    for name, _, rows in images.images():
+        if len(rows) != images.SIZE:
+            continue
+        print(f"  {name}")
+        for row in reversed(range(images.SIZE)):
+            outputs = " ".join(f"{column_output(values, name, row, column):8.4f}" for column in range(images.SIZE))
+            inputs = " ".join(f"{(node(values, name, row, column) - photo(values, name, row, column)) * 1e3:8.2f}"
+                              for column in range(images.SIZE))
+            print(f"    {outputs}   {inputs}")
+
+    for background in images.BACKGROUNDS:
+        image = f"edge_{background}"
+        least, row = edge(values, image)
+        bright = column_output(values, image, row, images.EDGE_COLUMN)
+        dark = column_output(values, image, row, images.EDGE_COLUMN - 1)
+        print(f"edge row {row} of {image}")
+        print(f"edge_bright_v_{background} = {bright:.6g}")
+        print(f"edge_dark_v_{background} = {dark:.6g}")
+        print(f"edge_mv_{background} = {least * 1e3:.6g}")
+        image = f"lone_{background}"
+        print(f"spread_ratio_{background} = {spread(values, image, f'flat_{background}', east):.6g}")
+        print(f"spread_ne_{background} = {spread(values, image, f'flat_{background}', north_east):.6g}")
+        print(f"pixel_supply_na_{background} = {-values[f'flat_{background}', 0]['supply'] / images.SIZE ** 2 * 1e9:.6g}")
+
+    print(f"spread_e_step = {spread(values, 'lone_step_100p', 'flat_100p', east):.6g}")
+    print(f"spread_ne_step = {spread(values, 'lone_step_100p', 'flat_100p', north_east):.6g}")
+
+    ratio, row = segmentation(values)
+    print(f"segmentation least in row {row}")
+    print(f"segment_ratio = {ratio:.6g}")
+
+    dark, _ = deselected(values, "row_dark")
+    bright, _ = deselected(values, "row_bright")
+    print(f"deselect_dark_mv = {dark * 1e3:.6g}")
+    print(f"deselect_bright_mv = {bright * 1e3:.6g}")
+    print(f"deselect_mv = {max(dark, bright) * 1e3:.6g}")
+
+
+if __name__ == "__main__":
+    main(figures)

@@ -25,7 +25,7 @@ Each KLayout call of the helper runs with a temporary folder of its own under `b
 | `hop::guardring -around CELL -type ptap\|ntap ?-closed? ?-net NET?` | a ring of the kit's ptap1 or ntap1 around a cell made in the same session, added to that cell, whose net (`vss` or `vdd` unless `-net` names another) becomes a port. An ntap ring keeps its NWell at least 1.21 um from every HBT's TRANS (npnG2.d). Without `-closed` the ring keeps a 2 um opening in the middle of its top side. |
 | `hop::block NAME ?options?` | the block `NAME` from the script `blocks/NAME/NAME.tcl`, which places and routes the primitives' cells as instances. `colamp` takes `-tail` (the tail current, 1 to 15 times the 1.25 uA reference at `ibias`, default 5u) and `-cl` (the load, default 1p). The options are saved beside the views in `build/NAME.options`, and `make NAME` builds from that file when it exists. A block's script names the axis of its own wiring with `hop::symmetry::axis x POSITION`, and draws what departs from the mirror image inside `hop::symmetry::departure NAME {...}` or, for two routes that must stay equal without being mirror images, `hop::symmetry::equal NAME SIDE {...}`. `hop::block` writes these to `build/NAME.symmetry` for `make check-symmetry`. |
 | `hop::check NAME` | runs `make NAME` and then `signoff run signoff/NAME.toml` in the project's root, prints both as they come, and returns the last line when the run exited 0 and that line is SIGNOFF PASS or SIGNOFF OPEN, the rule of `.ci/verdict`. Otherwise it raises an error. For a block whose saved options differ from its defaults, which are the design that the configuration's benches judge (1 pF, 5 uA of tail), it raises an error that names each such option and builds nothing. |
-| `hop::array` | not written yet; it raises an error that says so. |
+| `hop::array` | nothing yet, because the array's layout is not written, and the command raises an error that says so. `hop::array::netlist CELL PORTS -cols N -rows N -share LIST -horizontal PORTS -vertical PORTS ?-name NAME?` returns the array's subcircuit, whose cells `xr{ROW}c{COLUMN}` are never mirrored (row 0 south, column 0 west) and whose ports are the vertical lines by column, the horizontal lines by row and the shared nets (`gnd` is taken as `vss`), in the cell's port order. A cell's `e` meets its east neighbour's `w` and its `n` the north neighbour's `s`, while its `ne`, the north neighbour's feed-through `ft` and the north-east neighbour's `sw` form one net. Every half without a neighbour is left open on a net of its own, and a port of the cell that is none of these is an error. |
 
 A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a finger narrower than the kit's 0.15 um or off the 10 nm grid below 0.3 um, a ratio with a zero or a term that is not a whole number, a `-centroid` ratio of more than 16 units a row, a model that the PCell library does not have, a current or capacitance that is not a SPICE number) raises a Tcl error that names the option and its value, and no file is written.
 
