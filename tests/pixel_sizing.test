@@ -150,7 +150,7 @@ proc devices {{bend 121} {bias 0.15} {follower 0.12} {output 0.13}} {
     }
     # kappa 0.8 on both amplifiers: a gate step of U_T ln 2 / 0.8 at 27 C
     set step [expr {1.380649e-23 * 300.15 / 1.602176634e-19 * log(2) / 0.8}]
-    return [dict create dim_v 0.70 bright_v 0.45 load_ohm 2e6 qd_dim_gate_v 0.81 qd_top_gate_v 1.06 \
+    return [dict create dim_v 0.70 bright_v 0.45 load_ohm 2e6 qd_dim_gate_v 0.81 pass_half_a 0.625e-9 qd_top_gate_v 1.06 \
         low_bias_v $bias low_follower_v $follower low_output_v $output \
         working_follower_v 0.5 twice_follower_v [expr {0.5 + $step}] working_output_v 0.6 twice_output_v [expr {0.6 + $step}] \
         swept $swept]
@@ -178,7 +178,8 @@ test figures-hand {slope, saturation current and gate of the hand figures} -body
     lmap name {slope_mv_dec isat_na r_mohm gate_v gate_margin_v} { format %.4g [dict get $result $name] }
 } -result {59.56 1.25 41.38 0.81 0.24}
 
-# With kappa 0.8, I_sat 1.25 nA and a follower tail of 0.5 nA the ratio is 1.25 / 0.4. The spread
+# With kappa 0.8, a pass device half at 0.625 nA (I_s 1.25 nA) and a follower tail of 0.5 nA the
+# ratio is 1.25 / 0.4. The spread
 # and edge were solved apart in numpy on the same 4x4 network: 0.558459 east, 0.550193 north-east,
 # and with 2 MOhm, 40 nA and a 60 mV step, 59.0684 mV in rows 0 and 3 against 59.9013 in rows 1 and 2.
 test figures-network {conductance ratio, space constant, spread and edge of the linear network} -body {
@@ -226,7 +227,7 @@ proc device_output {names} {
     }
     join $lines \n
 }
-set required {dim_v bright_v load_ohm qd_dim_gate_v qd_top_gate_v low_bias_v low_follower_v working_follower_v twice_follower_v
+set required {dim_v bright_v load_ohm qd_dim_gate_v pass_half_a qd_top_gate_v low_bias_v low_follower_v working_follower_v twice_follower_v
     low_output_v working_output_v twice_output_v}
 
 # parse_devices in a tclsh of its own, because it exits on a failure; returns the exit code and

@@ -197,6 +197,10 @@ proc device_deck {corner sizes models osdi} {
         "vqd_dim_drain qd_dim_drain 0 $vdd" {*}[stack xqd_dim qd_dim_drain qd_dim_gate qd_dim_source $unit] \
         "vqd_top qd_top_gate 0 0" "bqd_top qd_top_source 0 v = v(bright) + $sweep" \
         "vqd_top_drain qd_top_drain 0 $vdd" {*}[stack xqd_top qd_top_drain qd_top_gate qd_top_source $unit]
+    lappend lines "* pass device at the dimmest level on Q_d's gate, its drain U_T ln 2 above" \
+        "vpass_gate pass_gate 0 0" "bpass_source pass_source 0 v = v(dim)" \
+        "bpass_drain pass_drain_level 0 v = v(dim) + [expr {$ut * log(2)}]" \
+        "vpass_drain pass_drain_level pass_drain 0" {*}[stack xpass pass_drain pass_gate pass_source $unit]
     lappend lines "* inputs at the tails' saturation edge" "vedge edge 0 [expr {4 * $ut}]"
     set inputs [list bias [expr {$ib / 2.0}] $input]
     dict for {name amplifier} [amplifiers $sizes] {
@@ -218,6 +222,7 @@ proc device_deck {corner sizes models osdi} {
     lappend lines ".control" "set num_threads=1" {*}[lmap path $osdi {format "pre_osdi %s" $path}] "op" \
         "let dim_v = v(dim)" "let bright_v = v(bright)" "let load_ohm = -1 / i(vload)" "print dim_v bright_v load_ohm" \
         "dc vqd_dim 0 2 0.5m" "meas dc qd_dim_gate_v when i(vqd_dim_drain)=-$unit_current" \
+        {alter vpass_gate dc = $&qd_dim_gate_v} "op" "let pass_half_a = i(vpass_drain)" "print pass_half_a" \
         "dc vqd_top 0 2 0.5m" "meas dc qd_top_gate_v when i(vqd_top_drain)=-$unit_current"
     # The last crossing, because a high drain voltage gives a gate-induced leakage at negative gates.
     foreach {name current size} $inputs {
@@ -334,21 +339,25 @@ proc figures {corner sizes devices} {
 }
 
 # NETWORK
-# Conductances in weak inversion: a connection passes I_sat tanh((V1 - V2)/2 U_T), and follower
-# G and the output amplifier I_tail tanh(kappa (V+ - V-)/2 U_T). Kappa comes from each input's
-# gate step between its current and twice that, with its source at the working level.
+# Conductances in weak inversion: a connection passes I_s tanh((V1 - V2)/2 U_T), and follower G
+# and the output amplifier I_tail tanh(kappa (V+ - V-)/2 U_T). With V1 = V2 each half of a
+# connection has U_T ln 2 across it and carries I_s/2, so I_s is taken from a pass device run
+# there. At its own drain voltage Q_d carries about 16 % more at tt, which a hand I_s of Ib/8
+# would count. Kappa comes from each input's gate step between its current and twice that,
+# with its source at the working level.
 proc network_figures {sizes ut isat devices} {
     global tile_size
     dict with sizes {}
     set kappa_follower [expr {$ut * log(2) / ([dict get $devices twice_follower_v] - [dict get $devices working_follower_v])}]
     set kappa_output [expr {$ut * log(2) / ([dict get $devices twice_output_v] - [dict get $devices working_output_v])}]
-    set connection [expr {$isat / (2 * $ut)}]
+    set connection [expr {2 * [dict get $devices pass_half_a] / (2 * $ut)}]
     set follower [expr {$kappa_follower * $ig / (2 * $ut)}]
     set ratio [expr {$connection / $follower}]
     set load [dict get $devices load_ohm]
     set result [dict create \
         kappa_follower $kappa_follower \
         kappa_output $kappa_output \
+        pass_isat_na [expr {2 * [dict get $devices pass_half_a] * 1e9}] \
         connection_ns [expr {$connection * 1e9}] \
         follower_ns [expr {$follower * 1e9}] \
         conductance_ratio $ratio \
@@ -556,7 +565,7 @@ proc main {argv} {
     }
     puts [format "well_cap_ff = %.4g" [expr {[dict get $sizes well_area_um2] * $well_cap_per_um2 * 1e15}]]
 
-    set required {dim_v bright_v load_ohm qd_dim_gate_v qd_top_gate_v low_bias_v}
+    set required {dim_v bright_v load_ohm qd_dim_gate_v pass_half_a qd_top_gate_v low_bias_v}
     foreach name [dict keys [amplifiers $sizes]] { lappend required low_${name}_v working_${name}_v twice_${name}_v }
     set spec [read_spec_limits $limits {edge_response surround_smoothing}]
     set misses {}
