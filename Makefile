@@ -91,9 +91,26 @@ pixel-crossings: build/lvs/tile.spice
 	-signoff sim benches/pixel/crossings.toml photo hres --schematic --corner ss_cold,ff_hot_low,ss_cold_high,tt_hot_low,sf,fs --samples 0 --out build/signoff/pixel_crossings
 	tclsh blocks/pixel/sizing.tcl -limits benches/pixel/crossings.toml -work build/pixel_crossings_sizing >build/pixel_crossings.sizing || true
 
+# The pixel's row switches against a series switch alone, each row selected again after 100 us
+# deselected, on the schematic; outside CI. The rival cell is written by the sizing script.
+.PHONY: pixel-reselect
+pixel-reselect: build/lvs/reselect.spice
+	signoff sim benches/pixel/reselect.toml reselect --schematic --corner tt,ss,ff --samples 0 --out build/signoff/pixel_reselect
+
+build/pixel_series.spice: blocks/pixel/sizing.tcl tcl/script.tcl
+	tclsh $< -series-cell $@ -work build/pixel_series_sizing >build/pixel_series.sizing
+
+build/lvs/reselect.spice: build/lvs/tile.spice build/pixel_series.spice
+	cat $^ > $@
+
 pixel-plots: build/lvs/tile.spice .venv-plots/bin/python
 	signoff sim signoff/tile.toml photo hres --schematic --corner tt,ss,ff --samples 0 --out build/signoff/pixel_plots
 	.venv-plots/bin/python benches/pixel/plot.py build/signoff/pixel_plots/spec doc
+
+.PHONY: pixel-images
+pixel-images: build/lvs/tile.spice .venv-plots/bin/python
+	signoff sim signoff/tile.toml image --schematic --corner tt,ss,ff --samples 0 --out build/signoff/pixel_images
+	.venv-plots/bin/python benches/pixel/image_plot.py build/signoff/pixel_images/spec doc
 
 .venv-plots/bin/python:
 	$(PYTHON_EXE) -m venv .venv-plots

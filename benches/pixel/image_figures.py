@@ -5,6 +5,8 @@ from bench_data import BenchError, data_path, main, read_columns
 
 LEAST_CURRENT = 1e-12      # a column current below this gives no load resistance
 KIRCHHOFF = 0.01           # switch currents against the load current
+LEAST_SHARE = 0.01         # the lit pixel's network change against its photoreceptor change
+HELD = 1e-4                # columns of an image's two held points, V, within ngspice's tolerance
 
 
 def read_points(path):
@@ -15,8 +17,15 @@ def read_points(path):
         raise BenchError(f"{path} holds the points {sweep[:3]}... , not 0 to {len(points) - 1} in steps of 1")
     values = {}
     for index, (name, _, row) in enumerate(points):
-        # a second point of an image replaces the first
-        values[name, row] = {key: column[index] for key, column in columns.items()}
+        point = {key: column[index] for key, column in columns.items()}
+        if (name, row) in values:
+            # a second point of an image replaces the first, and must agree with it
+            for column in range(images.SIZE):
+                first, second = values[name, row][f"col_{column}"], point[f"col_{column}"]
+                if abs(first - second) > HELD:
+                    raise BenchError(f"column {column} of {name} moves from {first:.7f} to {second:.7f} V "
+                                     f"between its two held points")
+        values[name, row] = point
     return values
 
 
@@ -43,8 +52,10 @@ def edge(values, image):
 def spread(values, image, reference, neighbour):
     """Change of the network at NEIGHBOUR over its change at the lit pixel, against REFERENCE."""
     lit = node(values, image, *images.LONE) - node(values, reference, *images.LONE)
-    if lit == 0:
-        raise BenchError(f"the network at the lit pixel of {image} does not move from {reference}")
+    light = photo(values, image, *images.LONE) - photo(values, reference, *images.LONE)
+    if light == 0 or lit / light < LEAST_SHARE:
+        raise BenchError(f"the network at the lit pixel of {image} does not move with its photoreceptor: "
+                         f"{lit * 1e3:.4g} mV against {light * 1e3:.4g} mV from {reference}")
     return (node(values, image, *neighbour) - node(values, reference, *neighbour)) / lit
 
 
@@ -124,6 +135,9 @@ def figures(argv):
         print(f"spread_ratio_{background} = {spread(values, image, f'flat_{background}', east):.6g}")
         print(f"spread_ne_{background} = {spread(values, image, f'flat_{background}', north_east):.6g}")
         print(f"pixel_supply_na_{background} = {-values[f'flat_{background}', 0]['supply'] / images.SIZE ** 2 * 1e9:.6g}")
+        offsets = [node(values, f"flat_{background}", row, column) - photo(values, f"flat_{background}", row, column)
+                   for row in range(images.SIZE) for column in range(images.SIZE)]
+        print(f"flat_offset_mv_{background} = {sum(offsets) / len(offsets) * 1e3:.6g}")
 
     print(f"spread_e_step = {spread(values, 'lone_step_100p', 'flat_100p', east):.6g}")
     print(f"spread_ne_step = {spread(values, 'lone_step_100p', 'flat_100p', north_east):.6g}")
