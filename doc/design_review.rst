@@ -3,9 +3,9 @@ Design review
 
 The table holds the findings of a review of the plan, held against the design as it is built.
 R1 to R17 come from *Design review of the first release*, and S1 to S5 from a second review of *the hoptile architecture*.
-T1 to T4 come from the first document's review of the pixel plan, and U5 and U7 from its review of the pixel assembly, as the two findings there that concern the photoreceptor and hres cells.
+T1 to T4 come from the first document's review of the pixel plan, and U4 to U7 from its review of the pixel assembly, as the findings there that concern the pixel's circuits and its netlist.
 L1 comes from a draw of single shapes deleted from the built column amplifier.
-S1 and S3 concern the pixel as a whole. Their headroom limits and the place of the level shift are covered by the pixel sizing, and their images stand in the reasons of ``signoff/pending`` rows until the scan bench lands. S4 and S5 are covered for the column amplifier. The fix of S2 is in the locked rows. T3 is covered later, by the scan bench.
+S1 and S3 concern the pixel as a whole. Their headroom limits and the place of the level shift are covered by the pixel sizing, and their images by the image bench on the schematic of the 4x4 tile, ahead of the scan bench. S4 and S5 are covered for the column amplifier. The fix of S2 is in the locked rows.
 
 .. list-table::
    :header-rows: 1
@@ -45,12 +45,12 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - With a diode-connected load from VDD the network gate needs 1.17 V at ss, 85 C, 1.08 V and 100 pA, while the bias follower stops near 0.98 V. The saturation current falls about 100 times and the spread ratio drops far below 0.1.
      - serious
      - The load's gate is driven from a bias below VDD, so that each network gate stays at or below VDD - 0.15 V from 100 pA to 1 uA at every corner. The pixel sizing prints this inequality. The level shift in follower G, first offered as an alternative, is dropped under S3.
-     - ``tclsh blocks/pixel/sizing.tcl`` (gate_margin_v at tt, ss and ff, 0.239, 0.211 and 0.274 V; tests/pixel_sizing.test: sizing-design-passes, sizing-gate-break, limits-past-gate_margin_v) and the hres bench, which prints each gate at the 100 pA level against VDD - 0.15 V and fails above it (212 mV of margin at ss, doc/pixel.md; tests/test_pixel_figures.py: test_hres_gate_past_limit_fails, test_hres_gate_just_inside_passes). The lone-pixel and edge images on a 100 pA background are to be covered with the scan bench
+     - ``tclsh blocks/pixel/sizing.tcl`` (gate_margin_v at tt, ss and ff, 0.239, 0.211 and 0.274 V; tests/pixel_sizing.test: sizing-design-passes, sizing-gate-break, limits-past-gate_margin_v) and the hres bench, which prints each gate at the 100 pA level against VDD - 0.15 V and fails above it (212 mV of margin at ss, doc/pixel.md; tests/test_pixel_figures.py: test_hres_gate_past_limit_fails, test_hres_gate_just_inside_passes). The lone-pixel and edge images on a 100 pA background: the image bench, rows ``edge_response_image_100p`` and ``surround_smoothing_image_100p`` on the schematic (61.3 to 69.5 mV, 0.493 to 0.501 at tt, ss and ff, doc/pixel.md, section Images)
    * - R7
      - The photoreceptor voltage falls with light, so an output of photoreceptor minus network gives a negative ``scan.edge_mv`` at every corner.
      - serious
      - The pixel output is network minus photoreceptor, and a brighter pixel gives a higher output.
-     - to be covered with the scan bench's edge case
+     - the image bench's edge case, which prints both pixels' column voltages beside ``image.edge_mv_100p`` (0.922 against 0.853 V at tt, doc/pixel.md); tests/pixel_sizing.test: hand-bench-edge-sign, an edge of the wrong sign against the bench
    * - R8
      - A ``psc`` painted in Magic gives Cnt.c and Cnt.g2 markers in the kit deck, and the plan drew every ring and tie that way.
      - serious
@@ -105,7 +105,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - Both binding scan rows sit on a 100 pA background, so the 10:1 edge reaches only 1 nA and bright light is never judged. At ss the network node is near 0.73 V at 100 pA and, at about 90 mV per decade, near 0.37 V at 1 uA. There an nmos-input follower or output amplifier, which needs V_GS plus about 0.12 V for its tail, can cut off.
      - serious
      - The pixel sizing also prints the lower headroom limit. The edge and lone-pixel images are run at the top of the range (100 nA to 1 uA) at each corner against the same limits.
-     - the lower limit: ``tclsh blocks/pixel/sizing.tcl`` prints the lowest node for the tails of the bias follower and of the planned follower G and output amplifier, and the margin of the level at 1 uA above it (0.270, 0.186 and 0.344 V at tt, ss and ff; tests/pixel_sizing.test: limits-past-low_margin_v, figures-low-greatest). The images at 100 nA and 1 uA are not built yet and stand in the reasons of ``tile:spec:edge_response*`` and ``tile:spec:surround_smoothing*``
+     - the lower limit: ``tclsh blocks/pixel/sizing.tcl`` prints the lowest node for the tails of the bias follower and of the planned follower G and output amplifier, and the margin of the level at 1 uA above it (0.270, 0.186 and 0.344 V at tt, ss and ff; tests/pixel_sizing.test: limits-past-low_margin_v, figures-low-greatest). The images with the bright side at 1 uA: the image bench on a 100 nA background, rows ``edge_response_image_100n`` and ``surround_smoothing_image_100n`` on the schematic (61.7 to 70.9 mV, 0.490 to 0.501 at tt, ss and ff)
    * - S2
      - Offset samples run only at tt. At ss and 85 C the pair alone gives 2.18 mV sigma, and the 0.25 V between the mirror diode node (0.65 V) and the output (0.9 V) adds up to 2.5 mV of systematic offset at 40 dB gain. The spread can reach about 9.2 mV against 9 mV while tt passes.
      - serious
@@ -115,7 +115,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - The output amplifier senses network minus photoreceptor, so a 0.24 V level shift in follower G alone drives its tanh above 0.99 at ss and 85 C in weak inversion. Every pixel then gives nearly full current of one sign.
      - serious
      - The level shift in G alone is removed from the plan. The load's gate bias is lowered, or both inputs of the output amplifier are shifted by the same amount. The edge image is run on the schematic before the pixel is laid out.
-     - the photoreceptor's gate bias, VDD - 0.58 V, carries the level shift (blocks/pixel/sizing.tcl, gate_drop; tests/pixel_sizing.test: sizing-bench-sources holds the benches to it). Follower G is not designed yet (``unbuilt:cell:pixel``), and the edge image stands in the reason of ``tile:spec:edge_response*``
+     - the photoreceptor's gate bias, VDD - 0.58 V, carries the level shift (blocks/pixel/sizing.tcl, gate_drop; tests/pixel_sizing.test: sizing-bench-sources holds the benches to it). Follower G and the output amplifier have none (blocks/pixel/pixel.spice), and the edge image runs on the schematic before any layout: ``edge_response_image_100p`` and ``_100n``
    * - S4
      - After ``hop::block colamp -tail 10u``, ``hop::check`` runs ``make colamp`` with no options and can judge a default amplifier, or keep the user's files depending on file times. A build with ``-cl 4p`` is also not what the benches load.
      - serious
@@ -139,18 +139,28 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
    * - T3
      - An nmos at zero gate voltage carries 0.6 nA at ss and 8.6 nA at ff and 85 C, so a deselected pixel's output amplifier on a 10 nA tail still drives the column.
      - serious
-     - The output amplifier has a series switch driven rail to rail by its row select.
-     - not built yet; to be covered by the scan bench's case of one row lit with the others dark (``unbuilt:tile:scanner``, ``tile:spec:edge_response*``)
+     - The output amplifier's bias stays on. A pmos series switch on ``selb`` joins its output to the column, and a pmos hold switch on ``sel`` holds the output at ``vref`` while the row is deselected, both driven rail to rail by the row driver. The hold switch was chosen over a series switch alone by a reselection transient (doc/pixel.md, section Row switches).
+     - the image bench's lit-row images, rows ``edge_response_deselected`` at tt, ss and ff and ``edge_response_deselected_hot`` at ff and 85 C on the schematic (at most 0.0168 mV against 1 mV); tests/test_image_figures.py: test_deselect_largest_column, test_selected_switch_balance
    * - T4
      - A bias follower out of range at the 500 mV point lowers the current there, so the ratio can pass at ss on a cell that fails at tt.
      - minor
      - The hres bench prints both Q_d currents at every point and fails when either moves more than 5 % from its value at 0 V, and the sizing shows a window of at least 0.5 V at ss. Q_d's current is set by a sink in this cell, so the bench also fails when a pass device's drive, Q_d's current per unit times exp((x - node)/U_T), moves more than 5 %.
      - benches/pixel/hres_figures.py in the hres bench (largest Q_d shift 2.51 %, largest drive shift 2.68 %, at ss); tests/test_pixel_figures.py: test_hres_qd_shift at 4.9 and 5.1 % both ways for each cell, test_hres_drive_shift at the same; ``tclsh blocks/pixel/sizing.tcl`` window_v 0.724 V at ss (tests/pixel_sizing.test: sizing-window-ss, limits-past-window_v)
+   * - U4
+     - A feed-through drawn as two ports is two nets in SPICE. With every diagonal open the spreads (0.433 east, 0.293 north-east) and the edge still lie inside their limits, so the images and a hand check that only catches a factor of 2 would pass a network without diagonals.
+     - serious
+     - The feed-through is one port ``ft``. ``hop::array::netlist`` joins a cell's ``ne``, its north neighbour's ``ft`` and its north-east neighbour's ``sw`` into one net, and the tile's netlist is written by it.
+     - tests/test_tile_netlist.py: test_connections_at_nodes (six connections at each interior node), test_interior_connections (9 diagonals), test_split_feed_through (a two-port feed-through is caught); tests/pixel_sizing.test: hand-bench-no-diagonal (0.293 at the north-east neighbour is caught against the bench's 0.487). The tile's lvs item comes with its layout
    * - U5
      - With the load's gate held and its source as the sense node the photoreceptor moves U_T ln 10 a decade, not n U_T ln 10; a sizing script with n is 25 to 30 % high.
      - minor
      - The sizing script uses U_T ln 10 for this load.
      - tests/pixel_sizing.test: hand-bench-tt (59.56 mV hand, 62.58 mV bench at tt, 10 % tolerance) and hand-bench-n-slope (72.07 mV, n = 1.21, is caught)
+   * - U6
+     - ``-share vdd,gnd`` names a net that the cell does not have, so ``hop::array`` either refuses the request's line or leaves 16 ground nets in the tile netlist.
+     - minor
+     - ``-share`` takes ``gnd`` as the cell's ground port ``vss``.
+     - tests/array.test: array-gnd-is-vss, array-gnd-port, array-gnd-without-vss; blocks/pixel/tile.tcl writes the tile with ``-share vdd,gnd``, which has one ``vss``. The session test of the request's own line and the tile's lvs item come with ``hop::array``'s layout
    * - U7
      - A cascode from a second diode puts its gate at least 4 U_T/kappa above the pass gate, which shrinks the 0.48 V window of T4 to about 0.32 V.
      - minor

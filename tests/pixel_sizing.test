@@ -210,10 +210,21 @@ test figures-solve-singular {a singular network fails} -body {
     list [catch {sized eval {solve {{1.0 1.0} {1.0 1.0}} {1.0 2.0}}} message] $message
 } -result {1 {the network matrix is singular}}
 
+# The locked limits with the ss corner alone, where the gate margin is least.
+proc ss_limits {} {
+    global root work
+    set text [read_text [file join $root signoff tile.limits.toml]]
+    set blocks [regexp -all -inline {\[\[corner\]\][^\[]*} $text]
+    set kept [lsearch -all -inline -regexp $blocks {name = "ss"}]
+    set path [file join $work ss.limits.toml]
+    write_text $path "[join $kept {}][string range $text [string first {[[spec]]} $text] end]"
+    return $path
+}
+
 test sizing-gate-break {a gate bias that breaks R6 exits 1 and names the gate margin} -body {
-    lassign [run_sizing -gate-drop 0.33] code output
-    list $code [regexp -line {^miss: ss\.gate_margin_v = -} $output]
-} -result {1 1}
+    lassign [run_sizing -gate-drop 0.33 -limits [ss_limits]] code output
+    list $code [regexp -line {^miss: ss\.gate_margin_v = -} $output] [regexp -line {^tt\.} $output]
+} -result {1 1 0}
 
 test sizing-out-of-reach {a device that can't reach its current in the run fails} -body {
     run_sizing -gate-drop 0.2

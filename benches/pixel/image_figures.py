@@ -60,12 +60,17 @@ def spread(values, image, reference, neighbour):
 
 
 def network_step(values, image, row):
-    """Network step across the edge in ROW over the photoreceptor step there."""
+    """Network step across the edge in ROW over the photoreceptor step there, each against the
+    flat image, which takes out the pixels' own offsets."""
     bright, dark = images.EDGE_COLUMN, images.EDGE_COLUMN - 1
-    photo_step = photo(values, image, row, dark) - photo(values, image, row, bright)
+
+    def step(level, name):
+        return level(values, name, row, dark) - level(values, name, row, bright)
+
+    photo_step = step(photo, image) - step(photo, "flat_100p")
     if photo_step <= 0:
         raise BenchError(f"the photoreceptors of {image} do not fall across the edge in row {row}")
-    return (node(values, image, row, dark) - node(values, image, row, bright)) / photo_step
+    return (step(node, image) - step(node, "flat_100p")) / photo_step
 
 
 def segmentation(values):

@@ -63,14 +63,16 @@ The column readout amplifier `colamp` is a single-stage OTA with an npn13G2 inpu
 
 ## Pixel cells
 
-The retina pixel's own cells are designed on the schematic first. `blocks/pixel/sizing.tcl` holds their size table, runs the kit's model cards in ngspice on single devices at each corner of `signoff/tile.limits.toml`, prints the hand figures and both headroom limits of the network, and exits 1 when a limit is broken. With `-cells DIR` it writes the two subcircuits, which are committed as `blocks/pixel/photoreceptor.spice` and `blocks/pixel/hres.spice`, and a test checks that they agree with the script. `make tile` merges them into `build/lvs/tile.spice`. They are not laid out yet.
+The retina pixel is designed on the schematic first. `blocks/pixel/sizing.tcl` holds the size table, runs the kit's model cards in ngspice on single devices at each corner of `signoff/tile.limits.toml`, and prints the hand figures: both headroom limits of the network, the network's conductances and space constant, and the spread and edge that a linear 4x4 network of them gives. It exits 1 when a limit is broken. With `-cells DIR` it writes the three subcircuits, which are committed as `blocks/pixel/photoreceptor.spice`, `hres.spice` and `pixel.spice`, and a test checks that they agree with the script. `blocks/pixel/tile.tcl` writes the 4x4 tile, `blocks/pixel/tile_4x4.spice`, from the pixel's ports through `hop::array::netlist`. `make tile` merges the four into `build/lvs/tile.spice`. None is laid out yet.
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `photoreceptor` | the kit's `dpantenna` photodiode (10 um by 10 um) on an sg13_lv_nmos log load (W 40 um, L 1 um) whose gate is `vb` | `out vb vdd vss` |
 | `hres` | one network node's bias circuit (a symmetrical follower that holds Q_d's source at the node, Q_d at Ib/2 from a sink) and its six pass devices, each a stacked pair on one gate | `node e w n s ne sw ib vdd vss` |
+| `pixel` | the photoreceptor, follower G from it to the network node, the `hres` cell, and the output amplifier of network minus photoreceptor, whose output goes to `col` while the row is selected and is held at `vref` otherwise | `col sel selb vref vb ib ibg ibo e w n s ne sw ft vdd vss` |
+| `tile_4x4` | 4 x 4 pixels, with `-share vdd,gnd` | `col_0..3`, then `sel`, `selb`, `vref`, `vb`, `ib`, `ibg` and `ibo` of rows 0 to 3, `vdd vss` |
 
-`signoff/tile.toml` judges them with the benches in `benches/pixel/`: `photo` (photoreceptor_log), `hres` (hres_saturation) and `hres_step`, whose figures come from `photo_figures.py` and `hres_figures.py`. `benches/compare.tcl` holds the sizing script's slope and saturation current against the benches at tt (`benches/pixel/hand_pairs.txt`). Outside CI, `make pixel-diodes` measures the kit's photodiodes at 0.5 V and 85 C, `make pixel-crossings` runs both benches at the corner crossings, and `make pixel-plots` draws the datasheet's plots with matplotlib in `.venv-plots`. `doc/pixel.md` holds the datasheet.
+`signoff/tile.toml` judges them with the benches in `benches/pixel/`: `photo` (photoreceptor_log), `hres` (hres_saturation), `hres_step`, and `image`, which runs the 4x4 tile at the DC point of each image with every row selected in turn and holds its edge, spread and deselected rows to rows of its own. The deck `image.sp` is written by `image_deck.py` from the table in `images.py`, and the figures come from `photo_figures.py`, `hres_figures.py` and `image_figures.py`. `benches/compare.tcl` holds the sizing script's slope, saturation current, edge and spreads against the benches at tt (`benches/pixel/hand_pairs.txt`). Outside CI, `make pixel-diodes` measures the kit's photodiodes at 0.5 V and 85 C, `make pixel-crossings` runs the photo and hres benches at the corner crossings, `make pixel-reselect` compares the row switches by a transient, and `make pixel-plots` and `make pixel-images` draw the datasheet's pictures with matplotlib in `.venv-plots`. `doc/pixel.md` holds the datasheet.
 
 ## Building and testing
 

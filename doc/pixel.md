@@ -1,10 +1,156 @@
-# Pixel cells: photoreceptor and horizontal resistor
+# Retina pixel
 
-The retina pixel is built from two cells of its own, designed here on the schematic ahead of the pixel: the logarithmic photoreceptor and the horizontal resistor (`hres`), which holds one network node's bias circuit and its six pass devices. Both follow the silicon retina thesis (sections 3.7, 4.4 and 4.5). Their sizes are set in the table at the top of `blocks/pixel/sizing.tcl`, which prints the hand figures at tt, ss and ff and writes the two subcircuits, `blocks/pixel/photoreceptor.spice` and `blocks/pixel/hres.spice`. `signoff/tile.toml` judges them with the `photo` and `hres` benches on the schematic. Neither cell is laid out yet, so no row is met after extraction, and both rows stand in `signoff/pending` for that reason.
+The pixel follows the silicon retina thesis (sections 3.6 and 4.4 to 4.8). A logarithmic photoreceptor gives a voltage that falls by U_T ln 10 a decade of light. Follower G, a wide-range transconductance amplifier, drives the pixel's node of the horizontal network towards that voltage, and the horizontal resistor cell (`hres`) joins the node to its six neighbours. The output amplifier senses network minus photoreceptor and, while its row is selected, puts a current proportional to it onto the column line, so a brighter pixel gives a higher output. The planned column load turns that current into a voltage about `vref` = 0.9 V, which `colamp` buffers.
 
-Every figure below comes from the design at commit a78b2cb. The bench figures were made by `make pixel-plots` (`signoff sim signoff/tile.toml photo hres --schematic` at tt, ss and ff, signoff 1.6c, ngspice 45), and the hand figures by `tclsh blocks/pixel/sizing.tcl`.
+The sizes are set in the table at the top of `blocks/pixel/sizing.tcl`. It prints the hand figures at tt, ss and ff and writes the three subcircuits `blocks/pixel/photoreceptor.spice`, `hres.spice` and `pixel.spice`. The 4x4 tile `blocks/pixel/tile_4x4.spice` is written from the pixel's ports by `blocks/pixel/tile.tcl`. `signoff/tile.toml` judges the cells with the `photo`, `hres` and `image` benches on the schematic. No cell is laid out yet, so no row is met after extraction, and every row stands in `signoff/pending` for that reason.
+
+## Pixel
+
+| Port | Direction | Use |
+|---|---|---|
+| `col` | output | column line, a current into the column's load while the row is selected |
+| `sel`, `selb` | input | row select and its complement, rail to rail from the row driver; `sel` high selects |
+| `vref` | input | 0.9 V, which holds the output amplifier's output while the row is deselected |
+| `vb` | input | gate of the photoreceptor's log load, VDD - 0.58 V in the benches |
+| `ib` | input | bias current of the `hres` cell, 10 nA into the pixel |
+| `ibg` | input | tail current of follower G, 0.5 nA into the pixel |
+| `ibo` | input | tail current of the output amplifier, 40 nA into the pixel |
+| `e`, `w`, `n`, `s`, `ne`, `sw` | inout | the node's half of each of its six connections |
+| `ft` | inout | feed-through of the diagonal from the south neighbour's `ne` to the east neighbour's `sw`; nothing inside connects to it |
+| `vdd`, `vss` | supply | 1.2 V nominal; `vss` is the ground of both horizontal edges |
+
+Each bias line is a current into a diode-connected device of its own in every pixel, as in the `hres` cell, so a line shared by the four pixels of a row carries four times the current. The pixel is drawn once and never mirrored, so `ne` always leaves at the top edge and the diagonals keep their sense.
+
+| Device | Model | Narrow | Wide | Count | Current |
+|---|---|---|---|---|---|
+| photoreceptor, `hres` | | as in their sections | | 1 each | |
+| G bias input, tail, turn and sink mirrors | sg13_lv_nmos | W 0.5 um, L 20 um | W 4 um, L 2 um | 4 | 0.25 to 0.5 nA |
+| G input pair | sg13_lv_nmos | W 8 um, L 2 um | W 16 um, L 1 um, 2 fingers | 2 | 0.25 nA each |
+| G pmos mirrors | sg13_lv_pmos | W 8 um, L 2 um | W 8 um, L 2 um | 4 | 0.25 nA each |
+| output bias input, tail, turn and sink mirrors | sg13_lv_nmos | W 2 um, L 4 um | W 16 um, L 2 um, 2 fingers | 4 | 20 to 40 nA |
+| output input pair | sg13_lv_nmos | as G's | | 2 | 20 nA each |
+| output pmos mirrors | sg13_lv_pmos | W 8 um, L 1 um | W 8 um, L 1 um | 4 | 20 nA each |
+| series switch `xswitch`, hold switch `xhold` | sg13_lv_pmos | W 1 um, L 0.5 um | | 2 | |
+
+Both amplifiers are the symmetrical transconductance amplifier of the `hres` cell's bias follower, an nmos input pair whose drain currents are mirrored to the output, one side through a second nmos mirror. Each delivers I_tail tanh(kappa (V+ - V-)/2 U_T), with every device a stacked pair on one gate as in the `hres` cell. Follower G has the photoreceptor on its plus input and the node on its minus input and output. The output amplifier has the node on its plus input and the photoreceptor on its minus input. Neither holds a level shift, because the photoreceptor's gate bias carries the only one in the pixel (review finding S3).
+
+Follower G runs its mirrors at a quarter to half a nanoampere. At ss and 85 C a diode-connected sg13_lv_nmos of W 1 um and L 10 um carries 0.25 nA at a gate voltage of 24 mV, less than one U_T, so it is far from saturated and its mirror copies wrongly. We therefore made G's mirror devices narrow and long (W 0.5 um, L 20 um at the source). With them the uniform-light offset of G, node minus photoreceptor, stays within a few millivolts at tt and ff and near 15 mV at ss, the same in every pixel. At ff and 85 C, outside the specification's corners, the diode still sits near one U_T.
+
+### Row switches
+
+A deselected pixel must put no current on its column (review finding T3). An nmos tail with its gate at ground still carries 0.6 nA at ss and 8.6 nA at ff and 85 C, so the output amplifier's bias stays on and a switch decides where its current goes. The pixel has two pmos switches. `xswitch` joins the amplifier's output `amp` to the column while `selb` is low, and `xhold` joins it to `vref` while `sel` is low. A deselected amplifier therefore keeps driving a node at 0.9 V, the column's own level, so its off switch has almost no voltage across it and its internal nodes stay at their operating points. Pmos switches pass 0.9 V with a gate drive of 0.9 V at every corner, where an nmos on a 1.08 V gate would have only 0.18 V.
+
+We compared the two designs by a transient on the schematic (`make pixel-reselect`, benches/pixel/reselect.sp), against a pixel with the series switch alone (`pixel_series`, written by `tclsh blocks/pixel/sizing.tcl -series-cell`). Each cell drives a column of its own with the planned load and 0.3 pF to ground, which stands in for the column wire, the other rows' switch junctions and the column amplifier's input. The row is selected, deselected for 100 us and selected again, with 10 ns edges on `sel` and `selb`, at 100 pA.
+
+| Design | Corner | Largest departure after reselection (mV) | Back within 1 mV (us) | `amp` before reselection (V) |
+|---|---|---|---|---|
+| hold switch (`pixel`) | tt | 7.7 | 0.01 | 0.900 |
+| | ss | 23.5 | 2.5 | 0.900 |
+| | ff | 4.8 | 0.9 | 0.900 |
+| series switch alone | tt | 50.6 | 3.5 | 0.062 |
+| | ss | 42.0 | 3.8 | 0.038 |
+| | ff | 54.2 | 3.1 | 0.058 |
+
+With the series switch alone, the deselected amplifier drives its output into the rail, within 4 to 14 us. On reselection the switch shares the charge on `amp` with the column in about 10 ns, and because the amplifier has a current output only the column load brings the column back, over 3 to 4 us. With the hold switch the column moves only by the row's own signal and by the charge that the `selb` edge couples through the switch, about 8 mV. A lone pixel's column rests at `vref` while deselected, so the design's figure is mostly the step from `vref` to its selected value. The peak stands at the edge itself in every case. The deselected amplifier went to the low rail at every corner on the schematic, and with mismatch it could go to the high one instead, which was not run. We chose the hold switch.
+
+## Network
+
+Each connection passes I_s tanh((V1 - V2)/2 U_T), so its small-signal conductance is g = I_s/2 U_T, and follower G gives G = kappa I_tail/2 U_T. In a network of these conductances the space constant is sqrt(g/G) pitches (silicon retina thesis, section 3.6). The sizing script solves the 16 nodes of the 4x4 tile with open edges as a linear network of g and G, and reads from it the spread at the lone pixel's east and north-east neighbours and the 10:1 edge. It turns the edge into column volts through the output amplifier's tanh and the column load, with the photoreceptor's step over one decade taken from its swept load. It exits 1 when a spread leaves 0.1 to 0.9 or an edge falls under 20 mV at any corner and background, the limits of surround_smoothing and edge_response.
+
+I_s is not the hand Ib/8 of the `hres` cell. With V1 = V2 each half of a connection has U_T ln 2 across it and carries I_s/2, and there a pass device on Q_d's gate carries about 16 % less than Q_d does at its own drain voltage. So the script takes I_s from a pass device run at that point. Kappa is taken from each input's gate step between its current and twice that, with its source 0.15 V under the dimmest level, where the tails sit. These figures come from `tclsh blocks/pixel/sizing.tcl` on commit f1848e6. The conductances are set by the bias currents alone, so they are the same on both backgrounds.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| kappa, follower G and output amplifier | 0.840, 0.839 | 0.844, 0.845 | 0.826, 0.829 |
+| I_s of a connection (nA) | 1.079 | 1.096 | 1.066 |
+| connection g (nS) | 20.85 | 17.75 | 26.54 |
+| follower G (nS) | 8.12 | 6.83 | 10.28 |
+| g/G | 2.57 | 2.60 | 2.58 |
+| space constant (pitches) | 1.60 | 1.61 | 1.61 |
+| output amplifier gm (nS), largest output current 40 nA | 649 | 547 | 825 |
+| column load (MOhm) | 2.19 | 2.39 | 1.91 |
+| column gain, load times gm | 1.42 | 1.31 | 1.58 |
+| photoreceptor step a decade from 100 pA and from 100 nA (mV) | 62.3, 63.3 | 72.0, 73.9 | 49.9, 50.6 |
+| spread at the east and north-east neighbours | 0.516, 0.507 | 0.518, 0.510 | 0.517, 0.508 |
+| 10:1 edge on 100 pA and on 100 nA (mV) | 67.8, 68.9 | 72.6, 74.2 | 60.2, 61.0 |
+
+We set follower G's tail so that the spread sits near the middle of its range at tt. The ratio g/G barely moves over the corners because both conductances follow U_T and both tails come from bias currents, and the edge holds three times its limit because the photoreceptor's step and the output amplifier's gain both follow U_T as well.
+
+The planned column load is the kit's `rhigh` of W 0.5 um and L 676 um from the column to `vref`, drawn later in `colsel`. Its 2.2 MOhm at tt with the output amplifier's 40 nA gives about 90 mV of column swing at full output.
+
+## The 4x4 tile
+
+`blocks/pixel/tile_4x4.spice` is written by `blocks/pixel/tile.tcl` through `hop::array::netlist`, the netlist half of `hop::array pixel -cols 4 -rows 4 -abut -share vdd,gnd`. The rules are those of the abutment. `e` meets the east neighbour's `w` and `n` the north neighbour's `s`. A cell's `ne`, its north neighbour's `ft` and its north-east neighbour's `sw` are one net, so the diagonal passes through the north neighbour on one port (review finding U4). Halves at the edge of the tile are left open. The row lines join along each row and the column line along each column. `-share vdd,gnd` joins `vdd` and `vss` across the tile, with `gnd` taken as the pixel's `vss` (review finding U6).
+
+| Port | Use |
+|---|---|
+| `col_0` to `col_3` | column lines, column 0 at the west |
+| `sel_R`, `selb_R`, `vref_R`, `vb_R`, `ib_R`, `ibg_R`, `ibo_R` | row lines of row R, row 0 at the south |
+| `vdd`, `vss` | supplies, shared by the whole tile |
+
+Instances are `xrRcC`. `tests/test_tile_netlist.py` flattens the written netlist and counts the `hres` pass devices on each net. It finds 33 connections of two pass devices (12 east-west, 12 north-south and 9 diagonal), 30 open halves of one, none with more, and six connections at each of the four interior nodes. The same test catches a feed-through drawn as two ports, every other row mirrored so that `ne` meets `ne`, and one joint left open. `tests/array.test` holds the rules on small arrays and the committed tile to what `tile.tcl` writes.
+
+## Images
+
+The `image` bench (benches/pixel/image.sp, written by benches/pixel/image_deck.py from the table in images.py) runs the 4x4 tile at the DC operating point of each image, with every row selected in turn by its own sources. Each column is loaded by the planned load to `vref`, each row line feeds its four pixels, and the photocurrents are sources at the pixels' photoreceptor nodes. The images are flat, a 10:1 vertical edge between columns 1 and 2, and a lone pixel at row 1, column 1 lit 10:1, each on 100 pA and on 100 nA, where the bright side reaches 1 uA. There are also a 1000:1 edge on 100 pA, a 1.1:1 edge and a 1.1:1 lone pixel for the small-signal figures, and row 1 lit at 1 nA with the other rows at 100 pA and then at 1 uA. `image_figures.py` prints these figures.
+
+- `edge_mv_100p` and `edge_mv_100n`: bright minus dark column voltage across the edge, the least of the four rows, with both pixels' column voltages beside it.
+- `spread_ratio_100p` and `spread_ratio_100n`: the network's change at the east neighbour of the lone pixel over its change at the lone pixel, against the flat image; `spread_ne_` for the north-east neighbour.
+- `segment_ratio`: the network's step across the 1000:1 edge over its photoreceptor step, against the same ratio for the 1.1:1 edge, the least row.
+- `deselect_mv`: the part of a column's voltage that the three deselected rows' switches can put there, the sum of their drain currents' magnitudes times the column's load resistance, the worst column of the two lit-row images. The model gives a pmos drain current in the sense of its channel, so magnitudes are added, which bounds the part from above. The selected switch must carry the column load's current within the deselected ones and 1 %, or the script fails.
+
+A device's operating values in a DC sweep are those of the first iteration at each point, so the lit-row images are held for a second point and read there. Any ngspice error or a missing or garbled file fails the run. `tests/test_image_figures.py` holds the script to synthetic images whose figures are worked by hand in `tests/cases/image_bench_data.py`.
+
+`signoff/tile.toml` holds the edge and spread figures to the limits of edge_response and surround_smoothing on both backgrounds, and the deselected part to at most 1 mV at every corner and once at ff and 85 C, in rows of its own named after the locked rows. `tile_4x4` has no layout, so each row is judged on the schematic through its `/schematic` item, and its main item stands in `signoff/pending`. The figures below come from `signoff run signoff/tile.toml` on commit RUN_COMMIT.
+
+| Figure | tt | ss | ff | ff, 85 C | Limit |
+|---|---|---|---|---|---|
+| edge_mv_100p | 68.5 | 69.5 | 61.3 | 21.4 | at least 20 |
+| bright and dark column on 100 pA (V) | 0.922, 0.853 | 0.907, 0.837 | 0.922, 0.860 | 0.852, 0.831 | |
+| edge_mv_100n | 68.9 | 70.9 | 61.7 | 24.4 | at least 20 |
+| spread_ratio_100p | 0.497 | 0.493 | 0.501 | 0.525 | 0.1 to 0.9 |
+| spread_ratio_100n | 0.497 | 0.490 | 0.501 | 0.498 | 0.1 to 0.9 |
+| spread at the north-east neighbour, 100 pA | 0.489 | 0.484 | 0.492 | 0.516 | |
+| segment_ratio | 0.800 | 0.749 | 0.795 | 0.539 | at least 2 (stretch) |
+| deselect_mv | 0.0009 | 0.0113 | 0.0022 | 0.0168 | at most 1 |
+| follower G offset in flat light, 100 pA (mV) | -3.9 | -14.9 | -2.2 | -68.3 | |
+| supply current of one pixel, 100 pA and 100 nA (nA) | 159, 258 | 161, 260 | 158, 258 | 181, 280 | |
+
+The supply current holds the three bias lines' currents, the amplifiers' branches and the photocurrent. The output amplifier takes 120 nA of the 159 nA. At ff and 85 C, a crossing outside the specification's corners, follower G's offset drives the output amplifier into its tanh and the edge falls to 21 mV.
+
+The edge and lone pixel at tt (`make pixel-images`, benches/pixel/image_plot.py, from the same run folders as signoff's, on commit RUN_COMMIT):
+
+![10:1 edge on 100 pA](pixel_image_edge_100p.png)
+
+![10:1 edge on 100 nA](pixel_image_edge_100n.png)
+
+![lone pixel lit 10:1 on 100 pA](pixel_image_lone_100p.png)
+
+![lone pixel lit 10:1 on 100 nA](pixel_image_lone_100n.png)
+
+![1000:1 edge on 100 pA](pixel_image_edge1000_100p.png)
+
+The flat images are `pixel_image_flat_100p.png` and `pixel_image_flat_100n.png`.
+
+### Segmentation
+
+The stretch row for segmentation, at least 2 at a 1000:1 edge, is not met: the network's step there is 0.75 to 0.80 of a linear network's. Follower G's output saturates at its tail current of 0.5 nA, below a connection's I_s of 1.08 nA, and with the same tanh scale of a few U_T. At a large edge the nodes beside it are pulled by their neighbours harder than G can follow, so G gives way first and the network smooths more than a linear one. Segmentation needs the connections to saturate while G stays linear, that is a follower with a linear range much wider than 2 U_T/kappa at the same G, such as an amplifier with degenerated inputs. We have not designed one in this release.
+
+### Hand figures against the bench
+
+`tests/pixel_sizing.test` (hand-bench-tt) compares the sizing script's edge and spreads with the image bench at tt through `benches/compare.tcl`, with the pairs in `benches/pixel/hand_pairs.txt`. The bench's spreads are read on the 1.1:1 step of the lone pixel.
+
+| Figure | Hand | Bench | Difference | Tolerance |
+|---|---|---|---|---|
+| 10:1 edge on 100 pA (mV) | 67.84 | 68.51 | +1.0 % | 10 % |
+| spread at the east neighbour | 0.5156 | 0.4965 | -3.7 % | 10 % |
+| spread at the north-east neighbour | 0.5069 | 0.4872 | -3.9 % | 10 % |
+
+A network without its diagonals gives 0.293 at the north-east neighbour against 0.491, and the test catches that figure (hand-bench-no-diagonal), as it catches an edge of the wrong sign (hand-bench-edge-sign).
 
 ## Photoreceptor
+
+Every figure of this section and of the horizontal resistor's comes from the design at commit a78b2cb. The bench figures were made by `make pixel-plots` (`signoff sim signoff/tile.toml photo hres --schematic` at tt, ss and ff, signoff 1.6c, ngspice 45), and the hand figures by `tclsh blocks/pixel/sizing.tcl`.
 
 The photodiode is the kit's `dpantenna`, p+ in NWell, with its p+ anode on `vss` and its NWell cathode as the sense node `out`. The photocurrent leaves `out` through the diode. An sg13_lv_nmos load from `vdd` to `out` supplies it, its gate held at `vb` below VDD. The load runs in weak inversion with its source as the sense node, so `out` falls by U_T ln 10 a decade of light (59.6 mV at 27 C), not n U_T ln 10. Its gate bias sets where the range of levels sits, and it carries the whole level shift of the pixel. There is none in the followers.
 
@@ -67,7 +213,7 @@ With Q_d's current fixed by the sink, a bias follower out of range does not move
 
 ## Headroom
 
-The pass gates sit one V_GS of Q_d above their node and must stay at or below VDD - 0.15 V at the dimmest light (review finding R6). At the brightest light, the node must stay high enough for the nmos input pairs of the bias follower and of the pixel's follower G and output amplifier to keep their tails in saturation, at 4 U_T (second review, case 1). Follower G and the output amplifier are designed with the pixel. The sizing script takes them as planned, with 10 nA tails and input pairs of W 4 um, L 2 um and W 16 um, L 2 um, 2 fingers. The photoreceptor's gate bias is VDD - 0.58 V, which places the levels so that both limits hold with room at every corner.
+The pass gates sit one V_GS of Q_d above their node and must stay at or below VDD - 0.15 V at the dimmest light (review finding R6). At the brightest light, the node must stay high enough for the nmos input pairs of the bias follower and of the pixel's follower G and output amplifier to keep their tails in saturation, at 4 U_T (second review, case 1). The sizing script runs each input pair at half its tail current, 0.25 nA for follower G and 20 nA for the output amplifier, and the output amplifier's sets the limit. The photoreceptor's gate bias is VDD - 0.58 V, which places the levels so that both limits hold with room at every corner.
 
 The `hres` bench also places a 500 mV span at each level (section Benches), which needs the bias follower's window, from its input limit to the top set by Q_d's gate, to be at least 1 V less the swing of the photoreceptor. The script therefore also prints the margins of both ends of that sweep. It exits 1 when any margin is negative, when the window is under 0.5 V (review finding T4) or when the load leaves weak inversion below 1 uA.
 
@@ -79,13 +225,13 @@ The `hres` bench also places a 500 mV span at each level (section Benches), whic
 | VDD - 0.15 | 1.05 | 0.93 | 1.17 |
 | gate margin | 0.239 | 0.211 | 0.274 |
 | level at 1 uA | 0.452 | 0.358 | 0.541 |
-| lowest node for the tails (follower G, output amplifier) | 0.182 | 0.173 | 0.196 |
-| lower margin | 0.270 | 0.186 | 0.344 |
+| lowest node for the tails (the output amplifier's) | 0.194 | 0.188 | 0.204 |
+| lower margin | 0.259 | 0.170 | 0.337 |
 | bias follower window | 0.792 | 0.724 | 0.846 |
 | margin of the sweep's low end (100 pA level - 0.5 V) | 0.053 | 0.013 | 0.072 |
 | margin of the sweep's high end (1 uA level + 0.5 V) | 0.010 | 0.004 | 0.016 |
 
-The two sweep margins are the tightest figures of the design. They come from hand limits of 4 U_T across each current source, which the bench does not need in full. The bench's own Q_d and drive checks keep 2.3 % or more of margin at every corner (next section).
+The two rows of the tails come from the designed amplifiers, on commit f1848e6, and the others from commit a78b2cb, whose figures the sizing script still gives. The two sweep margins are the tightest figures of the design. They come from hand limits of 4 U_T across each current source, which the bench does not need in full. The bench's own Q_d and drive checks keep 2.3 % or more of margin at every corner (next section).
 
 ## Benches
 
@@ -133,7 +279,7 @@ The rows carry no mismatch samples. We ran the `hres` bench with 30 samples at e
 
 ## Hand figures against the benches
 
-`tests/pixel_sizing.test` (hand-bench-tt) runs the sizing script and the `photo` and `hres` benches at tt on every `make test`, and compares them with `benches/compare.tcl` and the pairs in `benches/pixel/hand_pairs.txt`.
+`tests/pixel_sizing.test` (hand-bench-tt) runs the sizing script and the `photo`, `hres` and `image` benches at tt on every `make test`, and compares them with `benches/compare.tcl` and the pairs in `benches/pixel/hand_pairs.txt`. The image bench's pairs are in section Images.
 
 | Figure | Hand | Bench | Difference | Tolerance |
 |---|---|---|---|---|
@@ -157,12 +303,13 @@ The tolerances are set to catch the mistakes that the review named. A slope of n
 | sf, 27 C, 1.2 V | 0.241 | 62.3 | sat_ratio 1.041 |
 | fs, 27 C, 1.2 V | 0.241 | 62.7 | sat_ratio 1.042 |
 
-At ss, -40 C and 1.08 V the levels fall to 0.442 V at 100 pA and 0.245 V at 1 uA, because the load's threshold rises while its gate bias follows VDD. The sweep's low end then lies below ground, and the level at 1 uA lies 32 mV under the lowest node that the planned amplifiers allow (sizing script). At ff, 85 C and 1.08 V the levels sit high, and the high end of the sweep at the 1 uA level leaves the bias follower's range. A gate bias that follows VDD cannot serve both crossings. The bias for `vb` will come from the tile's bias cell, which must place the levels from the load's own threshold. Until then both failures stand in `signoff/pending` under `unbuilt:crossings`, and the photoreceptor's slope at -40 C misses its stretch row by 0.7 mV.
+At ss, -40 C and 1.08 V the levels fall to 0.442 V at 100 pA and 0.245 V at 1 uA, because the load's threshold rises while its gate bias follows VDD. The sweep's low end then lies below ground, and the level at 1 uA lies 32 mV under the lowest node that the amplifiers as then planned allow (sizing script). At ff, 85 C and 1.08 V the levels sit high, and the high end of the sweep at the 1 uA level leaves the bias follower's range. A gate bias that follows VDD cannot serve both crossings. The bias for `vb` will come from the tile's bias cell, which must place the levels from the load's own threshold. Until then both failures stand in `signoff/pending` under `unbuilt:crossings`, and the photoreceptor's slope at -40 C misses its stretch row by 0.7 mV.
 
 ## What was run and what was left out
 
-- Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script.
+- Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script; the `image` bench at tt, ss, ff and at ff and 85 C; MISMATCH_RUN; the reselection transient at tt, ss and ff.
 - Nothing is laid out, so nothing is extracted. The NWell junction of the photodiode is modelled only as a capacitance, estimated from another junction's card.
-- `vb` and `ib` are ideal sources in the benches.
-- The `hres` bench reads Q_d's current by its device names, which hold on the schematic. The extracted netlist renumbers devices, so the bench must measure that current another way once the cells are laid out.
-- Follower G and the output amplifier are not designed. Only their planned input pairs enter the headroom.
+- `vb`, `vref`, the bias currents and the row selects are ideal sources in the benches, and the column load is the kit's resistor placed in the bench, until the row driver, the column cell and the bias cell are drawn.
+- The image bench lights the pixels by current sources on their inner photoreceptor nodes, and the `hres` bench and the image bench read device currents by name. Both hold on the schematic only. After extraction the nodes must be labelled in the top cell, and the currents measured another way.
+- The image bench is not run at the corner crossings, where the photoreceptor's gate bias already fails the `hres` bench.
+- The 0.3 pF of the reselection study stands in for a column that is not drawn.
