@@ -34,13 +34,13 @@ Each bias line is a current into a diode-connected device of its own in every pi
 
 Both amplifiers are the symmetrical transconductance amplifier of the `hres` cell's bias follower, an nmos input pair whose drain currents are mirrored to the output, one side through a second nmos mirror. Each delivers I_tail tanh(kappa (V+ - V-)/2 U_T), with every device a stacked pair on one gate as in the `hres` cell. Follower G has the photoreceptor on its plus input and the node on its minus input and output. The output amplifier has the node on its plus input and the photoreceptor on its minus input. Neither holds a level shift, because the photoreceptor's gate bias carries the only one in the pixel (review finding S3).
 
-Follower G runs its mirrors at a quarter to half a nanoampere. At ss and 85 C a diode-connected sg13_lv_nmos of W 1 um and L 10 um carries 0.25 nA at a gate voltage of 24 mV, less than one U_T, so it is far from saturated and its mirror copies wrongly. We therefore made G's mirror devices narrow and long (W 0.5 um, L 20 um at the source). With them the uniform-light offset of G, node minus photoreceptor, stays within a few millivolts at tt and ff and near 15 mV at ss, the same in every pixel. At ff and 85 C, outside the specification's corners, the diode still sits near one U_T.
+Follower G runs its mirrors at a quarter to half a nanoampere. At ss and 85 C a diode-connected stacked pair of the `hres` cell's current sources (W 1 um, L 10 um at the source) carries 0.25 nA at a gate voltage of 24 mV, less than one U_T (a single-device run in ngspice 45, not committed), so it is far from saturated and its mirror copies wrongly. We therefore made G's mirror devices narrow and long (W 0.5 um, L 20 um at the source). With them the uniform-light offset of G, node minus photoreceptor, is 2 to 15 mV at the three corners and the same in every pixel (section Images). At ff and 85 C, outside the specification's corners, it grows to 68 mV.
 
 ### Row switches
 
 A deselected pixel must put no current on its column (review finding T3). An nmos tail with its gate at ground still carries 0.6 nA at ss and 8.6 nA at ff and 85 C, so the output amplifier's bias stays on and a switch decides where its current goes. The pixel has two pmos switches. `xswitch` joins the amplifier's output `amp` to the column while `selb` is low, and `xhold` joins it to `vref` while `sel` is low. A deselected amplifier therefore keeps driving a node at 0.9 V, the column's own level, so its off switch has almost no voltage across it and its internal nodes stay at their operating points. Pmos switches pass 0.9 V with a gate drive of 0.9 V at every corner, where an nmos on a 1.08 V gate would have only 0.18 V.
 
-We compared the two designs by a transient on the schematic (`make pixel-reselect`, benches/pixel/reselect.sp), against a pixel with the series switch alone (`pixel_series`, written by `tclsh blocks/pixel/sizing.tcl -series-cell`). Each cell drives a column of its own with the planned load and 0.3 pF to ground, which stands in for the column wire, the other rows' switch junctions and the column amplifier's input. The row is selected, deselected for 100 us and selected again, with 10 ns edges on `sel` and `selb`, at 100 pA.
+We compared the two designs by a transient on the schematic (`make pixel-reselect` on commit e543a59, benches/pixel/reselect.sp), against a pixel with the series switch alone (`pixel_series`, written by `tclsh blocks/pixel/sizing.tcl -series-cell`). Each cell drives a column of its own with the planned load and 0.3 pF to ground, which stands in for the column wire, the other rows' switch junctions and the column amplifier's input. The row is selected, deselected for 100 us and selected again, with 10 ns edges on `sel` and `selb`, at 100 pA.
 
 | Design | Corner | Largest departure after reselection (mV) | Back within 1 mV (us) | `amp` before reselection (V) |
 |---|---|---|---|---|
@@ -101,7 +101,7 @@ The `image` bench (benches/pixel/image.sp, written by benches/pixel/image_deck.p
 
 A device's operating values in a DC sweep are those of the first iteration at each point, so the lit-row images are held for a second point and read there. Any ngspice error or a missing or garbled file fails the run. `tests/test_image_figures.py` holds the script to synthetic images whose figures are worked by hand in `tests/cases/image_bench_data.py`.
 
-`signoff/tile.toml` holds the edge and spread figures to the limits of edge_response and surround_smoothing on both backgrounds, and the deselected part to at most 1 mV at every corner and once at ff and 85 C, in rows of its own named after the locked rows. `tile_4x4` has no layout, so each row is judged on the schematic through its `/schematic` item, and its main item stands in `signoff/pending`. The figures below come from `signoff run signoff/tile.toml` on commit RUN_COMMIT.
+`signoff/tile.toml` holds the edge and spread figures to the limits of edge_response and surround_smoothing on both backgrounds, and the deselected part to at most 1 mV at every corner and once at ff and 85 C, in rows of its own named after the locked rows. `tile_4x4` has no layout, so each row is judged on the schematic through its `/schematic` item, and its main item stands in `signoff/pending`. The figures below come from `signoff run signoff/tile.toml` on commit e543a59.
 
 | Figure | tt | ss | ff | ff, 85 C | Limit |
 |---|---|---|---|---|---|
@@ -111,14 +111,14 @@ A device's operating values in a DC sweep are those of the first iteration at ea
 | spread_ratio_100p | 0.497 | 0.493 | 0.501 | 0.525 | 0.1 to 0.9 |
 | spread_ratio_100n | 0.497 | 0.490 | 0.501 | 0.498 | 0.1 to 0.9 |
 | spread at the north-east neighbour, 100 pA | 0.489 | 0.484 | 0.492 | 0.516 | |
-| segment_ratio | 0.800 | 0.749 | 0.795 | 0.539 | at least 2 (stretch) |
+| segment_ratio | 0.801 | 0.749 | 0.795 | 0.539 | at least 2 (stretch) |
 | deselect_mv | 0.0009 | 0.0113 | 0.0022 | 0.0168 | at most 1 |
 | follower G offset in flat light, 100 pA (mV) | -3.9 | -14.9 | -2.2 | -68.3 | |
 | supply current of one pixel, 100 pA and 100 nA (nA) | 159, 258 | 161, 260 | 158, 258 | 181, 280 | |
 
 The supply current holds the three bias lines' currents, the amplifiers' branches and the photocurrent. The output amplifier takes 120 nA of the 159 nA. At ff and 85 C, a crossing outside the specification's corners, follower G's offset drives the output amplifier into its tanh and the edge falls to 21 mV.
 
-The edge and lone pixel at tt (`make pixel-images`, benches/pixel/image_plot.py, from the same run folders as signoff's, on commit RUN_COMMIT):
+The pictures show the images at tt. `make pixel-images` runs the bench again at tt, ss and ff and draws them with benches/pixel/image_plot.py (commit e543a59, the same figures as above).
 
 ![10:1 edge on 100 pA](pixel_image_edge_100p.png)
 
@@ -131,6 +131,21 @@ The edge and lone pixel at tt (`make pixel-images`, benches/pixel/image_plot.py,
 ![1000:1 edge on 100 pA](pixel_image_edge1000_100p.png)
 
 The flat images are `pixel_image_flat_100p.png` and `pixel_image_flat_100n.png`.
+
+### Mismatch
+
+The rows carry no mismatch samples. We ran the image bench with 30 samples at tt and at ss (`signoff sim signoff/tile.toml image --schematic --samples 30 --corner tt --at temp=27`, and the same at ss with `--at temp=85`, on commit 4e350f3). Its figure script then failed 11 and 8 of the samples on the segmentation, because the network's step across the 1.1:1 edge, about 0.6 mV, was smaller than the difference of two pixels' offsets. The script now reads both steps against the flat image, and the samples' image.txt files were read again by the script of commit e543a59. Every sample holds the limits.
+
+| Figure | tt | ss |
+|---|---|---|
+| edge_mv_100p | 56.3 to 70.7 | 56.5 to 73.6 |
+| edge_mv_100n | 56.8 to 70.9 | 58.3 to 74.6 |
+| spread_ratio_100p | 0.460 to 0.526 | 0.462 to 0.517 |
+| spread_ratio_100n | 0.459 to 0.525 | 0.460 to 0.514 |
+| deselect_mv | 0.0009 | 0.0112 to 0.0120 |
+| segment_ratio | 0.750 to 0.826 | 0.709 to 0.781 |
+
+The edge moves by up to 12 mV between samples, because the offsets of the two pixels' output amplifiers and followers reach the column voltages directly, as fixed-pattern noise. The spreads are read against the flat image and move much less.
 
 ### Segmentation
 
@@ -307,7 +322,7 @@ At ss, -40 C and 1.08 V the levels fall to 0.442 V at 100 pA and 0.245 V at 1 uA
 
 ## What was run and what was left out
 
-- Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script; the `image` bench at tt, ss, ff and at ff and 85 C; MISMATCH_RUN; the reselection transient at tt, ss and ff.
+- Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script; the `image` bench at tt, ss, ff and at ff and 85 C; the `image` bench with 30 mismatch samples at tt and at ss; the reselection transient at tt, ss and ff.
 - Nothing is laid out, so nothing is extracted. The NWell junction of the photodiode is modelled only as a capacitance, estimated from another junction's card.
 - `vb`, `vref`, the bias currents and the row selects are ideal sources in the benches, and the column load is the kit's resistor placed in the bench, until the row driver, the column cell and the bias cell are drawn.
 - The image bench lights the pixels by current sources on their inner photoreceptor nodes, and the `hres` bench and the image bench read device currents by name. Both hold on the schematic only. After extraction the nodes must be labelled in the top cell, and the currents measured another way.
