@@ -33,12 +33,18 @@ def column_output(values, image, row, column):
     return values[image, row][f"col_{column}"]
 
 
+def level(kind, values, image, row, column):
+    """A network or photoreceptor level, which no row selection moves, read where the image has
+    the lit row selected, or else row 0."""
+    return values[image, images.LIT_ROW if (image, images.LIT_ROW) in values else 0][f"{kind}_{row}{column}"]
+
+
 def node(values, image, row, column):
-    return values[image, images.LIT_ROW if (image, images.LIT_ROW) in values else 0][f"node_{row}{column}"]
+    return level("node", values, image, row, column)
 
 
 def photo(values, image, row, column):
-    return values[image, images.LIT_ROW if (image, images.LIT_ROW) in values else 0][f"photo_{row}{column}"]
+    return level("photo", values, image, row, column)
 
 
 def edge(values, image):
