@@ -10,6 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURES = ROOT / "benches" / "pixel" / "image_figures.py"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import image_bench_data as data  # noqa: E402
+import pixel_bench_data as pixel_data  # noqa: E402
 
 JUDGED = ("edge_mv_100p", "edge_mv_100n", "spread_ratio_100p", "spread_ratio_100n", "segment_ratio", "deselect_mv")
 
@@ -253,16 +254,8 @@ def test_bad_input(tmp_path, bad, message):
             swap(lines, 4, 5)
         elif bad == "point_off_grid":
             edit_sweep(lines, 5, 2e-6)
-        elif bad == "garbled":
-            lines[3] = lines[3].replace("e", "x", 1)
-        elif bad in ("nan", "inf"):
-            fields = lines[3].split()
-            fields[9] = bad
-            lines[3] = " ".join(fields)
-        elif bad == "sweep_apart":
-            fields = lines[3].split()
-            fields[2] = f"{float(fields[2]) + 1e-3:.9e}"
-            lines[3] = " ".join(fields)
+        else:
+            assert pixel_data.spoil(lines, bad, field=9)
         path.write_text("\n".join(lines) + ("\n" if lines else ""))
     code, figures, out = run(path)
     assert failed((code, figures, out), message), out

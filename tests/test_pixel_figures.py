@@ -184,18 +184,10 @@ def test_bad_input(tmp_path, script, writer, bad, message):
         lines = path.read_text().splitlines()
         if bad == "empty":
             lines = []
-        elif bad == "garbled":
-            lines[3] = lines[3].replace("e", "x", 1)
         elif bad == "short_line":
             lines[3] = " ".join(lines[3].split()[:-1])
-        elif bad == "nan":
-            fields = lines[3].split()
-            fields[1] = "nan"
-            lines[3] = " ".join(fields)
-        elif bad == "sweep_apart":
-            fields = lines[3].split()
-            fields[2] = f"{float(fields[2]) + 1e-3:.9e}"
-            lines[3] = " ".join(fields)
+        else:
+            assert data.spoil(lines, bad)
         path.write_text("\n".join(lines) + ("\n" if lines else ""))
     code, figures, out = run(script, path, data.TEMP)
     assert code == 1 and out.startswith("error: ") and message in out, out

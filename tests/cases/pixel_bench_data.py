@@ -27,6 +27,24 @@ def wrdata(path, sweep, columns):
 # BUMPS raise single points, {decade: volts}. With one bump of h at x_i the fitted line leaves
 # h (1 - 1/17 - (x_i - 2)^2 / 25.5) at that point and moves every other point x_j by
 # -h (1/17 + (x_i - 2)(x_j - 2) / 25.5), since the squares about the mean sum to 25.5.
+def spoil(lines, bad, field=1):
+    """Spoils the fourth line of a wrdata file in place: 'garbled' turns a number's exponent into
+    a letter, 'nan' and 'inf' replace field FIELD, and 'sweep_apart' moves the sweep value written
+    before the second vector by 1e-3. Returns whether BAD was one of these."""
+    fields = lines[3].split()
+    if bad == "garbled":
+        lines[3] = lines[3].replace("e", "x", 1)
+    elif bad in ("nan", "inf"):
+        fields[field] = bad
+        lines[3] = " ".join(fields)
+    elif bad == "sweep_apart":
+        fields[2] = f"{float(fields[2]) + 1e-3:.9e}"
+        lines[3] = " ".join(fields)
+    else:
+        return False
+    return True
+
+
 def photo(path, slope=0.06, bend=0.0, per_decade=4, rising=False, first=0.0, last=4.0, bumps=None):
     count = round((last - first) * per_decade)
     decade = [first + index / per_decade for index in range(count + 1)]
