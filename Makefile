@@ -56,7 +56,8 @@ build/lvs/colamp.spice: build/spice/colamp.spice
 	mkdir -p $(@D)
 	cat $$(awk '$$1 ~ /^x/ {print "build/spice/" $$NF ".spice"}' $< | sort -u) $< > $@
 
-# The pixel's cells, as blocks/pixel/sizing.tcl writes them, until they are laid out.
+# The pixel's cells as blocks/pixel/sizing.tcl writes them, and the tile as blocks/pixel/tile.tcl
+# writes it, until they are laid out.
 PIXEL_CELLS := photoreceptor hres pixel tile_4x4
 build/lvs/tile.spice: $(PIXEL_CELLS:%=blocks/pixel/%.spice)
 	mkdir -p $(@D)

@@ -150,10 +150,16 @@ proc devices {{bend 121} {bias 0.15} {follower 0.12} {output 0.13}} {
     }
     # kappa 0.8 on both amplifiers: a gate step of U_T ln 2 / 0.8 at 27 C
     set step [expr {1.380649e-23 * 300.15 / 1.602176634e-19 * log(2) / 0.8}]
-    return [dict create dim_v 0.70 bright_v 0.45 load_ohm 2e6 qd_dim_gate_v 0.81 pass_half_a 0.625e-9 qd_top_gate_v 1.06 \
-        low_bias_v $bias low_follower_v $follower low_output_v $output \
-        working_follower_v 0.5 twice_follower_v [expr {0.5 + $step}] working_output_v 0.6 twice_output_v [expr {0.6 + $step}] \
-        swept $swept]
+    set result [dict create dim_v 0.70 bright_v 0.45 load_ohm 2e6 qd_dim_gate_v 0.81 qd_100n_gate_v 0.62 qd_top_gate_v 1.06 \
+        low_bias_v $bias low_follower_v $follower low_output_v $output swept $swept]
+    foreach background {100p 100n} {
+        dict set result pass_half_${background}_a 0.625e-9
+        dict set result working_follower_${background}_v 0.5
+        dict set result twice_follower_${background}_v [expr {0.5 + $step}]
+        dict set result working_output_${background}_v 0.6
+        dict set result twice_output_${background}_v [expr {0.6 + $step}]
+    }
+    return $result
 }
 set tt_corner {name tt process tt vdd 1.2 temp 27}
 
@@ -184,10 +190,15 @@ test figures-hand {slope, saturation current and gate of the hand figures} -body
 # and with 2 MOhm, 40 nA and a 60 mV step, 59.0684 mV in rows 0 and 3 against 59.9013 in rows 1 and 2.
 test figures-network {conductance ratio, space constant, spread and edge of the linear network} -body {
     set result [sized eval [list figures $tt_corner [sized eval set sizes] [devices]]]
-    lmap name {kappa_follower conductance_ratio space_constant spread_e spread_ne spread_ratio_100p edge_mv_100p edge_mv_100n} {
+    lmap name {kappa_follower_100p conductance_ratio_100p space_constant_100n spread_e_100p spread_ne_100n spread_ratio_100p edge_mv_100p edge_mv_100n} {
         format %.6g [dict get $result $name]
     }
 } -result {0.8 3.125 1.76777 0.558459 0.550193 0.558459 59.0684 59.0684}
+
+test figures-network-background {each background takes its own pass device} -body {
+    set result [sized eval [list figures $tt_corner [sized eval set sizes] [dict replace [devices] pass_half_100n_a 1.25e-9]]]
+    lmap name {conductance_ratio_100p conductance_ratio_100n} { format %.6g [dict get $result $name] }
+} -result {3.125 6.25}
 
 test figures-least-edge {the least row of the edge is picked wherever it stands} -body {
     set rows {}
@@ -238,8 +249,9 @@ proc device_output {names} {
     }
     join $lines \n
 }
-set required {dim_v bright_v load_ohm qd_dim_gate_v pass_half_a qd_top_gate_v low_bias_v low_follower_v working_follower_v twice_follower_v
-    low_output_v working_output_v twice_output_v}
+set required {dim_v bright_v load_ohm qd_dim_gate_v qd_100n_gate_v pass_half_100p_a pass_half_100n_a qd_top_gate_v low_bias_v
+    low_follower_v working_follower_100p_v twice_follower_100p_v working_follower_100n_v twice_follower_100n_v
+    low_output_v working_output_100p_v twice_output_100p_v working_output_100n_v twice_output_100n_v}
 
 # parse_devices in a tclsh of its own, because it exits on a failure; returns the exit code and
 # what it printed.
@@ -254,7 +266,7 @@ proc parse_run {output} {
         set argv {}
         source %s
         set figures [parse_devices deck.sp [read_file %s] %s]
-        puts "[dict get $figures twice_output_v] [llength [dict get $figures swept]]"
+        puts "[dict get $figures twice_output_100n_v] [llength [dict get $figures swept]]"
     } [list $sizing] [list $path] [list $required]]
     set code [catch {exec tclsh << $script 2>@1} result]
     return [list $code $result]
@@ -266,7 +278,7 @@ test parse-devices-all {a run that gives every figure and 121 levels is read} -b
 
 test parse-devices-no-output-input {a run without the output amplifier's input figure fails} -body {
     parse_run [device_output [lrange $required 0 end-1]]
-} -match glob -result {1 *the run gave no twice_output_v, so a device did not reach its current*}
+} -match glob -result {1 *the run gave no twice_output_100n_v, so a device did not reach its current*}
 
 test parse-devices-garbled {a figure that is not a number fails} -body {
     parse_run [string map {"low_bias_v          =  7.000000e-01" "low_bias_v          =  nan"} [device_output $required]]
@@ -327,7 +339,7 @@ test hand-bench-tt {slope, saturation current, edge and spreads of the sizing sc
 
 test hand-bench-no-diagonal {a north-east spread of a network without diagonals, 0.293, is caught} -body {
     set wrong [file join $work sizing_diagonal.txt]
-    write_text $wrong [regsub -line {^tt\.spread_ne = .*$} [lindex $design 1] {tt.spread_ne = 0.293}]
+    write_text $wrong [regsub -line {^tt\.spread_ne_100p = .*$} [lindex $design 1] {tt.spread_ne_100p = 0.293}]
     compare_hand $wrong
 } -match glob -result {1 *image.spread_ne_step*miss*}
 

@@ -189,50 +189,68 @@ proc device_deck {corner sizes models osdi} {
         "vb vb 0 [expr {$vdd - $gate_drop}]"]
     lappend lines "* log load" \
         [nmos xdim vdd vb dim $load_w $load_l $load_ng] "idim dim 0 $dimmest" \
+        [nmos xlevel_100n vdd vb level_100n $load_w $load_l $load_ng] "ilevel_100n level_100n 0 100n" \
         [nmos xbright vdd vb bright $load_w $load_l $load_ng] "ibright bright 0 $brightest" \
         [nmos xswept vdd vb swept $load_w $load_l $load_ng] \
         "bswept swept 0 i = $dimmest * pow(10, v(decade))" "vdecade decade 0 0"
-    lappend lines "* Q_d unit" \
-        "vqd_dim qd_dim_gate 0 0" "bqd_dim qd_dim_source 0 v = v(dim)" \
-        "vqd_dim_drain qd_dim_drain 0 $vdd" {*}[stack xqd_dim qd_dim_drain qd_dim_gate qd_dim_source $unit] \
-        "vqd_top qd_top_gate 0 0" "bqd_top qd_top_source 0 v = v(bright) + $sweep" \
-        "vqd_top_drain qd_top_drain 0 $vdd" {*}[stack xqd_top qd_top_drain qd_top_gate qd_top_source $unit]
-    lappend lines "* pass device at the dimmest level on Q_d's gate, its drain U_T ln 2 above" \
-        "vpass_gate pass_gate 0 0" "bpass_source pass_source 0 v = v(dim)" \
-        "bpass_drain pass_drain_level 0 v = v(dim) + [expr {$ut * log(2)}]" \
-        "vpass_drain pass_drain_level pass_drain 0" {*}[stack xpass pass_drain pass_gate pass_source $unit]
-    lappend lines "* inputs at the tails' saturation edge" "vedge edge 0 [expr {4 * $ut}]"
+    # Devices swept together share one gate source, each with its own drain source to read.
+    lappend lines "* Q_d units at the dimmest level, at the 100 nA level and at the top of the hres bench's sweep" \
+        "vqd_gate qd_gate 0 0" "bqd_dim qd_dim_source 0 v = v(dim)" \
+        "vqd_dim_drain qd_dim_drain 0 $vdd" {*}[stack xqd_dim qd_dim_drain qd_gate qd_dim_source $unit] \
+        "bqd_100n qd_100n_source 0 v = v(level_100n)" \
+        "vqd_100n_drain qd_100n_drain 0 $vdd" {*}[stack xqd_100n qd_100n_drain qd_gate qd_100n_source $unit] \
+        "bqd_top qd_top_source 0 v = v(bright) + $sweep" \
+        "vqd_top_drain qd_top_drain 0 $vdd" {*}[stack xqd_top qd_top_drain qd_gate qd_top_source $unit]
+    lappend lines "* a pass device on Q_d's gate at each background's level, its drain U_T ln 2 above"
+    foreach {background level} {100p dim 100n level_100n} {
+        lappend lines "vpass_${background}_gate pass_${background}_gate 0 0" \
+            "bpass_${background}_source pass_${background}_source 0 v = v($level)" \
+            "bpass_${background}_drain pass_${background}_level 0 v = v($level) + [expr {$ut * log(2)}]" \
+            "vpass_${background}_drain pass_${background}_level pass_${background}_drain 0" \
+            {*}[stack xpass_$background pass_${background}_drain pass_${background}_gate pass_${background}_source $unit]
+    }
+    lappend lines "* inputs at the tails' saturation edge" "vedge edge 0 [expr {4 * $ut}]" "vinput_gate input_gate 0 0"
     set inputs [list bias [expr {$ib / 2.0}] $input]
     dict for {name amplifier} [amplifiers $sizes] {
         lappend inputs $name [expr {[dict get $amplifier tail] / 2.0}] [dict get $amplifier input]
     }
     foreach {name current size} $inputs {
-        lappend lines "vdrain_$name drain_$name 0 $vdd" "vgate_$name gate_$name 0 0" \
-            {*}[stack xinput_$name drain_$name gate_$name edge $size]
+        lappend lines "vdrain_$name drain_$name 0 $vdd" {*}[stack xinput_$name drain_$name input_gate edge $size]
     }
     # the amplifiers' tails sit about 0.15 V under their inputs, which gives their kappa
-    lappend lines "* amplifier inputs at their working source level" "bworking working 0 v = v(dim) - 0.15"
-    dict for {name amplifier} [amplifiers $sizes] {
-        lappend lines "vdrain_${name}_working drain_${name}_working 0 $vdd" "vgate_${name}_working gate_${name}_working 0 0" \
-            {*}[stack xworking_$name drain_${name}_working gate_${name}_working working [dict get $amplifier input]]
+    lappend lines "* amplifier inputs at their working source level on each background" "vworking_gate working_gate 0 0"
+    foreach {background level} {100p dim 100n level_100n} {
+        lappend lines "bworking_$background working_$background 0 v = v($level) - 0.15"
+        dict for {name amplifier} [amplifiers $sizes] {
+            set tag ${name}_$background
+            lappend lines "vdrain_${tag}_working drain_${tag}_working 0 $vdd" \
+                {*}[stack xworking_$tag drain_${tag}_working working_gate working_$background [dict get $amplifier input]]
+        }
     }
     lappend lines "* column load, 1 V across" "vload load 0 1" \
         "xload load 0 vss rhigh w=[metres $load_width] l=[metres $load_length]"
     # ngspice's device load otherwise takes a second thread, which spins for as long again
     lappend lines ".control" "set num_threads=1" {*}[lmap path $osdi {format "pre_osdi %s" $path}] "op" \
         "let dim_v = v(dim)" "let bright_v = v(bright)" "let load_ohm = -1 / i(vload)" "print dim_v bright_v load_ohm" \
-        "dc vqd_dim 0 2 0.5m" "meas dc qd_dim_gate_v when i(vqd_dim_drain)=-$unit_current" \
-        {alter vpass_gate dc = $&qd_dim_gate_v} "op" "let pass_half_a = i(vpass_drain)" "print pass_half_a" \
-        "dc vqd_top 0 2 0.5m" "meas dc qd_top_gate_v when i(vqd_top_drain)=-$unit_current"
+        "dc vqd_gate 0 2 0.5m" "meas dc qd_dim_gate_v when i(vqd_dim_drain)=-$unit_current" \
+        "meas dc qd_100n_gate_v when i(vqd_100n_drain)=-$unit_current" \
+        "meas dc qd_top_gate_v when i(vqd_top_drain)=-$unit_current" \
+        {alter vpass_100p_gate dc = $&qd_dim_gate_v} {alter vpass_100n_gate dc = $&qd_100n_gate_v} "op" \
+        "let pass_half_100p_a = i(vpass_100p_drain)" "let pass_half_100n_a = i(vpass_100n_drain)" \
+        "print pass_half_100p_a pass_half_100n_a"
     # The last crossing, because a high drain voltage gives a gate-induced leakage at negative gates.
+    lappend lines "dc vinput_gate -0.5 1.2 0.5m"
     foreach {name current size} $inputs {
-        lappend lines "dc vgate_$name -0.5 1.2 0.5m" "meas dc low_${name}_v when i(vdrain_$name)=-$current cross=last"
+        lappend lines "meas dc low_${name}_v when i(vdrain_$name)=-$current cross=last"
     }
-    dict for {name amplifier} [amplifiers $sizes] {
-        set current [expr {[dict get $amplifier tail] / 2.0}]
-        lappend lines "dc vgate_${name}_working 0 1.32 0.5m" \
-            "meas dc working_${name}_v when i(vdrain_${name}_working)=-$current cross=last" \
-            "meas dc twice_${name}_v when i(vdrain_${name}_working)=-[expr {2 * $current}] cross=last"
+    lappend lines "dc vworking_gate 0 1.32 0.5m"
+    foreach background {100p 100n} {
+        dict for {name amplifier} [amplifiers $sizes] {
+            set current [expr {[dict get $amplifier tail] / 2.0}]
+            set tag ${name}_$background
+            lappend lines "meas dc working_${tag}_v when i(vdrain_${tag}_working)=-$current cross=last" \
+                "meas dc twice_${tag}_v when i(vdrain_${tag}_working)=-[expr {2 * $current}] cross=last"
+        }
     }
     lappend lines "dc vdecade 0 6 0.05" "print v(swept)" ".endc" ".end"
     return "[join $lines \n]\n"
@@ -251,7 +269,7 @@ proc parse_devices {deck_path output required} {
     set figures {}
     set swept {}
     foreach line [split $output \n] {
-        if {[regexp {^(\w+)\s+=\s+(\S+)} $line -> name value]} {
+        if {[regexp {^(\w+)\s*=\s*(\S+)} $line -> name value]} {
             if {![is_number $value]} { fail "$deck_path: $name is '$value', not a number" }
             dict set figures $name $value
         } elseif {[regexp {^\d+\s+\S+\s+(\S+)\s*$} $line -> value] && [is_number $value]} {
@@ -344,47 +362,46 @@ proc figures {corner sizes devices} {
 # connection has U_T ln 2 across it and carries I_s/2, so I_s is taken from a pass device run
 # there. At its own drain voltage Q_d carries about 16 % more at tt, which a hand I_s of Ib/8
 # would count. Kappa comes from each input's gate step between its current and twice that,
-# with its source at the working level.
+# with its source at the working level. Each background has its own levels, so its own figures.
 proc network_figures {sizes ut isat devices} {
     global tile_size
     dict with sizes {}
-    set kappa_follower [expr {$ut * log(2) / ([dict get $devices twice_follower_v] - [dict get $devices working_follower_v])}]
-    set kappa_output [expr {$ut * log(2) / ([dict get $devices twice_output_v] - [dict get $devices working_output_v])}]
-    set connection [expr {2 * [dict get $devices pass_half_a] / (2 * $ut)}]
-    set follower [expr {$kappa_follower * $ig / (2 * $ut)}]
-    set ratio [expr {$connection / $follower}]
     set load [dict get $devices load_ohm]
-    set result [dict create \
-        kappa_follower $kappa_follower \
-        kappa_output $kappa_output \
-        pass_isat_na [expr {2 * [dict get $devices pass_half_a] * 1e9}] \
-        connection_ns [expr {$connection * 1e9}] \
-        follower_ns [expr {$follower * 1e9}] \
-        conductance_ratio $ratio \
-        space_constant [expr {sqrt($ratio)}] \
-        output_gm_ns [expr {$kappa_output * $io / (2 * $ut) * 1e9}] \
-        output_max_na [expr {$io * 1e9}] \
-        column_load_mohm [expr {$load / 1e6}] \
-        column_gain [expr {$load * $kappa_output * $io / (2 * $ut)}]]
-
-    # a lone pixel at the second row and column, and a vertical edge between the second and third columns
-    set lone [network $ratio [lmap index [tile_indices] {expr {$index eq {1 1} ? 1.0 : 0.0}}]]
-    set centre [lindex $lone [tile_index 1 1]]
-    dict set result spread_e [expr {[lindex $lone [tile_index 1 2]] / $centre}]
-    dict set result spread_ne [expr {[lindex $lone [tile_index 2 2]] / $centre}]
+    set result [dict create output_max_na [expr {$io * 1e9}] column_load_mohm [expr {$load / 1e6}]]
     set swept [dict get $devices swept]
     foreach {background first} {100p 0 100n 60} {
-        # one decade of the swept load, twenty points a decade
+        set kappa_follower [expr {$ut * log(2) / ([dict get $devices twice_follower_${background}_v] - [dict get $devices working_follower_${background}_v])}]
+        set kappa_output [expr {$ut * log(2) / ([dict get $devices twice_output_${background}_v] - [dict get $devices working_output_${background}_v])}]
+        set half [dict get $devices pass_half_${background}_a]
+        set connection [expr {2 * $half / (2 * $ut)}]
+        set follower [expr {$kappa_follower * $ig / (2 * $ut)}]
+        set ratio [expr {$connection / $follower}]
+        set result [dict merge $result [dict create \
+            kappa_follower_$background $kappa_follower \
+            kappa_output_$background $kappa_output \
+            pass_isat_na_$background [expr {2 * $half * 1e9}] \
+            connection_ns_$background [expr {$connection * 1e9}] \
+            follower_ns_$background [expr {$follower * 1e9}] \
+            conductance_ratio_$background $ratio \
+            space_constant_$background [expr {sqrt($ratio)}] \
+            output_gm_ns_$background [expr {$kappa_output * $io / (2 * $ut) * 1e9}] \
+            column_gain_$background [expr {$load * $kappa_output * $io / (2 * $ut)}]]]
+
+        # a lone pixel at the second row and column, and a vertical edge between the second and
+        # third columns over one decade of the swept load, twenty points a decade
+        set lone [network $ratio [lmap index [tile_indices] {expr {$index eq {1 1} ? 1.0 : 0.0}}]]
+        set centre [lindex $lone [tile_index 1 1]]
         set step [expr {[lindex $swept $first] - [lindex $swept [expr {$first + 20}]]}]
         set photo [lmap index [tile_indices] {expr {[lindex $index 1] >= $tile_size / 2 ? -$step : 0.0}}]
         set outputs {}
         foreach level [network $ratio $photo] input $photo {
             lappend outputs [expr {$load * $io * tanh($kappa_output * ($level - $input) / (2 * $ut))}]
         }
-        set edge [least_edge $outputs]
+        dict set result spread_e_$background [expr {[lindex $lone [tile_index 1 2]] / $centre}]
+        dict set result spread_ne_$background [expr {[lindex $lone [tile_index 2 2]] / $centre}]
+        dict set result spread_ratio_$background [dict get $result spread_e_$background]
         dict set result step_mv_$background [expr {$step * 1e3}]
-        dict set result spread_ratio_$background [dict get $result spread_e]
-        dict set result edge_mv_$background [expr {$edge * 1e3}]
+        dict set result edge_mv_$background [expr {[least_edge $outputs] * 1e3}]
     }
     return $result
 }
@@ -565,8 +582,11 @@ proc main {argv} {
     }
     puts [format "well_cap_ff = %.4g" [expr {[dict get $sizes well_area_um2] * $well_cap_per_um2 * 1e15}]]
 
-    set required {dim_v bright_v load_ohm qd_dim_gate_v pass_half_a qd_top_gate_v low_bias_v}
-    foreach name [dict keys [amplifiers $sizes]] { lappend required low_${name}_v working_${name}_v twice_${name}_v }
+    set required {dim_v bright_v load_ohm qd_dim_gate_v qd_100n_gate_v pass_half_100p_a pass_half_100n_a qd_top_gate_v low_bias_v}
+    foreach name [dict keys [amplifiers $sizes]] {
+        lappend required low_${name}_v
+        foreach background {100p 100n} { lappend required working_${name}_${background}_v twice_${name}_${background}_v }
+    }
     set spec [read_spec_limits $limits {edge_response surround_smoothing}]
     set misses {}
     foreach corner [read_corners $limits] {
