@@ -57,22 +57,23 @@ With the series switch alone, the deselected amplifier drives its output into th
 
 Each connection passes I_s tanh((V1 - V2)/2 U_T), so its small-signal conductance is g = I_s/2 U_T, and follower G gives G = kappa I_tail/2 U_T. In a network of these conductances the space constant is sqrt(g/G) pitches (silicon retina thesis, section 3.6). The sizing script solves the 16 nodes of the 4x4 tile with open edges as a linear network of g and G, and reads from it the spread at the lone pixel's east and north-east neighbours and the 10:1 edge. It turns the edge into column volts through the output amplifier's tanh and the column load, with the photoreceptor's step over one decade taken from its swept load. It exits 1 when a spread leaves 0.1 to 0.9 or an edge falls under 20 mV at any corner and background, the limits of surround_smoothing and edge_response.
 
-I_s is not the hand Ib/8 of the `hres` cell. With V1 = V2 each half of a connection has U_T ln 2 across it and carries I_s/2, and there a pass device on Q_d's gate carries about 16 % less than Q_d does at its own drain voltage. So the script takes I_s from a pass device run at that point. Kappa is taken from each input's gate step between its current and twice that, with its source 0.15 V under the dimmest level, where the tails sit. These figures come from `tclsh blocks/pixel/sizing.tcl` on commit f1848e6. The conductances are set by the bias currents alone, so they are the same on both backgrounds.
+I_s is not the hand Ib/8 of the `hres` cell. With V1 = V2 each half of a connection has U_T ln 2 across it and carries I_s/2, and there a pass device on Q_d's gate carries about 16 % less than Q_d does at its own drain voltage. So the script takes I_s from a pass device run at that point. Kappa is taken from each input's gate step between its current and twice that, with its source 0.15 V under the level, where the tails sit. Both are run at each background's level, 100 pA and 100 nA. These figures come from `tclsh blocks/pixel/sizing.tcl` on commit e3944af. Each cell gives the 100 pA figure first and the 100 nA one second. The column load is 2.19, 2.39 and 1.91 MOhm at tt, ss and ff, and the output amplifier's largest current is its 40 nA tail.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| kappa, follower G and output amplifier | 0.840, 0.839 | 0.844, 0.845 | 0.826, 0.829 |
-| I_s of a connection (nA) | 1.079 | 1.096 | 1.066 |
-| connection g (nS) | 20.85 | 17.75 | 26.54 |
-| follower G (nS) | 8.12 | 6.83 | 10.28 |
-| g/G | 2.57 | 2.60 | 2.58 |
-| space constant (pitches) | 1.60 | 1.61 | 1.61 |
-| output amplifier gm (nS), largest output current 40 nA | 649 | 547 | 825 |
-| column load (MOhm) | 2.19 | 2.39 | 1.91 |
-| column gain, load times gm | 1.42 | 1.31 | 1.58 |
-| photoreceptor step a decade from 100 pA and from 100 nA (mV) | 62.3, 63.3 | 72.0, 73.9 | 49.9, 50.6 |
-| spread at the east and north-east neighbours | 0.516, 0.507 | 0.518, 0.510 | 0.517, 0.508 |
-| 10:1 edge on 100 pA and on 100 nA (mV) | 67.8, 68.9 | 72.6, 74.2 | 60.2, 61.0 |
+| kappa of follower G | 0.840, 0.825 | 0.844, 0.828 | 0.826, 0.811 |
+| kappa of the output amplifier | 0.839, 0.833 | 0.845, 0.835 | 0.829, 0.825 |
+| I_s of a connection (nA) | 1.079, 1.065 | 1.096, 1.076 | 1.066, 1.057 |
+| connection g (nS) | 20.85, 20.58 | 17.75, 17.44 | 26.54, 26.30 |
+| follower G (nS) | 8.12, 7.97 | 6.83, 6.71 | 10.28, 10.09 |
+| g/G | 2.57, 2.58 | 2.60, 2.60 | 2.58, 2.61 |
+| space constant (pitches) | 1.60, 1.61 | 1.61, 1.61 | 1.61, 1.61 |
+| output amplifier gm (nS) | 649, 644 | 547, 541 | 825, 821 |
+| column gain, load times gm | 1.42, 1.41 | 1.31, 1.29 | 1.58, 1.57 |
+| photoreceptor step over one decade (mV) | 62.3, 63.3 | 72.0, 73.8 | 49.9, 50.6 |
+| spread at the east neighbour | 0.516, 0.517 | 0.518, 0.518 | 0.517, 0.519 |
+| spread at the north-east neighbour | 0.507, 0.508 | 0.509, 0.510 | 0.508, 0.510 |
+| 10:1 edge (mV) | 67.8, 68.4 | 72.6, 73.5 | 60.2, 60.8 |
 
 We set follower G's tail so that the spread sits near the middle of its range at tt. The ratio g/G barely moves over the corners because both conductances follow U_T and both tails come from bias currents, and the edge holds three times its limit because the photoreceptor's step and the output amplifier's gain both follow U_T as well.
 
@@ -150,6 +151,17 @@ The edge moves by up to 12 mV between samples, because the offsets of the two pi
 ### Segmentation
 
 The stretch row for segmentation, at least 2 at a 1000:1 edge, is not met: the network's step there is 0.75 to 0.80 of a linear network's. Follower G's output saturates at its tail current of 0.5 nA, below a connection's I_s of 1.08 nA, and with the same tanh scale of a few U_T. At a large edge the nodes beside it are pulled by their neighbours harder than G can follow, so G gives way first and the network smooths more than a linear one. Segmentation needs the connections to saturate while G stays linear, that is a follower with a linear range much wider than 2 U_T/kappa at the same G, such as an amplifier with degenerated inputs. We have not designed one in this release.
+
+A larger tail for G lets it hold its node against the edge, but it also narrows the surround. We ran the image bench at tt with G's tail at 1, 2 and 4 nA, in copies of the deck that image_deck.py wrote with its `ibg` current changed (`signoff sim` with `--at temp=27`, on commit e3944af, deck copies in build/ only).
+
+| G's tail (nA) | edge_mv_100p | spread_ratio_100p | segment_ratio |
+|---|---|---|---|
+| 0.5 (the design) | 68.5 | 0.497 | 0.801 |
+| 1 | 59.8 | 0.359 | 0.990 |
+| 2 | 48.1 | 0.244 | 1.254 |
+| 4 | 34.7 | 0.157 | 1.304 |
+
+The ratio levels off near 1.3, with the spread already close to its lower limit of 0.1, so a larger tail cannot reach 2.
 
 ### Hand figures against the bench
 
@@ -246,7 +258,7 @@ The `hres` bench also places a 500 mV span at each level (section Benches), whic
 | margin of the sweep's low end (100 pA level - 0.5 V) | 0.053 | 0.013 | 0.072 |
 | margin of the sweep's high end (1 uA level + 0.5 V) | 0.010 | 0.004 | 0.016 |
 
-The two rows of the tails come from the designed amplifiers, on commit f1848e6, and the others from commit a78b2cb, whose figures the sizing script still gives. The two sweep margins are the tightest figures of the design. They come from hand limits of 4 U_T across each current source, which the bench does not need in full. The bench's own Q_d and drive checks keep 2.3 % or more of margin at every corner (next section).
+The two rows of the tails come from the designed amplifiers, on commit e3944af, and the others from commit a78b2cb, whose figures the sizing script still gives. The two sweep margins are the tightest figures of the design. They come from hand limits of 4 U_T across each current source, which the bench does not need in full. The bench's own Q_d and drive checks keep 2.3 % or more of margin at every corner (next section).
 
 ## Benches
 
