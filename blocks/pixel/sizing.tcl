@@ -353,7 +353,7 @@ proc figures {corner sizes devices} {
     dict set result sweep_low_margin_v [expr {$dim - $sweep - $low_bias}]
     dict set result sweep_top_v $sweep_top
     dict set result sweep_high_margin_v [expr {$sweep_top - ($bright + $sweep)}]
-    return [dict merge $result [network_figures $sizes $ut $isat $devices]]
+    return [dict merge $result [network_figures $sizes $ut $devices]]
 }
 
 # NETWORK
@@ -363,7 +363,7 @@ proc figures {corner sizes devices} {
 # there. At its own drain voltage Q_d carries about 16 % more at tt, which a hand I_s of Ib/8
 # would count. Kappa comes from each input's gate step between its current and twice that,
 # with its source at the working level. Each background has its own levels, so its own figures.
-proc network_figures {sizes ut isat devices} {
+proc network_figures {sizes ut devices} {
     global tile_size
     dict with sizes {}
     set load [dict get $devices load_ohm]
