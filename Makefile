@@ -7,6 +7,8 @@ PACKAGE := $(wildcard tcl/hoptile/*.tcl) klayout/pcell.py tcl/run.tcl
 COLAMP_CELLS := pair_npn mirror_pmos mirror_nmos
 REQUEST_CELLS := qin mirror_pmos_w2u_l1u_1to1_centroid mirror_nmos_w2u_l1u_2to3
 PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
+PIXEL_LAYOUTS := photoreceptor hres
+PIXEL_SCHEMATICS := pixel tile_4x4
 
 .PHONY: all prims pairs-alone colamp tile pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules check-symmetry rules-kit-deck test clean
 .DELETE_ON_ERROR:
@@ -16,13 +18,17 @@ prims: build/lvs/prims.spice $(PRIMS:%=build/gds/%.gds)
 
 colamp: build/lvs/colamp.spice build/gds/colamp.gds
 
-tile: build/lvs/tile.spice
+tile: build/lvs/tile.spice $(PIXEL_LAYOUTS:%=build/gds/%.gds)
 
 # CELLS
 build/gds/%.gds build/spice/%.spice &: blocks/colamp/%.tcl $(PACKAGE)
 	mkdir -p build && HOPTILE_RUN=$< $(MAGIC) tcl/run.tcl </dev/null >build/$*.log 2>&1 || { tail -20 build/$*.log; exit 1; }
 
 build/gds/%.gds build/spice/%.spice &: blocks/prims/%.tcl $(PACKAGE)
+	mkdir -p build && HOPTILE_RUN=$< $(MAGIC) tcl/run.tcl </dev/null >build/$*.log 2>&1 || { tail -20 build/$*.log; exit 1; }
+
+# A pixel cell is drawn from the subcircuit that blocks/pixel/sizing.tcl writes.
+build/gds/%.gds build/spice/%.spice &: blocks/pixel/%.tcl blocks/pixel/%.spice $(PACKAGE)
 	mkdir -p build && HOPTILE_RUN=$< $(MAGIC) tcl/run.tcl </dev/null >build/$*.log 2>&1 || { tail -20 build/$*.log; exit 1; }
 
 # the tail mirror takes its ratio from the amplifier's script
@@ -56,10 +62,9 @@ build/lvs/colamp.spice: build/spice/colamp.spice
 	mkdir -p $(@D)
 	cat $$(awk '$$1 ~ /^x/ {print "build/spice/" $$NF ".spice"}' $< | sort -u) $< > $@
 
-# The pixel's cells as blocks/pixel/sizing.tcl writes them, and the tile as blocks/pixel/tile.tcl
-# writes it, until they are laid out.
-PIXEL_CELLS := photoreceptor hres pixel tile_4x4
-build/lvs/tile.spice: $(PIXEL_CELLS:%=blocks/pixel/%.spice)
+# The laid-out pixel cells as their scripts write them, then the pixel as blocks/pixel/sizing.tcl
+# writes it and the tile as blocks/pixel/tile.tcl writes it, until those are laid out.
+build/lvs/tile.spice: $(PIXEL_LAYOUTS:%=build/spice/%.spice) $(PIXEL_SCHEMATICS:%=blocks/pixel/%.spice)
 	mkdir -p $(@D)
 	cat $^ > $@
 
@@ -160,7 +165,7 @@ rules-kit-deck: .venv/bin/pytest
 	.venv/bin/pip install --quiet --disable-pip-version-check pytest==9.2.0
 	.venv/bin/python -c 'import numpy' 2>/dev/null || .venv/bin/pip install --quiet --disable-pip-version-check numpy==2.4.6
 
-test: .venv/bin/pytest
+test: .venv/bin/pytest build/gds/photoreceptor.gds build/spice/hres.spice
 	bash tests/run
 
 clean:

@@ -82,6 +82,10 @@ test pair-option-missing-length {a MOS pair needs its length} -body {
     error_and_views bad21 {hop::pair sg13_lv_nmos -name bad21 -w 1}
 } -result {1 {hop::pair: option -l is required for sg13_lv_nmos} 0}
 
+test pair-option-diode-model {a photodiode is refused, naming the model} -body {
+    error_and_views bad22 {hop::pair dpantenna -name bad22 -w 10 -l 10}
+} -match glob -result {1 {hop::pair: model 'dpantenna' is not a device of the SG13_dev PCell library that hop::pair draws*} 0}
+
 # HOP::GUARDRING OPTIONS
 test guardring-option-unknown {an unknown option is named} -body {
     error_and_views bad12 {hop::guardring -around bad12 -type ntap -shape round}
@@ -240,6 +244,10 @@ test mirror-option-hbt-model {the HBT is refused} -body {
     error_and_views mbad15 {hop::mirror npn13G2 -name mbad15 -w 2 -l 1}
 } -match glob -result {1 {hop::mirror: model 'npn13G2' is not a MOS device*} 0}
 
+test mirror-option-diode-model {a photodiode is refused, naming the model} -body {
+    error_and_views mbad18 {hop::mirror dpantenna -name mbad18 -w 10 -l 10}
+} -match glob -result {1 {hop::mirror: model 'dpantenna' is not a MOS device*} 0}
+
 test mirror-option-negative-dummies {a negative dummy count is refused} -body {
     error_and_views mbad16 {hop::mirror sg13_lv_nmos -name mbad16 -w 2 -l 1 -dummies -1}
 } -result {1 {hop::mirror: option -dummies '-1' is not a whole number of 0 or more} 0}
@@ -368,5 +376,32 @@ test device-helper-garbled-parameter {a parameter that is not key=value is refus
     set failed [catch {hop::device::generate_pcell nmos nmos_garbled "w2u"} message]
     list $failed [string match "*'w2u' is not key=value*" $message]
 } -result {1 1}
+
+proc activ_size {name} {
+    lassign [hop::device::layer_box $name 1/0] x1 y1 x2 y2
+    return [format "%.3f %.3f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]
+}
+
+test device-photodiode-size {a photodiode is named after w and l, and its p+ Activ is w wide and l high} -body {
+    set name [hop::device::generate dpantenna {w 10 l 10}]
+    list $name [activ_size $name] [file exists [hop::build_dir devices $name.gds]]
+} -result {dpantenna_w10u_l10u {10.000 10.000} 1}
+
+test device-photodiode-oblong {w and l of a photodiode are not exchanged} -body {
+    activ_size [hop::device::generate dpantenna {w 4 l 6}]
+} -result {4.000 6.000}
+
+test device-photodiode-below-minimum {a size that the PCell would draw at its minimum is refused, and no GDS is left} -body {
+    set failed [catch {hop::device::generate dpantenna {w 0.3 l 10}} message]
+    list $failed $message [llength [glob -nocomplain -directory [hop::build_dir devices] dpantenna_w0p3u*]]
+} -result {1 {hop::device::generate: dpantenna w 0.3 l 10 is not a size that the kit's PCell draws (its Activ is 0.48 by 10 um)} 0}
+
+test device-photodiode-not-a-number {a size that is not a number is refused} -body {
+    list [catch {hop::device::generate dpantenna {w ten l 10}} message] $message
+} -result {1 {hop::device::generate: dpantenna w 'ten' is not a size in um above zero}}
+
+test device-photodiode-negative {a negative size is refused} -body {
+    list [catch {hop::device::generate dpantenna {w 10 l -2}} message] $message
+} -result {1 {hop::device::generate: dpantenna l '-2' is not a size in um above zero}}
 
 cleanupTests

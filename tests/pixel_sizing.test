@@ -86,6 +86,12 @@ test sizing-bench-sources {the benches bias the cells as the size table does, th
     list $count [lsort -unique $found]
 } -result {17 1}
 
+test sizing-well-cap-bench {the photo bench adds the well capacitance that the sizing script works out} -body {
+    regexp -line {^well_cap_ff = (\S+)$} [lindex $design 1] -> hand
+    regexp -line {^\.param cwell = ([0-9.]+)f$} [read_text [file join $root benches pixel photo.sp]] -> bench
+    expr {abs($bench / $hand - 1) < 1e-3}
+} -result 1
+
 # LIMITS
 test limits-good {figures inside every limit give no miss} -body {
     sized eval [list misses_of tt $good $spec]

@@ -33,18 +33,42 @@ i2dim vdd ib2dim 10n
 i1bright vdd ib1bright 10n
 i2bright vdd ib2bright 10n
 
+* Q_D REPLICAS
+* Q_d's current is read from a replica of one of its four units, driven at its cell's gate and x,
+* because an extracted netlist renumbers the cell's devices and no probe can name them. The probe
+* sits at the source because the drain also carries the gate leakage, up to 15 pA a unit at ff.
+bgate1dim gate1dim 0 v = v(x1dim.vg)
+bsource1dim source1dim 0 v = v(x1dim.x)
+xreplica1dim_a mid1dim gate1dim sense1dim 0 sg13_lv_nmos w=4u l=1u
+xreplica1dim_b vdd gate1dim mid1dim 0 sg13_lv_nmos w=16u l=1u ng=2
+vreplica1dim sense1dim source1dim 0
+
+bgate2dim gate2dim 0 v = v(x2dim.vg)
+bsource2dim source2dim 0 v = v(x2dim.x)
+xreplica2dim_a mid2dim gate2dim sense2dim 0 sg13_lv_nmos w=4u l=1u
+xreplica2dim_b vdd gate2dim mid2dim 0 sg13_lv_nmos w=16u l=1u ng=2
+vreplica2dim sense2dim source2dim 0
+
+bgate1bright gate1bright 0 v = v(x1bright.vg)
+bsource1bright source1bright 0 v = v(x1bright.x)
+xreplica1bright_a mid1bright gate1bright sense1bright 0 sg13_lv_nmos w=4u l=1u
+xreplica1bright_b vdd gate1bright mid1bright 0 sg13_lv_nmos w=16u l=1u ng=2
+vreplica1bright sense1bright source1bright 0
+
+bgate2bright gate2bright 0 v = v(x2bright.vg)
+bsource2bright source2bright 0 v = v(x2bright.x)
+xreplica2bright_a mid2bright gate2bright sense2bright 0 sg13_lv_nmos w=4u l=1u
+xreplica2bright_b vdd gate2bright mid2bright 0 sg13_lv_nmos w=16u l=1u ng=2
+vreplica2bright sense2bright source2bright 0
+
 .options gmin=1e-15
 
 .control
-save all @n.x1dim.xqd1_a.nsg13_lv_nmos[ids] @n.x1dim.xqd2_a.nsg13_lv_nmos[ids] @n.x1dim.xqd3_a.nsg13_lv_nmos[ids] @n.x1dim.xqd4_a.nsg13_lv_nmos[ids]
-save all @n.x2dim.xqd1_a.nsg13_lv_nmos[ids] @n.x2dim.xqd2_a.nsg13_lv_nmos[ids] @n.x2dim.xqd3_a.nsg13_lv_nmos[ids] @n.x2dim.xqd4_a.nsg13_lv_nmos[ids]
-save all @n.x1bright.xqd1_a.nsg13_lv_nmos[ids] @n.x1bright.xqd2_a.nsg13_lv_nmos[ids] @n.x1bright.xqd3_a.nsg13_lv_nmos[ids] @n.x1bright.xqd4_a.nsg13_lv_nmos[ids]
-save all @n.x2bright.xqd1_a.nsg13_lv_nmos[ids] @n.x2bright.xqd2_a.nsg13_lv_nmos[ids] @n.x2bright.xqd3_a.nsg13_lv_nmos[ids] @n.x2bright.xqd4_a.nsg13_lv_nmos[ids]
 dc vdiff -0.5 0.5 0.025
-let qd1dim = @n.x1dim.xqd1_a.nsg13_lv_nmos[ids] + @n.x1dim.xqd2_a.nsg13_lv_nmos[ids] + @n.x1dim.xqd3_a.nsg13_lv_nmos[ids] + @n.x1dim.xqd4_a.nsg13_lv_nmos[ids]
-let qd2dim = @n.x2dim.xqd1_a.nsg13_lv_nmos[ids] + @n.x2dim.xqd2_a.nsg13_lv_nmos[ids] + @n.x2dim.xqd3_a.nsg13_lv_nmos[ids] + @n.x2dim.xqd4_a.nsg13_lv_nmos[ids]
-let qd1bright = @n.x1bright.xqd1_a.nsg13_lv_nmos[ids] + @n.x1bright.xqd2_a.nsg13_lv_nmos[ids] + @n.x1bright.xqd3_a.nsg13_lv_nmos[ids] + @n.x1bright.xqd4_a.nsg13_lv_nmos[ids]
-let qd2bright = @n.x2bright.xqd1_a.nsg13_lv_nmos[ids] + @n.x2bright.xqd2_a.nsg13_lv_nmos[ids] + @n.x2bright.xqd3_a.nsg13_lv_nmos[ids] + @n.x2bright.xqd4_a.nsg13_lv_nmos[ids]
+let qd1dim = 4 * i(vreplica1dim)
+let qd2dim = 4 * i(vreplica2dim)
+let qd1bright = 4 * i(vreplica1bright)
+let qd2bright = 4 * i(vreplica2bright)
 let idim = i(vconn_dim)
 let ibright = i(vconn_bright)
 let vdd_v = v(vdd)

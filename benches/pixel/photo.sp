@@ -7,9 +7,11 @@ vb vb 0 {vdd-0.58}
 bphoto out 0 i = 1e-10 * pow(10, v(decade))
 vdecade decade 0 0
 
-* The kit has no card for the planned well's junction to the substrate (144 um2). Its
-* capacitance is taken at the kit's dantenna area value, 0.937 fF/um2.
-cwell out 0 135f
+* The kit has no card for the well's junction to the substrate. cwell is the figure that
+* klayout/rules/well_cap.py prints for the drawn well (124.9 um2, 44.76 um), from the zero-bias
+* area and sidewall values of the ddnwpsub card.
+.param cwell = 29.85f
+cwell out 0 {cwell}
 
 .options gmin=1e-15
 

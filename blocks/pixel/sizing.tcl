@@ -9,7 +9,8 @@ source [file join $root tcl script.tcl]
 set sizes {
     diode_w       10e-6
     diode_l       10e-6
-    well_area_um2 144
+    well_area_um2 124.8912
+    well_perimeter_um 44.76
     load_w        40e-6
     load_l        1e-6
     load_ng       4
@@ -49,10 +50,12 @@ set tile_size   4
 set boltzmann 1.380649e-23
 set charge    1.602176634e-19
 
-# The kit has no card for the planned well's junction to the substrate. Its capacitance is
-# taken at the area value of the kit's dantenna card (F/um2), an N+ junction, the larger of
-# the two.
-set well_cap_per_um2 0.9371e-15
+# The kit has no card for the photodiode well's junction to the substrate. Its capacitance is
+# taken from the zero-bias area and sidewall values of the ddnwpsub card (F/um2, F/um), the
+# kit's only junction of an n region against the substrate. The well's area and perimeter are
+# those of the drawn photoreceptor, as klayout/rules/well_cap.py measures them.
+set well_cap_per_um2 0.07013e-15
+set well_cap_per_um 0.4713008e-15
 
 proc thermal_voltage {temp} {
     global boltzmann charge
@@ -527,7 +530,7 @@ proc misses_of {name result spec} {
 
 # MAIN
 proc main {argv} {
-    global root sizes well_cap_per_um2 env
+    global root sizes well_cap_per_um2 well_cap_per_um env
     set cells_dir {}
     set series_path {}
     set work [file join $root build pixel_sizing]
@@ -580,7 +583,8 @@ proc main {argv} {
             }
         }
     }
-    puts [format "well_cap_ff = %.4g" [expr {[dict get $sizes well_area_um2] * $well_cap_per_um2 * 1e15}]]
+    puts [format "well_cap_ff = %.4g" [expr {([dict get $sizes well_area_um2] * $well_cap_per_um2
+        + [dict get $sizes well_perimeter_um] * $well_cap_per_um) * 1e15}]]
 
     set required {dim_v bright_v load_ohm qd_dim_gate_v qd_100n_gate_v pass_half_100p_a pass_half_100n_a qd_top_gate_v low_bias_v}
     foreach name [dict keys [amplifiers $sizes]] {

@@ -1,11 +1,12 @@
 namespace eval hop::device {
     # user model -> PCell, kind, SPICE model
     variable models {
-        npn13G2      {pcell npn13G2 kind hbt  spice npn13G2}
-        sg13_lv_nmos {pcell nmos    kind nmos spice sg13_lv_nmos}
-        sg13_lv_pmos {pcell pmos    kind pmos spice sg13_lv_pmos}
-        ptap1        {pcell ptap1   kind tap  spice {}}
-        ntap1        {pcell ntap1   kind tap  spice {}}
+        npn13G2      {pcell npn13G2   kind hbt   spice npn13G2}
+        sg13_lv_nmos {pcell nmos      kind nmos  spice sg13_lv_nmos}
+        sg13_lv_pmos {pcell pmos      kind pmos  spice sg13_lv_pmos}
+        ptap1        {pcell ptap1     kind tap   spice {}}
+        ntap1        {pcell ntap1     kind tap   spice {}}
+        dpantenna    {pcell dpantenna kind diode spice dpantenna}
     }
     variable loaded [dict create]
     # helper calls made by this process, which name their private folders
@@ -81,14 +82,47 @@ proc hop::device::pcell_params {params} {
 # KLAYOUT HELPER
 # Runs klayout/pcell.py once per variant. The GDS and its extents file are reused after that.
 proc hop::device::generate {model params} {
+    foreach key {w l} {
+        if {[dict exists $params $key]} {
+            set value [dict get $params $key]
+            if {![string is double -strict $value] || $value <= 0} {
+                hop::fail hop::device::generate "$model $key '$value' is not a size in um above zero"
+            }
+        }
+    }
+    set check {}
+    if {[kind $model] eq "diode"} {
+        foreach key {w l} {
+            if {![dict exists $params $key]} {
+                hop::fail hop::device::generate "$model needs its $key"
+            }
+        }
+        set check [list hop::device::check_drawn_size $model $params]
+    }
     set pcell [dict get [model_info $model] pcell]
-    return [generate_pcell $pcell [variant_name $model $params] [pcell_params $params]]
+    return [generate_pcell $pcell [variant_name $model $params] [pcell_params $params] $check]
+}
+
+# The kit's diode PCell draws a size below its minimum at that minimum and only prints a
+# note, so the Activ of the variant is held to the size asked for before it is installed.
+proc hop::device::check_drawn_size {model params extents} {
+    lassign [dict get $extents layers 1/0] x1 y1 x2 y2
+    set width [expr {$x2 - $x1}]
+    set length [expr {$y2 - $y1}]
+    set w [dict get $params w]
+    set l [dict get $params l]
+    if {abs($width - $w) > 5e-4 || abs($length - $l) > 5e-4} {
+        hop::fail hop::device::generate "$model w $w l $l is not a size that the kit's PCell draws\
+            (its Activ is [format %g $width] by [format %g $length] um)"
+    }
 }
 
 # Each call runs KLayout with a temporary folder of its own, because the kit's SG13_dev
 # library writes fixed-name files there while it loads (R17). The helper writes into that
-# folder, and the GDS and its extents file are moved into build/devices together.
-proc hop::device::generate_pcell {pcell name words} {
+# folder, and the GDS and its extents file are moved into build/devices together. CHECK, when
+# given, is called with the variant's extents and stops the call with an error before anything
+# is installed.
+proc hop::device::generate_pcell {pcell name words {check {}}} {
     set directory [hop::build_dir devices]
     set gds [file join $directory $name.gds]
     set info [file join $directory $name.info]
@@ -110,6 +144,9 @@ proc hop::device::generate_pcell {pcell name words} {
         if {![file exists $out] || ![file exists [file join $private $name.info]]} {
             return -code error -errorcode {HOPTILE klayout} \
                 "klayout: no GDS written for $name: [string trim $output]"
+        }
+        if {$check ne ""} {
+            {*}$check [read_extents [file join $private $name.info]]
         }
         install $private $directory $name
     } finally {
@@ -167,7 +204,11 @@ proc hop::device::is_device {name} {
 }
 
 proc hop::device::info {name} {
-    set handle [open [hop::build_dir devices $name.info]]
+    return [read_extents [hop::build_dir devices $name.info]]
+}
+
+proc hop::device::read_extents {path} {
+    set handle [open $path]
     set text [read $handle]
     close $handle
     set result [dict create]
@@ -195,6 +236,38 @@ proc hop::device::load {name} {
     gds readonly true
     gds rescale false
     gds read [hop::build_dir devices $name.gds]
+    dict set loaded $name 1
+    return $name
+}
+
+# MARKER CELLS
+# Layers that Magic has no type for (the fill blocks 160/0, 1/23, 5/23) go into a cell of their
+# own, written by KLayout and read back as read-only, so that Magic copies it into every GDS it
+# writes. BOXES is a list of {LAYER/DATATYPE x1 y1 x2 y2} in um. The cell is written again on
+# every call, because its boxes follow the drawing.
+proc hop::device::marker {name boxes} {
+    variable loaded
+    set words {}
+    foreach box $boxes {
+        if {[llength $box] != 5 || ![regexp {^[0-9]+/[0-9]+$} [lindex $box 0]]} {
+            hop::fail hop::device::marker "box '$box' of $name is not {LAYER/DATATYPE x1 y1 x2 y2}"
+        }
+        lappend words [join [list [lindex $box 0] {*}[lmap value [lrange $box 1 4] {format %.3f $value}]] " "]
+    }
+    set directory [hop::build_dir devices]
+    file mkdir $directory
+    set gds [file join $directory $name.gds]
+    set script [file join $hop::root klayout marker.py]
+    if {[catch {exec klayout -zz -r $script -rd cell=$name -rd out=$gds -rd boxes=[join $words ";"] 2>@1} output]} {
+        return -code error -errorcode {HOPTILE klayout} "klayout: [string trim $output]"
+    }
+    if {[lsearch -exact [cellname list allcells] $name] >= 0} {
+        cellname delete $name
+    }
+    dict unset loaded $name
+    gds readonly true
+    gds rescale false
+    gds read $gds
     dict set loaded $name 1
     return $name
 }

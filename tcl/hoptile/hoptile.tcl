@@ -208,7 +208,7 @@ proc hop::record {command cell} {
     return [dict get $cells $cell]
 }
 
-foreach part {device place route symmetry netlist pair guardring mirror array block check} {
+foreach part {device place route symmetry netlist pair guardring mirror rows array block check} {
     set path [file join $hop::library $part.tcl]
     if {[file exists $path]} {
         source $path

@@ -16,7 +16,7 @@ proc hop::pair {model args} {
         {-l        length     {}}
         {-ng       positive   1}
     }
-    if {![hop::device::known $model] || [hop::device::kind $model] eq "tap"} {
+    if {![hop::device::known $model] || [hop::device::kind $model] ni {hbt nmos pmos}} {
         hop::fail hop::pair "model '$model' is not a device of the SG13_dev PCell library that hop::pair draws (npn13G2, sg13_lv_nmos, sg13_lv_pmos)"
     }
     set options [hop::parse_options hop::pair $spec $args]
