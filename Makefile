@@ -127,6 +127,9 @@ pixel-images: build/lvs/tile.spice .venv-plots/bin/python
 doc/colamp.png: build/gds/colamp.gds klayout/render.py
 	$(PYTHON_EXE) klayout/render.py $< $@ 720
 
+doc/pixel_%_layout.png: build/gds/%.gds klayout/render.py
+	$(PYTHON_EXE) klayout/render.py $< $@ 720
+
 # CHECKS
 # Every npn13G2 of every built layout must sit in a closed ntap ring.
 check-guard: all

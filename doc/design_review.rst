@@ -129,13 +129,13 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
    * - T1
      - The ``dantenna`` card leaks 225 pA at 0.5 V and 85 C whatever its size, more than the 100 pA at the dim end of the range, so the 100 pA background at ss is really 325 pA and the log error reaches 8 to 10 %.
      - serious
-     - The photodiode is the kit's ``dpantenna`` with its p+ anode on ``vss`` and its NWell cathode as the sense node. The benches add the well's capacitance and set ``gmin`` below 1e-12 S.
-     - ``make pixel-diodes`` (benches/pixel/diodes.sp): dantenna 224 pA at ss and 85 C at 10 um by 10 um and at 1 um by 1 um, dpantenna 0.021 pA (doc/pixel.md). The photo bench at ss: photoreceptor_log 0.303 %, on the schematic
+     - The photodiode is the kit's ``dpantenna`` with its p+ anode on ``vss`` and its NWell cathode as the sense node. The benches add the well's capacitance and set ``gmin`` below 1e-12 S. As drawn, the diode is the kit's PCell of 10 um by 10 um placed through the helper, its Metal1 grown 0.05 um (M1.c1), its well extended to an ntap1 that joins the load's source, and the well grown by 1 um carries the fill blocks. The well's junction to the substrate, which no card models, is 29.85 fF from the drawn area and perimeter at the ``ddnwpsub`` card's values.
+     - ``make pixel-diodes`` (benches/pixel/diodes.sp): dantenna 224 pA at ss and 85 C at 10 um by 10 um and at 1 um by 1 um, dpantenna 0.021 pA (doc/pixel.md). ``signoff run signoff/tile.toml``: drc, lvs (the diode extracted as ``dpantenna w=10u l=10u``) and pex pass for ``photoreceptor``, and photoreceptor_log after extraction is 0.240, 0.303 and 0.210 % at tt, ss and ff. tests/test_well_cap.py holds the photo bench's well capacitance to the drawn well
    * - T2
      - Two plain sg13_lv_nmos pass devices in series give I(500 mV)/I(250 mV) of 1.34 at L 1 um and 1.13 to 1.14 even at 16 um, against 1.15.
      - serious
      - Each pass device is a stacked pair on one gate, W 4 um, L 1 um at the node and W 16 um, L 1 um towards the connection (U7).
-     - the hres bench (hres_saturation on the schematic: 1.041, 1.043 and 1.037 at tt, ss and ff, both polarities at the 100 pA and 1 uA levels; 1.036 to 1.047 over 30 mismatch samples at each corner, doc/pixel.md). After extraction: not yet, the cells are not laid out (``tile:spec:hres_saturation``)
+     - the hres bench (hres_saturation on the schematic: 1.041, 1.043 and 1.037 at tt, ss and ff, both polarities at the 100 pA and 1 uA levels; 1.036 to 1.047 over 30 mismatch samples at each corner, doc/pixel.md). After extraction (``signoff run signoff/tile.toml``, the cell drawn by ``hop::rows``): 1.041, 1.043 and 1.036
    * - T3
      - An nmos at zero gate voltage carries 0.6 nA at ss and 8.6 nA at ff and 85 C, so a deselected pixel's output amplifier on a 10 nA tail still drives the column.
      - serious

@@ -25,6 +25,7 @@ Each KLayout call of the helper runs with a temporary folder of its own under `b
 | `hop::guardring -around CELL -type ptap\|ntap ?-closed? ?-net NET?` | a ring of the kit's ptap1 or ntap1 around a cell made in the same session, added to that cell, whose net (`vss` or `vdd` unless `-net` names another) becomes a port. An ntap ring keeps its NWell at least 1.21 um from every HBT's TRANS (npnG2.d). Without `-closed` the ring keeps a 2 um opening in the middle of its top side. |
 | `hop::block NAME ?options?` | the block `NAME` from the script `blocks/NAME/NAME.tcl`, which places and routes the primitives' cells as instances. `colamp` takes `-tail` (the tail current, 1 to 15 times the 1.25 uA reference at `ibias`, default 5u) and `-cl` (the load, default 1p). The options are saved beside the views in `build/NAME.options`, and `make NAME` builds from that file when it exists. A block's script names the axis of its own wiring with `hop::symmetry::axis x POSITION`, and draws what departs from the mirror image inside `hop::symmetry::departure NAME {...}` or, for two routes that must stay equal without being mirror images, `hop::symmetry::equal NAME SIDE {...}`. `hop::block` writes these to `build/NAME.symmetry` for `make check-symmetry`. |
 | `hop::check NAME` | runs `make NAME` and then `signoff run signoff/NAME.toml` in the project's root, prints both as they come, and returns the last line when the run exited 0 and that line is SIGNOFF PASS or SIGNOFF OPEN, the rule of `.ci/verdict`. Otherwise it raises an error. For a block whose saved options differ from its defaults, which are the design that the configuration's benches judge (1 pF, 5 uA of tail), it raises an error that names each such option and builds nothing. |
+| `hop::rows NAME -netlist FILE -rows ROWS` | the MOS devices of subcircuit `NAME` in `FILE`, each exactly as its line gives it, in rows listed bottom first, each row a list of device names placed left to right. A row holds one kind on one bulk net and sits on a tap strip of that net (ptap1 for nmos, ntap1 in an NWell for pmos). Columns leave on Metal2 with one Via1 each: a device's first column, the bulk's columns and every column of a net that does so drop to the channel below the row, gates and the other columns rise to the channel above. Adjacent dropping columns of one net join on Metal2 at the row's foot, so the middle node of a stacked pair needs no track. Channels hold Metal3 tracks packed from the left. A net that reaches more than one channel or strip, and every port, meets on a Metal2 spine beside the rows, left or right where most of its terminals lie, and a port's spine is labelled at the top edge. Other devices of the subcircuit (a photodiode) are left to the caller. The cell's netlist is written from the subcircuit's lines. Every MOS device must stand in exactly one row. |
 | `hop::array` | nothing yet, because the array's layout is not written, and the command raises an error that says so. `hop::array::netlist CELL PORTS -cols N -rows N -share LIST -horizontal PORTS -vertical PORTS ?-name NAME?` returns the array's subcircuit, whose cells `xr{ROW}c{COLUMN}` are never mirrored (row 0 south, column 0 west) and whose ports are the vertical lines by column, the horizontal lines by row and the shared nets (`gnd` is taken as `vss`), in the cell's port order. A cell's `e` meets its east neighbour's `w` and its `n` the north neighbour's `s`, while its `ne`, the north neighbour's feed-through `ft` and the north-east neighbour's `sw` form one net. Every half without a neighbour is left open on a net of its own, and a port of the cell that is none of these is an error. |
 
 A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a finger narrower than the kit's 0.15 um or off the 10 nm grid below 0.3 um, a ratio with a zero or a term that is not a whole number, a `-centroid` ratio of more than 16 units a row, a model that the PCell library does not have, a current or capacitance that is not a SPICE number) raises a Tcl error that names the option and its value, and no file is written.
@@ -63,12 +64,14 @@ The column readout amplifier `colamp` is a single-stage OTA with an npn13G2 inpu
 
 ## Pixel cells
 
-The retina pixel is designed on the schematic first. `blocks/pixel/sizing.tcl` holds the size table, runs the kit's model cards in ngspice on single devices at each corner of `signoff/tile.limits.toml`, and prints the hand figures: both headroom limits of the network, the network's conductances and space constant, and the spread and edge that a linear 4x4 network of them gives. It exits 1 when a limit is broken. With `-cells DIR` it writes the three subcircuits, which are committed as `blocks/pixel/photoreceptor.spice`, `hres.spice` and `pixel.spice`, and a test checks that they agree with the script. `blocks/pixel/tile.tcl` writes the 4x4 tile, `blocks/pixel/tile_4x4.spice`, from the pixel's ports through `hop::array::netlist`. `make tile` merges the four into `build/lvs/tile.spice`. None is laid out yet.
+The retina pixel is designed on the schematic first. `blocks/pixel/sizing.tcl` holds the size table, runs the kit's model cards in ngspice on single devices at each corner of `signoff/tile.limits.toml`, and prints the hand figures: both headroom limits of the network, the network's conductances and space constant, and the spread and edge that a linear 4x4 network of them gives. It exits 1 when a limit is broken. With `-cells DIR` it writes the three subcircuits, which are committed as `blocks/pixel/photoreceptor.spice`, `hres.spice` and `pixel.spice`, and a test checks that they agree with the script. `blocks/pixel/tile.tcl` writes the 4x4 tile, `blocks/pixel/tile_4x4.spice`, from the pixel's ports through `hop::array::netlist`.
+
+`blocks/pixel/photoreceptor.tcl` and `blocks/pixel/hres.tcl` draw the two cells of the pixel from the committed subcircuits with `hop::rows`, and the photoreceptor script adds the kit's `dpantenna` with its ntap1 tie. The photodiode's well, grown by 1 um, carries the Activ and GatPoly nofill layers and NoMetFiller, which Magic has no type for, in a cell that `hop::device::marker` has KLayout write (`klayout/marker.py`) and Magic read back as read-only. `make tile` draws both cells and merges the netlists they write with `pixel.spice` and `tile_4x4.spice` into `build/lvs/tile.spice`. The pixel and the tile are not laid out yet. `klayout/rules/well_cap.py LAYOUT.gds` measures the NWell round the photodiode and prints its capacitance to the substrate, which the `photo` bench adds as `cwell`, and `make doc/pixel_photoreceptor_layout.png` and `doc/pixel_hres_layout.png` draw the datasheet's pictures.
 
 | Cell | Contents | Ports |
 |---|---|---|
-| `photoreceptor` | the kit's `dpantenna` photodiode (10 um by 10 um) on an sg13_lv_nmos log load (W 40 um, L 1 um) whose gate is `vb` | `out vb vdd vss` |
-| `hres` | one network node's bias circuit (a symmetrical follower that holds Q_d's source at the node, Q_d at Ib/2 from a sink) and its six pass devices, each a stacked pair on one gate | `node e w n s ne sw ib vdd vss` |
+| `photoreceptor` | the kit's `dpantenna` photodiode (10 um by 10 um) on an sg13_lv_nmos log load (W 40 um, L 1 um) whose gate is `vb`; laid out, 21.4 by 13.6 um | `out vb vdd vss` |
+| `hres` | one network node's bias circuit (a symmetrical follower that holds Q_d's source at the node, Q_d at Ib/2 from a sink) and its six pass devices, each a stacked pair on one gate; laid out, 59.4 by 67.8 um | `node e w n s ne sw ib vdd vss` |
 | `pixel` | the photoreceptor, follower G from it to the network node, the `hres` cell, and the output amplifier of network minus photoreceptor, whose output goes to `col` while the row is selected and is held at `vref` otherwise | `col sel selb vref vb ib ibg ibo e w n s ne sw ft vdd vss` |
 | `tile_4x4` | 4 x 4 pixels, with `-share vdd,gnd` | `col_0..3`, then `sel`, `selb`, `vref`, `vb`, `ib`, `ibg` and `ibo` of rows 0 to 3, `vdd vss` |
 
@@ -97,7 +100,7 @@ A failing test that is listed as a `miss:NAME` row in `signoff/pending` is count
 
 ## Sign-off
 
-Sign-off is the machine's `signoff` command, configured in `signoff/prims.toml` (the six primitive cells) and `signoff/colamp.toml` (the column amplifier and its benches). The specification's limits and corners are in the locked `signoff/*.limits.toml` copies, which are never edited. CI runs `signoff run` on both configurations whole and passes a run only when it exits 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN (`.ci/verdict`).
+Sign-off is the machine's `signoff` command, configured in `signoff/prims.toml` (the six primitive cells), `signoff/colamp.toml` (the column amplifier and its benches) and `signoff/tile.toml` (the pixel's cells, the pixel and the tile, with their benches). The specification's limits and corners are in the locked `signoff/*.limits.toml` copies, which are never edited. CI runs `signoff run` on the three configurations whole and passes a run only when it exits 0 and its last line is SIGNOFF PASS or SIGNOFF OPEN (`.ci/verdict`).
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every row, cell and fault that is not built yet. CI prints that list at its end.
 

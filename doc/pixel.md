@@ -2,7 +2,7 @@
 
 The pixel follows the silicon retina thesis (sections 3.6 and 4.4 to 4.8). A logarithmic photoreceptor gives a voltage that falls by U_T ln 10 a decade of light. Follower G, a wide-range transconductance amplifier, drives the pixel's node of the horizontal network towards that voltage, and the horizontal resistor cell (`hres`) joins the node to its six neighbours. The output amplifier senses network minus photoreceptor and, while its row is selected, puts a current proportional to it onto the column line, so a brighter pixel gives a higher output. The planned column load turns that current into a voltage about `vref` = 0.9 V, which `colamp` buffers.
 
-The sizes are set in the table at the top of `blocks/pixel/sizing.tcl`. It prints the hand figures at tt, ss and ff and writes the three subcircuits `blocks/pixel/photoreceptor.spice`, `hres.spice` and `pixel.spice`. The 4x4 tile `blocks/pixel/tile_4x4.spice` is written from the pixel's ports by `blocks/pixel/tile.tcl`. `signoff/tile.toml` judges the cells with the `photo`, `hres` and `image` benches on the schematic. No cell is laid out yet, so no row is met after extraction, and every row stands in `signoff/pending` for that reason.
+The sizes are set in the table at the top of `blocks/pixel/sizing.tcl`. It prints the hand figures at tt, ss and ff and writes the three subcircuits `blocks/pixel/photoreceptor.spice`, `hres.spice` and `pixel.spice`. The 4x4 tile `blocks/pixel/tile_4x4.spice` is written from the pixel's ports by `blocks/pixel/tile.tcl`. `signoff/tile.toml` judges the cells with the `photo`, `hres` and `image` benches. The `photoreceptor` and `hres` cells are laid out and signed off after extraction (sections Photoreceptor layout and Horizontal resistor layout). The pixel and the tile are not drawn yet, so their rows are judged on the schematic and stand in `signoff/pending`.
 
 ## Pixel
 
@@ -52,6 +52,75 @@ We compared the two designs by a transient on the schematic (`make pixel-reselec
 | | ff | 54.2 | 3.1 | 0.058 |
 
 With the series switch alone, the deselected amplifier drives its output into the rail, within 4 to 14 us. On reselection the switch shares the charge on `amp` with the column in about 10 ns, and because the amplifier has a current output only the column load brings the column back, over 3 to 4 us. With the hold switch the column moves only by the row's own signal and by the charge that the `selb` edge couples through the switch, about 8 mV. A lone pixel's column rests at `vref` while deselected, so the design's figure is mostly the step from `vref` to its selected value. The peak stands at the edge itself in every case. The deselected amplifier went to the low rail at every corner on the schematic, and with mismatch it could go to the high one instead, which was not run. We chose the hold switch.
+
+## Floorplan
+
+The pixel is a square cell of 110 um, drawn once and never mirrored. Its contents are the two cells drawn in this release, at their drawn sizes, and the two amplifiers at the sizes that a trial drawing of their devices with `hop::rows` gave (a script run once in `build/`, not committed). The pixel issue draws the amplifiers and may reflow them. Coordinates are in um from the pixel's lower left corner.
+
+| Slot | x | y | Size as drawn or tried |
+|---|---|---|---|
+| column line with its shields (Metal2), cover (Metal3) and underlay (Metal1) | 1.0 to 4.0 | 0 to 110 | |
+| `hres` | 6 to 66 | 1 to 69 | 59.4 by 67.8 (drawn) |
+| output amplifier with `xswitch` and `xhold` | 67 to 109 | 1 to 43 | 41.2 by 41.2 (trial) |
+| follower G, its four long current sources in two rows | 67 to 109 | 44 to 94 | 92.8 by 35.9 as one row of sources (trial), about 42 by 50 in two |
+| `photoreceptor`, with the photodiode in the top right corner | 87 to 109 | 95.5 to 109.5 | 21.4 by 13.6 (drawn), placed turned about a vertical axis so that the diode sits at the corner |
+| bias and crossing wires, and room for compaction | 6 to 86 | 70 to 109.5 | |
+
+The photodiode sits at the corner farthest from the column line. The output amplifier sits next to the column, so its switch reaches the line through one short Metal1 and Via1 tap.
+
+### Edges and ports
+
+Each port lies at the same position on the edge that its partner lies on in the neighbour, so the pixel abuts on all four sides.
+
+| Port | Layer | Edge | Position |
+|---|---|---|---|
+| `vss` | Metal1 rail, 0.5 um inside the cell | bottom and top | along the whole edge, so that abutted rails form one 1 um rail |
+| `col` | Metal2, 0.3 um wide | bottom and top | x = 2.5 |
+| column shields | Metal2, 0.3 um wide, on `vss` | bottom and top | x = 1.6 and 3.4 (0.3 um of space each side of the line) |
+| column cover and underlay | Metal3 and Metal1, on `vss` | bottom and top | x = 1.3 to 3.7 |
+| `sel`, `selb`, `vref`, `vb`, `ib`, `ibg`, `ibo` | Metal4, 0.5 um wide | left and right | y = 72 to 78 at 1 um pitch, in this order |
+| `e` and `w` | Metal4 | right and left | y = 80 |
+| `n` and `s` | Metal5 | top and bottom | x = 40 |
+| `ne` | Metal5 | top | x = 45 |
+| `ft` | Metal5 in at the bottom, Metal4 out at the right | bottom and right | x = 45 at the bottom, y = 82 at the right |
+| `sw` | Metal4 | left | y = 82 |
+| `vdd` | Metal5 strap, 2 um wide | bottom and top | x = 60 to 62 |
+
+A cell's `ne` at x = 45 on its top edge meets its north neighbour's `ft` at x = 45 on that one's bottom edge, and the `ft` at y = 82 on the north neighbour's right edge meets the north-east neighbour's `sw` at y = 82, so the three are one net (review finding U4). Every net that crosses the column line runs on Metal4 or Metal5 (R5, U3). The cells use Metal1 to Metal3 only, so Metal4 and Metal5 are free over them, and no wire crosses the photodiode's opening.
+
+### Light shield
+
+The circuitry is covered by a grounded shield of two layers, open over the photodiode (silicon retina thesis, section 4.8). The opening is the photodiode's well grown by 1 um, 13.8 by 12.6 um, the same box that carries the fill blocks.
+
+- TopMetal2 covers the pixel with vertical slots 3.5 um wide and 45 um long at an 8 um pitch, two slots a column in the pixel's height. The metal between slots is 4.5 um wide, under the 5 um of TM2.bR, and no slot edge runs 50 um, so the wide-line rule is not triggered. The slots of two abutted pixels stand 10 um apart end to end.
+- TopMetal1 lies under each slot as a strip 5.5 um wide and 47 um long, 1 um past the slot on every side.
+- Both layers tie to `vss` through via stacks on the rails at the left edge, clear of the column's cover.
+
+By area, TopMetal2 covers about 63 % of the pixel and TopMetal1 about 59 %, both inside 25 to 70 % (review finding U2).
+
+### Density and fill
+
+The kit's density deck (`run_drc.py --density_only`, run once on each cell as drawn at commit 764e590, outside CI) gives these densities over each cell's extent. Every layer of a lone cell is judged against the finished tile's bounds, so these figures only show what the fill must add.
+
+| Layer | Bounds | `photoreceptor` | `hres` |
+|---|---|---|---|
+| Activ | 35 to 55 % | 51.7 % | 26.6 % |
+| GatPoly | at least 15 % | 14.1 % | 20.9 % |
+| Metal1 | 35 to 60 % | 34.8 % | 5.4 % |
+| Metal2 | 35 to 60 % | 3.7 % | 6.1 % |
+| Metal3 | 35 to 60 % | 0.9 % | 7.1 % |
+| Metal4, Metal5 | 35 to 60 % | 0 | 0 |
+| TopMetal1, TopMetal2 | 25 to 70 % | 0 | 0 |
+
+Over the whole pixel we expect about 18 % Activ (the devices' 1,870 um2 of Activ and the tap strips), 15 to 20 % GatPoly, and Metal1 to Metal5 between 1 and 10 % from the rails, the column and the bias lines. The finished tile therefore needs the kit's Activ, GatPoly and Metal1 to Metal5 fill outside the photodiode openings, and no TopMetal fill, because the shield sets those layers (review finding U1). The photoreceptor cell already carries Activ.nofill (1/23), GatPoly.nofill (5/23) and NoMetFiller (160/0) over the opening.
+
+### Pitch and fill factor
+
+The pitch is 110 um and the photodiode's well (124.9 um2) is 1.0 % of the pixel, or 1.4 % counting the opening. This is far from our aim of a pitch of 25 um with 20 % photodiode, for three reasons.
+
+- The devices set a floor. The schematic's transistors draw 1,870 um2 of Activ (`hres` 933 um2, the two amplifiers about 750 um2, the log load 58 um2), three times a 25 um pixel before any spacing or wiring. Their sizes come from the nanoampere currents: current sources of W 1 um by L 10 um and W 0.5 um by L 20 um stay saturated at a quarter nanoampere at ss and 85 C, and the wide stacked pairs hold hres_saturation (review findings T2 and U7).
+- The row layout of `hop::rows` keeps channels and a Metal2 spine beside the rows, so Activ fills about a quarter of `hres`. A hand-packed layout with shared diffusion could perhaps reach 40 %, or a pitch near 75 um.
+- The photodiode is kept small on purpose. At 100 pA its node settles with C U_T / I_ph, about 34 us for some 130 fF (a hand sum at zero bias of the `dpantenna` card's 84 fF, the well's 30 fF, the load's source junction and 12 fF of wiring). A photodiode of 20 % of a 110 um pixel (49 um square) would have 24 times that capacitance and settle in about 0.8 ms.
 
 ## Network
 
@@ -192,7 +261,7 @@ The photodiode is the kit's `dpantenna`, p+ in NWell, with its p+ anode on `vss`
 | photodiode | dpantenna | 10 um by 10 um |
 | log load | sg13_lv_nmos | W 40 um, L 1 um, 4 fingers |
 
-We chose the load wide so that it stays in weak inversion to the top of the range. The sizing script finds where the load's slope over a quarter decade first exceeds its slope at 100 pA by 10 %, which is 2.8 uA at tt and ff and 2.2 uA at ss. The kit has no card for the NWell to substrate junction. The benches add its capacitance for a planned well of 144 um2 at the area value of the kit's `dantenna` card, 0.937 fF/um2 (135 fF). An N+ junction has the larger capacitance of the two, so settling estimates made with it err slow. The junction's leakage is not modelled at all.
+We chose the load wide so that it stays in weak inversion to the top of the range. The sizing script finds where the load's slope over a quarter decade first exceeds its slope at 100 pA by 10 %, which is 2.8 uA at tt and ff and 2.2 uA at ss. The kit has no card for the NWell to substrate junction, and Magic does not extract it. The `photo` bench adds it as `cwell`, 29.85 fF, from the drawn well's area (124.9 um2) and perimeter (44.76 um) at the zero-bias area and sidewall values of the kit's `ddnwpsub` card, 0.07013 fF/um2 and 0.4713 fF/um. That card is the kit's only junction of an n region against the substrate, the nBuLay of its isolation box, so it is the nearest card and not an exact one. Zero bias gives its largest value. `klayout/rules/well_cap.py` measures the well in `build/gds/photoreceptor.gds` and prints `cwell`, and a test holds the bench's value to it. The `dantenna` card's area value (0.937 fF/um2, an N+ junction) would give 117 fF, four times as much. The reselection study ran with the planned 135 fF of that value and was not run again. The junction's leakage is not modelled at all.
 
 ### Kit photodiodes at 85 C
 
@@ -204,6 +273,19 @@ We chose the load wide so that it stays in weak inversion to the top of the rang
 | dantenna 1 um by 1 um | 51.7 | 224 | 3.84 |
 | dpantenna 10 um by 10 um | 1.1e-5 | 0.021 | 1.5e-6 |
 | dpantenna 1 um by 1 um | 1.7e-6 | 3.4e-4 | 1.5e-6 |
+
+### Photoreceptor layout
+
+![photoreceptor layout](pixel_photoreceptor_layout.png)
+
+`blocks/pixel/photoreceptor.tcl` draws the cell from the subcircuit that the sizing script writes. The log load is one row of `hop::rows` (hoptile README, section Commands) on a ptap strip, with its ports on the Metal2 spine at the top edge. The photodiode is the kit's `dpantenna` placed through the PCell helper, to the left of the load.
+
+- The PCell's Metal1 ends at its contacts, so it is grown by 0.05 um on every side (M1.c1). A Metal1 bar joins the anode to the load's tap strip on `vss`.
+- The NWell is extended by 1.21 um to hold an ntap1 of 1 um by 1 um, 0.21 um from the anode's Activ (Act.b, pSD.d1). A Metal1 bar joins it to the load's source column, so the cathode is `out`.
+- Magic writes nBuLay (32/0) under every NWell that holds an ntap, so the load's ptap strip keeps 0.6 um from the well (NBL.f, 0.5 um).
+- The well grown by 1 um carries Activ.nofill, GatPoly.nofill and NoMetFiller, in a cell of their own that KLayout writes (`hop::device::marker`), because Magic has no type for those layers.
+
+The drawn cell is 21.4 by 13.6 um (315.3 um2 in `signoff`'s figure) and its wiring is 11.7 fF. The load's farthest N+ point lies 11.0 um from its tap strip (`make check-rules`, LU.b at most 20 um). The kit's LVS as `signoff` runs it extracts the diode as `dpantenna w=10u l=10u`, with its anode and cathode in the schematic's order. Its netgen setup compares the diode's area only, so w and l exchanged, or another shape of the same area, would pass LVS. The helper holds the drawn Activ to the w and l asked for, so the perimeter is set by the PCell call.
 
 ## Horizontal resistor
 
@@ -238,6 +320,14 @@ The thesis's Q_d is diode-connected and sits in the follower's feedback branch. 
 
 With Q_d's current fixed by the sink, a bias follower out of range does not move Q_d's current, and the bench's Q_d check (review finding T4) would not see it. The `hres` bench therefore checks the drive of the pass devices as well, that is, Q_d's current per unit times exp((x - node)/U_T), against the same 5 % (section Benches).
 
+### Horizontal resistor layout
+
+![hres layout](pixel_hres_layout.png)
+
+`blocks/pixel/hres.tcl` draws the 46 devices in six rows of `hop::rows`: the long narrow devices of the current sources in two low rows of their own, their wide partners in one row, the follower's inputs with the four units of Q_d, the six pass devices, and the follower's pmos mirrors in an NWell at the top. Each stacked pair stands with its narrow device on the left, so its middle node joins at the row's foot and needs no track. The ports `node e w n s ne sw ib vdd vss` are labelled on the Metal2 spine at the top edge, some on the left and some on the right, where the pixel will pick them up.
+
+The drawn cell is 59.4 by 67.8 um (4,026.8 um2 in `signoff`'s figure) and its wiring is 338.6 fF. The worst N+ point lies 9.0 um from a substrate tie (`make check-rules`, LU.b at most 20 um).
+
 ## Headroom
 
 The pass gates sit one V_GS of Q_d above their node and must stay at or below VDD - 0.15 V at the dimmest light (review finding R6). At the brightest light, the node must stay high enough for the nmos input pairs of the bias follower and of the pixel's follower G and output amplifier to keep their tails in saturation, at 4 U_T (second review, case 1). The sizing script runs each input pair at half its tail current, 0.25 nA for follower G and 20 nA for the output amplifier, and the output amplifier's sets the limit. The photoreceptor's gate bias is VDD - 0.58 V, which places the levels so that both limits hold with room at every corner.
@@ -265,7 +355,7 @@ The two rows of the tails come from the designed amplifiers, on commit e3944af, 
 Both benches are ngspice decks in `benches/pixel/`. Each writes its sweep with `wrdata`, and a Python script of ours (`photo_figures.py`, `hres_figures.py`) prints the figures from that file. A missing, empty or garbled file, or a point missing from the sweep, makes the script exit 1 without the figures. `tests/test_pixel_figures.py` holds both scripts to synthetic sweeps whose figures are worked by hand in `tests/cases/pixel_bench_data.py`.
 
 - `photo` sweeps the photocurrent, a source beside the photodiode, from 100 pA to 1 uA at 8 points a decade, with the well's capacitance on `out`. It fits a line to `out` against log10 of the current over 100 pA to 1 uA, leaving out any point of the sweep past either end. `photo.slope_mv_dec` is the fall per decade, and `photo.log_error_pct` is the largest distance from the line, as a share of the swing. The script refuses fewer than 4 points a decade.
-- `hres` joins two cells at one connection, `e` of the first to `w` of the second. Each node is held by a voltage source, taken from photoreceptors at 100 pA and at 1 uA in the same deck. At the 100 pA level the higher node stays at the level and the lower one moves down; at the 1 uA level the lower node stays and the higher one moves up. So each sweep keeps to the side of its level that the network can reach. V1 - V2 runs from -500 to +500 mV in steps of 25 mV. `hres.sat_ratio` is the worst of the four ratios I(500 mV)/I(250 mV), both polarities at both levels, and `hres.isat_na` is the mean magnitude of the current at +-250 mV. The script prints both Q_d currents and both follower errors at every point, each gate at the dim level against VDD - 0.15 V, and fails when either gate rises above VDD - 0.15 V at any point of the sweep, or when a Q_d current or a pass device's drive moves more than 5 % from its value at V1 = V2.
+- `hres` joins two cells at one connection, `e` of the first to `w` of the second. Each node is held by a voltage source, taken from photoreceptors at 100 pA and at 1 uA in the same deck. At the 100 pA level the higher node stays at the level and the lower one moves down; at the 1 uA level the lower node stays and the higher one moves up. So each sweep keeps to the side of its level that the network can reach. V1 - V2 runs from -500 to +500 mV in steps of 25 mV. `hres.sat_ratio` is the worst of the four ratios I(500 mV)/I(250 mV), both polarities at both levels, and `hres.isat_na` is the mean magnitude of the current at +-250 mV. The script prints both Q_d currents and both follower errors at every point, each gate at the dim level against VDD - 0.15 V, and fails when either gate rises above VDD - 0.15 V at any point of the sweep, or when a Q_d current or a pass device's drive moves more than 5 % from its value at V1 = V2. An extracted netlist renumbers the cell's devices, so Q_d's current is read from a replica of one of its units in the bench, driven through B-sources at its cell's `vg` and `x`, and taken four times. Its probe sits at the source, because the drain also carries gate leakage of up to 15 pA a unit at ff. On the schematic the replica gives the figures of the earlier deck, which read the units by name, within 0.001 points of shift at tt and ff and 0.008 at ss (both decks run at tt, ss and ff, the earlier one on commit 87bb719 and the replica on commit 764e590). Under mismatch the replica carries a mismatch of its own, so the Q_d shift is read less exactly there (0.96 to 1.20 % at tt over 30 samples, against 0.98 to 1.03 % read from the cell's own units). The mismatch figures below come from the earlier deck.
 - `hres_step` steps one cell's node by 10 mV and prints the overshoot and the 99 % rise time of `x`. No row judges it.
 
 ### Figures on the schematic
@@ -293,6 +383,29 @@ The slope at ff, 50.06 mV a decade at -40 C, meets the stretch row by 0.06 mV. U
 ![hres current against V1 - V2](pixel_hres.png)
 
 `make pixel-plots` draws both pictures from the bench output (benches/pixel/plot.py, with matplotlib in a venv of its own).
+
+### Figures after extraction
+
+The two cells were extracted by `signoff` (Magic, wiring capacitance only) and the benches run on both netlists, on commit 764e590: `signoff sim signoff/tile.toml photo hres hres_step --corner tt,ss,ff --samples 0`, with and without `--schematic`. `signoff run signoff/tile.toml` on the same commit gives the same two rows. The benches are DC sweeps except `hres_step`, so extraction moves only the step response and, by the drawn junction areas, the second decimal of a few shifts.
+
+| Figure | Schematic tt | ss | ff | Extracted tt | ss | ff | Limit |
+|---|---|---|---|---|---|---|---|
+| photo.log_error_pct | 0.2405 | 0.3028 | 0.2104 | 0.2402 | 0.3025 | 0.2104 | at most 10 |
+| photo.slope_mv_dec | 62.58 | 72.79 | 50.06 | 62.58 | 72.79 | 50.06 | 50 to 200 (stretch) |
+| photo.swing_mv | 250.6 | 291.4 | 200.5 | 250.6 | 291.4 | 200.5 | |
+| photo.dim_v, photo.bright_v | 0.7027, 0.4521 | 0.6496, 0.3582 | 0.7410, 0.5405 | the same | the same | the same | |
+| hres.sat_ratio | 1.041 | 1.043 | 1.037 | 1.041 | 1.043 | 1.036 | at most 1.15 |
+| ratio at the 100 pA level, + and - | 1.034, 1.034 | 1.035, 1.035 | 1.037, 1.037 | 1.032, 1.032 | 1.034, 1.034 | 1.033, 1.033 | |
+| ratio at the 1 uA level, + and - | 1.041, 1.041 | 1.043, 1.043 | 1.036, 1.036 | 1.041, 1.041 | 1.043, 1.043 | 1.036, 1.036 | |
+| hres.isat_na | 1.167 | 1.160 | 1.173 | 1.167 | 1.160 | 1.174 | 1 to 100 (stretch) |
+| qd_shift_pct | 1.002 | 2.501 | 0.897 | 0.970 | 2.492 | 0.819 | at most 5 |
+| drive_shift_pct | 1.921 | 2.684 | 2.219 | 1.801 | 2.644 | 1.925 | at most 5 |
+| follower_error_mv | 1.235 | 2.896 | 0.850 | 1.194 | 2.883 | 0.759 | |
+| gate_margin_mv | 239.6 | 211.6 | 274.3 | 239.5 | 211.6 | 274.3 | at least 0 |
+| hres_step overshoot (%) | 12.91 | 12.85 | 12.84 | 13.80 | 13.65 | 13.81 | |
+| hres_step rise to 99 % (us) | 5.23 | 6.17 | 4.07 | 6.04 | 7.15 | 4.68 | |
+
+The wiring of `hres` (338.6 fF) slows the bias loop's step by 15 % and adds one point of overshoot, about 2 deg of phase margin. photoreceptor_log and hres_saturation are met after extraction at every corner and have left `signoff/pending`.
 
 ### Mismatch
 
@@ -335,8 +448,10 @@ At ss, -40 C and 1.08 V the levels fall to 0.442 V at 100 pA and 0.245 V at 1 uA
 ## What was run and what was left out
 
 - Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script; the `image` bench at tt, ss, ff and at ff and 85 C; the `image` bench with 30 mismatch samples at tt and at ss; the reselection transient at tt, ss and ff.
-- Nothing is laid out, so nothing is extracted. The NWell junction of the photodiode is modelled only as a capacitance, estimated from another junction's card.
+- The `photoreceptor` and `hres` cells are laid out, and `signoff run signoff/tile.toml` passes drc, lvs and pex on both and meets photoreceptor_log and hres_saturation after extraction at tt, ss and ff. The `photo`, `hres` and `hres_step` benches were run on the extracted cells at the three corners. The pixel, the tile and the amplifiers are not drawn, and the floorplan's amplifier sizes come from a trial drawing that is not committed.
+- The corner crossings were run on the schematic only. The cells' DC figures after extraction agree with the schematic's to the second decimal, so the two crossing failures stand as before.
+- The NWell junction of the photodiode is modelled only as a capacitance, from the nearest card of the kit (`ddnwpsub`).
 - `vb`, `vref`, the bias currents and the row selects are ideal sources in the benches, and the column load is the kit's resistor placed in the bench, until the row driver, the column cell and the bias cell are drawn.
-- The image bench lights the pixels by current sources on their inner photoreceptor nodes, and the `hres` bench and the image bench read device currents by name. Both hold on the schematic only. After extraction the nodes must be labelled in the top cell, and the currents measured another way.
+- The image bench lights the pixels by current sources on their inner photoreceptor nodes and reads the row switches' currents by name, which holds on the schematic only. The `hres` bench now reads Q_d through replicas and runs on extracted cells.
 - The image bench is not run at the corner crossings, where the photoreceptor's gate bias already fails the `hres` bench.
 - The 0.3 pF of the reselection study stands in for a column that is not drawn.
