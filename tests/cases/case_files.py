@@ -9,6 +9,20 @@ from contextlib import redirect_stdout
 import klayout.db as db
 
 
+# GEOMETRY
+# Test layouts are drawn in um on a 1 nm grid.
+def um(value):
+    return round(value * 1000)
+
+
+def box(left, bottom, right, top):
+    return db.Box(um(left), um(bottom), um(right), um(top))
+
+
+def insert(cell, layer, shape):
+    cell.shapes(cell.layout().layer(*layer)).insert(shape)
+
+
 def write(cases, case, folder):
     layout = db.Layout()
     layout.dbu = 0.001

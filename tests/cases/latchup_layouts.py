@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 
 import case_files
+from case_files import box, insert, um
 
 # SG13G2 LAYERS
 ACTIV = (1, 0)
@@ -25,18 +26,6 @@ PSD_OVER = 100
 CONTACT = 160
 VIA = 190
 NWELL_OVER = 300
-
-
-def um(value):
-    return round(value * 1000)
-
-
-def box(left, bottom, right, top):
-    return db.Box(um(left), um(bottom), um(right), um(top))
-
-
-def insert(cell, layer, shape):
-    cell.shapes(cell.layout().layer(*layer)).insert(shape)
 
 
 def square(centre, size):

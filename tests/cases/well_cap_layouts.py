@@ -4,6 +4,7 @@ import sys
 import klayout.db as db
 
 import case_files
+from case_files import box, insert, um
 
 # SG13G2 LAYERS
 ACTIV = (1, 0)
@@ -15,18 +16,6 @@ DIODE_RECOGNITION = (99, 31)
 # in nm, as the kit's dpantenna draws them
 PSD_OVER = 180
 RECOGNITION_OVER = 20
-
-
-def um(value):
-    return round(value * 1000)
-
-
-def box(left, bottom, right, top):
-    return db.Box(um(left), um(bottom), um(right), um(top))
-
-
-def insert(cell, layer, shape):
-    cell.shapes(cell.layout().layer(*layer)).insert(shape)
 
 
 def photodiode(cell, left, bottom, right, top, recognition=True, psd=True):
