@@ -7,7 +7,7 @@ PACKAGE := $(wildcard tcl/hoptile/*.tcl) klayout/pcell.py tcl/run.tcl
 COLAMP_CELLS := pair_npn mirror_pmos mirror_nmos
 REQUEST_CELLS := qin mirror_pmos_w2u_l1u_1to1_centroid mirror_nmos_w2u_l1u_2to3
 PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
-PIXEL_LAYOUTS := photoreceptor hres
+PIXEL_LAYOUTS := photoreceptor hres follower outamp
 PIXEL_SCHEMATICS := pixel tile_4x4
 
 .PHONY: all prims pairs-alone colamp tile pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules check-symmetry rules-kit-deck test clean
@@ -18,7 +18,7 @@ prims: build/lvs/prims.spice $(PRIMS:%=build/gds/%.gds)
 
 colamp: build/lvs/colamp.spice build/gds/colamp.gds
 
-tile: build/lvs/tile.spice $(PIXEL_LAYOUTS:%=build/gds/%.gds)
+tile: build/lvs/tile.spice $(PIXEL_LAYOUTS:%=build/gds/%.gds) build/gds/pixel.gds
 
 # CELLS
 build/gds/%.gds build/spice/%.spice &: blocks/colamp/%.tcl $(PACKAGE)
@@ -30,6 +30,12 @@ build/gds/%.gds build/spice/%.spice &: blocks/prims/%.tcl $(PACKAGE)
 # A pixel cell is drawn from the subcircuit that blocks/pixel/sizing.tcl writes.
 build/gds/%.gds build/spice/%.spice &: blocks/pixel/%.tcl blocks/pixel/%.spice $(PACKAGE)
 	mkdir -p build && HOPTILE_RUN=$< $(MAGIC) tcl/run.tcl </dev/null >build/$*.log 2>&1 || { tail -20 build/$*.log; exit 1; }
+
+# The pixel places its cells as instances and draws them again inside it, so it runs after
+# their own rules.
+build/gds/pixel.gds build/spice/pixel.spice &: blocks/pixel/pixel.tcl $(PIXEL_LAYOUTS:%=blocks/pixel/%.tcl) \
+		$(PIXEL_LAYOUTS:%=blocks/pixel/%.spice) $(PACKAGE) | $(PIXEL_LAYOUTS:%=build/gds/%.gds)
+	mkdir -p build && HOPTILE_RUN=$< $(MAGIC) tcl/run.tcl </dev/null >build/pixel.log 2>&1 || { tail -20 build/pixel.log; exit 1; }
 
 # the tail mirror takes its ratio from the amplifier's script
 build/gds/mirror_nmos.gds build/spice/mirror_nmos.spice: blocks/colamp/colamp.tcl
@@ -112,6 +118,19 @@ build/lvs/reselect.spice: build/lvs/tile.spice build/pixel_series.spice
 pixel-plots: build/lvs/tile.spice .venv-plots/bin/python
 	signoff sim signoff/tile.toml photo hres --schematic --corner tt,ss,ff --samples 0 --out build/signoff/pixel_plots
 	.venv-plots/bin/python benches/pixel/plot.py build/signoff/pixel_plots/spec doc
+
+# The image bench once on a 4x4 tile of extracted pixels, outside CI (doc/pixel.md, section
+# Pixel layout): the pixel as signoff extracts it, its row switch moved into a subcircuit of its
+# own so that the bench's probe of the schematic reaches it, and the tile's netlist.
+.PHONY: pixel-images-extracted
+build/extracted/pixel.spice: build/gds/pixel.gds build/lvs/tile.spice
+	signoff extract signoff/tile.toml pixel
+
+build/extracted_tile.spice: build/extracted/pixel.spice blocks/pixel/tile_4x4.spice benches/pixel/extracted_tile.py
+	python3 benches/pixel/extracted_tile.py build/extracted/pixel.spice blocks/pixel/tile_4x4.spice $@
+
+pixel-images-extracted: build/extracted_tile.spice
+	signoff sim signoff/tile.toml image -D schematic=$< --schematic --corner tt,ss,ff --samples 0 --out build/signoff/pixel_images_extracted
 
 .PHONY: pixel-images
 pixel-images: build/lvs/tile.spice .venv-plots/bin/python

@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of a review of the plan, held against the design as it is built.
 R1 to R17 come from *Design review of the first release*, and S1 to S5 from a second review of *the hoptile architecture*.
-T1 to T4 come from the first document's review of the pixel plan, and U4 to U7 from its review of the pixel assembly, as the findings there that concern the pixel's circuits and its netlist.
+T1 to T4 come from the first document's review of the pixel plan, and U2 to U7 from its review of the pixel assembly, as the findings there that concern the pixel's circuits and its netlist.
 L1 comes from a draw of single shapes deleted from the built column amplifier.
 S1 and S3 concern the pixel as a whole. Their headroom limits and the place of the level shift are covered by the pixel sizing, and their images by the image bench on the schematic of the 4x4 tile, ahead of the scan bench. S4 and S5 are covered for the column amplifier. The fix of S2 is in the locked rows.
 
@@ -39,8 +39,8 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
    * - R5
      - Each tap from a pixel or the column switch cuts the ground Metal1 under the column line for at least 0.65 um, so a strict shield check fails a clean tile. Nets crossing on Metal1 to Metal3 would also cut a shield.
      - serious
-     - Metal2 shields on both sides and Metal3 above are continuous. The Metal1 underlay may open only around a Via1 of the column net, by at most 0.7 um. Crossing nets run on Metal4 or Metal5.
-     - to be covered with the shield.py tests
+     - Metal2 shields on both sides and Metal3 above are continuous. The Metal1 underlay may open only around a Via1 of the column net, by at most 0.7 um. Crossing nets run on Metal4 or Metal5. As drawn in the pixel (blocks/pixel/pixel.tcl): the line at x = 2.5 um, shields 0.3 um from it on both sides, Metal3 from 1.3 to 3.7 um and Metal1 from 1.7 to 3.3 um over the whole height, the underlay open for 0.66 um round the output amplifier's one Via1 tap, and the seven row lines, ``w`` and ``sw`` crossing on Metal4.
+     - ``signoff run signoff/tile.toml``: drc, lvs and pex pass for ``pixel`` (doc/pixel.md, sections Edges and ports and Pixel layout). The shield check itself (klayout/rules/shield.py) comes with the tile
    * - R6
      - With a diode-connected load from VDD the network gate needs 1.17 V at ss, 85 C, 1.08 V and 100 pA, while the bias follower stops near 0.98 V. The saturation current falls about 100 times and the spread ratio drops far below 0.1.
      - serious
@@ -146,11 +146,21 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - minor
      - The hres bench prints both Q_d currents at every point and fails when either moves more than 5 % from its value at 0 V, and the sizing shows a window of at least 0.5 V at ss. Q_d's current is set by a sink in this cell, so the bench also fails when a pass device's drive, Q_d's current per unit times exp((x - node)/U_T), moves more than 5 %.
      - benches/pixel/hres_figures.py in the hres bench (largest Q_d shift 2.51 %, largest drive shift 2.68 %, at ss); tests/test_pixel_figures.py: test_hres_qd_shift at 4.9 and 5.1 % both ways for each cell, test_hres_drive_shift at the same; ``tclsh blocks/pixel/sizing.tcl`` window_v 0.724 V at ss (tests/pixel_sizing.test: sizing-window-ss, limits-past-window_v)
+   * - U2
+     - A TopMetal2 light shield alone is 85 % of the tile against the 70 % of TM2.d, and slotting it opens silicon to light; slots lined up over abutted pixels make a line that TM2.bR wants 5 um wide.
+     - serious
+     - TopMetal2 slotted, with slots 3.5 um wide and 45 um long, 4.9 um of metal between them and 10 um between abutted slots' ends, over TopMetal1 strips 1 um past each slot at the sides and top and 3 um at the bottom, both on ``vss`` and open over the photodiode.
+     - the kit's density deck on the pixel of commit d6c6e7b: TopMetal2 67.9 %, TopMetal1 52.6 % (doc/pixel.md, section Light shield, run once outside CI); ``signoff run signoff/tile.toml`` drc passes for ``pixel``, and ``make check-rules`` finds TM2.bR not triggered. The tile's drc item with ``density = true`` comes with the filled tile
+   * - U3
+     - A vdd rail on Metal1 crosses every column line and cuts its underlay, and a cell with vdd at one edge and vss at the other shorts two rows' rails unless rows are mirrored, which removes the diagonals.
+     - serious
+     - Both horizontal edge rails are ``vss`` on Metal1, 0.5 um inside the cell, and join the column's underlay. ``vdd`` is a Metal5 strap from edge to edge at x = 60 to 62 um, joined to the cells by a Metal4 line. The pixel is never mirrored.
+     - tests/test_pixel_layout.py: test_vss_rails_on_both_edges, test_crossing_lines_reach_both_edges (the ``vdd`` strap, the column and the row lines), test_partners_line_up; the tile's connection-count test. The shield check on the clean tile comes with the tile
    * - U4
      - A feed-through drawn as two ports is two nets in SPICE. With every diagonal open the spreads (0.433 east, 0.293 north-east) and the edge still lie inside their limits, so the images and a hand check that only catches a factor of 2 would pass a network without diagonals.
      - serious
      - The feed-through is one port ``ft``. ``hop::array::netlist`` joins a cell's ``ne``, its north neighbour's ``ft`` and its north-east neighbour's ``sw`` into one net, and the tile's netlist is written by it.
-     - tests/test_tile_netlist.py: test_connections_at_nodes (six connections at each interior node), test_interior_connections (9 diagonals), test_split_feed_through (a two-port feed-through is caught); tests/pixel_sizing.test: hand-bench-no-diagonal (0.293 at the north-east neighbour is caught against the bench's 0.487). The tile's lvs item comes with its layout
+     - tests/test_tile_netlist.py: test_connections_at_nodes (six connections at each interior node), test_interior_connections (9 diagonals), test_split_feed_through (a two-port feed-through is caught); tests/pixel_sizing.test: hand-bench-no-diagonal (0.293 at the north-east neighbour is caught against the bench's 0.487). The drawn pixel's ``ft`` is labelled at the bottom and the right edge as one port and passes the pixel's lvs item (``signoff run signoff/tile.toml``); tests/test_pixel_layout.py holds ``ne`` and ``ft`` at x = 91 um and ``ft`` and ``sw`` at y = 84 um. The tile's lvs item comes with its layout
    * - U5
      - With the load's gate held and its source as the sense node the photoreceptor moves U_T ln 10 a decade, not n U_T ln 10; a sizing script with n is 25 to 30 % high.
      - minor

@@ -58,7 +58,7 @@ test sizing-window-ss {the node window at ss is at least 0.5 V} -body {
 
 test sizing-cells-current {the committed cells are those the sizing script writes} -body {
     set differ {}
-    foreach cell {photoreceptor hres pixel} {
+    foreach cell {photoreceptor hres follower outamp pixel} {
         if {[read_text [file join $written $cell.spice]] ne [read_text [file join $root blocks pixel $cell.spice]]} {
             lappend differ $cell
         }

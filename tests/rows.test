@@ -82,6 +82,41 @@ test rows-small-spine {the stacked pair's middle joins at the foot and takes no 
     dict keys [dict get [hop::record test rows_small] spine]
 } -result {out in vdd vss}
 
+# WELLS
+# Whether every 0.01 um square on the vertical line at X from Y1 to Y2, in steps of 0.05 um, lies
+# in NWell of the top cell.
+proc all_in_well {cell x y1 y2} {
+    load $cell -silent
+    set missing 0
+    for {set y $y1} {$y <= $y2} {set y [expr {$y + 0.05}]} {
+        box [hop::route::fmt $x] [hop::route::fmt $y] [hop::route::fmt [expr {$x + 0.01}]] [hop::route::fmt [expr {$y + 0.01}]]
+        select clear
+        select area nwell
+        if {"nwell" ni [lindex [what -list] 0]} {
+            incr missing
+        }
+        select clear
+    }
+    return [expr {$missing == 0}]
+}
+
+proc rows_between {cell} {
+    set rows [dict get [hop::record test $cell] rows]
+    lassign $rows low high
+    set x [expr {([dict get $low left] + [dict get $low right]) / 2.0}]
+    return [list $x [dict get $low y] [dict get $high y]]
+}
+
+test rows-pmos-wells-joined {two pmos rows on one bulk stand in one NWell, over the channel between them (NBL.b)} -body {
+    hop::rows rows_two_pmos -netlist $cases -rows {{xlow} {xhigh}}
+    all_in_well rows_two_pmos {*}[rows_between rows_two_pmos]
+} -result 1
+
+test rows-nmos-pmos-wells-apart {an nmos row under a pmos row gets no NWell} -body {
+    hop::rows rows_small -netlist $cases -rows {{xlow_a xlow_b} {xload}}
+    all_in_well rows_small {*}[rows_between rows_small]
+} -result 0
+
 # TRACKS
 test tracks-just-clear {an interval starting 0.6 um after another's end shares its track} -body {
     hop::rows::assign_tracks {{a 0 1} {b 1.6 3}}
@@ -124,7 +159,7 @@ test marker-bad-box {a marker box without its layer is refused} -body {
 
 # PIXEL CELLS
 # Both scripts draw from the subcircuits that the sizing script writes, and write them back. The
-# photoreceptor is drawn here, and the hres cell is read as make built it, which make test needs.
+# photoreceptor is drawn here, and the other cells are read as make built them, which make test needs.
 proc written_against_committed {cell written} {
     set committed [lsearch -all -inline -not -glob [split [read_text [file join $hop::root blocks pixel $cell.spice]] \n] {\**}]
     set written [split [read_text $written] \n]
@@ -139,6 +174,14 @@ test pixel-cell-netlist-photoreceptor {the photoreceptor that its layout script 
 test pixel-cell-netlist-hres {the hres cell that its layout script writes holds the sizing script's devices} -body {
     written_against_committed hres [file join $hop::root build spice hres.spice]
 } -result {49 1}
+
+test pixel-cell-netlist-follower {follower G as its layout script writes it holds the sizing script's devices} -body {
+    written_against_committed follower [file join $hop::root build spice follower.spice]
+} -result {23 1}
+
+test pixel-cell-netlist-outamp {the output amplifier as its layout script writes it holds the sizing script's devices} -body {
+    written_against_committed outamp [file join $hop::root build spice outamp.spice]
+} -result {25 1}
 
 test photoreceptor-fill-blocks {the photodiode's opening carries the three fill blocks 1 um past its well} -body {
     set record [hop::record test photoreceptor]

@@ -72,8 +72,8 @@ bphoto_33 xtile.xr3c3.photo 0 i = pow(10, pwl(v(point), 0, -10, 1, -10, 2, -10, 
 
 .control
 set num_threads=1
-save v(col_0) v(col_1) v(col_2) v(col_3) i(vload_0) i(vload_1) i(vload_2) i(vload_3) v(xtile.xr0c0.node) v(xtile.xr0c0.photo) @n.xtile.xr0c0.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c1.node) v(xtile.xr0c1.photo) @n.xtile.xr0c1.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c2.node) v(xtile.xr0c2.photo) @n.xtile.xr0c2.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c3.node) v(xtile.xr0c3.photo) @n.xtile.xr0c3.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c0.node) v(xtile.xr1c0.photo) @n.xtile.xr1c0.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c1.node) v(xtile.xr1c1.photo) @n.xtile.xr1c1.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c2.node) v(xtile.xr1c2.photo) @n.xtile.xr1c2.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c3.node) v(xtile.xr1c3.photo) @n.xtile.xr1c3.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c0.node) v(xtile.xr2c0.photo) @n.xtile.xr2c0.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c1.node) v(xtile.xr2c1.photo) @n.xtile.xr2c1.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c2.node) v(xtile.xr2c2.photo) @n.xtile.xr2c2.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c3.node) v(xtile.xr2c3.photo) @n.xtile.xr2c3.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c0.node) v(xtile.xr3c0.photo) @n.xtile.xr3c0.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c1.node) v(xtile.xr3c1.photo) @n.xtile.xr3c1.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c2.node) v(xtile.xr3c2.photo) @n.xtile.xr3c2.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c3.node) v(xtile.xr3c3.photo) @n.xtile.xr3c3.xswitch.nsg13_lv_pmos[ide] v(vref) i(vdd)
+save v(col_0) v(col_1) v(col_2) v(col_3) i(vload_0) i(vload_1) i(vload_2) i(vload_3) v(xtile.xr0c0.node) v(xtile.xr0c0.photo) @n.xtile.xr0c0.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c1.node) v(xtile.xr0c1.photo) @n.xtile.xr0c1.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c2.node) v(xtile.xr0c2.photo) @n.xtile.xr0c2.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c3.node) v(xtile.xr0c3.photo) @n.xtile.xr0c3.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c0.node) v(xtile.xr1c0.photo) @n.xtile.xr1c0.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c1.node) v(xtile.xr1c1.photo) @n.xtile.xr1c1.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c2.node) v(xtile.xr1c2.photo) @n.xtile.xr1c2.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c3.node) v(xtile.xr1c3.photo) @n.xtile.xr1c3.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c0.node) v(xtile.xr2c0.photo) @n.xtile.xr2c0.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c1.node) v(xtile.xr2c1.photo) @n.xtile.xr2c1.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c2.node) v(xtile.xr2c2.photo) @n.xtile.xr2c2.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c3.node) v(xtile.xr2c3.photo) @n.xtile.xr2c3.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c0.node) v(xtile.xr3c0.photo) @n.xtile.xr3c0.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c1.node) v(xtile.xr3c1.photo) @n.xtile.xr3c1.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c2.node) v(xtile.xr3c2.photo) @n.xtile.xr3c2.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c3.node) v(xtile.xr3c3.photo) @n.xtile.xr3c3.xoutamp.xswitch.nsg13_lv_pmos[ide] v(vref) i(vdd)
 dc vpoint 0 33 1
-wrdata image.txt v(col_0) v(col_1) v(col_2) v(col_3) i(vload_0) i(vload_1) i(vload_2) i(vload_3) v(xtile.xr0c0.node) v(xtile.xr0c0.photo) @n.xtile.xr0c0.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c1.node) v(xtile.xr0c1.photo) @n.xtile.xr0c1.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c2.node) v(xtile.xr0c2.photo) @n.xtile.xr0c2.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c3.node) v(xtile.xr0c3.photo) @n.xtile.xr0c3.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c0.node) v(xtile.xr1c0.photo) @n.xtile.xr1c0.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c1.node) v(xtile.xr1c1.photo) @n.xtile.xr1c1.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c2.node) v(xtile.xr1c2.photo) @n.xtile.xr1c2.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c3.node) v(xtile.xr1c3.photo) @n.xtile.xr1c3.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c0.node) v(xtile.xr2c0.photo) @n.xtile.xr2c0.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c1.node) v(xtile.xr2c1.photo) @n.xtile.xr2c1.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c2.node) v(xtile.xr2c2.photo) @n.xtile.xr2c2.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c3.node) v(xtile.xr2c3.photo) @n.xtile.xr2c3.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c0.node) v(xtile.xr3c0.photo) @n.xtile.xr3c0.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c1.node) v(xtile.xr3c1.photo) @n.xtile.xr3c1.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c2.node) v(xtile.xr3c2.photo) @n.xtile.xr3c2.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c3.node) v(xtile.xr3c3.photo) @n.xtile.xr3c3.xswitch.nsg13_lv_pmos[ide] v(vref) i(vdd)
+wrdata image.txt v(col_0) v(col_1) v(col_2) v(col_3) i(vload_0) i(vload_1) i(vload_2) i(vload_3) v(xtile.xr0c0.node) v(xtile.xr0c0.photo) @n.xtile.xr0c0.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c1.node) v(xtile.xr0c1.photo) @n.xtile.xr0c1.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c2.node) v(xtile.xr0c2.photo) @n.xtile.xr0c2.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr0c3.node) v(xtile.xr0c3.photo) @n.xtile.xr0c3.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c0.node) v(xtile.xr1c0.photo) @n.xtile.xr1c0.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c1.node) v(xtile.xr1c1.photo) @n.xtile.xr1c1.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c2.node) v(xtile.xr1c2.photo) @n.xtile.xr1c2.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr1c3.node) v(xtile.xr1c3.photo) @n.xtile.xr1c3.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c0.node) v(xtile.xr2c0.photo) @n.xtile.xr2c0.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c1.node) v(xtile.xr2c1.photo) @n.xtile.xr2c1.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c2.node) v(xtile.xr2c2.photo) @n.xtile.xr2c2.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr2c3.node) v(xtile.xr2c3.photo) @n.xtile.xr2c3.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c0.node) v(xtile.xr3c0.photo) @n.xtile.xr3c0.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c1.node) v(xtile.xr3c1.photo) @n.xtile.xr3c1.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c2.node) v(xtile.xr3c2.photo) @n.xtile.xr3c2.xoutamp.xswitch.nsg13_lv_pmos[ide] v(xtile.xr3c3.node) v(xtile.xr3c3.photo) @n.xtile.xr3c3.xoutamp.xswitch.nsg13_lv_pmos[ide] v(vref) i(vdd)
 .endc
 .end

@@ -77,6 +77,6 @@ def vectors():
         for column in range(SIZE):
             names += [(f"node_{row}{column}", f"v({pixel(row, column)}.node)"),
                       (f"photo_{row}{column}", f"v({pixel(row, column)}.photo)"),
-                      (f"switch_{row}{column}", f"@n.{pixel(row, column)}.xswitch.nsg13_lv_pmos[ide]")]
+                      (f"switch_{row}{column}", f"@n.{pixel(row, column)}.xoutamp.xswitch.nsg13_lv_pmos[ide]")]
     names += [("vref", "v(vref)"), ("supply", "i(vdd)")]
     return names

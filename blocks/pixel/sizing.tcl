@@ -146,17 +146,24 @@ proc amplifier {prefix plus minus out bias sources input mirrors} {
         [stack ${prefix}sink $out ${prefix}turn vss $sources]
 }
 
-# HOLD false gives the pixel with a series switch alone, for the study of a row selected again.
-proc pixel_cell {sizes {name pixel} {hold true}} {
+# Follower G, which drives the network node towards the photoreceptor, as a cell of its own so
+# that it is drawn by hop::rows.
+proc follower_cell {sizes} {
+    dict with sizes {}
+    set lines [list "* Written by blocks/pixel/sizing.tcl from its size table; edit that table, not this file." \
+        ".subckt follower photo node ibg vdd vss"]
+    lappend lines {*}[amplifier xg_ photo node node ibg $follower_source $input $mirror]
+    lappend lines ".ends follower"
+    return "[join $lines \n]\n"
+}
+
+# The output amplifier, network minus photoreceptor, with its row switches. HOLD false gives
+# the cell with a series switch alone, for the study of a row selected again.
+proc outamp_cell {sizes {name outamp} {hold true}} {
     dict with sizes {}
     lassign $switch switch_w switch_l
     set lines [list "* Written by blocks/pixel/sizing.tcl from its size table; edit that table, not this file." \
-        ".subckt $name col sel selb vref vb ib ibg ibo e w n s ne sw ft vdd vss" \
-        "xphoto photo vb vdd vss photoreceptor" \
-        "xhres node e w n s ne sw ib vdd vss hres"]
-    lappend lines "* follower G, which drives the network node towards the photoreceptor"
-    lappend lines {*}[amplifier xg_ photo node node ibg $follower_source $input $mirror]
-    lappend lines "* output amplifier, network minus photoreceptor"
+        ".subckt $name col sel selb vref node photo ibo vdd vss"]
     lappend lines {*}[amplifier xo_ node photo amp ibo $output_source $input $output_mirror]
     if {$hold} {
         lappend lines "* row switches: amp onto the column while selected, held at vref otherwise"
@@ -167,6 +174,24 @@ proc pixel_cell {sizes {name pixel} {hold true}} {
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"
+}
+
+# The pixel joins its four cells. HOLD false gives the pixel with a series switch alone, whose
+# output cell is written with it.
+proc pixel_cell {sizes {name pixel} {hold true}} {
+    set output [expr {$hold ? "outamp" : "outamp_series"}]
+    set lines [list "* Written by blocks/pixel/sizing.tcl from its size table; edit that table, not this file." \
+        ".subckt $name col sel selb vref vb ib ibg ibo e w n s ne sw ft vdd vss" \
+        "xphoto photo vb vdd vss photoreceptor" \
+        "xhres node e w n s ne sw ib vdd vss hres" \
+        "xfollower photo node ibg vdd vss follower" \
+        "xoutamp col sel selb vref node photo ibo vdd vss $output" \
+        ".ends $name"]
+    set text "[join $lines \n]\n"
+    if {!$hold} {
+        set text "[outamp_cell $sizes $output false]$text"
+    }
+    return $text
 }
 
 # DEVICE RUN
@@ -608,7 +633,8 @@ proc main {argv} {
 
     if {$cells_dir ne {}} {
         file mkdir $cells_dir
-        foreach {cell text} [list photoreceptor [photoreceptor_cell $sizes] hres [hres_cell $sizes] pixel [pixel_cell $sizes]] {
+        foreach {cell text} [list photoreceptor [photoreceptor_cell $sizes] hres [hres_cell $sizes] \
+            follower [follower_cell $sizes] outamp [outamp_cell $sizes] pixel [pixel_cell $sizes]] {
             set handle [open [file join $cells_dir $cell.spice] w]
             puts -nonewline $handle $text
             close $handle

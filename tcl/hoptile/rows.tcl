@@ -351,6 +351,7 @@ proc hop::rows::draw {name subcircuit rows} {
     # DEVICES, GATES AND COLUMNS
     set connections [dict create]     ;# net -> {y ...} on its spine
     set strips {}
+    set below_well {}       ;# bulk and box of the well of the row below, if a pmos row
     foreach plan $plans {
         set row_y [dict get $plan y]
         foreach device [dict get $plan devices] {
@@ -443,10 +444,22 @@ proc hop::rows::draw {name subcircuit rows} {
         dict lappend connections $bulk $strip_y
         lappend strips [list $tap $strip_x1 $strip_bottom $strip_x2 $strip_top]
 
-        # NWell over a pmos row, its strip and its gates
+        # NWell over a pmos row, its strip and its gates. Magic writes nBuLay under each NWell
+        # that holds an ntap, and two of those must stand 1.5 um apart (NBL.b), more than the
+        # channel between two rows; so the well of a pmos row on the bulk of the pmos row below
+        # it reaches down over the channel and the two are one well.
         if {$tap eq "ntap"} {
-            hop::route::rect nwell [expr {min($strip_x1, [dict get $plan left]) - 0.3}] [expr {$strip_bottom - 0.3}] \
-                [expr {max($strip_x2, [dict get $plan right]) + 0.3}] [expr {$row_y + max([dict get $plan top], [dict get $plan gate_top] + 0.3)}]
+            set well [list [expr {min($strip_x1, [dict get $plan left]) - 0.3}] [expr {$strip_bottom - 0.3}] \
+                [expr {max($strip_x2, [dict get $plan right]) + 0.3}] [expr {$row_y + max([dict get $plan top], [dict get $plan gate_top] + 0.3)}]]
+            hop::route::rect nwell {*}$well
+            if {$below_well ne "" && [lindex $below_well 0] eq $bulk} {
+                lassign $below_well - bx1 - bx2 by2
+                lassign $well wx1 wy1 wx2
+                hop::route::rect nwell [expr {min($bx1, $wx1)}] $by2 [expr {max($bx2, $wx2)}] $wy1
+            }
+            set below_well [list $bulk {*}$well]
+        } else {
+            set below_well {}
         }
     }
 

@@ -30,5 +30,13 @@ r1 a b 1k
 xone a b vss vss sg13_lv_nmos w=1x l=1u
 .ends rows_size
 
+* two pmos rows on one bulk, one above the other
+.subckt rows_two_pmos a b vdd
+xlow a b vdd vdd sg13_lv_pmos w=2u l=1u
+xhigh b a vdd vdd sg13_lv_pmos w=4u l=1u
+.ends rows_two_pmos
+
+
 .subckt rows_open a b vss
 xone a b vss vss sg13_lv_nmos w=1u l=1u
+

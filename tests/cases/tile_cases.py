@@ -2,7 +2,7 @@
 from pathlib import Path
 
 BLOCK = Path(__file__).resolve().parent.parent.parent / "blocks" / "pixel"
-CELLS = ("photoreceptor", "hres", "pixel", "tile_4x4")
+CELLS = ("photoreceptor", "hres", "follower", "outamp", "pixel", "tile_4x4")
 
 
 def committed():

@@ -64,18 +64,20 @@ The column readout amplifier `colamp` is a single-stage OTA with an npn13G2 inpu
 
 ## Pixel cells
 
-The retina pixel is designed on the schematic first. `blocks/pixel/sizing.tcl` holds the size table, runs the kit's model cards in ngspice on single devices at each corner of `signoff/tile.limits.toml`, and prints the hand figures: both headroom limits of the network, the network's conductances and space constant, and the spread and edge that a linear 4x4 network of them gives. It exits 1 when a limit is broken. With `-cells DIR` it writes the three subcircuits, which are committed as `blocks/pixel/photoreceptor.spice`, `hres.spice` and `pixel.spice`, and a test checks that they agree with the script. `blocks/pixel/tile.tcl` writes the 4x4 tile, `blocks/pixel/tile_4x4.spice`, from the pixel's ports through `hop::array::netlist`.
+The retina pixel is designed on the schematic first. `blocks/pixel/sizing.tcl` holds the size table, runs the kit's model cards in ngspice on single devices at each corner of `signoff/tile.limits.toml`, and prints the hand figures: both headroom limits of the network, the network's conductances and space constant, and the spread and edge that a linear 4x4 network of them gives. It exits 1 when a limit is broken. With `-cells DIR` it writes the five subcircuits, which are committed as `blocks/pixel/photoreceptor.spice`, `hres.spice`, `follower.spice`, `outamp.spice` and `pixel.spice`, and a test checks that they agree with the script. `blocks/pixel/tile.tcl` writes the 4x4 tile, `blocks/pixel/tile_4x4.spice`, from the pixel's ports through `hop::array::netlist`.
 
-`blocks/pixel/photoreceptor.tcl` and `blocks/pixel/hres.tcl` draw the two cells of the pixel from the committed subcircuits with `hop::rows`, and the photoreceptor script adds the kit's `dpantenna` with its ntap1 tie. The photodiode's well, grown by 1 um, carries the Activ and GatPoly nofill layers and NoMetFiller, which Magic has no type for, in a cell that `hop::device::marker` has KLayout write (`klayout/marker.py`) and Magic read back as read-only. `make tile` draws both cells and merges the netlists they write with `pixel.spice` and `tile_4x4.spice` into `build/lvs/tile.spice`. The pixel and the tile are not laid out yet. `klayout/rules/well_cap.py LAYOUT.gds` measures the NWell round the photodiode and prints its capacitance to the substrate, which the `photo` bench adds as `cwell`, and `make doc/pixel_photoreceptor_layout.png` and `doc/pixel_hres_layout.png` draw the datasheet's pictures.
+`blocks/pixel/photoreceptor.tcl`, `hres.tcl`, `follower.tcl` and `outamp.tcl` draw the four cells of the pixel from the committed subcircuits with `hop::rows`, and the photoreceptor script adds the kit's `dpantenna` with its ntap1 tie. The photodiode's well, grown by 1 um, carries the Activ and GatPoly nofill layers and NoMetFiller, which Magic has no type for, in a cell that `hop::device::marker` has KLayout write (`klayout/marker.py`) and Magic read back as read-only. `blocks/pixel/pixel.tcl` places the four as instances and draws the pixel's wiring, its column line with the shields and its light shield (doc/pixel.md, section Pixel layout). `make tile` draws the cells and the pixel and merges the cells' netlists with `pixel.spice` and `tile_4x4.spice` into `build/lvs/tile.spice`. The tile is not laid out yet. `klayout/rules/well_cap.py LAYOUT.gds` measures the NWell round the photodiode and prints its capacitance to the substrate, which the `photo` bench adds as `cwell`, and `make doc/pixel_photoreceptor_layout.png`, `doc/pixel_hres_layout.png` and `doc/pixel_pixel_layout.png` draw the datasheet's pictures.
 
 | Cell | Contents | Ports |
 |---|---|---|
 | `photoreceptor` | the kit's `dpantenna` photodiode (10 um by 10 um) on an sg13_lv_nmos log load (W 40 um, L 1 um) whose gate is `vb`; laid out, 21.4 by 13.6 um | `out vb vdd vss` |
 | `hres` | one network node's bias circuit (a symmetrical follower that holds Q_d's source at the node, Q_d at Ib/2 from a sink) and its six pass devices, each a stacked pair on one gate; laid out, 59.4 by 67.8 um | `node e w n s ne sw ib vdd vss` |
-| `pixel` | the photoreceptor, follower G from it to the network node, the `hres` cell, and the output amplifier of network minus photoreceptor, whose output goes to `col` while the row is selected and is held at `vref` otherwise | `col sel selb vref vb ib ibg ibo e w n s ne sw ft vdd vss` |
+| `follower` | follower G, a symmetrical transconductance amplifier from the photoreceptor to the network node on a 0.5 nA tail; laid out, 79.1 by 36.0 um | `photo node ibg vdd vss` |
+| `outamp` | the output amplifier of network minus photoreceptor on a 40 nA tail, with the row switch to `col` and the hold switch to `vref`; laid out, 33.9 by 60.6 um | `col sel selb vref node photo ibo vdd vss` |
+| `pixel` | the photoreceptor, follower G from it to the network node, the `hres` cell, and the output amplifier, whose output goes to `col` while the row is selected and is held at `vref` otherwise; laid out, 110 by 110 um, with its column shields and light shield | `col sel selb vref vb ib ibg ibo e w n s ne sw ft vdd vss` |
 | `tile_4x4` | 4 x 4 pixels, with `-share vdd,gnd` | `col_0..3`, then `sel`, `selb`, `vref`, `vb`, `ib`, `ibg` and `ibo` of rows 0 to 3, `vdd vss` |
 
-`signoff/tile.toml` judges them with the benches in `benches/pixel/`: `photo` (photoreceptor_log), `hres` (hres_saturation), `hres_step`, and `image`, which runs the 4x4 tile at the DC point of each image with every row selected in turn and holds its edge, spread and deselected rows to rows of its own. The deck `image.sp` is written by `image_deck.py` from the table in `images.py`, and the figures come from `photo_figures.py`, `hres_figures.py` and `image_figures.py`. `benches/compare.tcl` holds the sizing script's slope, saturation current, edge and spreads against the benches at tt (`benches/pixel/hand_pairs.txt`). Outside CI, `make pixel-diodes` measures the kit's photodiodes at 0.5 V and 85 C, `make pixel-crossings` runs the photo and hres benches at the corner crossings, `make pixel-reselect` compares the row switches by a transient, and `make pixel-plots` and `make pixel-images` draw the datasheet's pictures with matplotlib in `.venv-plots`. `doc/pixel.md` holds the datasheet.
+`signoff/tile.toml` judges them with the benches in `benches/pixel/`: `photo` (photoreceptor_log), `hres` (hres_saturation), `hres_step`, and `image`, which runs the 4x4 tile at the DC point of each image with every row selected in turn and holds its edge, spread and deselected rows to rows of its own. The deck `image.sp` is written by `image_deck.py` from the table in `images.py`, and the figures come from `photo_figures.py`, `hres_figures.py` and `image_figures.py`. `benches/compare.tcl` holds the sizing script's slope, saturation current, edge and spreads against the benches at tt (`benches/pixel/hand_pairs.txt`). Outside CI, `make pixel-diodes` measures the kit's photodiodes at 0.5 V and 85 C, `make pixel-crossings` runs the photo and hres benches at the corner crossings, `make pixel-reselect` compares the row switches by a transient, `make pixel-images-extracted` runs the image bench on a 4x4 tile of extracted pixels, and `make pixel-plots` and `make pixel-images` draw the datasheet's pictures with matplotlib in `.venv-plots`. `doc/pixel.md` holds the datasheet.
 
 ## Building and testing
 

@@ -2,7 +2,7 @@
 
 The pixel follows the silicon retina thesis (sections 3.6 and 4.4 to 4.8). A logarithmic photoreceptor gives a voltage that falls by U_T ln 10 a decade of light. Follower G, a wide-range transconductance amplifier, drives the pixel's node of the horizontal network towards that voltage, and the horizontal resistor cell (`hres`) joins the node to its six neighbours. The output amplifier senses network minus photoreceptor and, while its row is selected, puts a current proportional to it onto the column line, so a brighter pixel gives a higher output. The planned column load turns that current into a voltage about `vref` = 0.9 V, which `colamp` buffers.
 
-The sizes are set in the table at the top of `blocks/pixel/sizing.tcl`. It prints the hand figures at tt, ss and ff and writes the three subcircuits `blocks/pixel/photoreceptor.spice`, `hres.spice` and `pixel.spice`. The 4x4 tile `blocks/pixel/tile_4x4.spice` is written from the pixel's ports by `blocks/pixel/tile.tcl`. `signoff/tile.toml` judges the cells with the `photo`, `hres` and `image` benches. The `photoreceptor` and `hres` cells are laid out and signed off after extraction (sections Photoreceptor layout and Horizontal resistor layout). The pixel and the tile are not drawn yet, so their rows are judged on the schematic and stand in `signoff/pending`.
+The sizes are set in the table at the top of `blocks/pixel/sizing.tcl`. It prints the hand figures at tt, ss and ff and writes the five subcircuits `blocks/pixel/photoreceptor.spice`, `hres.spice`, `follower.spice` (follower G), `outamp.spice` (the output amplifier with its row switches) and `pixel.spice`, which places the other four. The 4x4 tile `blocks/pixel/tile_4x4.spice` is written from the pixel's ports by `blocks/pixel/tile.tcl`. `signoff/tile.toml` judges the cells with the `photo`, `hres` and `image` benches. The `photoreceptor` and `hres` cells and the pixel are laid out, with drc, lvs and pex passing in `signoff run signoff/tile.toml` and the cells' rows met after extraction (sections Photoreceptor layout, Horizontal resistor layout and Pixel layout). The tile is not drawn yet, so its rows are judged on the schematic and stand in `signoff/pending`; the tile's configuration as a whole is not signed off.
 
 ## Pixel
 
@@ -55,72 +55,78 @@ With the series switch alone, the deselected amplifier drives its output into th
 
 ## Floorplan
 
-The pixel is a square cell of 110 um, drawn once and never mirrored. Its contents are the two cells drawn in this release, at their drawn sizes, and the two amplifiers at the sizes that a trial drawing of their devices with `hop::rows` gave (a script run once in `build/`, not committed). The pixel issue draws the amplifiers and may reflow them. Coordinates are in um from the pixel's lower left corner.
+The pixel is a square cell of 110 um, drawn once and never mirrored. The table gives each part as drawn by `blocks/pixel/pixel.tcl` (section Pixel layout), in um from the pixel's lower left corner, from the drawn layout of commit d6c6e7b. The floorplan of the previous issue placed the amplifiers at the sizes of a trial drawing. Drawn by `hop::rows`, the output amplifier came out tall and narrow (five rows) and follower G wide and low (three rows), so the output amplifier now stands beside the column, `hres` beside it, and follower G runs along the top edge next to the photoreceptor.
 
-| Slot | x | y | Size as drawn or tried |
+| Slot | x | y | Size as drawn |
 |---|---|---|---|
-| column line with its shields (Metal2), cover (Metal3) and underlay (Metal1) | 1.0 to 4.0 | 0 to 110 | |
-| `hres` | 6 to 66 | 1 to 69 | 59.4 by 67.8 (drawn) |
-| output amplifier with `xswitch` and `xhold` | 67 to 109 | 1 to 43 | 41.2 by 41.2 (trial) |
-| follower G, its four long current sources in two rows | 67 to 109 | 44 to 94 | 92.8 by 35.9 as one row of sources (trial), about 42 by 50 in two |
-| `photoreceptor`, with the photodiode in the top right corner | 87 to 109 | 95.5 to 109.5 | 21.4 by 13.6 (drawn), placed turned about a vertical axis so that the diode sits at the corner |
-| bias and crossing wires, and room for compaction | 6 to 86 | 70 to 109.5 | |
+| column line with its shields (Metal2), cover (Metal3) and underlay (Metal1) | 1.3 to 3.7 | 0 to 110 | |
+| output amplifier `outamp`, with `xswitch` and `xhold` | 4.5 to 38.4 | 0.2 to 60.8 | 33.9 by 60.6 |
+| `hres` | 40.0 to 99.4 | 0.2 to 68.0 | 59.4 by 67.8 |
+| channel: Metal2 stubs, via stacks, and the Metal3 tracks of `node` (y = 72.0), `photo` (72.6) and `sw` (73.2) | 4.5 to 100 | 61 to 73.5 | |
+| follower G, `follower`, mirrored about a horizontal axis so that its tap strip lies on the top rail | 4.5 to 83.6 | 73.8 to 109.8 | 79.1 by 36.0 |
+| `photoreceptor`, turned by 180 degrees so that the photodiode sits in the top right corner | 84.8 to 107.9 | 96.2 to 109.8 | 23.1 by 13.6 |
+| Metal4 lines across the pixel, over follower G | 0 to 110 | 73.75 to 92.25 | |
 
-The photodiode sits at the corner farthest from the column line. The output amplifier sits next to the column, so its switch reaches the line through one short Metal1 and Via1 tap.
+Every cell stands on its own ptap strip, which lies on the `vss` rail of its edge. The photodiode sits at the corner farthest from the column line. The output amplifier's `col` pin reaches the line through one Metal1 tap and Via1 at y = 62.
 
 ### Edges and ports
 
-Each port lies at the same position on the edge that its partner lies on in the neighbour, so the pixel abuts on all four sides.
+Each port lies at the same position on the edge that its partner lies on in the neighbour, so the pixel abuts on all four sides. `tests/test_pixel_layout.py` holds the drawn labels to this table's pairs, and the row lines, the column line and the `vdd` strap to reaching both edges.
 
 | Port | Layer | Edge | Position |
 |---|---|---|---|
 | `vss` | Metal1 rail, 0.5 um inside the cell | bottom and top | along the whole edge, so that abutted rails form one 1 um rail |
 | `col` | Metal2, 0.3 um wide | bottom and top | x = 2.5 |
-| column shields | Metal2, 0.3 um wide, on `vss` | bottom and top | x = 1.6 and 3.4 (0.3 um of space each side of the line) |
-| column cover and underlay | Metal3 and Metal1, on `vss` | bottom and top | x = 1.3 to 3.7 |
-| `sel`, `selb`, `vref`, `vb`, `ib`, `ibg`, `ibo` | Metal4, 0.5 um wide | left and right | y = 72 to 78 at 1 um pitch, in this order |
-| `e` and `w` | Metal4 | right and left | y = 80 |
-| `n` and `s` | Metal5 | top and bottom | x = 40 |
-| `ne` | Metal5 | top | x = 45 |
-| `ft` | Metal5 in at the bottom, Metal4 out at the right | bottom and right | x = 45 at the bottom, y = 82 at the right |
-| `sw` | Metal4 | left | y = 82 |
-| `vdd` | Metal5 strap, 2 um wide | bottom and top | x = 60 to 62 |
+| column shields | Metal2, 0.3 um wide, on `vss` | bottom and top | x = 1.9 and 3.1, 0.3 um of space each side of the line |
+| column cover | Metal3 on `vss` | bottom and top | x = 1.3 to 3.7, 1.05 um past each shield's outer edge |
+| column underlay | Metal1 on `vss` | bottom and top | x = 1.7 to 3.3, 0.05 um past each shield's outer edge |
+| `sel`, `selb`, `vref`, `vb`, `ib`, `ibg`, `ibo` | Metal4, 0.5 um wide | left and right | y = 74 to 80 at 1 um pitch, in this order |
+| `e` and `w` | Metal4, 0.5 um wide | right and left | y = 82 |
+| `n` and `s` | Metal5, 0.3 um wide | top and bottom | x = 46.15 |
+| `ne` | Metal5 | top | x = 91 |
+| `ft` | Metal5 in at the bottom, Metal4 out at the right | bottom and right | x = 91 at the bottom, y = 84 at the right |
+| `sw` | Metal4 | left | y = 84 |
+| `vdd` | Metal5 strap, 2 um wide | bottom and top | x = 60 to 62; a Metal4 line at y = 88 joins it to the four cells |
 
-A cell's `ne` at x = 45 on its top edge meets its north neighbour's `ft` at x = 45 on that one's bottom edge, and the `ft` at y = 82 on the north neighbour's right edge meets the north-east neighbour's `sw` at y = 82, so the three are one net (review finding U4). Every net that crosses the column line runs on Metal4 or Metal5 (R5, U3). The cells use Metal1 to Metal3 only, so Metal4 and Metal5 are free over them, and no wire crosses the photodiode's opening.
+A cell's `ne` at x = 91 on its top edge meets its north neighbour's `ft` at x = 91 on that one's bottom edge, and the `ft` at y = 84 on the north neighbour's right edge meets the north-east neighbour's `sw` at y = 84, so the three are one net (review finding U4). Inside the pixel `ft` runs up the Metal5 column at x = 91 from the bottom edge to y = 84 and out along Metal4 to the right edge, and touches nothing else. The cells use Metal1 to Metal3 only. Every net that crosses the column line runs on Metal4 or Metal5 (R5, U3): the seven row lines, `w` and `sw`, all on Metal4 and all above the column's Metal3 cover. No wire crosses the photodiode's opening.
+
+The shield distances that the tile's shield check will hold are these: each shield's inner edge 0.3 um from the line's edge on the same layer, Metal3 over the whole line and 0.9 um past each of its edges, and Metal1 under the whole line except round the Via1 of the amplifier's tap, where the underlay is open for 0.66 um along the line (the tap's 0.3 um of Metal1 and 0.18 um of M1.b above and below it), under the 0.7 um that R5 allows. The underlay ends 0.2 um past the shields so that the tap runs beside it for under 1 um, where M1.b asks 0.18 um and not the 0.22 um of M1.e, which would open it for 0.74 um.
 
 ### Light shield
 
-The circuitry is covered by a grounded shield of two layers, open over the photodiode (silicon retina thesis, section 4.8). The opening is the photodiode's well grown by 1 um, 13.8 by 12.6 um, the same box that carries the fill blocks.
+The circuitry is covered by a grounded shield of two layers, open over the photodiode (silicon retina thesis, section 4.8). The opening is the photodiode's well grown by 1 um, x = 94.17 to 107.93 and y = 96.89 to 109.51 as drawn, the same box that carries the fill blocks.
 
-- TopMetal2 covers the pixel with vertical slots 3.5 um wide and 45 um long at an 8 um pitch, two slots a column in the pixel's height. The metal between slots is 4.5 um wide, under the 5 um of TM2.bR, and no slot edge runs 50 um, so the wide-line rule is not triggered. The slots of two abutted pixels stand 10 um apart end to end.
-- TopMetal1 lies under each slot as a strip 5.5 um wide and 47 um long, 1 um past the slot on every side.
-- Both layers tie to `vss` through via stacks on the rails at the left edge, clear of the column's cover.
+- TopMetal2 covers the pixel with vertical slots 3.5 um wide and 45 um long, at x = 9 + 8.4 k (k = 0 to 11) and in two rows, y = 5 to 50 and 60 to 105. The metal between slots is 4.9 um wide, under the 5 um of TM2.bR, and no slot runs 50 um, so the wide-line rule is not triggered. The slots of two abutted pixels stand 10 um apart end to end. The slots above the opening's columns stop 3 um below it, and the sheet is open over the opening up to the top edge, where the north neighbour's sheet begins.
+- TopMetal1 lies under each slot as a strip 5.5 um wide, 1 um past the slot at its sides and top and 3 um past it at the bottom, where a TopVia2 of 1.9 um joins it to TopMetal2.
+- Both layers tie to `vss` through two stacks on the column's Metal3 cover at y = 30 and 100 (Via3, Via4, TopVia1, a TopMetal1 pad and TopVia2), clear of the slots.
 
-By area, TopMetal2 covers about 63 % of the pixel and TopMetal1 about 59 %, both inside 25 to 70 % (review finding U2).
+The kit's density deck (`run_drc.py --density_only` on the pixel of commit d6c6e7b, run once outside CI) gives TopMetal2 67.9 % and TopMetal1 52.6 % of the pixel, both inside 25 to 70 % (review finding U2). The floorplan had estimated 63 % and 59 %. A hand figure for TopMetal2, the sheet's 12,100 um2 less 24 slots of 157.5 um2 and the opening's 13.8 um by 13.1 um, gives 8,139 um2 or 67.3 %, against the deck's 8,217 um2, the difference being the shortened slots above the opening.
 
 ### Density and fill
 
-The kit's density deck (`run_drc.py --density_only`, run once on each cell as drawn at commit 764e590, outside CI) gives these densities over each cell's extent. Every layer of a lone cell is judged against the finished tile's bounds, so these figures only show what the fill must add.
+The kit's density deck (`run_drc.py --density_only`, run once outside CI on each cell as drawn, on commit 764e590 for the two cells and on commit d6c6e7b for `pixel`) gives these densities over each cell's extent. Every layer of a lone cell is judged against the finished tile's bounds, so these figures only show what the fill must add.
 
-| Layer | Bounds | `photoreceptor` | `hres` |
-|---|---|---|---|
-| Activ | 35 to 55 % | 51.7 % | 26.6 % |
-| GatPoly | at least 15 % | 14.1 % | 20.9 % |
-| Metal1 | 35 to 60 % | 34.8 % | 5.4 % |
-| Metal2 | 35 to 60 % | 3.7 % | 6.1 % |
-| Metal3 | 35 to 60 % | 0.9 % | 7.1 % |
-| Metal4, Metal5 | 35 to 60 % | 0 | 0 |
-| TopMetal1, TopMetal2 | 25 to 70 % | 0 | 0 |
+| Layer | Bounds | `photoreceptor` | `hres` | `pixel` |
+|---|---|---|---|---|
+| Activ | 35 to 55 % | 51.7 % | 26.6 % | 17.6 % |
+| GatPoly | at least 15 % | 14.1 % | 20.9 % | 13.2 % |
+| Metal1 | 35 to 60 % | 34.8 % | 5.4 % | 6.6 % |
+| Metal2 | 35 to 60 % | 3.7 % | 6.1 % | 5.2 % |
+| Metal3 | 35 to 60 % | 0.9 % | 7.1 % | 7.1 % |
+| Metal4 | 35 to 60 % | 0 | 0 | 4.5 % |
+| Metal5 | 35 to 60 % | 0 | 0 | 2.9 % |
+| TopMetal1 | 25 to 70 % | 0 | 0 | 52.6 % |
+| TopMetal2 | 25 to 70 % | 0 | 0 | 67.9 % |
 
-Over the whole pixel we expect about 18 % Activ (the devices' 1,870 um2 of Activ and the tap strips), 15 to 20 % GatPoly, and Metal1 to Metal5 between 1 and 10 % from the rails, the column and the bias lines. The finished tile therefore needs the kit's Activ, GatPoly and Metal1 to Metal5 fill outside the photodiode openings, and no TopMetal fill, because the shield sets those layers (review finding U1). The photoreceptor cell already carries Activ.nofill (1/23), GatPoly.nofill (5/23) and NoMetFiller (160/0) over the opening.
+The floorplan had expected about 18 % Activ, 15 to 20 % GatPoly and 1 to 10 % of each of Metal1 to Metal5 over the pixel. The finished tile therefore needs the kit's Activ, GatPoly and Metal1 to Metal5 fill outside the photodiode openings, and no TopMetal fill, because the shield sets those layers (review finding U1). The photoreceptor cell carries Activ.nofill (1/23), GatPoly.nofill (5/23) and NoMetFiller (160/0) over the opening, and so does the pixel, which holds it as an instance.
 
 ### Pitch and fill factor
 
-The pitch is 110 um and the photodiode's well (124.9 um2) is 1.0 % of the pixel, or 1.4 % counting the opening. This is far from our aim of a pitch of 25 um with 20 % photodiode, for three reasons.
+As drawn, the pitch is 110 um, as the floorplan planned, and the photodiode's well (124.9 um2) is 1.0 % of the pixel's 12,100 um2, or 1.4 % counting the opening. This is far from our aim of a pitch of 25 um with 20 % photodiode, for three reasons.
 
 - The devices set a floor. The schematic's transistors draw 1,870 um2 of Activ (`hres` 933 um2, the two amplifiers about 750 um2, the log load 58 um2), three times a 25 um pixel before any spacing or wiring. Their sizes come from the nanoampere currents: current sources of W 1 um by L 10 um and W 0.5 um by L 20 um stay saturated at a quarter nanoampere at ss and 85 C, and the wide stacked pairs hold hres_saturation (review findings T2 and U7).
 - The row layout of `hop::rows` keeps channels and a Metal2 spine beside the rows, so Activ fills about a quarter of `hres`. A hand-packed layout with shared diffusion could perhaps reach 40 %, or a pitch near 75 um.
-- The photodiode is kept small on purpose. At 100 pA its node settles with C U_T / I_ph, about 34 us for some 130 fF (a hand sum at zero bias of the `dpantenna` card's 84 fF, the well's 30 fF, the load's source junction and 12 fF of wiring). A photodiode of 20 % of a 110 um pixel (49 um square) would have 24 times that capacitance and settle in about 0.8 ms.
+- The photodiode is kept small on purpose. At 100 pA its node settles with C U_T / I_ph, about 34 us for some 130 fF (a hand sum at zero bias of the `dpantenna` card's 84 fF, the well's 30 fF, the load's source junction and the cell's 12 fF of wiring). In the drawn pixel the `photo` net carries 61.6 fF of wiring, with its Metal3 track to both amplifiers, so some 180 fF and about 47 us. A photodiode of 20 % of a 110 um pixel (49 um square) would have 24 times that capacitance and settle in about 0.8 ms.
 
 ## Network
 
@@ -328,6 +334,46 @@ With Q_d's current fixed by the sink, a bias follower out of range does not move
 
 The drawn cell is 59.4 by 67.8 um (4,026.8 um2 in `signoff`'s figure) and its wiring is 338.6 fF. The worst N+ point lies 9.0 um from a substrate tie (`make check-rules`, LU.b at most 20 um).
 
+## Pixel layout
+
+![pixel layout](pixel_pixel_layout.png)
+
+`blocks/pixel/pixel.tcl` draws the pixel to the floorplan above (section Floorplan). It places four cells as instances, each drawn by its own script from the subcircuit that the sizing script writes: `photoreceptor` and `hres` (sections Photoreceptor layout and Horizontal resistor layout), and follower G and the output amplifier, which `blocks/pixel/follower.tcl` and `blocks/pixel/outamp.tcl` draw with `hop::rows` in three and five rows. Each cell's pins are taken up on Metal2 stubs into the channel between the two bands, onto the Metal3 tracks of `node` and `photo`, or up via stacks to Metal5 risers that meet the Metal4 lines. The script then draws the column line with its shields, the light shield and the ports, and writes the pixel's netlist as its four instances, the same as `blocks/pixel/pixel.spice`.
+
+The output amplifier has two pmos rows, one above the other. Magic writes nBuLay under each NWell that holds an ntap, and two nBuLay shapes must stand 1.5 um apart (NBL.b), more than the channel between the rows, so `hop::rows` now draws one NWell over two pmos rows on one bulk (`tests/rows.test`: rows-pmos-wells-joined, rows-nmos-pmos-wells-apart).
+
+The feed-through was tried in LVS with the pixel wired, not before as the review asked (U4): signoff's LVS takes `ft`, a Metal5 and Metal4 path that touches no device, as a port of its own, as the schematic has it, and matched it at the first run. The pixel matches with 90 devices and its 17 ports (`signoff run signoff/tile.toml`, drc, lvs and pex passing). Its worst N+ point lies 11.0 um from a substrate tie (`make check-rules`, LU.b at most 20 um), in the photoreceptor, whose own ties serve it as they do in the lone cell.
+
+| Figure | As drawn | Floorplan |
+|---|---|---|
+| pitch | 110 um | 110 um |
+| area (`signoff`'s pixel.area_um2) | 12,100 um2 | 12,100 um2 |
+| photodiode well, share of the pixel | 124.9 um2, 1.0 % | 1.0 % |
+| wiring capacitance (`signoff`'s pixel.wiring_fF) | 972.4 fF | |
+| column line, a pixel | 49.3 fF | |
+| `photo` net's wiring | 61.6 fF | 12 fF in the lone cell |
+| `node` net's wiring | 74.9 fF | |
+
+The column line's capacitance is the sum of the extracted capacitors on `col` in the pixel (`signoff extract signoff/tile.toml pixel`): 44.8 fF to `vss` through its shields, cover and underlay, 3.2 fF to `sel`, where the output amplifier's `col` and `sel` spines run side by side in its cell, 0.7 fF to `selb` and under 0.2 fF to each other net. A hand figure from the coefficients of the kit's Magic extraction deck gives 38.2 fF before fringes: the line's 0.3 um by 110 um over Metal1 and under Metal3, 2 x 2.22 fF at 67.2 aF/um2, and its two sides 0.3 um from the shields, 2 x 16.9 fF at 41.0 aF/um over (0.3 - 0.033) um. The tile's column of four pixels is then about 197 fF, and with the planned load of 2.19 MOhm at tt the column settles with a time constant of 0.43 us, eight of them in a dwell of 3.5 us, before `colsel` and `colamp` add their own. The `node` and `photo` tracks run side by side in the channel for about 90 um, and 20.7 fF of the `photo` net's wiring is to `node`. Both are DC levels of the images, so the coupling moves none of the figures below; it only adds to the photodiode's node capacitance (section Pitch and fill factor).
+
+### Images on extracted pixels
+
+The image bench was run once on a 4x4 tile of extracted pixels: `make pixel-images-extracted` writes the pixel as `signoff extract` gives it, its row switch moved into a subcircuit of its own (`benches/pixel/extracted_tile.py`, so that the bench's probe of the switch current reaches it), followed by `blocks/pixel/tile_4x4.spice`, and runs `signoff sim signoff/tile.toml image --schematic` on that netlist at tt, ss and ff (build/signoff/pixel_images_extracted). The schematic's figures come from `signoff sim signoff/tile.toml image --schematic --corner tt,ss,ff --samples 0`, both on commit d6c6e7b. The pixel's feed-through at the tile's corner (`r0c3_ft`) touches only wiring capacitors in the extracted netlist, where ngspice found no operating point and went on from a pseudo-transient one, so the tile's configuration sets rshunt = 1e15 Ohm; no run log holds a singular matrix or a transient operating point after that.
+
+| Figure | Schematic tt | ss | ff | Extracted tt | ss | ff | Limit |
+|---|---|---|---|---|---|---|---|
+| edge_mv_100p (mV) | 68.51 | 69.46 | 61.34 | 68.54 | 69.50 | 61.35 | at least 20 |
+| edge_mv_100n (mV) | 68.95 | 70.89 | 61.66 | 68.96 | 70.90 | 61.69 | at least 20 |
+| spread_ratio_100p | 0.4974 | 0.4929 | 0.5011 | 0.4970 | 0.4927 | 0.5008 | 0.1 to 0.9 |
+| spread_ratio_100n | 0.4968 | 0.4904 | 0.5012 | 0.4965 | 0.4903 | 0.5007 | 0.1 to 0.9 |
+| spread_ne_100p | 0.4886 | 0.4840 | 0.4924 | 0.4882 | 0.4838 | 0.4920 | |
+| deselect_mv (mV) | 0.00089 | 0.0113 | 0.0022 | 0.00060 | 0.0112 | 0.0014 | at most 1 |
+| deselect_mv at 85 C (mV) | | | 0.0168 | | | 0.0154 | at most 1, ff only |
+| segment_ratio | 0.799 | 0.749 | 0.795 | 0.803 | 0.751 | 0.799 | at least 2 (stretch, missed) |
+| flat_offset_mv_100p (mV) | -3.94 | -14.86 | -2.16 | -3.63 | -14.73 | -1.65 | |
+
+The images are DC points, so the wiring capacitance does not enter them, and extraction moves the figures only through the devices' drawn junction areas, by at most 0.05 mV in the edges and 0.0005 in the spreads. The bench took 23.5 s on six cores for the six runs (1.9 core-minutes). It stays outside CI, because `signoff` judges the image rows on an extracted tile only once `tile_4x4` is laid out (the next issue), and the bench's probe of the switch current by name holds on the schematic and on this netlist only.
+
 ## Headroom
 
 The pass gates sit one V_GS of Q_d above their node and must stay at or below VDD - 0.15 V at the dimmest light (review finding R6). At the brightest light, the node must stay high enough for the nmos input pairs of the bias follower and of the pixel's follower G and output amplifier to keep their tails in saturation, at 4 U_T (second review, case 1). The sizing script runs each input pair at half its tail current, 0.25 nA for follower G and 20 nA for the output amplifier, and the output amplifier's sets the limit. The photoreceptor's gate bias is VDD - 0.58 V, which places the levels so that both limits hold with room at every corner.
@@ -448,10 +494,10 @@ At ss, -40 C and 1.08 V the levels fall to 0.442 V at 100 pA and 0.245 V at 1 uA
 ## What was run and what was left out
 
 - Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script; the `image` bench at tt, ss, ff and at ff and 85 C; the `image` bench with 30 mismatch samples at tt and at ss; the reselection transient at tt, ss and ff.
-- The `photoreceptor` and `hres` cells are laid out, and `signoff run signoff/tile.toml` passes drc, lvs and pex on both and meets photoreceptor_log and hres_saturation after extraction at tt, ss and ff. The `photo`, `hres` and `hres_step` benches were run on the extracted cells at the three corners. The pixel, the tile and the amplifiers are not drawn, and the floorplan's amplifier sizes come from a trial drawing that is not committed.
+- The `photoreceptor` and `hres` cells are laid out, and `signoff run signoff/tile.toml` passes drc, lvs and pex on both and meets photoreceptor_log and hres_saturation after extraction at tt, ss and ff. The `photo`, `hres` and `hres_step` benches were run on the extracted cells at the three corners. The pixel is laid out from its four cells, and `signoff run signoff/tile.toml` passes drc, lvs and pex on it. The image bench was run once on a 4x4 tile of extracted pixels at tt, ss and ff (section Images on extracted pixels), outside CI. The tile is not drawn.
 - The corner crossings were run on the schematic only. The cells' DC figures after extraction agree with the schematic's to the second decimal, so the two crossing failures stand as before.
 - The NWell junction of the photodiode is modelled only as a capacitance, from the nearest card of the kit (`ddnwpsub`).
 - `vb`, `vref`, the bias currents and the row selects are ideal sources in the benches, and the column load is the kit's resistor placed in the bench, until the row driver, the column cell and the bias cell are drawn.
 - The image bench lights the pixels by current sources on their inner photoreceptor nodes and reads the row switches' currents by name, which holds on the schematic only. The `hres` bench now reads Q_d through replicas and runs on extracted cells.
 - The image bench is not run at the corner crossings, where the photoreceptor's gate bias already fails the `hres` bench.
-- The 0.3 pF of the reselection study stands in for a column that is not drawn.
+- The 0.3 pF of the reselection study stands in for the column; the drawn column is 49.3 fF a pixel, about 0.2 pF for four, before `colsel` and `colamp`, and the study was not run again.
