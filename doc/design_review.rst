@@ -150,7 +150,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - A TopMetal2 light shield alone is 85 % of the tile against the 70 % of TM2.d, and slotting it opens silicon to light; slots lined up over abutted pixels make a line that TM2.bR wants 5 um wide.
      - serious
      - TopMetal2 slotted, with slots 3.5 um wide and 45 um long, 4.9 um of metal between them and 10 um between abutted slots' ends, over TopMetal1 strips 1 um past each slot at the sides and top and 3 um at the bottom, both on ``vss`` and open over the photodiode.
-     - the kit's density deck on the pixel of commit d6c6e7b: TopMetal2 67.9 %, TopMetal1 52.6 % (doc/pixel.md, section Light shield, run once outside CI); ``signoff run signoff/tile.toml`` drc passes for ``pixel``, and ``make check-rules`` finds TM2.bR not triggered. The tile's drc item with ``density = true`` comes with the filled tile
+     - the kit's density deck on the pixel of commit 986182c: TopMetal2 67.9 %, TopMetal1 52.6 % (doc/pixel.md, section Light shield, run once outside CI); ``signoff run signoff/tile.toml`` drc passes for ``pixel``, and ``make check-rules`` finds TM2.bR not triggered. The tile's drc item with ``density = true`` comes with the filled tile
    * - U3
      - A vdd rail on Metal1 crosses every column line and cuts its underlay, and a cell with vdd at one edge and vss at the other shorts two rows' rails unless rows are mirrored, which removes the diagonals.
      - serious

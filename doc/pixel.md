@@ -55,7 +55,7 @@ With the series switch alone, the deselected amplifier drives its output into th
 
 ## Floorplan
 
-The pixel is a square cell of 110 um, drawn once and never mirrored. The table gives each part as drawn by `blocks/pixel/pixel.tcl` (section Pixel layout), in um from the pixel's lower left corner, from the drawn layout of commit d6c6e7b. The floorplan of the previous issue placed the amplifiers at the sizes of a trial drawing. Drawn by `hop::rows`, the output amplifier came out tall and narrow (five rows) and follower G wide and low (three rows), so the output amplifier now stands beside the column, `hres` beside it, and follower G runs along the top edge next to the photoreceptor.
+The pixel is a square cell of 110 um, drawn once and never mirrored. The table gives each part as drawn by `blocks/pixel/pixel.tcl` (section Pixel layout), in um from the pixel's lower left corner, from the drawn layout of commit 986182c. The floorplan of the previous issue placed the amplifiers at the sizes of a trial drawing. Drawn by `hop::rows`, the output amplifier came out tall and narrow (five rows) and follower G wide and low (three rows), so the output amplifier now stands beside the column, `hres` beside it, and follower G runs along the top edge next to the photoreceptor.
 
 | Slot | x | y | Size as drawn |
 |---|---|---|---|
@@ -100,11 +100,11 @@ The circuitry is covered by a grounded shield of two layers, open over the photo
 - TopMetal1 lies under each slot as a strip 5.5 um wide, 1 um past the slot at its sides and top and 3 um past it at the bottom, where a TopVia2 of 1.9 um joins it to TopMetal2.
 - Both layers tie to `vss` through two stacks on the column's Metal3 cover at y = 30 and 100 (Via3, Via4, TopVia1, a TopMetal1 pad and TopVia2), clear of the slots.
 
-The kit's density deck (`run_drc.py --density_only` on the pixel of commit d6c6e7b, run once outside CI) gives TopMetal2 67.9 % and TopMetal1 52.6 % of the pixel, both inside 25 to 70 % (review finding U2). The floorplan had estimated 63 % and 59 %. A hand figure for TopMetal2, the sheet's 12,100 um2 less 24 slots of 157.5 um2 and the opening's 13.8 um by 13.1 um, gives 8,139 um2 or 67.3 %, against the deck's 8,217 um2, the difference being the shortened slots above the opening.
+The kit's density deck (`run_drc.py --density_only` on the pixel of commit 986182c, run once outside CI) gives TopMetal2 67.9 % and TopMetal1 52.6 % of the pixel, both inside 25 to 70 % (review finding U2). The floorplan had estimated 63 % and 59 %. A hand figure for TopMetal2, the sheet's 12,100 um2 less 24 slots of 157.5 um2 and the opening's 13.8 um by 13.1 um, gives 8,139 um2 or 67.3 %, against the deck's 8,217 um2, the difference being the shortened slots above the opening.
 
 ### Density and fill
 
-The kit's density deck (`run_drc.py --density_only`, run once outside CI on each cell as drawn, on commit 764e590 for the two cells and on commit d6c6e7b for `pixel`) gives these densities over each cell's extent. Every layer of a lone cell is judged against the finished tile's bounds, so these figures only show what the fill must add.
+The kit's density deck (`run_drc.py --density_only`, run once outside CI on each cell as drawn, on commit 764e590 for the two cells and on commit 986182c for `pixel`) gives these densities over each cell's extent. Every layer of a lone cell is judged against the finished tile's bounds, so these figures only show what the fill must add.
 
 | Layer | Bounds | `photoreceptor` | `hres` | `pixel` |
 |---|---|---|---|---|
@@ -358,7 +358,7 @@ The column line's capacitance is the sum of the extracted capacitors on `col` in
 
 ### Images on extracted pixels
 
-The image bench was run once on a 4x4 tile of extracted pixels: `make pixel-images-extracted` writes the pixel as `signoff extract` gives it, its row switch moved into a subcircuit of its own (`benches/pixel/extracted_tile.py`, so that the bench's probe of the switch current reaches it), followed by `blocks/pixel/tile_4x4.spice`, and runs `signoff sim signoff/tile.toml image --schematic` on that netlist at tt, ss and ff (build/signoff/pixel_images_extracted). The schematic's figures come from `signoff sim signoff/tile.toml image --schematic --corner tt,ss,ff --samples 0`, both on commit d6c6e7b. The pixel's feed-through at the tile's corner (`r0c3_ft`) touches only wiring capacitors in the extracted netlist, where ngspice found no operating point and went on from a pseudo-transient one, so the tile's configuration sets rshunt = 1e15 Ohm; no run log holds a singular matrix or a transient operating point after that.
+The image bench was run once on a 4x4 tile of extracted pixels: `make pixel-images-extracted` writes the pixel as `signoff extract` gives it, its row switch moved into a subcircuit of its own (`benches/pixel/extracted_tile.py`, so that the bench's probe of the switch current reaches it), followed by `blocks/pixel/tile_4x4.spice`, and runs `signoff sim signoff/tile.toml image --schematic` on that netlist at tt, ss and ff (build/signoff/pixel_images_extracted). The schematic's figures come from `signoff sim signoff/tile.toml image --schematic --corner tt,ss,ff --samples 0`, both on commit 986182c. The pixel's feed-through at the tile's corner (`r0c3_ft`) touches only wiring capacitors in the extracted netlist, where ngspice found no operating point and went on from a pseudo-transient one, so the tile's configuration sets rshunt = 1e15 Ohm; no run log holds a singular matrix or a transient operating point after that.
 
 | Figure | Schematic tt | ss | ff | Extracted tt | ss | ff | Limit |
 |---|---|---|---|---|---|---|---|
