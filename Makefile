@@ -10,7 +10,7 @@ PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
 PIXEL_LAYOUTS := photoreceptor hres follower outamp
 PIXEL_SCHEMATICS := pixel tile_4x4
 
-.PHONY: all prims pairs-alone colamp tile pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules check-symmetry rules-kit-deck test clean
+.PHONY: all prims pairs-alone colamp tile pixel-alone pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules check-symmetry check-shield rules-kit-deck test clean
 .DELETE_ON_ERROR:
 all: prims colamp tile
 
@@ -18,7 +18,7 @@ prims: build/lvs/prims.spice $(PRIMS:%=build/gds/%.gds)
 
 colamp: build/lvs/colamp.spice build/gds/colamp.gds
 
-tile: build/lvs/tile.spice $(PIXEL_LAYOUTS:%=build/gds/%.gds) build/gds/pixel.gds
+tile: build/lvs/tile.spice $(PIXEL_LAYOUTS:%=build/gds/%.gds) build/gds/pixel.gds build/gds/tile_4x4.gds
 
 # CELLS
 build/gds/%.gds build/spice/%.spice &: blocks/colamp/%.tcl $(PACKAGE)
@@ -37,6 +37,11 @@ build/gds/pixel.gds build/spice/pixel.spice &: blocks/pixel/pixel.tcl $(PIXEL_LA
 		$(PIXEL_LAYOUTS:%=blocks/pixel/%.spice) $(PACKAGE) | $(PIXEL_LAYOUTS:%=build/gds/%.gds)
 	mkdir -p build && HOPTILE_RUN=$< $(MAGIC) tcl/run.tcl </dev/null >build/pixel.log 2>&1 || { tail -20 build/pixel.log; exit 1; }
 
+# The tile is the request's hop::array line on the built pixel. Its netlist is written beside
+# the layout, and a test holds it equal to blocks/pixel/tile_4x4.spice, which LVS reads.
+build/gds/tile_4x4.gds build/spice/tile_4x4.spice &: blocks/pixel/tile_4x4.tcl build/gds/pixel.gds $(PACKAGE)
+	mkdir -p build && HOPTILE_RUN=$< $(MAGIC) tcl/run.tcl </dev/null >build/tile_4x4.log 2>&1 || { tail -20 build/tile_4x4.log; exit 1; }
+
 # the tail mirror takes its ratio from the amplifier's script
 build/gds/mirror_nmos.gds build/spice/mirror_nmos.spice: blocks/colamp/colamp.tcl
 
@@ -52,6 +57,11 @@ build/gds/colamp.gds build/spice/colamp.spice build/colamp.symmetry &: blocks/co
 # draws the primitives again inside it, and leaves their own rules out.
 colamp-alone:
 	$(MAKE) colamp $(COLAMP_CELLS:%=-o build/gds/%.gds) $(COLAMP_CELLS:%=-o build/spice/%.spice)
+
+# A fault planted in the pixel's own script remakes the pixel and the tile, and leaves the
+# pixel's cells as they are built.
+pixel-alone:
+	$(MAKE) build/gds/pixel.gds build/gds/tile_4x4.gds $(PIXEL_LAYOUTS:%=-o build/gds/%.gds) $(PIXEL_LAYOUTS:%=-o build/spice/%.spice)
 
 # A fault planted in hop::pair draws the pairs again, and leaves the mirrors.
 MIRRORS := $(filter mirror_%,$(PRIMS))
@@ -119,18 +129,9 @@ pixel-plots: build/lvs/tile.spice .venv-plots/bin/python
 	signoff sim signoff/tile.toml photo hres --schematic --corner tt,ss,ff --samples 0 --out build/signoff/pixel_plots
 	.venv-plots/bin/python benches/pixel/plot.py build/signoff/pixel_plots/spec doc
 
-# The image bench once on a 4x4 tile of extracted pixels, outside CI (doc/pixel.md, section
-# Pixel layout): the pixel as signoff extracts it, its row switch moved into a subcircuit of its
-# own so that the bench's probe of the schematic reaches it, and the tile's netlist.
-.PHONY: pixel-images-extracted
-build/extracted/pixel.spice: build/gds/pixel.gds build/lvs/tile.spice
-	signoff extract signoff/tile.toml pixel
-
-build/extracted_tile.spice: build/extracted/pixel.spice blocks/pixel/tile_4x4.spice benches/pixel/extracted_tile.py
-	python3 benches/pixel/extracted_tile.py build/extracted/pixel.spice blocks/pixel/tile_4x4.spice $@
-
-pixel-images-extracted: build/extracted_tile.spice
-	signoff sim signoff/tile.toml image -D schematic=$< --schematic --corner tt,ss,ff --samples 0 --out build/signoff/pixel_images_extracted
+# The tile as signoff extracts it, for the hand check of its columns in make test.
+build/extracted/tile_4x4.spice: build/gds/tile_4x4.gds build/lvs/tile.spice
+	signoff extract signoff/tile.toml tile_4x4
 
 .PHONY: pixel-images
 pixel-images: build/lvs/tile.spice .venv-plots/bin/python
@@ -166,6 +167,10 @@ check-rules: all .venv/bin/pytest
 check-symmetry: colamp
 	$(PYTHON_EXE) klayout/rules/symmetry.py build/gds/colamp.gds build/colamp.symmetry
 
+# The column lines of the pixel and the tile against their shields, cover and underlay.
+check-shield: build/gds/pixel.gds build/gds/tile_4x4.gds
+	$(PYTHON_EXE) klayout/rules/shield.py build/gds/pixel.gds build/gds/tile_4x4.gds
+
 # The kit's deck, through signoff's drc, on the test layouts at each side of each rule, beside
 # the own scripts on the same layouts. Outside CI.
 LATCHUP_CASES := far_19p9 far_20p1 long_strip
@@ -187,7 +192,7 @@ rules-kit-deck: .venv/bin/pytest
 	.venv/bin/pip install --quiet --disable-pip-version-check pytest==9.2.0
 	.venv/bin/python -c 'import numpy' 2>/dev/null || .venv/bin/pip install --quiet --disable-pip-version-check numpy==2.4.6
 
-test: .venv/bin/pytest build/gds/photoreceptor.gds build/spice/hres.spice
+test: .venv/bin/pytest build/gds/photoreceptor.gds build/spice/hres.spice build/extracted/tile_4x4.spice
 	bash tests/run
 
 clean:

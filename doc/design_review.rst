@@ -3,7 +3,7 @@ Design review
 
 The table holds the findings of a review of the plan, held against the design as it is built.
 R1 to R17 come from *Design review of the first release*, and S1 to S5 from a second review of *the hoptile architecture*.
-T1 to T4 come from the first document's review of the pixel plan, and U2 to U7 from its review of the pixel assembly, as the findings there that concern the pixel's circuits and its netlist.
+T1 to T4 come from the first document's review of the pixel plan, U2 to U7 from its review of the pixel assembly, as the findings there that concern the pixel's circuits and its netlist, and V1 to V10 from its review of the tile's periphery, fill and scan, each with the step of the plan's order of work that will cover it.
 L1 comes from a draw of single shapes deleted from the built column amplifier.
 S1 and S3 concern the pixel as a whole. Their headroom limits and the place of the level shift are covered by the pixel sizing, and their images by the image bench on the schematic of the 4x4 tile, ahead of the scan bench. S4 and S5 are covered for the column amplifier. The fix of S2 is in the locked rows.
 
@@ -40,7 +40,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - Each tap from a pixel or the column switch cuts the ground Metal1 under the column line for at least 0.65 um, so a strict shield check fails a clean tile. Nets crossing on Metal1 to Metal3 would also cut a shield.
      - serious
      - Metal2 shields on both sides and Metal3 above are continuous. The Metal1 underlay may open only around a Via1 of the column net, by at most 0.7 um. Crossing nets run on Metal4 or Metal5. As drawn in the pixel (blocks/pixel/pixel.tcl): the line at x = 2.5 um, shields 0.3 um from it on both sides, Metal3 from 1.3 to 3.7 um and Metal1 from 1.7 to 3.3 um over the whole height, the underlay open for 0.66 um round the output amplifier's one Via1 tap, and the seven row lines, ``w`` and ``sw`` crossing on Metal4.
-     - ``signoff run signoff/tile.toml``: drc, lvs and pex pass for ``pixel`` (doc/pixel.md, sections Edges and ports and Pixel layout). The shield check itself (klayout/rules/shield.py) comes with the tile
+     - ``make check-shield`` (klayout/rules/shield.py, run by CI) on the pixel and on ``tile_4x4``: every column line passes with margins of 0.000 um for the shields (drawn at the stated 0.3 um), 0.150 um for the Metal3 cover and 0.040 um for the underlay's 0.66 um opening; tests/test_shield.py holds each limit just inside and just past (a shield 0.31 um away, an opening of 0.71 um, a cover 0.01 um short), a shield segment left out, an opening without a column Via1, a floating shield and the clean pixel and tile; fault column_shield_lost in signoff/tile.toml (9 um of the west shield left out of the pixel, caught by ``make check-shield`` naming ``col``). ``signoff run signoff/tile.toml``: drc, lvs and pex pass for ``pixel`` and ``tile_4x4``
    * - R6
      - With a diode-connected load from VDD the network gate needs 1.17 V at ss, 85 C, 1.08 V and 100 pA, while the bias follower stops near 0.98 V. The saturation current falls about 100 times and the spread ratio drops far below 0.1.
      - serious
@@ -155,12 +155,12 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - A vdd rail on Metal1 crosses every column line and cuts its underlay, and a cell with vdd at one edge and vss at the other shorts two rows' rails unless rows are mirrored, which removes the diagonals.
      - serious
      - Both horizontal edge rails are ``vss`` on Metal1, 0.5 um inside the cell, and join the column's underlay. ``vdd`` is a Metal5 strap from edge to edge at x = 60 to 62 um, joined to the cells by a Metal4 line. The pixel is never mirrored.
-     - tests/test_pixel_layout.py: test_vss_rails_on_both_edges, test_crossing_lines_reach_both_edges (the ``vdd`` strap, the column and the row lines), test_partners_line_up; the tile's connection-count test. The shield check on the clean tile comes with the tile
+     - tests/test_pixel_layout.py: test_vss_rails_on_both_edges, test_crossing_lines_reach_both_edges (the ``vdd`` strap, the column and the row lines), test_partners_line_up; the tile's connection-count test. In the tile the ``vdd`` straps join the rows and a full-width Metal4 ``vdd`` line at y = 88 um joins the columns, and ``hop::array`` refuses a shared net that does not reach across the cell both ways (tests/array_layout.test: array-layout-shared-one-way). ``tile_4x4`` passes lvs with one ``vdd`` and one ``vss`` and ``make check-shield`` on the clean tile
    * - U4
      - A feed-through drawn as two ports is two nets in SPICE. With every diagonal open the spreads (0.433 east, 0.293 north-east) and the edge still lie inside their limits, so the images and a hand check that only catches a factor of 2 would pass a network without diagonals.
      - serious
      - The feed-through is one port ``ft``. ``hop::array::netlist`` joins a cell's ``ne``, its north neighbour's ``ft`` and its north-east neighbour's ``sw`` into one net, and the tile's netlist is written by it.
-     - tests/test_tile_netlist.py: test_connections_at_nodes (six connections at each interior node), test_interior_connections (9 diagonals), test_split_feed_through (a two-port feed-through is caught); tests/pixel_sizing.test: hand-bench-no-diagonal (0.293 at the north-east neighbour is caught against the bench's 0.487). The drawn pixel's ``ft`` is labelled at the bottom and the right edge as one port and passes the pixel's lvs item (``signoff run signoff/tile.toml``); tests/test_pixel_layout.py holds ``ne`` and ``ft`` at x = 91 um and ``ft`` and ``sw`` at y = 84 um. The tile's lvs item comes with its layout
+     - tests/test_tile_netlist.py: test_connections_at_nodes (six connections at each interior node), test_interior_connections (9 diagonals), test_split_feed_through (a two-port feed-through is caught); tests/pixel_sizing.test: hand-bench-no-diagonal (0.293 at the north-east neighbour is caught against the bench's 0.487). The drawn pixel's ``ft`` is labelled at the bottom and the right edge as one port and passes the pixel's lvs item (``signoff run signoff/tile.toml``); tests/test_pixel_layout.py holds ``ne`` and ``ft`` at x = 91 um and ``ft`` and ``sw`` at y = 84 um. ``tile_4x4``, drawn by ``hop::array`` from the pixel's edge labels, matches its netlist in lvs with 1,440 devices and 34 ports (``signoff run signoff/tile.toml``); tests/array_layout.test refuses a cell whose ``e`` and ``w`` (or ``n`` and ``s``) do not line up
    * - U5
      - With the load's gate held and its source as the sense node the photoreceptor moves U_T ln 10 a decade, not n U_T ln 10; a sizing script with n is 25 to 30 % high.
      - minor
@@ -170,7 +170,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - ``-share vdd,gnd`` names a net that the cell does not have, so ``hop::array`` either refuses the request's line or leaves 16 ground nets in the tile netlist.
      - minor
      - ``-share`` takes ``gnd`` as the cell's ground port ``vss``.
-     - tests/array.test: array-gnd-is-vss, array-gnd-port, array-gnd-without-vss; blocks/pixel/tile.tcl writes the tile with ``-share vdd,gnd``, which has one ``vss``. The session test of the request's own line and the tile's lvs item come with ``hop::array``'s layout
+     - tests/array.test: array-gnd-is-vss, array-gnd-port, array-gnd-without-vss; blocks/pixel/tile.tcl writes the tile with ``-share vdd,gnd``, which has one ``vss``. tests/session.test: session-array (the request's own line builds ``tile_4x4``) and session-array-netlist (its netlist is the committed one); ``tile_4x4`` passes lvs with one ``vss``
    * - U7
      - A cascode from a second diode puts its gate at least 4 U_T/kappa above the pass gate, which shrinks the 0.48 V window of T4 to about 0.32 V.
      - minor
@@ -181,6 +181,56 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - serious
      - The block declares its axis, its departures and its equal routes through ``hop::symmetry``, and ``make check-symmetry`` (klayout/rules/symmetry.py) measures every shape of the top cell on Cont, Metal1 to Metal5 and Via1 to Via4 and every instance against its mirror image, and the two sides of each equal route for length, area and cuts per layer. CI runs it.
      - tests/test_symmetry.py: test_deleted_shape_fails (ptap_strap_cut, emitter_feed_cut, ptap_pad_cut), test_strap_moved_one_step_fails, test_instance_moved_one_step_fails, test_declared_departure_removed_fails, test_extra_via_on_one_leg_fails, test_leg_one_step_unequal_fails (longer and wider, each side); ``make check-symmetry`` passes colamp on commit ebcde7d (doc/colamp.md, section Mirrored wiring)
+   * - V1
+     - A net that only capacitors touch leaves ngspice without a true operating point, and it goes on from a pseudo-transient one with exit status 0. The filled tile has thousands of such nets.
+     - serious
+     - ``signoff/tile.toml`` sets rshunt = 1e15 Ohm, which gives the extracted feed-through at the tile's corner an operating point. A check that fails a run whose log holds a transient operating point or a singular matrix comes with the filled tile.
+     - step 12 (the finished tile); until then the image bench's run logs on the extracted tile hold neither
+   * - V2
+     - Selecting a column pulls it by ``colamp``'s base current times its load, 22 mV at ss, and a settling time measured against the end of the dwell sees a read 1.05 mV off as settled.
+     - serious
+     - The scan bench measures settling against each read's own DC point with ``colamp`` attached, and fails a read more than 1 mV from it.
+     - step 13 (the scan bench), with the column loads of step 11. The tile's column is 197 fF as extracted (doc/pixel.md, section Tile layout)
+   * - V3
+     - At ss, -40 C and 1.08 V the node window is 0.44 V against the 0.5 V that the hres bench sweeps, whatever ``vb`` is.
+     - serious
+     - The hres cell's window is widened at cold, by a bias follower that works lower or a lower gate step for Q_d and the pass devices scaled together.
+     - step 11 (``tilebias`` and the crossings with its ``vb``); listed in signoff/pending as ``unbuilt:crossings``
+   * - V4
+     - The scan costs 5.3 minutes a corner on the schematic at a 5 ns step, and the tile's allowance had no measured basis.
+     - serious
+     - One scan corner is timed on the filled extraction before the bench's share of the tile's allowance is set; build and tests run with two jobs on two cores.
+     - steps 12 and 13. The image bench on the extracted tile is timed in doc/pixel.md (section Images on the extracted tile)
+   * - V5
+     - At each image's DC point the scanner selects nothing, and a missing scanner library leaves every bridge low while ngspice exits 0.
+     - serious
+     - The bench clocks a reset before the first read, checks one row and one column selected at every read, and fails on "d_cosim failed to load".
+     - step 13 (the scanner and the scan bench); listed in signoff/pending as ``unbuilt:tile:scanner``
+   * - V6
+     - The scan bench showed no HRes saturation.
+     - minor
+     - The scan bench prints the current across the 1000:1 edge over the hres bench's saturation current.
+     - step 13
+   * - V7
+     - The column's time constant is near 1.0 us at tt with the planned 0.3 pF, not 0.7 us.
+     - minor
+     - The plan is corrected. The drawn tile's column is 197 fF, which with 2.19 MOhm gives 0.43 us before ``colsel`` and ``colamp`` add their own.
+     - tests/test_column_capacitance.py (the extracted column against a hand figure); the column's full load comes with step 11
+   * - V8
+     - Near 0.97 V at ss ``colamp``'s mirror has 0.11 V across it and the gain falls to about 24 dB.
+     - minor
+     - The scan bench prints ``colamp``'s output minus its input at each read, and the datasheet gives the column's usable range.
+     - step 13
+   * - V9
+     - The 676 um rhigh must be bent, Magic writes it without EXTBlock and nSD, and its body is not compared in LVS.
+     - minor
+     - The extracted load is held to the hand figure from the kit's sheet resistance within 5 % at each corner.
+     - step 11 (``colsel``); listed in signoff/pending as ``unbuilt:cell:colsel``
+   * - V10
+     - The filled tile's extraction and LVS time are unknown.
+     - minor
+     - They are timed when the fill is first made. The unfilled ``tile_4x4`` took 11 s in lvs and 18 s in ``signoff extract`` on this machine.
+     - step 12
 
 
 Own rule scripts against the kit's deck

@@ -27,28 +27,23 @@ proc refusal {args} {
     return ok
 }
 
-# COMMAND
-test array-layout-not-written {hop::array raises its error that the layout is not written} -body {
-    list [catch {hop::array pixel -cols 4 -rows 4 -abut -share vdd,gnd} message] $message
-} -match glob -result {1 {hop::array: not written yet*}}
-
 # SMALL ARRAYS
-test array-1x1 {a single cell leaves every half open} -body {
+test array-1x1 {a single cell leaves every half open, in an array named tile_1x1} -body {
     small 1 1
 } -result [lines \
-    ".subckt pix_1x1 col_0 sel_0 vdd vss" \
+    ".subckt tile_1x1 col_0 sel_0 vdd vss" \
     "xr0c0 col_0 sel_0 r0c0_e r0c0_w r0c0_n r0c0_s r0c0_ne r0c0_sw r0c0_ft vdd vss pix" \
-    ".ends pix_1x1"]
+    ".ends tile_1x1"]
 
 test array-2x2 {the south-west cell's ne meets the north cell's ft and the north-east cell's sw} -body {
     small 2 2
 } -result [lines \
-    ".subckt pix_2x2 col_0 col_1 sel_0 sel_1 vdd vss" \
+    ".subckt tile_2x2 col_0 col_1 sel_0 sel_1 vdd vss" \
     "xr0c0 col_0 sel_0 h_r0c0 r0c0_w v_r0c0 r0c0_s d_r0c0 r0c0_sw r0c0_ft vdd vss pix" \
     "xr0c1 col_1 sel_0 r0c1_e h_r0c0 v_r0c1 r0c1_s d_r0c1 r0c1_sw r0c1_ft vdd vss pix" \
     "xr1c0 col_0 sel_1 h_r1c0 r1c0_w r1c0_n v_r0c0 r1c0_ne r1c0_sw d_r0c0 vdd vss pix" \
     "xr1c1 col_1 sel_1 r1c1_e h_r1c0 r1c1_n v_r0c1 r1c1_ne d_r0c0 d_r0c1 vdd vss pix" \
-    ".ends pix_2x2"]
+    ".ends tile_2x2"]
 
 test array-3x2 {three columns of two rows, named with -name} -body {
     small 3 2 -name strip
@@ -65,34 +60,34 @@ test array-3x2 {three columns of two rows, named with -name} -body {
 test array-no-feed-through {without ft in the cell the diagonal halves stay open} -body {
     hop::array::netlist half {e w n s ne sw} -cols 2 -rows 2
 } -result [lines \
-    ".subckt half_2x2" \
+    ".subckt tile_2x2" \
     "xr0c0 h_r0c0 r0c0_w v_r0c0 r0c0_s r0c0_ne r0c0_sw half" \
     "xr0c1 r0c1_e h_r0c0 v_r0c1 r0c1_s r0c1_ne r0c1_sw half" \
     "xr1c0 h_r1c0 r1c0_w r1c0_n v_r0c0 r1c0_ne r1c0_sw half" \
     "xr1c1 r1c1_e h_r1c0 r1c1_n v_r0c1 r1c1_ne r1c1_sw half" \
-    ".ends half_2x2"]
+    ".ends tile_2x2"]
 
 # PORT ORDER
 test array-port-order {lines follow the cell's port order whatever order the options give} -body {
     set first [hop::array::netlist cell {a e b w c vdd} -cols 2 -rows 1 -horizontal {a c} -vertical b -share vdd]
     set second [hop::array::netlist cell {a e b w c vdd} -cols 2 -rows 1 -horizontal {c a} -vertical b -share vdd]
     list [expr {$first eq $second}] [lindex [split $first \n] 0]
-} -result {1 {.subckt cell_2x1 b_0 b_1 a_0 c_0 vdd}}
+} -result {1 {.subckt tile_2x1 b_0 b_1 a_0 c_0 vdd}}
 
 test array-share-order {shared nets follow the cell's port order} -body {
     lindex [split [small 1 1 -share gnd,vdd] \n] 0
-} -result {.subckt pix_1x1 col_0 sel_0 vdd vss}
+} -result {.subckt tile_1x1 col_0 sel_0 vdd vss}
 
 # SHARED NETS
 test array-gnd-is-vss {gnd in -share is the cell's vss, given with a comma or as a list} -body {
     set comma [small 2 1 -share vdd,gnd]
     set listed [small 2 1 -share {vdd gnd}]
     list [expr {$comma eq $listed}] [lindex [split $comma \n] 0] [lindex [split $comma \n] 1]
-} -result {1 {.subckt pix_2x1 col_0 col_1 sel_0 vdd vss} {xr0c0 col_0 sel_0 h_r0c0 r0c0_w r0c0_n r0c0_s r0c0_ne r0c0_sw r0c0_ft vdd vss pix}}
+} -result {1 {.subckt tile_2x1 col_0 col_1 sel_0 vdd vss} {xr0c0 col_0 sel_0 h_r0c0 r0c0_w r0c0_n r0c0_s r0c0_ne r0c0_sw r0c0_ft vdd vss pix}}
 
 test array-gnd-port {a cell with its own gnd port keeps it} -body {
     lindex [split [hop::array::netlist cell {e w gnd vss} -cols 1 -rows 1 -share gnd,vss] \n] 0
-} -result {.subckt cell_1x1 gnd vss}
+} -result {.subckt tile_1x1 gnd vss}
 
 test array-share-missing {a shared name that the cell lacks is an error} -body {
     refusal small 1 1 -share vdd,vcc

@@ -83,11 +83,19 @@ test session-guardring {hop::guardring closes an ntap ring round qin} -body {
     outcome 3
 } -result {0 qin}
 
-# hop::array comes with the pixel. Until then its line is expected to fail, and the session
-# goes on.
-test session-array-not-written {hop::array raises its error that it is not written yet} -body {
+test session-array {hop::array tiles the pixel, which make builds first, into tile_4x4} -body {
     outcome 4
-} -match glob -result {1 {hop::array: not written yet*}}
+} -result {0 tile_4x4}
+
+test session-array-views {the tile's layout and GDS are written} -body {
+    lmap path {mag/tile_4x4.mag gds/tile_4x4.gds} {file exists [file join $checkout build $path]}
+} -result {1 1}
+
+# The committed netlist names the row and column lines; the session's finds them on the edges.
+test session-array-netlist {the tile's netlist is the committed tile_4x4.spice} -body {
+    set committed [split [read_text [file join $root blocks pixel tile_4x4.spice]] \n]
+    expr {[read_text [file join $checkout build spice tile_4x4.spice]] eq [join [lrange $committed 1 end] \n]}
+} -result 1
 
 test session-block {hop::block colamp draws the amplifier} -body {
     outcome 5
@@ -116,9 +124,10 @@ test session-make-settled {after hop::check, make finds colamp up to date} -body
 } -result {0 {}}
 
 # OPTIONS THAT NO BENCH JUDGES
-# After a build for 4 pF, hop::check names -cl and neither makes nor runs anything.
+# After a build for 4 pF, hop::check names -cl and neither makes nor runs anything, and
+# hop::array of a cell that nothing makes writes nothing either.
 set refused [file join $work session_cl.tcl]
-write_text $refused "package require hoptile\nhop::block colamp -cl 4p\nhop::check colamp\n"
+write_text $refused "package require hoptile\nhop::block colamp -cl 4p\nhop::check colamp\nhop::array nocell -cols 2 -rows 2 -abut -share vdd,gnd\n"
 set before [build_times]
 set refusal [type_session $refused [file join $work session_cl.log]]
 set after [build_times]
@@ -126,6 +135,10 @@ set after [build_times]
 test session-check-refuses-load {hop::check colamp after hop::block colamp -cl 4p names -cl} -body {
     lrange [lindex $refusal 2] 1 2
 } -match glob -result {1 {hop::check: colamp was built with -cl 4p (the benches of signoff/colamp.toml judge 1p)*}}
+
+test session-array-no-layout {hop::array of a cell that nothing makes names the cell} -body {
+    lrange [lindex $refusal 3] 1 2
+} -result {1 {hop::array: cell 'nocell' has no layout: no command made it in this session and make has no rule for build/gds/nocell.gds}}
 
 # hop::block writes its views and declared symmetry, the primitives' and their device cells
 # again; nothing else may change.

@@ -43,13 +43,14 @@ def test_figures(tmp_path):
         "spread_ratio_100n": 0.3, "spread_ne_100n": 0.2,
         "spread_e_step": 0.4, "spread_ne_step": 0.3,
         "segment_ratio": 2.5,
-        "deselect_dark_mv": 0.0006, "deselect_bright_mv": 0.0009, "deselect_mv": 0.0009,
+        "deselect_dark_mv": 0.0008, "deselect_bright_mv": 0.0012, "deselect_mv": 0.0012,
         "pixel_supply_na_100p": 150.0, "pixel_supply_na_100n": 250.0,
         "flat_offset_mv_100p": -4.0, "flat_offset_mv_100n": -4.0,
     }
     for name, value in expected.items():
         assert figures[name] == pytest.approx(value, rel=1e-5), name
     assert "edge row 0 of edge_100p" in out and "segmentation least in row 0" in out
+    assert "deselected pixels of row_dark put 0.4 pA into column 0" in out
 
 
 def test_signoff_dir_read(tmp_path):
@@ -143,51 +144,74 @@ def test_photoreceptors_flat_fails(tmp_path):
 
 
 # DESELECTED ROWS
-# Leaks of 200 fA on 1 MOhm and 100 fA on 5 MOhm: 0.6 uV and 1.5 uV, so the larger leak is not
-# the larger part.
-@pytest.mark.parametrize("leak, resistance", [([2e-13, 1e-13, 1e-13, 1e-13], [1e6, 2e6, 2e6, 5e6]),
-                                              ([1e-13, 1e-13, 1e-13, 2e-13], [5e6, 2e6, 2e6, 1e6])])
-def test_deselect_largest_column(tmp_path, leak, resistance):
+# Net currents of 400 fA on 1 MOhm and 200 fA on 5 MOhm: 0.4 uV and 1 uV, so the larger current
+# does not give the larger part.
+@pytest.mark.parametrize("leak, resistance, column", [([4e-13, 2e-13, 2e-13, 2e-13], [1e6, 2e6, 2e6, 5e6], 3),
+                                                      ([2e-13, 2e-13, 2e-13, 4e-13], [5e6, 2e6, 2e6, 1e6], 0)])
+def test_deselect_largest_column(tmp_path, leak, resistance, column):
     code, figures, out = image(tmp_path, dark={"leak": leak, "resistance": resistance})
     assert code == 0, out
-    assert figures["deselect_dark_mv"] == pytest.approx(0.0015, rel=1e-5)
-    assert figures["deselect_mv"] == pytest.approx(0.0015, rel=1e-5)
-    assert figures["deselect_bright_mv"] == pytest.approx(0.0009, rel=1e-5)
+    assert figures["deselect_dark_mv"] == pytest.approx(0.001, rel=1e-6)
+    assert figures["deselect_mv"] == pytest.approx(0.0012, rel=1e-6)
+    assert f"deselected pixels of row_dark put 0.2 pA into column {column}" in out
 
 
-# 3 x 200 fA x 2 MOhm = 1.2 uV in the dark image against 0.9 uV in the bright one, and the
-# default 0.6 uV against 0.9 uV.
-@pytest.mark.parametrize("leak, dark, larger", [(2e-13, 0.0012, 0.0012), (1e-13, 0.0006, 0.0009)])
+# The part is the net current's, of either sign: -700 fA on 2 MOhm in one column outweighs
+# +600 fA in another.
+@pytest.mark.parametrize("leak, column", [([6e-13, 6e-13, 6e-13, -7e-13], 3), ([-7e-13, 6e-13, 6e-13, 6e-13], 0)])
+def test_deselect_net_current_either_sign(tmp_path, leak, column):
+    code, figures, out = image(tmp_path, bright={"leak": leak})
+    assert code == 0, out
+    assert figures["deselect_bright_mv"] == pytest.approx(0.0014, rel=1e-6)
+    assert figures["deselect_mv"] == pytest.approx(0.0014, rel=1e-6)
+    assert f"deselected pixels of row_bright put -0.7 pA into column {column}" in out
+
+
+# 800 fA x 2 MOhm = 1.6 uV in the dark image against 1.2 uV in the bright one, and the default
+# 0.8 uV against 1.2 uV.
+@pytest.mark.parametrize("leak, dark, larger", [(8e-13, 0.0016, 0.0016), (4e-13, 0.0008, 0.0012)])
 def test_deselect_larger_image(tmp_path, leak, dark, larger):
     code, figures, out = image(tmp_path, dark={"leak": leak})
     assert code == 0, out
-    assert figures["deselect_dark_mv"] == pytest.approx(dark, rel=1e-5)
-    assert figures["deselect_mv"] == pytest.approx(larger, rel=1e-5)
+    assert figures["deselect_dark_mv"] == pytest.approx(dark, rel=1e-6)
+    assert figures["deselect_mv"] == pytest.approx(larger, rel=1e-6)
 
 
-# The selected switch of column 2 of row_dark may differ from its 25 nA load by 250.3 pA.
-@pytest.mark.parametrize("difference, status", [(250.2e-12, 0), (250.4e-12, 1), (-250.2e-12, 0), (-250.4e-12, 1)])
-def test_selected_switch_balance(tmp_path, difference, status):
-    selected = [25e-9 - 3e-13] * 4
-    selected[2] = 25e-9 + difference
-    code, figures, out = image(tmp_path, dark={"selected": selected})
+# A held column may sit 1 uV from its lit-row image's voltage, either way.
+@pytest.mark.parametrize("image_name, shift, status", [("row_dark", 0.99e-6, 0), ("row_dark", 1.01e-6, 1),
+                                                       ("row_bright", -0.99e-6, 0), ("row_bright", -1.01e-6, 1)])
+def test_held_column_voltage(tmp_path, image_name, shift, status):
+    shifts = [0.0, 0.0, shift, 0.0]
+    case = {"dark": {"held_shifts": shifts}} if image_name == "row_dark" else {"bright": {"held_shifts": shifts}}
+    code, figures, out = image(tmp_path, **case)
     assert code == status, out
     if status:
-        assert "the selected switch of column 2 of row_dark" in out and "deselect_mv" not in figures
+        assert f"column 2 of the held run of {image_name} sits" in out and "deselect_mv" not in figures
     else:
-        assert figures["deselect_dark_mv"] == pytest.approx(0.0006, rel=1e-5)
+        assert figures["deselect_mv"] == pytest.approx(0.0012, rel=1e-6)
 
 
-# The first of the two points of row_dark holds every switch at 1 nA and must not be read.
+# Every row's sel must stay within 1 mV of ground in the held runs.
+@pytest.mark.parametrize("sel, status", [(0.99e-3, 0), (1.01e-3, 1), (-1.01e-3, 1), (1.2, 1)])
+def test_held_rows_deselected(tmp_path, sel, status):
+    code, figures, out = image(tmp_path, bright={"sels": [0.0, 0.0, 0.0, sel]})
+    assert code == status, out
+    if status:
+        assert "row 3 of the held run of row_bright has sel at" in out and "deselect_mv" not in figures
+    else:
+        assert figures["deselect_mv"] == pytest.approx(0.0012, rel=1e-6)
+
+
+# The first of the two points of row_dark gives every load 1 nA, 50 MOhm, and must not be read.
 def test_first_held_point_left_out(tmp_path):
     path = data.image(tmp_path / "image.txt")
     lines = path.read_text().splitlines()
     assert sum(" 1.000000000e-09" in line for line in lines) == 2
     code, figures, out = run(path)
-    assert code == 0 and figures["deselect_dark_mv"] == pytest.approx(0.0006, rel=1e-5), out
+    assert code == 0 and figures["deselect_dark_mv"] == pytest.approx(0.0008, rel=1e-6), out
 
 
-# A column needs 1 pA to give its load resistance; 1.01 pA on 2 MOhm still gives 0.6 uV.
+# A column needs 1 pA to give its load resistance; 1.01 pA on 2 MOhm still gives 0.8 uV.
 @pytest.mark.parametrize("current, status", [(1.01e-12, 0), (0.99e-12, 1), (-0.99e-12, 1)])
 def test_column_current(tmp_path, current, status):
     code, figures, out = image(tmp_path, dark={"current": [25e-9, current, 25e-9, 25e-9]})
@@ -195,7 +219,7 @@ def test_column_current(tmp_path, current, status):
     if status:
         assert "column 1 of row_dark carries" in out and "too little" in out and "deselect_mv" not in figures
     else:
-        assert figures["deselect_dark_mv"] == pytest.approx(0.0006, rel=1e-4)
+        assert figures["deselect_dark_mv"] == pytest.approx(0.0008, rel=1e-4)
 
 
 # A column at VREF, or below it with the load current leaving the column, gives no resistance.
@@ -206,7 +230,7 @@ def test_load_resistance(tmp_path, voltage, status):
     if status:
         assert "column 2 of row_dark gives a load resistance of" in out
     else:
-        assert figures["deselect_dark_mv"] == pytest.approx(0.0006, rel=1e-5)
+        assert figures["deselect_dark_mv"] == pytest.approx(0.0008, rel=1e-5)
 
 
 # BAD INPUTS
@@ -223,7 +247,7 @@ def swap(lines, first, second):
 @pytest.mark.parametrize("bad, message", [
     ("missing", "can't read"),
     ("empty", "is empty"),
-    ("truncated", "fields, not 116"),
+    ("truncated", "fields, not 84"),
     ("last_point_missing", "not 0 to 33"),
     ("point_missing", "not 0 to 33"),
     ("second_held_point_missing", "not 0 to 33"),
@@ -260,6 +284,71 @@ def test_bad_input(tmp_path, bad, message):
     code, figures, out = run(path)
     assert failed((code, figures, out), message), out
     assert not [name for name in figures if name in JUDGED]
+
+
+HELD_FIELDS = 2 * len(data.images.held_vectors())
+
+
+@pytest.mark.parametrize("bad, message", [
+    ("missing", "image_held.txt: No such file"),
+    ("empty", "image_held.txt is empty"),
+    ("truncated", f"fields, not {HELD_FIELDS}"),
+    ("run_missing", "not [34, 35]"),
+    ("extra_run", "not [34, 35]"),
+    ("out_of_order", "not [34, 35]"),
+    ("point_off_grid", "not [34, 35]"),
+    ("main_sweep", "not [34, 35]"),
+    ("garbled", "not a number"),
+    ("nan", "nan or inf"),
+    ("inf", "nan or inf"),
+    ("sweep_apart", "different sweep points"),
+])
+def test_bad_held_input(tmp_path, bad, message):
+    path = data.image(tmp_path / "image.txt")
+    held = tmp_path / "image_held.txt"
+    text = held.read_text()
+    lines = text.splitlines()
+    fields = lines[1].split()
+    if bad == "missing":
+        held.unlink()
+    else:
+        if bad == "empty":
+            lines = []
+        elif bad == "truncated":
+            lines = text[:len(text) // 2 + 50].splitlines()
+        elif bad == "run_missing":
+            del lines[1]
+        elif bad == "extra_run":
+            lines.append(lines[1])
+        elif bad == "out_of_order":
+            swap(lines, 0, 1)
+        elif bad == "point_off_grid":
+            edit_sweep(lines, 1, 2e-6)
+        elif bad == "main_sweep":
+            edit_sweep(lines, 0, -34)
+            edit_sweep(lines, 1, -34)
+        elif bad == "garbled":
+            lines[1] = lines[1].replace("e", "x", 1)
+        elif bad in ("nan", "inf"):
+            fields[5] = bad
+            lines[1] = " ".join(fields)
+        elif bad == "sweep_apart":
+            fields[2] = f"{float(fields[2]) + 1e-3:.12e}"
+            lines[1] = " ".join(fields)
+        held.write_text("\n".join(lines) + ("\n" if lines else ""))
+    code, figures, out = run(path)
+    assert failed((code, figures, out), message), out
+    assert not [name for name in figures if name in JUDGED]
+
+
+def test_held_point_near_grid_passes(tmp_path):
+    path = data.image(tmp_path / "image.txt")
+    held = tmp_path / "image_held.txt"
+    lines = held.read_text().splitlines()
+    edit_sweep(lines, 1, 5e-7)
+    held.write_text("\n".join(lines) + "\n")
+    code, figures, out = run(path)
+    assert code == 0 and figures["deselect_mv"] == pytest.approx(0.0012, rel=1e-6), out
 
 
 def test_point_near_grid_passes(tmp_path):

@@ -13,6 +13,8 @@ BIAS = {"ib": "10n", "ibg": "0.5n", "ibo": "40n"}
 GATE_DROP = "0.58"
 VREF = "0.9"
 COLUMN_LOAD = "w=0.5u l=676u"
+HOLD_OPEN = "1e15"
+HOLD_CLOSED = "1"
 
 
 def scaled(value, count):
@@ -25,7 +27,8 @@ def table(values):
 
 
 def deck():
-    points = images.points()
+    points = images.points() + images.held_points()
+    swept = len(images.points())
     size = images.SIZE
     rows = range(size)
     columns = range(size)
@@ -49,8 +52,15 @@ def deck():
     for column in columns:
         lines += [f"vload_{column} col_{column} load_{column} 0",
                   f"xload_{column} load_{column} vref 0 rhigh {COLUMN_LOAD}"]
-    lines += ["", "* IMAGES", "* One DC point an image and selected row, in the order of images.points();",
-              "* photocurrents step in log10 between points, and only whole points are read."]
+    lines += ["", "* COLUMN HOLDS",
+              f"* Open at {HOLD_OPEN} Ohm in the sweep. The held runs close them and set each source to",
+              "* its column's voltage in the lit-row image."]
+    for column in columns:
+        lines += [f"rhold_{column} col_{column} hold_{column} {HOLD_OPEN}",
+                  f"vhold_{column} hold_{column} 0 {VREF}"]
+    lines += ["", "* IMAGES", "* One DC point an image and selected row, in the order of images.points(), then one",
+              "* for each image of images.held_points() with no row selected. Photocurrents step in",
+              "* log10 between points, and only whole points are read."]
     lines.append("vpoint point 0 0")
     for row in rows:
         selected = [1 if selected_row == row else 0 for _, _, selected_row in points]
@@ -62,18 +72,32 @@ def deck():
             lines.append(f"bphoto_{row}{column} {images.pixel(row, column)}.photo 0 "
                          f"i = pow(10, pwl(v(point), {table(levels)}))")
     vectors = [vector for _, vector in images.vectors()]
+    held = [vector for _, vector in images.held_vectors()]
     lines += [
         "",
         ".options gmin=1e-15",
         "",
         ".control",
         "set num_threads=1",
-        "save " + " ".join(vectors),
-        f"dc vpoint 0 {len(points) - 1} 1",
+        "save " + " ".join(dict.fromkeys(vectors + held)),
+        f"dc vpoint 0 {swept - 1} 1",
         "wrdata image.txt " + " ".join(vectors),
-        ".endc",
-        ".end",
+        "set sweep = $curplot",
+        "",
+        "* HELD RUNS",
+        "* The deselected pixels' current is the small difference of two column currents, so it is",
+        "* written with 12 digits.",
+        "set numdgt=12",
     ]
+    lines += [f"alter rhold_{column} = {HOLD_CLOSED}" for column in columns]
+    for index, (name, _, _) in enumerate(images.held_points()):
+        lit = images.lit_point(name)
+        lines += ["setplot $sweep"] if index else []
+        lines += [f"alter vhold_{column} dc = v(col_{column})[{lit}]" for column in columns]
+        lines += ["set appendwrite"] if index else []
+        lines += [f"dc vpoint {swept + index} {swept + index} 1",
+                  "wrdata image_held.txt " + " ".join(held)]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 

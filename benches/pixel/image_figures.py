@@ -1,12 +1,15 @@
 """Figures of the image bench: edge, spread, segmentation, the deselected rows and the supply."""
 
+import os
+
 import images
 from bench_data import BenchError, data_path, main, read_columns
 
 LEAST_CURRENT = 1e-12      # a column current below this gives no load resistance
-KIRCHHOFF = 0.01           # switch currents against the load current
 LEAST_SHARE = 0.01         # the lit pixel's network change against its photoreceptor change
 HELD = 1e-4                # columns of an image's two held points, V, within ngspice's tolerance
+HOLD_ERROR = 1e-6          # a held column against its lit-row image, V
+SELECT_LOW = 1e-3          # a row's sel in the held runs, V
 
 
 def read_points(path):
@@ -27,6 +30,18 @@ def read_points(path):
                                      f"between its two held points")
         values[name, row] = point
     return values
+
+
+def read_held(path):
+    """The held runs of image_held.txt, by image."""
+    names = [name for name, _ in images.held_vectors()]
+    sweep, columns = read_columns(path, names)
+    first = len(images.points())
+    expected = list(range(first, first + len(images.held_points())))
+    if [round(x) for x in sweep] != expected or any(abs(x - round(x)) > 1e-6 for x in sweep):
+        raise BenchError(f"{path} holds the points {sweep}, not {expected}")
+    return {name: {key: column[index] for key, column in columns.items()}
+            for index, (name, _, _) in enumerate(images.held_points())}
 
 
 def column_output(values, image, row, column):
@@ -91,33 +106,39 @@ def segmentation(values):
     return min(ratios)
 
 
-def deselected(values, image):
-    """The largest part of a column's voltage, in V, that the deselected rows can put there, and its
-    column: their switches' drain currents times the column's load resistance. The model gives a
-    pmos drain current in the sense of its channel, whichever terminal leads, so the magnitudes
-    are added, which bounds the part from above. The selected switch must carry the load's
-    current, within the deselected ones and 1 %."""
-    row = images.LIT_ROW
-    point = values[image, row]
-    worst = (0.0, 0)
+def deselected(values, held, image):
+    """The largest part of a column's voltage, in V, that the deselected pixels put there, with its
+    column and the pixels' current into the column. That current is read in the held run, where no
+    row is selected and each column is held at its voltage in the lit-row image: the load's current
+    plus the current into the holding branch. It is the net current of all four pixels, and the
+    part is that current times the column's load resistance in the lit-row image."""
+    point = values[image, images.LIT_ROW]
+    run = held[image]
+    for row in range(images.SIZE):
+        if abs(run[f"sel_{row}"]) > SELECT_LOW:
+            raise BenchError(f"row {row} of the held run of {image} has sel at {run[f'sel_{row}'] * 1e3:.4g} mV, "
+                             f"not deselected")
+    worst = (0.0, 0, 0.0)
     for column in range(images.SIZE):
         total = point[f"load_{column}"]
         if abs(total) < LEAST_CURRENT:
             raise BenchError(f"column {column} of {image} carries {total:.3g} A, too little to give its load resistance")
-        leak = sum(abs(point[f"switch_{other}{column}"]) for other in range(images.SIZE) if other != row)
-        selected = abs(point[f"switch_{row}{column}"])
-        if abs(selected - abs(total)) > leak + KIRCHHOFF * abs(total):
-            raise BenchError(f"the selected switch of column {column} of {image} carries {selected:.4g} A, "
-                             f"and the column's load {abs(total):.4g} A")
         load = (point[f"col_{column}"] - point["vref"]) / total
         if load <= 0:
             raise BenchError(f"column {column} of {image} gives a load resistance of {load:.4g} Ohm")
-        worst = max(worst, (leak * load, column))
+        error = run[f"col_{column}"] - point[f"col_{column}"]
+        if abs(error) > HOLD_ERROR:
+            raise BenchError(f"column {column} of the held run of {image} sits {error * 1e6:.4g} uV from its "
+                             f"voltage in the lit-row image")
+        leak = run[f"load_{column}"] + run[f"hold_{column}"]
+        worst = max(worst, (abs(leak) * load, column, leak), key=lambda part: part[0])
     return worst
 
 
 def figures(argv):
-    values = read_points(data_path("image.txt", argv))
+    path = data_path("image.txt", argv)
+    values = read_points(path)
+    held = read_held(os.path.join(os.path.dirname(path), "image_held.txt"))
     lone = images.LONE
     east = (lone[0], lone[1] + 1)
     north_east = (lone[0] + 1, lone[1] + 1)
@@ -157,11 +178,14 @@ def figures(argv):
     print(f"segmentation least in row {row}")
     print(f"segment_ratio = {ratio:.6g}")
 
-    dark, _ = deselected(values, "row_dark")
-    bright, _ = deselected(values, "row_bright")
-    print(f"deselect_dark_mv = {dark * 1e3:.6g}")
-    print(f"deselect_bright_mv = {bright * 1e3:.6g}")
-    print(f"deselect_mv = {max(dark, bright) * 1e3:.6g}")
+    parts = {}
+    for image in images.DESELECT:
+        part, column, leak = deselected(values, held, image)
+        print(f"deselected pixels of {image} put {leak * 1e12:.4g} pA into column {column}")
+        parts[image] = part
+    print(f"deselect_dark_mv = {parts['row_dark'] * 1e3:.6g}")
+    print(f"deselect_bright_mv = {parts['row_bright'] * 1e3:.6g}")
+    print(f"deselect_mv = {max(parts.values()) * 1e3:.6g}")
 
 
 if __name__ == "__main__":

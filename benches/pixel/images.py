@@ -48,9 +48,8 @@ def images():
     return table
 
 
-# A device's operating values in a DC sweep are those of the first iteration at each point, so
-# each image whose switch currents are read is held for a second point, which starts from the
-# first one's solution.
+# Each lit-row image is held for a second point, which starts from the first one's solution. The
+# two must agree, and the second is read, because the held runs copy its column voltages.
 DESELECT = ("row_dark", "row_bright")
 
 
@@ -64,19 +63,40 @@ def points():
     return table
 
 
+def held_points():
+    """The images of DESELECT with no row selected, as (image, photocurrents, None), each run on its
+    own after the sweep of points() with every column held."""
+    photos = {name: photo for name, photo, _ in images()}
+    return [(name, photos[name], None) for name in DESELECT]
+
+
+def lit_point(name):
+    """Index in points() of the point read for a lit-row image, whose column voltages its held run
+    copies."""
+    return max(index for index, (image, _, row) in enumerate(points()) if image == name and row == LIT_ROW)
+
+
 def pixel(row, column):
     return f"xtile.xr{row}c{column}"
 
 
 def vectors():
-    """Names of the columns of image.txt, and the ngspice vectors they hold. ide is a switch's whole
-    drain current, its junction included, in the sense of its channel."""
+    """Names of the columns of image.txt, and the ngspice vectors they hold."""
     names = [(f"col_{column}", f"v(col_{column})") for column in range(SIZE)]
     names += [(f"load_{column}", f"i(vload_{column})") for column in range(SIZE)]
     for row in range(SIZE):
         for column in range(SIZE):
             names += [(f"node_{row}{column}", f"v({pixel(row, column)}.node)"),
-                      (f"photo_{row}{column}", f"v({pixel(row, column)}.photo)"),
-                      (f"switch_{row}{column}", f"@n.{pixel(row, column)}.xoutamp.xswitch.nsg13_lv_pmos[ide]")]
+                      (f"photo_{row}{column}", f"v({pixel(row, column)}.photo)")]
     names += [("vref", "v(vref)"), ("supply", "i(vdd)")]
+    return names
+
+
+def held_vectors():
+    """Names of the columns of image_held.txt, and the ngspice vectors they hold. hold is the
+    current from the column into its holding branch."""
+    names = [(f"col_{column}", f"v(col_{column})") for column in range(SIZE)]
+    names += [(f"load_{column}", f"i(vload_{column})") for column in range(SIZE)]
+    names += [(f"hold_{column}", f"i(vhold_{column})") for column in range(SIZE)]
+    names += [(f"sel_{row}", f"v(sel_{row})") for row in range(SIZE)]
     return names

@@ -138,7 +138,7 @@ proc hop::pixel::to_track {pin y} {
 }
 
 # An amplifier's pins: each bias pin of RISERS ({name stack_y ...}) up to its line, vdd up from
-# VDD_Y to the vdd line, and node and photo onto their tracks. Returns the vdd pin.
+# VDD_Y to the vdd line, and node and photo onto their tracks.
 proc hop::pixel::amplifier {placed cell risers vdd_y} {
     variable tracks
     foreach {name stack_y} $risers {
@@ -149,7 +149,6 @@ proc hop::pixel::amplifier {placed cell risers vdd_y} {
     foreach net {node photo} {
         to_track [pin $placed $cell $net] [dict get $tracks $net]
     }
-    return $vdd
 }
 
 proc hop::pixel::draw {} {
@@ -217,9 +216,9 @@ proc hop::pixel::draw {} {
 
     # OUTPUT AMPLIFIER AND FOLLOWER G
     lassign $outamp_rows low high
-    set outamp_vdd [amplifier $placed outamp [list sel $high selb $low ibo $low vref $low] $high]
+    amplifier $placed outamp [list sel $high selb $low ibo $low vref $low] $high
     lassign $follower_rows low high
-    set follower_vdd [amplifier $placed follower [list ibg $high] $low]
+    amplifier $placed follower [list ibg $high] $low
 
     # HRES
     lassign $stack_rows low high
@@ -283,10 +282,10 @@ proc hop::pixel::draw {} {
     }
 
     # VDD
-    # One Metal4 line joins the cells' risers and the strap.
+    # One Metal4 line across the pixel joins the cells' risers and the strap, and abuts the
+    # line of the pixels on either side as the strap abuts those above and below.
     set vdd_y [line_y vdd]
-    set xs [lmap p [list $outamp_vdd $follower_vdd $hres_vdd $photo_vdd] {dict get $p x}]
-    hop::route::wire 4 0.5 [expr {[tcl::mathfunc::min {*}$xs] - 0.15}] $vdd_y [expr {[tcl::mathfunc::max {*}$xs] + 0.15}] $vdd_y
+    hop::route::wire 4 0.5 0 $vdd_y $pitch $vdd_y
     lassign $strap s1 s2
     hop::route::rect metal5 $s1 0 $s2 $pitch
     foreach x [list [expr {$s1 + 0.5}] [expr {($s1 + $s2) / 2.0}] [expr {$s2 - 0.5}]] {
@@ -323,11 +322,16 @@ proc hop::pixel::draw {} {
         hop::route::label_port $name $level [incr index] $x1 $y1 $x2 $y2
         lappend ports $name
     }
-    # ft is labelled again at the right edge and vss on the top rail, as the same ports
+    # ft is labelled again at the right edge, vdd at the left end of its line and vss on the
+    # top rail, as the same ports
     box [hop::route::fmt [expr {$pitch - 0.5}]] [hop::route::fmt [expr {[line_y diag] - 0.25}]] \
         [hop::route::fmt $pitch] [hop::route::fmt [expr {[line_y diag] + 0.25}]]
     label ft c metal4
     port make [expr {[lsearch -exact $ports ft] + 1}]
+    select clear
+    box 0 [hop::route::fmt [expr {$vdd_y - 0.25}]] 0.5 [hop::route::fmt [expr {$vdd_y + 0.25}]]
+    label vdd c metal4
+    port make [expr {[lsearch -exact $ports vdd] + 1}]
     select clear
     box 0 [hop::route::fmt [expr {$pitch - $rail}]] 0.5 [hop::route::fmt $pitch]
     label vss c metal1

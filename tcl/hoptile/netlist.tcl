@@ -29,7 +29,7 @@ proc hop::netlist::write {cell record} {
 proc hop::write_views {cell record} {
     set mag [hop::build_dir mag]
     set gds [hop::build_dir gds]
-    file mkdir $mag $gds
+    file mkdir $mag $gds [hop::build_dir devices]
 
     load $cell -silent
     select top cell

@@ -1,4 +1,4 @@
-"""Writes image.txt of the image bench, from made-up networks, for the tests of image_figures.py."""
+"""Writes image.txt and image_held.txt of the image bench, from made-up networks, for the tests of image_figures.py."""
 import math
 import sys
 from pathlib import Path
@@ -66,16 +66,16 @@ def network(name, photocurrents, slope, fractions, drops):
 
 # DESELECTED ROWS
 # In the lit-row images each column's load of RESISTANCE carries CURRENT from the column to
-# VREF, so the column sits at VREF + CURRENT x RESISTANCE. The three deselected switches carry
-# LEAK each and the selected one the rest, unless SELECTED gives it. The figure of a column is
-# 3 LEAK RESISTANCE: 3 x 100 fA x 2 MOhm = 0.6 uV for row_dark, 25 nA at 0.95 V, and
-# 3 x 150 fA x 2 MOhm = 0.9 uV for row_bright, -50 nA at 0.8 V. The selected switch may differ
-# from the load by 3 LEAK + 1 % of the load, 250.3 pA on 25 nA.
+# VREF, so the column sits at VREF + CURRENT x RESISTANCE: 25 nA at 0.95 V for row_dark and
+# -50 nA at 0.8 V for row_bright. In each held run the column sits where it sat in its image,
+# the load carries the same current, and the four deselected pixels put LEAK into the column, so
+# the holding branch takes LEAK - CURRENT. The figure of a column is LEAK x RESISTANCE:
+# 4 x 100 fA x 2 MOhm = 0.8 uV for row_dark and 4 x 150 fA x 2 MOhm = 1.2 uV for row_bright.
 #
-# Each lit-row image is held for two points and only the second is read. The first holds every
-# switch at FIRST, which would break the selected switch's balance if it were read.
-DARK = {"current": 25e-9, "leak": 1e-13}
-BRIGHT = {"current": -50e-9, "leak": 1.5e-13}
+# Each lit-row image is held for two points and only the second is read. The first gives every
+# load FIRST, which would give a resistance of 50 MOhm if it were read.
+DARK = {"current": 25e-9, "leak": 4e-13}
+BRIGHT = {"current": -50e-9, "leak": 6e-13}
 RESISTANCE = 2e6
 FIRST = 1e-9
 
@@ -84,21 +84,22 @@ def per_column(value):
     return list(value) if isinstance(value, (list, tuple)) else [value] * images.SIZE
 
 
-def loads(current, leak, resistance=RESISTANCE, selected=None, columns=None):
-    """CURRENT, LEAK and RESISTANCE are one value or one for each column; SELECTED and COLUMNS
-    replace the selected switches' currents and the column voltages."""
+def loads(current, leak, resistance=RESISTANCE, columns=None, held_shifts=0.0, sels=0.0):
+    """The lit-row point and the held run of one image. CURRENT, LEAK, RESISTANCE and HELD_SHIFTS
+    are one value or one for each column, and SELS one or one for each row. COLUMNS replaces the
+    column voltages of the lit-row point, HELD_SHIFTS is added to those of the held run, and SELS
+    gives the rows' sel in the held run."""
     current, leak, resistance = per_column(current), per_column(leak), per_column(resistance)
-    others = images.SIZE - 1
-    if selected is None:
-        selected = [abs(load) - others * drain for load, drain in zip(current, leak)]
+    held_shifts, sels = per_column(held_shifts), per_column(sels)
     if columns is None:
         columns = [VREF + load * ohms for load, ohms in zip(current, resistance)]
-    values = {f"col_{column}": columns[column] for column in range(images.SIZE)}
-    values.update({f"load_{column}": current[column] for column in range(images.SIZE)})
-    for row in range(images.SIZE):
-        for column in range(images.SIZE):
-            values[f"switch_{row}{column}"] = selected[column] if row == images.LIT_ROW else leak[column]
-    return values
+    point = {f"col_{column}": columns[column] for column in range(images.SIZE)}
+    point.update({f"load_{column}": current[column] for column in range(images.SIZE)})
+    held = {f"col_{column}": columns[column] + held_shifts[column] for column in range(images.SIZE)}
+    held.update({f"load_{column}": current[column] for column in range(images.SIZE)})
+    held.update({f"hold_{column}": leak[column] - current[column] for column in range(images.SIZE)})
+    held.update({f"sel_{row}": sels[row] for row in range(images.SIZE)})
+    return point, held
 
 
 def image(path, fractions=None, drops=None, slope=SLOPE, dark=None, bright=None, shifts=None, held_shift=0.0,
@@ -106,10 +107,12 @@ def image(path, fractions=None, drops=None, slope=SLOPE, dark=None, bright=None,
     """FRACTIONS: {edge image: f of each row}. DROPS: {lone image: drop at the lit pixel, V}.
     DARK and BRIGHT: arguments of loads() for row_dark and row_bright. SHIFTS: {image: {(row,
     column): V}} added to the network, PHOTO_SHIFTS the same to the photoreceptors. HELD_SHIFT is
-    added to the columns of each lit-row image's first held point."""
+    added to the columns of each lit-row image's first held point. The held runs go to
+    image_held.txt beside PATH."""
+    path = Path(path)
     fractions = dict({name: [f] * images.SIZE for name, f in FRACTION.items()}, **(fractions or {}))
     drops = dict(DROP, **(drops or {}))
-    held = {"row_dark": dict(DARK, **(dark or {})), "row_bright": dict(BRIGHT, **(bright or {}))}
+    lit = {"row_dark": loads(**dict(DARK, **(dark or {}))), "row_bright": loads(**dict(BRIGHT, **(bright or {})))}
     names = [name for name, _ in images.vectors()]
     columns = {name: [] for name in names}
     seen = set()
@@ -120,11 +123,11 @@ def image(path, fractions=None, drops=None, slope=SLOPE, dark=None, bright=None,
         for (row, column), volts in (photo_shifts or {}).get(name, {}).items():
             photo[row][column] += volts
         outputs = [VREF + GAIN * (nodes[selected][column] - photo[selected][column]) for column in range(images.SIZE)]
-        point = loads([(output - VREF) / RESISTANCE for output in outputs], 0.0)
-        if name in held:
-            point = loads(**held[name])
+        point = loads([(output - VREF) / RESISTANCE for output in outputs], 0.0)[0]
+        if name in lit:
+            point = dict(lit[name][0])
             if name not in seen:
-                point.update({key: FIRST for key in point if key.startswith("switch_")})
+                point.update({key: FIRST for key in point if key.startswith("load_")})
                 point.update({key: value + held_shift for key, value in point.items() if key.startswith("col_")})
             seen.add(name)
         for row in range(images.SIZE):
@@ -135,4 +138,11 @@ def image(path, fractions=None, drops=None, slope=SLOPE, dark=None, bright=None,
         point["supply"] = SUPPLY.get(name, -3e-6)
         for key in names:
             columns[key].append(point[key])
+
+    # held runs with 12 digits, as the deck writes them
+    first = len(images.points())
+    with open(path.parent / "image_held.txt", "w") as handle:
+        for index, (name, _, _) in enumerate(images.held_points()):
+            run = lit[name][1]
+            handle.write(" ".join(f"{first + index:.12e} {run[key]:.12e}" for key, _ in images.held_vectors()) + "\n")
     return wrdata(path, list(range(len(images.points()))), [columns[key] for key in names])

@@ -1,0 +1,3 @@
+package require hoptile
+
+hop::array pixel -cols 4 -rows 4 -abut -share vdd,gnd

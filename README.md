@@ -26,7 +26,8 @@ Each KLayout call of the helper runs with a temporary folder of its own under `b
 | `hop::block NAME ?options?` | the block `NAME` from the script `blocks/NAME/NAME.tcl`, which places and routes the primitives' cells as instances. `colamp` takes `-tail` (the tail current, 1 to 15 times the 1.25 uA reference at `ibias`, default 5u) and `-cl` (the load, default 1p). The options are saved beside the views in `build/NAME.options`, and `make NAME` builds from that file when it exists. A block's script names the axis of its own wiring with `hop::symmetry::axis x POSITION`, and draws what departs from the mirror image inside `hop::symmetry::departure NAME {...}` or, for two routes that must stay equal without being mirror images, `hop::symmetry::equal NAME SIDE {...}`. `hop::block` writes these to `build/NAME.symmetry` for `make check-symmetry`. |
 | `hop::check NAME` | runs `make NAME` and then `signoff run signoff/NAME.toml` in the project's root, prints both as they come, and returns the last line when the run exited 0 and that line is SIGNOFF PASS or SIGNOFF OPEN, the rule of `.ci/verdict`. Otherwise it raises an error. For a block whose saved options differ from its defaults, which are the design that the configuration's benches judge (1 pF, 5 uA of tail), it raises an error that names each such option and builds nothing. |
 | `hop::rows NAME -netlist FILE -rows ROWS` | the MOS devices of subcircuit `NAME` in `FILE`, each exactly as its line gives it, in rows listed bottom first, each row a list of device names placed left to right. A row holds one kind on one bulk net and sits on a tap strip of that net (ptap1 for nmos, ntap1 in an NWell for pmos). Columns leave on Metal2 with one Via1 each: a device's first column, the bulk's columns and every column of a net that does so drop to the channel below the row, gates and the other columns rise to the channel above. Adjacent dropping columns of one net join on Metal2 at the row's foot, so the middle node of a stacked pair needs no track. Channels hold Metal3 tracks packed from the left. A net that reaches more than one channel or strip, and every port, meets on a Metal2 spine beside the rows, left or right where most of its terminals lie, and a port's spine is labelled at the top edge. Other devices of the subcircuit (a photodiode) are left to the caller. The cell's netlist is written from the subcircuit's lines. Every MOS device must stand in exactly one row. |
-| `hop::array` | nothing yet, because the array's layout is not written, and the command raises an error that says so. `hop::array::netlist CELL PORTS -cols N -rows N -share LIST -horizontal PORTS -vertical PORTS ?-name NAME?` returns the array's subcircuit, whose cells `xr{ROW}c{COLUMN}` are never mirrored (row 0 south, column 0 west) and whose ports are the vertical lines by column, the horizontal lines by row and the shared nets (`gnd` is taken as `vss`), in the cell's port order. A cell's `e` meets its east neighbour's `w` and its `n` the north neighbour's `s`, while its `ne`, the north neighbour's feed-through `ft` and the north-east neighbour's `sw` form one net. Every half without a neighbour is left open on a net of its own, and a port of the cell that is none of these is an error. |
+| `hop::array CELL -cols C -rows R -abut -share LIST ?-name NAME?` | an array of C by R copies of a cell, placed on the pitch of its bounding box by abutment and never turned (row 0 south, column 0 west), named `tile_CxR` unless `-name` is given. The cell is one made earlier in the session, or else one that make builds (`build/gds/CELL.gds`, so `hop::array pixel` first runs `make build/gds/pixel.gds`). Its labels on the edges say how each port continues: a port labelled on the west edge is a row line and one on the south edge a column line, each of which must reach the opposite edge on the same metal, a net of `-share` must do both (`gnd` is taken as `vss`), and the halves `e`, `w`, `n`, `s`, `ne`, `sw` and `ft` must meet their partners on the opposite edge on the same metal over the same span. The array's ports are labelled at its edges: column lines `NAME_C` at the bottom, row lines `NAME_R` at the west edge, shared nets once. The netlist is written by `hop::array::netlist` from the same rules. A cell with no layout, a missing `-abut`, a size under 1, a shared net the cell lacks, a port that reaches no edge and a half that does not line up with its partner are errors that name the option or the ports, and nothing is written. |
+| `hop::array::netlist CELL PORTS -cols N -rows N -share LIST -horizontal PORTS -vertical PORTS ?-name NAME?` | the array's subcircuit from a port list, with the row and column lines named, as `blocks/pixel/tile.tcl` writes `blocks/pixel/tile_4x4.spice`. Its cells `xr{ROW}c{COLUMN}` take the vertical lines by column, the horizontal lines by row and the shared nets, in the cell's port order. A cell's `e` meets its east neighbour's `w` and its `n` the north neighbour's `s`, while its `ne`, the north neighbour's feed-through `ft` and the north-east neighbour's `sw` form one net. Every half without a neighbour is left open on a net of its own, and a port of the cell that is none of these is an error. |
 
 A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a finger narrower than the kit's 0.15 um or off the 10 nm grid below 0.3 um, a ratio with a zero or a term that is not a whole number, a `-centroid` ratio of more than 16 units a row, a model that the PCell library does not have, a current or capacitance that is not a SPICE number) raises a Tcl error that names the option and its value, and no file is written.
 
@@ -66,7 +67,7 @@ The column readout amplifier `colamp` is a single-stage OTA with an npn13G2 inpu
 
 The retina pixel is designed on the schematic first. `blocks/pixel/sizing.tcl` holds the size table, runs the kit's model cards in ngspice on single devices at each corner of `signoff/tile.limits.toml`, and prints the hand figures: both headroom limits of the network, the network's conductances and space constant, and the spread and edge that a linear 4x4 network of them gives. It exits 1 when a limit is broken. With `-cells DIR` it writes the five subcircuits, which are committed as `blocks/pixel/photoreceptor.spice`, `hres.spice`, `follower.spice`, `outamp.spice` and `pixel.spice`, and a test checks that they agree with the script. `blocks/pixel/tile.tcl` writes the 4x4 tile, `blocks/pixel/tile_4x4.spice`, from the pixel's ports through `hop::array::netlist`.
 
-`blocks/pixel/photoreceptor.tcl`, `hres.tcl`, `follower.tcl` and `outamp.tcl` draw the four cells of the pixel from the committed subcircuits with `hop::rows`, and the photoreceptor script adds the kit's `dpantenna` with its ntap1 tie. The photodiode's well, grown by 1 um, carries the Activ and GatPoly nofill layers and NoMetFiller, which Magic has no type for, in a cell that `hop::device::marker` has KLayout write (`klayout/marker.py`) and Magic read back as read-only. `blocks/pixel/pixel.tcl` places the four as instances and draws the pixel's wiring, its column line with the shields and its light shield (doc/pixel.md, section Pixel layout). `make tile` draws the cells and the pixel and merges the cells' netlists with `pixel.spice` and `tile_4x4.spice` into `build/lvs/tile.spice`. The tile is not laid out yet. `klayout/rules/well_cap.py LAYOUT.gds` measures the NWell round the photodiode and prints its capacitance to the substrate, which the `photo` bench adds as `cwell`, and `make doc/pixel_photoreceptor_layout.png`, `doc/pixel_hres_layout.png` and `doc/pixel_pixel_layout.png` draw the datasheet's pictures.
+`blocks/pixel/photoreceptor.tcl`, `hres.tcl`, `follower.tcl` and `outamp.tcl` draw the four cells of the pixel from the committed subcircuits with `hop::rows`, and the photoreceptor script adds the kit's `dpantenna` with its ntap1 tie. The photodiode's well, grown by 1 um, carries the Activ and GatPoly nofill layers and NoMetFiller, which Magic has no type for, in a cell that `hop::device::marker` has KLayout write (`klayout/marker.py`) and Magic read back as read-only. `blocks/pixel/pixel.tcl` places the four as instances and draws the pixel's wiring, its column line with the shields and its light shield (doc/pixel.md, section Pixel layout). `blocks/pixel/tile_4x4.tcl` is the request's line `hop::array pixel -cols 4 -rows 4 -abut -share vdd,gnd`. `make tile` draws the cells, the pixel and the tile, and merges the cells' netlists with `pixel.spice` and `tile_4x4.spice` into `build/lvs/tile.spice`, which LVS reads, so the tile's layout is compared with the netlist that names its lines by hand. `klayout/rules/well_cap.py LAYOUT.gds` measures the NWell round the photodiode and prints its capacitance to the substrate, which the `photo` bench adds as `cwell`, and `make doc/pixel_photoreceptor_layout.png`, `doc/pixel_hres_layout.png` and `doc/pixel_pixel_layout.png` draw the datasheet's pictures.
 
 | Cell | Contents | Ports |
 |---|---|---|
@@ -77,7 +78,7 @@ The retina pixel is designed on the schematic first. `blocks/pixel/sizing.tcl` h
 | `pixel` | the photoreceptor, follower G from it to the network node, the `hres` cell, and the output amplifier, whose output goes to `col` while the row is selected and is held at `vref` otherwise; laid out, 110 by 110 um, with its column shields and light shield | `col sel selb vref vb ib ibg ibo e w n s ne sw ft vdd vss` |
 | `tile_4x4` | 4 x 4 pixels, with `-share vdd,gnd` | `col_0..3`, then `sel`, `selb`, `vref`, `vb`, `ib`, `ibg` and `ibo` of rows 0 to 3, `vdd vss` |
 
-`signoff/tile.toml` judges them with the benches in `benches/pixel/`: `photo` (photoreceptor_log), `hres` (hres_saturation), `hres_step`, and `image`, which runs the 4x4 tile at the DC point of each image with every row selected in turn and holds its edge, spread and deselected rows to rows of its own. The deck `image.sp` is written by `image_deck.py` from the table in `images.py`, and the figures come from `photo_figures.py`, `hres_figures.py` and `image_figures.py`. `benches/compare.tcl` holds the sizing script's slope, saturation current, edge and spreads against the benches at tt (`benches/pixel/hand_pairs.txt`). Outside CI, `make pixel-diodes` measures the kit's photodiodes at 0.5 V and 85 C, `make pixel-crossings` runs the photo and hres benches at the corner crossings, `make pixel-reselect` compares the row switches by a transient, `make pixel-images-extracted` runs the image bench on a 4x4 tile of extracted pixels, and `make pixel-plots` and `make pixel-images` draw the datasheet's pictures with matplotlib in `.venv-plots`. `doc/pixel.md` holds the datasheet.
+`signoff/tile.toml` judges them with the benches in `benches/pixel/`: `photo` (photoreceptor_log), `hres` (hres_saturation), `hres_step`, and `image`, which runs the 4x4 tile at the DC point of each image with every row selected in turn and holds its edge, spread and deselected rows to rows of its own, on the tile as `signoff` extracts it. The deck `image.sp` is written by `image_deck.py` from the table in `images.py`, and the figures come from `photo_figures.py`, `hres_figures.py` and `image_figures.py`. `benches/compare.tcl` holds the sizing script's slope, saturation current, edge and spreads against the benches at tt (`benches/pixel/hand_pairs.txt`). Outside CI, `make pixel-diodes` measures the kit's photodiodes at 0.5 V and 85 C, `make pixel-crossings` runs the photo and hres benches at the corner crossings, `make pixel-reselect` compares the row switches by a transient, and `make pixel-plots` and `make pixel-images` draw the datasheet's pictures with matplotlib in `.venv-plots`. `doc/pixel.md` holds the datasheet.
 
 ## Building and testing
 
@@ -98,6 +99,8 @@ A failing test that is listed as a `miss:NAME` row in `signoff/pending` is count
 
 `make check-symmetry` measures the column amplifier's own wiring (the shapes of its top cell on Cont, Metal1 to Metal5 and Via1 to Via4, and its instances) against the axis and departures that `hop::block` writes beside its views in `build/colamp.symmetry`, with `klayout/rules/symmetry.py`. Every shape outside the declarations must have its mirror image on the same layer, and every instance one of the same cell. Each declared departure must be drawn and have no image, and the two sides of each declared equal route must have the same length and area on every metal and the same number of cuts on every cut layer. The check prints each part without an image with its position and the position where its image was expected. It compares merged geometry, so a shape that lies inside other metal of its layer and cell is not seen, and it does not look inside the instances.
 
+`make check-shield` runs `klayout/rules/shield.py` on `build/gds/pixel.gds` and `build/gds/tile_4x4.gds` and holds each column line to the shield distances of doc/pixel.md (section Edges and ports). A column is a net that a `col*` label of the top cell names, and ground is every net that carries a `vss` label at any depth. The nets are extracted flat, from Metal1 to TopMetal2 through the vias, with KLayout's LayoutToNetlist, and the line is the merged Metal2 of the column's net under its label, so the net's other Metal2 (the amplifier's stub) is not held. Along both sides of the line the script needs vss Metal2 within 0.3 um, and vss Metal3 from the line to 0.9 um past it. Under the line it needs vss Metal1, except in openings that hold a Via1 of the column and are at most 0.7 um long. Metal2 more than 2 um from the line is not taken as a shield. The script prints the three margins of each column and the place of each break. It fails on a break, and also when a layout cannot be read or has no column label, a column label off Metal2, no `vss` net or a line with an edge off the axes.
+
 `make rules-kit-deck` runs the kit's deck, through `signoff run --only drc`, on the test layouts at each side of each rule, and both scripts on the same layouts, outside CI (doc/design_review.rst has the comparison). `make test` also runs the Python tests in `tests/` under pytest, from a `.venv` that make sets up with pip the first time (pytest, and numpy where the machine's Python lacks it). `make check-rules` runs the scripts from that `.venv` too.
 
 ## Sign-off
@@ -106,4 +109,4 @@ Sign-off is the machine's `signoff` command, configured in `signoff/prims.toml` 
 
 Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, which also lists every row, cell and fault that is not built yet. CI prints that list at its end.
 
-`signoff/prims.toml` also plants one fault of the project's own, `pair_collectors_shorted`, a Metal3 jumper between the two collector straps in layout only, which LVS must catch. It is built with `make pairs-alone`, which draws the pairs again and leaves the mirrors. `signoff/colamp.toml` plants the five faults of the specification on the amplifier (`mirror_l_halved`, `emitter_finger_dropped`, `mirror_gate_shorted`, `hbt_spacing_narrowed` and `guard_ring_opened`), each a patch under `tests/faults/` that is built with `make colamp-alone` (the block alone, without the primitives' own rules). The last is caught by `make check-guard`, which CI also runs on the built layouts. `mirror_l_halved` is not caught, because halving the load mirror's length leaves the gain above its limit, and it is listed in `signoff/pending` (doc/colamp.md, section Faults).
+`signoff/prims.toml` also plants one fault of the project's own, `pair_collectors_shorted`, a Metal3 jumper between the two collector straps in layout only, which LVS must catch. It is built with `make pairs-alone`, which draws the pairs again and leaves the mirrors. `signoff/colamp.toml` plants the five faults of the specification on the amplifier (`mirror_l_halved`, `emitter_finger_dropped`, `mirror_gate_shorted`, `hbt_spacing_narrowed` and `guard_ring_opened`), each a patch under `tests/faults/` that is built with `make colamp-alone` (the block alone, without the primitives' own rules). The last is caught by `make check-guard`, which CI also runs on the built layouts. `mirror_l_halved` is not caught, because halving the load mirror's length leaves the gain above its limit, and it is listed in `signoff/pending` (doc/colamp.md, section Faults). `signoff/tile.toml` plants `column_shield_lost`, which leaves 9 um of the shield west of the pixel's column line out. It is built with `make pixel-alone`, which draws the pixel and the tile again and leaves the pixel's cells, and `make check-shield` must catch it.

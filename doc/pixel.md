@@ -86,11 +86,11 @@ Each port lies at the same position on the edge that its partner lies on in the 
 | `ne` | Metal5 | top | x = 91 |
 | `ft` | Metal5 in at the bottom, Metal4 out at the right | bottom and right | x = 91 at the bottom, y = 84 at the right |
 | `sw` | Metal4 | left | y = 84 |
-| `vdd` | Metal5 strap, 2 um wide | bottom and top | x = 60 to 62; a Metal4 line at y = 88 joins it to the four cells |
+| `vdd` | Metal5 strap, 2 um wide, and a Metal4 line, 0.5 um wide | bottom and top, left and right | the strap at x = 60 to 62, the line at y = 88; the line joins the strap to the four cells |
 
-A cell's `ne` at x = 91 on its top edge meets its north neighbour's `ft` at x = 91 on that one's bottom edge, and the `ft` at y = 84 on the north neighbour's right edge meets the north-east neighbour's `sw` at y = 84, so the three are one net (review finding U4). Inside the pixel `ft` runs up the Metal5 column at x = 91 from the bottom edge to y = 84 and out along Metal4 to the right edge, and touches nothing else. The cells use Metal1 to Metal3 only. Every net that crosses the column line runs on Metal4 or Metal5 (R5, U3): the seven row lines, `w` and `sw`, all on Metal4 and all above the column's Metal3 cover. No wire crosses the photodiode's opening.
+A cell's `ne` at x = 91 on its top edge meets its north neighbour's `ft` at x = 91 on that one's bottom edge, and the `ft` at y = 84 on the north neighbour's right edge meets the north-east neighbour's `sw` at y = 84, so the three are one net (review finding U4). Inside the pixel `ft` runs up the Metal5 column at x = 91 from the bottom edge to y = 84 and out along Metal4 to the right edge, and touches nothing else. The cells use Metal1 to Metal3 only. Every net that crosses the column line runs on Metal4 or Metal5 (R5, U3): the seven row lines, `w`, `sw` and the `vdd` line, all on Metal4 and all above the column's Metal3 cover. The strap joins `vdd` across rows and the line across columns, and both are labelled `vdd` at their edge, so that `hop::array` finds the net shared both ways. No wire crosses the photodiode's opening.
 
-The shield distances that the tile's shield check will hold are these: each shield's inner edge 0.3 um from the line's edge on the same layer, Metal3 over the whole line and 0.9 um past each of its edges, and Metal1 under the whole line except round the Via1 of the amplifier's tap, where the underlay is open for 0.66 um along the line (the tap's 0.3 um of Metal1 and 0.18 um of M1.b above and below it), under the 0.7 um that R5 allows. The underlay ends 0.2 um past the shields so that the tap runs beside it for under 1 um, where M1.b asks 0.18 um and not the 0.22 um of M1.e, which would open it for 0.74 um.
+The shield distances that the shield check (`make check-shield`, on the pixel and the tile) holds are these: each shield's inner edge 0.3 um from the line's edge on the same layer, Metal3 over the whole line and 0.9 um past each of its edges, and Metal1 under the whole line except round the Via1 of the amplifier's tap, where the underlay is open for 0.66 um along the line (the tap's 0.3 um of Metal1 and 0.18 um of M1.b above and below it), under the 0.7 um that R5 allows. The underlay ends 0.2 um past the shields so that the tap runs beside it for under 1 um, where M1.b asks 0.18 um and not the 0.22 um of M1.e, which would open it for 0.74 um.
 
 ### Light shield
 
@@ -166,6 +166,29 @@ The planned column load is the kit's `rhigh` of W 0.5 um and L 676 um from the c
 
 Instances are `xrRcC`. `tests/test_tile_netlist.py` flattens the written netlist and counts the `hres` pass devices on each net. It finds 33 connections of two pass devices (12 east-west, 12 north-south and 9 diagonal), 30 open halves of one, none with more, and six connections at each of the four interior nodes. The same test catches a feed-through drawn as two ports, every other row mirrored so that `ne` meets `ne`, and one joint left open. `tests/array.test` holds the rules on small arrays and the committed tile to what `tile.tcl` writes.
 
+### Tile layout
+
+![tile layout](pixel_tile_4x4_layout.png)
+
+`blocks/pixel/tile_4x4.tcl` is the request's line, `hop::array pixel -cols 4 -rows 4 -abut -share vdd,gnd`. `hop::array` has make build the pixel, places it 16 times on its 110 um pitch without turning it, and finds the lines from the pixel's labels on its edges: the seven row lines and `w` and `sw` on the west edge, `col` on the south edge, and `vdd` and `vss` on both. It labels `col_0` to `col_3` at the tile's bottom edge, the row lines of each row at its west edge, and `vdd` and `vss` once, and writes the netlist from the same rules, which equals `blocks/pixel/tile_4x4.spice` (tests/session.test). LVS compares the layout with that committed netlist, in which the lines are named by `blocks/pixel/tile.tcl` and not found from the layout.
+
+`vdd` joins across rows through the Metal5 straps and across columns through the pixels' Metal4 line at y = 88 um, which runs the full width of the pixel for this reason. `vss` joins through the Metal1 rails, which abut into one 1 um rail between rows.
+
+| Figure | Value |
+|---|---|
+| size | 440 by 440 um |
+| area (`signoff`'s tile_4x4.area_um2) | 193,600 um2 |
+| lvs | 1,440 devices and 34 ports match |
+| wiring capacitance (`signoff`'s tile_4x4.wiring_fF) | 15,584 fF |
+| column line to `vss` | 179.3 fF each |
+| column line in all | 197.3 fF each |
+| column's time constant with 2.19 MOhm | 0.43 us |
+| worst margins of the shield check | shields 0.000 um, cover 0.150 um, underlay 0.040 um |
+
+The column line's capacitance is the sum of the capacitors on `col_0` to `col_3` in `build/extracted/tile_4x4.spice` (`signoff extract signoff/tile.toml tile_4x4`): 179.3 fF to `vss`, 3.2 fF to each row's `sel` and 0.7 fF to each `selb` through the output amplifier's spines, and 0.8 fF to `vdd`, the same in each column within 0.1 fF. A hand figure from the kit's Magic extraction deck brackets the part to `vss`. The 0.3 um track over the 440 um of the tile, with Metal1 below and Metal3 above at 67.2 aF/um2 each and a shield 0.3 um from each edge at 41.0 aF/um over (0.3 - 0.033) um, gives 152.9 fF without fringes. The fringes of both edges to Metal1 and Metal3, 49.5 and 36.9 aF/um unshielded, would add 76.1 fF for 229.0 fF in all. The extraction finds 179.3 fF, a third of the fringes, because the shields take the rest. `tests/test_column_capacitance.py` holds each column between the two figures and fails a column at half or twice its value. The whole column of 197.3 fF settles into the planned 2.19 MOhm load at tt with 0.43 us, before `colsel` and `colamp` add their own.
+
+`make check-shield` holds each column to the shield distances of section Edges and ports on the pixel and the tile. The shields stand at the stated 0.3 um, so their margin is zero by design, the Metal3 cover reaches 0.15 um past the 0.9 um asked, and the underlay's 0.66 um opening at each pixel's tap is 0.04 um under the 0.7 um of R5. The fault `column_shield_lost` leaves 9 um of the west shield out of the pixel's script, and the check then fails every column of the pixel and the tile at that place.
+
 ## Images
 
 The `image` bench (benches/pixel/image.sp, written by benches/pixel/image_deck.py from the table in images.py) runs the 4x4 tile at the DC operating point of each image, with every row selected in turn by its own sources. Each column is loaded by the planned load to `vref`, each row line feeds its four pixels, and the photocurrents are sources at the pixels' photoreceptor nodes. The images are flat, a 10:1 vertical edge between columns 1 and 2, and a lone pixel at row 1, column 1 lit 10:1, each on 100 pA and on 100 nA, where the bright side reaches 1 uA. There are also a 1000:1 edge on 100 pA, a 1.1:1 edge and a 1.1:1 lone pixel for the small-signal figures, and row 1 lit at 1 nA with the other rows at 100 pA and then at 1 uA. `image_figures.py` prints these figures.
@@ -173,28 +196,30 @@ The `image` bench (benches/pixel/image.sp, written by benches/pixel/image_deck.p
 - `edge_mv_100p` and `edge_mv_100n`: bright minus dark column voltage across the edge, the least of the four rows, with both pixels' column voltages beside it.
 - `spread_ratio_100p` and `spread_ratio_100n`: the network's change at the east neighbour of the lone pixel over its change at the lone pixel, against the flat image; `spread_ne_` for the north-east neighbour.
 - `segment_ratio`: the network's step across the 1000:1 edge over its photoreceptor step, against the same ratio for the 1.1:1 edge, the least row.
-- `deselect_mv`: the part of a column's voltage that the three deselected rows' switches can put there, the sum of their drain currents' magnitudes times the column's load resistance, the worst column of the two lit-row images. The model gives a pmos drain current in the sense of its channel, so magnitudes are added, which bounds the part from above. The selected switch must carry the column load's current within the deselected ones and 1 %, or the script fails.
+- `deselect_mv`: the part of a column's voltage that the deselected rows put there, the worst column of the two lit-row images. After the sweep the deck runs each of these images once more with no row selected and every column held at its voltage in the image, by an ideal source behind a resistor of 1e15 Ohm that is set to 1 Ohm for the held runs. The load's current less the holding source's is then the current that the column's four deselected pixels put on it, and that current times the column's load resistance in the image is the part. Four deselected pixels bound the three of the real case, because each deselected pixel's amplifier is held at `vref` and the four sit at the same column voltage. The figure is the magnitude of the four pixels' net current (not a sum of magnitudes) times the resistance. It reads only nets and bench sources, so it means the same on the schematic and on the extracted tile. The script fails when a held column sits more than 1 uV from its voltage in the image, or when a row's `sel` in a held run is more than 1 mV from ground.
 
-A device's operating values in a DC sweep are those of the first iteration at each point, so the lit-row images are held for a second point and read there. Any ngspice error or a missing or garbled file fails the run. `tests/test_image_figures.py` holds the script to synthetic images whose figures are worked by hand in `tests/cases/image_bench_data.py`.
+The lit-row images are held for a second point and read there, and the two points must agree within 0.1 mV, which shows that the sweep has settled. Any ngspice error or a missing or garbled file fails the run. `tests/test_image_figures.py` holds the script to synthetic images whose figures are worked by hand in `tests/cases/image_bench_data.py`.
 
-`signoff/tile.toml` holds the edge and spread figures to the limits of edge_response and surround_smoothing on both backgrounds, and the deselected part to at most 1 mV at every corner and once at ff and 85 C, in rows of its own named after the locked rows. `tile_4x4` has no layout, so each row is judged on the schematic through its `/schematic` item, and its main item stands in `signoff/pending`. The figures below come from `signoff run signoff/tile.toml` on commit e543a59.
+`signoff/tile.toml` holds the edge and spread figures to the limits of edge_response and surround_smoothing on both backgrounds, and the deselected part to at most 1 mV at every corner and once at ff and 85 C, in rows of its own named after the locked rows. They are judged on the tile as `signoff` extracts it. The extracted figures below come from `signoff run signoff/tile.toml`, and the schematic's from `signoff sim signoff/tile.toml image --schematic --corner tt,ss,ff --samples 0`, both on commit 3c1d0a7. The ff column at 85 C is the run of the hot row, outside the specification's corners for the other rows.
 
-| Figure | tt | ss | ff | ff, 85 C | Limit |
-|---|---|---|---|---|---|
-| edge_mv_100p | 68.5 | 69.5 | 61.3 | 21.4 | at least 20 |
-| bright and dark column on 100 pA (V) | 0.922, 0.853 | 0.907, 0.837 | 0.922, 0.860 | 0.852, 0.831 | |
-| edge_mv_100n | 68.9 | 70.9 | 61.7 | 24.4 | at least 20 |
-| spread_ratio_100p | 0.497 | 0.493 | 0.501 | 0.525 | 0.1 to 0.9 |
-| spread_ratio_100n | 0.497 | 0.490 | 0.501 | 0.498 | 0.1 to 0.9 |
-| spread at the north-east neighbour, 100 pA | 0.489 | 0.484 | 0.492 | 0.516 | |
-| segment_ratio | 0.801 | 0.749 | 0.795 | 0.539 | at least 2 (stretch) |
-| deselect_mv | 0.0009 | 0.0113 | 0.0022 | 0.0168 | at most 1 |
-| follower G offset in flat light, 100 pA (mV) | -3.9 | -14.9 | -2.2 | -68.3 | |
-| supply current of one pixel, 100 pA and 100 nA (nA) | 159, 258 | 161, 260 | 158, 258 | 181, 280 | |
+| Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | ff, 85 C schematic | ff, 85 C extracted | Limit |
+|---|---|---|---|---|---|---|---|---|---|
+| edge_mv_100p (mV) | 68.51 | 68.54 | 69.46 | 69.50 | 61.34 | 61.35 | 21.37 | 22.77 | at least 20 |
+| edge_mv_100n (mV) | 68.95 | 68.96 | 70.89 | 70.90 | 61.66 | 61.69 | 24.38 | 25.16 | at least 20 |
+| spread_ratio_100p | 0.4974 | 0.4971 | 0.4928 | 0.4926 | 0.5013 | 0.5008 | 0.5255 | 0.5099 | 0.1 to 0.9 |
+| spread_ratio_100n | 0.4968 | 0.4966 | 0.4904 | 0.4903 | 0.5013 | 0.5009 | 0.4975 | 0.4891 | 0.1 to 0.9 |
+| deselect_mv (mV) | 0.00118 | 0.00079 | 0.0151 | 0.0149 | 0.00287 | 0.00186 | 0.0225 | 0.0205 | at most 1 |
+| segment_ratio | 0.7999 | 0.8018 | 0.7494 | 0.7504 | 0.7945 | 0.7987 | 0.5393 | 0.5407 | at least 2 (stretch, missed) |
+| follower G offset in flat light, 100 pA (mV) | -3.94 | -3.63 | -14.86 | -14.73 | -2.16 | -1.65 | -68.29 | -64.45 | |
+| supply current of one pixel, 100 pA (nA) | 159.0 | 159.0 | 161.1 | 161.0 | 158.4 | 158.3 | 180.8 | 180.6 | |
+
+The images are DC points, so the wiring capacitance does not enter them, and extraction moves the edges by at most 0.05 mV at the three corners and the spreads by at most 0.0005, through the devices' drawn junction areas. At ff and 85 C the spread moves by 0.016. The deselected part reads lower after extraction at tt and ff, by the same ratio as in the single extracted pixel of the previous layout. On the schematic the held-column method gives 4/3 of the earlier figure, the sum of the three deselected switches' drain currents (0.00089, 0.0113, 0.0022 and 0.0168 mV), as four pixels against three predict. That earlier figure read the switches' currents by device name, which the extracted tile renumbers.
+
+In the sign-off run each image corner is one ngspice run on one thread, on the extracted tile: 19.7 s at tt, 19.2 s at ss, 27.9 s at ff and 17.3 s at ff and 85 C, run side by side. The whole tile configuration took 47.7 s on six cores and 2.3 core-minutes of CPU, faults included, against its allowance of 34.
 
 The supply current holds the three bias lines' currents, the amplifiers' branches and the photocurrent. The output amplifier takes 120 nA of the 159 nA. At ff and 85 C, a crossing outside the specification's corners, follower G's offset drives the output amplifier into its tanh and the edge falls to 21 mV.
 
-The pictures show the images at tt. `make pixel-images` runs the bench again at tt, ss and ff and draws them with benches/pixel/image_plot.py (commit e543a59, the same figures as above).
+The pictures show the images at tt on the schematic. `make pixel-images` runs the bench again at tt, ss and ff and draws them with benches/pixel/image_plot.py (commit e543a59, whose edge and spread figures agree with the table above to the second decimal).
 
 ![10:1 edge on 100 pA](pixel_image_edge_100p.png)
 
@@ -349,7 +374,7 @@ The feed-through was tried in LVS with the pixel wired, not before as the review
 | pitch | 110 um | 110 um |
 | area (`signoff`'s pixel.area_um2) | 12,100 um2 | 12,100 um2 |
 | photodiode well, share of the pixel | 124.9 um2, 1.0 % | 1.0 % |
-| wiring capacitance (`signoff`'s pixel.wiring_fF) | 972.4 fF | |
+| wiring capacitance (`signoff`'s pixel.wiring_fF) | 973.9 fF | |
 | column line, a pixel | 49.3 fF | |
 | `photo` net's wiring | 61.6 fF | 12 fF in the lone cell |
 | `node` net's wiring | 74.9 fF | |
@@ -358,21 +383,7 @@ The column line's capacitance is the sum of the extracted capacitors on `col` in
 
 ### Images on extracted pixels
 
-The image bench was run once on a 4x4 tile of extracted pixels: `make pixel-images-extracted` writes the pixel as `signoff extract` gives it, its row switch moved into a subcircuit of its own (`benches/pixel/extracted_tile.py`, so that the bench's probe of the switch current reaches it), followed by `blocks/pixel/tile_4x4.spice`, and runs `signoff sim signoff/tile.toml image --schematic` on that netlist at tt, ss and ff (build/signoff/pixel_images_extracted). The schematic's figures come from `signoff sim signoff/tile.toml image --schematic --corner tt,ss,ff --samples 0`, both on commit 986182c. The pixel's feed-through at the tile's corner (`r0c3_ft`) touches only wiring capacitors in the extracted netlist, where ngspice found no operating point and went on from a pseudo-transient one, so the tile's configuration sets rshunt = 1e15 Ohm; no run log holds a singular matrix or a transient operating point after that.
-
-| Figure | Schematic tt | ss | ff | Extracted tt | ss | ff | Limit |
-|---|---|---|---|---|---|---|---|
-| edge_mv_100p (mV) | 68.51 | 69.46 | 61.34 | 68.54 | 69.50 | 61.35 | at least 20 |
-| edge_mv_100n (mV) | 68.95 | 70.89 | 61.66 | 68.96 | 70.90 | 61.69 | at least 20 |
-| spread_ratio_100p | 0.4974 | 0.4929 | 0.5011 | 0.4970 | 0.4927 | 0.5008 | 0.1 to 0.9 |
-| spread_ratio_100n | 0.4968 | 0.4904 | 0.5012 | 0.4965 | 0.4903 | 0.5007 | 0.1 to 0.9 |
-| spread_ne_100p | 0.4886 | 0.4840 | 0.4924 | 0.4882 | 0.4838 | 0.4920 | |
-| deselect_mv (mV) | 0.00089 | 0.0113 | 0.0022 | 0.00060 | 0.0112 | 0.0014 | at most 1 |
-| deselect_mv at 85 C (mV) | | | 0.0168 | | | 0.0154 | at most 1, ff only |
-| segment_ratio | 0.799 | 0.749 | 0.795 | 0.803 | 0.751 | 0.799 | at least 2 (stretch, missed) |
-| flat_offset_mv_100p (mV) | -3.94 | -14.86 | -2.16 | -3.63 | -14.73 | -1.65 | |
-
-The images are DC points, so the wiring capacitance does not enter them, and extraction moves the figures only through the devices' drawn junction areas, by at most 0.05 mV in the edges and 0.0005 in the spreads. The bench took 23.5 s on six cores for the six runs (1.9 core-minutes). It stays outside CI, because `signoff` judges the image rows on an extracted tile only once `tile_4x4` is laid out (the next issue), and the bench's probe of the switch current by name holds on the schematic and on this netlist only.
+Before the tile was drawn, the image bench was run once on a 4x4 tile of extracted pixels, with figures within 0.05 mV of the schematic's (commit 986182c). That tile is now replaced by `tile_4x4` as `signoff` extracts it (section Images). The pixel's feed-through at the tile's corner (`r0c3_ft`) touches only wiring capacitors in the extracted netlist, where ngspice found no operating point and went on from a pseudo-transient one, so the tile's configuration sets rshunt = 1e15 Ohm. No run log of the extracted tile holds a singular matrix or a transient operating point.
 
 ## Headroom
 
@@ -494,10 +505,10 @@ At ss, -40 C and 1.08 V the levels fall to 0.442 V at 100 pA and 0.245 V at 1 uA
 ## What was run and what was left out
 
 - Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script; the `image` bench at tt, ss, ff and at ff and 85 C; the `image` bench with 30 mismatch samples at tt and at ss; the reselection transient at tt, ss and ff.
-- The `photoreceptor` and `hres` cells are laid out, and `signoff run signoff/tile.toml` passes drc, lvs and pex on both and meets photoreceptor_log and hres_saturation after extraction at tt, ss and ff. The `photo`, `hres` and `hres_step` benches were run on the extracted cells at the three corners. The pixel is laid out from its four cells, and `signoff run signoff/tile.toml` passes drc, lvs and pex on it. The image bench was run once on a 4x4 tile of extracted pixels at tt, ss and ff (section Images on extracted pixels), outside CI. The tile is not drawn.
+- The `photoreceptor` and `hres` cells are laid out, and `signoff run signoff/tile.toml` passes drc, lvs and pex on both and meets photoreceptor_log and hres_saturation after extraction at tt, ss and ff. The `photo`, `hres` and `hres_step` benches were run on the extracted cells at the three corners. The pixel is laid out from its four cells, and `signoff run signoff/tile.toml` passes drc, lvs and pex on it. The tile is drawn by `hop::array`, and `signoff run signoff/tile.toml` passes drc, lvs and pex on it and judges the image rows on its extraction at tt, ss and ff and at ff and 85 C. The tile's density is not checked, because it is not filled yet.
 - The corner crossings were run on the schematic only. The cells' DC figures after extraction agree with the schematic's to the second decimal, so the two crossing failures stand as before.
 - The NWell junction of the photodiode is modelled only as a capacitance, from the nearest card of the kit (`ddnwpsub`).
 - `vb`, `vref`, the bias currents and the row selects are ideal sources in the benches, and the column load is the kit's resistor placed in the bench, until the row driver, the column cell and the bias cell are drawn.
-- The image bench lights the pixels by current sources on their inner photoreceptor nodes and reads the row switches' currents by name, which holds on the schematic only. The `hres` bench now reads Q_d through replicas and runs on extracted cells.
+- The image bench lights the pixels by current sources on their inner photoreceptor nodes, which `signoff` finds by their schematic names in the extracted tile, and reads the deselected rows' part from held columns, with nets and bench sources only. The `hres` bench now reads Q_d through replicas and runs on extracted cells.
 - The image bench is not run at the corner crossings, where the photoreceptor's gate bias already fails the `hres` bench.
-- The 0.3 pF of the reselection study stands in for the column; the drawn column is 49.3 fF a pixel, about 0.2 pF for four, before `colsel` and `colamp`, and the study was not run again.
+- The 0.3 pF of the reselection study stands in for the column; the drawn column is 197.3 fF for four pixels, before `colsel` and `colamp`, and the study was not run again.
