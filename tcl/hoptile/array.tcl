@@ -21,26 +21,13 @@ proc hop::array {cell args} {
         {-share text {}}
         {-name name {}}
     } $args]
-    foreach option {-cols -rows} {
-        if {![dict exists $options $option]} {
-            hop::fail $command "option $option must be given"
-        }
-    }
+    lassign [array::size_and_name $command $cell $options] columns rows name
     if {![dict get $options -abut]} {
         hop::fail $command "option -abut must be given; cells are placed by abutment only"
-    }
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
-        hop::fail $command "'$cell' is not a cell name"
     }
     set share [dict get $options -share]
     if {![string is list [string map {, " "} $share]]} {
         hop::fail $command "option -share '$share' is not a list of port names"
-    }
-    set columns [dict get $options -cols]
-    set rows [dict get $options -rows]
-    set name tile_${columns}x$rows
-    if {[dict exists $options -name]} {
-        set name [dict get $options -name]
     }
     if {$name eq $cell} {
         hop::fail $command "option -name '$name' is the cell's own name"
@@ -54,6 +41,25 @@ proc hop::array {cell args} {
     array::check_halves $command $edges $ports
     set plan [array::plan $command $cell $ports $columns $rows $name $horizontal $vertical $shared]
     return [array::draw $cell $drawn $edges $plan]
+}
+
+# The array's columns, rows and name. Without -name it is tile_CxR.
+proc hop::array::size_and_name {command cell options} {
+    foreach option {-cols -rows} {
+        if {![dict exists $options $option]} {
+            hop::fail $command "option $option must be given"
+        }
+    }
+    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
+        hop::fail $command "'$cell' is not a cell name"
+    }
+    set columns [dict get $options -cols]
+    set rows [dict get $options -rows]
+    set name tile_${columns}x$rows
+    if {[dict exists $options -name]} {
+        set name [dict get $options -name]
+    }
+    return [list $columns $rows $name]
 }
 
 # The cell's layout and its ports in the order of its subcircuit.
@@ -462,20 +468,7 @@ proc hop::array::netlist {cell ports args} {
             hop::fail $command "option $option '[dict get $options $option]' is not a list of port names"
         }
     }
-    foreach option {-cols -rows} {
-        if {![dict exists $options $option]} {
-            hop::fail $command "option $option must be given"
-        }
-    }
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $cell]} {
-        hop::fail $command "'$cell' is not a cell name"
-    }
-    set columns [dict get $options -cols]
-    set rows [dict get $options -rows]
-    set name tile_${columns}x$rows
-    if {[dict exists $options -name]} {
-        set name [dict get $options -name]
-    }
+    lassign [size_and_name $command $cell $options] columns rows name
     set shared [shared_ports $command $ports [dict get $options -share]]
     set plan [plan $command $cell $ports $columns $rows $name \
         [dict get $options -horizontal] [dict get $options -vertical] $shared]

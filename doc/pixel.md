@@ -200,7 +200,7 @@ The `image` bench (benches/pixel/image.sp, written by benches/pixel/image_deck.p
 
 The lit-row images are held for a second point and read there, and the two points must agree within 0.1 mV, which shows that the sweep has settled. Any ngspice error or a missing or garbled file fails the run. `tests/test_image_figures.py` holds the script to synthetic images whose figures are worked by hand in `tests/cases/image_bench_data.py`.
 
-`signoff/tile.toml` holds the edge and spread figures to the limits of edge_response and surround_smoothing on both backgrounds, and the deselected part to at most 1 mV at every corner and once at ff and 85 C, in rows of its own named after the locked rows. They are judged on the tile as `signoff` extracts it. The extracted figures below come from `signoff run signoff/tile.toml`, and the schematic's from `signoff sim signoff/tile.toml image --schematic --corner tt,ss,ff --samples 0`, both on commit 3c1d0a7. The ff column at 85 C is the run of the hot row, outside the specification's corners for the other rows.
+`signoff/tile.toml` holds the edge and spread figures to the limits of edge_response and surround_smoothing on both backgrounds, and the deselected part to at most 1 mV at every corner and once at ff and 85 C, in rows of its own named after the locked rows. They are judged on the tile as `signoff` extracts it. The extracted figures below come from `signoff run signoff/tile.toml`, and the schematic's from `signoff sim signoff/tile.toml image --schematic --corner tt,ss,ff --samples 0`, both on commit bb8ebd2. The ff column at 85 C is the run of the hot row, outside the specification's corners for the other rows.
 
 | Figure | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted | ff, 85 C schematic | ff, 85 C extracted | Limit |
 |---|---|---|---|---|---|---|---|---|---|
