@@ -1,5 +1,3 @@
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -171,11 +169,6 @@ def test_no_arguments():
 # KLayout 0.30 ends a -zz -r run with the status that the script hands to sys.exit.
 @pytest.mark.parametrize("case, status", [("closed", 0), ("gap_top", 1)])
 def test_klayout_batch(tmp_path, case, status):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    path = layouts.write(case, tmp_path)
-    result = subprocess.run([klayout, "-zz", "-r", str(SCRIPT), "-rd", f"gds={path}"],
-                            capture_output=True, text=True, timeout=300)
-    lines = result.stdout.splitlines()
-    assert result.returncode == status, result.stdout + result.stderr
+    code, lines, output = case_files.klayout_batch(SCRIPT, layouts.write(case, tmp_path))
+    assert code == status, output
     assert lines[-1] == (PASS_ONE if status == 0 else FAIL_ONE)

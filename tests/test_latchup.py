@@ -1,7 +1,5 @@
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,8 @@ SCRIPT = ROOT / "klayout" / "rules" / "latchup.py"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import case_files  # noqa: E402
 import latchup_layouts as layouts  # noqa: E402
+
+import bad_input  # noqa: E402
 
 ENVIRONMENT = dict(os.environ, OPENBLAS_NUM_THREADS="1", OMP_NUM_THREADS="1")
 CELL_LINE = re.compile(r"latchup: (\S+): worst N\+ point \((-?\d+\.\d{3}), (-?\d+\.\d{3})\) is (\d+\.\d{3}) um "
@@ -164,57 +164,16 @@ def test_every_failure_named(tmp_path):
 
 
 # BAD INPUT
-@pytest.mark.parametrize("index, reason", [(0, "empty layout"), (1, "empty layout"), (2, "cannot be read as GDS: ")],
-                         ids=["no_cells", "empty_top", "zero_bytes"])
-def test_empty_layout(tmp_path, index, reason):
-    path = layouts.write_empty(tmp_path)[index]
-    code, lines = check(path)
-    assert code == 1, lines
-    assert lines[0].startswith(f"{path}: {reason}")
-    assert lines[-1] == UNREADABLE
-
-
-@pytest.mark.parametrize("index", [0, 1], ids=["random", "truncated"])
-def test_garbled_layout(tmp_path, index):
-    path = layouts.write_garbled(layouts.write("far_19p9", tmp_path), tmp_path)[index]
-    code, lines = check(path)
-    assert code == 1, lines
-    assert lines[0].startswith(f"{path}: cannot be read as GDS: ")
-    assert lines[-1] == UNREADABLE
-
-
-def test_missing_file(tmp_path):
-    code, lines = check(tmp_path / "missing.gds")
-    assert code == 1, lines
-    assert lines == [f"{tmp_path / 'missing.gds'}: no such file", UNREADABLE]
-
-
-def test_no_arguments():
-    code, lines = check()
-    assert code == 1, lines
-    assert lines[0].startswith("usage: ")
-    assert lines[-1] == "latchup: fail, no layout given"
-
-
-def test_exception_fails(tmp_path, monkeypatch):
-    def broken(layout, top):
-        raise ValueError("broken measurement")
-
-    monkeypatch.setattr(script, "check_top", broken)
-    code, lines = check(layouts.write("far_19p9", tmp_path))
-    assert code == 1
-    assert lines[-1] == "latchup: fail, ValueError: broken measurement"
+class TestBadInput(bad_input.UnreadableLayout, bad_input.NoArguments, bad_input.BrokenMeasurement):
+    check = staticmethod(check)
+    layouts, good, unreadable, name = layouts, "far_19p9", UNREADABLE, "latchup"
+    script, measured = script, "check_top"
 
 
 # KLAYOUT BATCH MODE
 # KLayout 0.30 ends a -zz -r run with the status that the script hands to sys.exit.
 @pytest.mark.parametrize("case, status", [("far_19p9", 0), ("long_strip", 1)])
 def test_klayout_batch(tmp_path, case, status):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    path = layouts.write(case, tmp_path)
-    result = subprocess.run([klayout, "-zz", "-r", str(SCRIPT), "-rd", f"gds={path}"], env=ENVIRONMENT,
-                            capture_output=True, text=True, timeout=300)
-    lines = result.stdout.splitlines()
-    assert result.returncode == status, result.stdout + result.stderr
+    code, lines, output = case_files.klayout_batch(SCRIPT, layouts.write(case, tmp_path), env=ENVIRONMENT)
+    assert code == status, output
     assert lines[-1].startswith("latchup: pass, worst 19.900 um" if status == 0 else "latchup: fail, worst 25.000 um")

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -14,6 +13,8 @@ TILE = ROOT / "build" / "gds" / "tile_4x4.gds"
 sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import case_files  # noqa: E402
 import shield_layouts as layouts  # noqa: E402
+
+import bad_input  # noqa: E402
 
 MARGIN_LINE = re.compile(r"shield: (\S+) (\S+): margin shields (none|-?\d+\.\d{3} um), "
                          r"cover (-?\d+\.\d{3}) um, underlay (-?\d+\.\d{3}) um")
@@ -175,52 +176,16 @@ def test_cannot_judge_beside_good_layout(tmp_path):
 
 
 # BAD INPUT
-def test_missing_file(tmp_path):
-    code, lines = check(tmp_path / "missing.gds")
-    assert code == 1, lines
-    assert lines == [f"{tmp_path / 'missing.gds'}: no such file", UNREADABLE]
-
-
 def test_missing_file_beside_good_layout(tmp_path):
     code, lines = check(layouts.write("nominal", tmp_path), tmp_path / "missing.gds")
     assert code == 1, lines
     assert lines[-1] == "shield: fail, 1 of 2 layouts cannot be read"
 
 
-@pytest.mark.parametrize("index", [0, 1], ids=["random", "truncated"])
-def test_garbled_layout(tmp_path, index):
-    path = layouts.write_garbled(layouts.write("nominal", tmp_path), tmp_path)[index]
-    code, lines = check(path)
-    assert code == 1, lines
-    assert lines[0].startswith(f"{path}: cannot be read as GDS: ")
-    assert lines[-1] == UNREADABLE
-
-
-@pytest.mark.parametrize("index, reason", [(0, "empty layout"), (1, "empty layout"), (2, "cannot be read as GDS: ")],
-                         ids=["no_cells", "empty_top", "zero_bytes"])
-def test_empty_layout(tmp_path, index, reason):
-    path = layouts.write_empty(tmp_path)[index]
-    code, lines = check(path)
-    assert code == 1, lines
-    assert lines[0].startswith(f"{path}: {reason}")
-    assert lines[-1] == UNREADABLE
-
-
-def test_no_arguments():
-    code, lines = check()
-    assert code == 1, lines
-    assert lines[0].startswith("usage: ")
-    assert lines[-1] == "shield: fail, no layout given"
-
-
-def test_exception_fails(tmp_path, monkeypatch):
-    def broken(layout, top):
-        raise ValueError("broken measurement")
-
-    monkeypatch.setattr(script, "check_top", broken)
-    code, lines = check(layouts.write("nominal", tmp_path))
-    assert code == 1
-    assert lines[-1] == "shield: fail, ValueError: broken measurement"
+class TestBadInput(bad_input.UnreadableLayout, bad_input.NoArguments, bad_input.BrokenMeasurement):
+    check = staticmethod(check)
+    layouts, good, unreadable, name = layouts, "nominal", UNREADABLE, "shield"
+    script, measured = script, "check_top"
 
 
 # BUILT LAYOUTS
@@ -263,14 +228,9 @@ def test_pixel_array(tmp_path):
 # KLayout 0.30 ends a -zz -r run with the status that the script hands to sys.exit.
 @pytest.mark.parametrize("case, status", [("nominal", 0), ("shield_split", 1)])
 def test_klayout_batch(tmp_path, case, status):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    path = layouts.write(case, tmp_path)
-    result = subprocess.run([klayout, "-zz", "-r", str(SCRIPT), "-rd", f"gds={path}"],
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == status, result.stdout + result.stderr
-    last = result.stdout.splitlines()[-1]
-    assert last == (passed(case, NOMINAL) if status == 0 else f"shield: fail, breaks in {case} col")
+    code, lines, output = case_files.klayout_batch(SCRIPT, layouts.write(case, tmp_path))
+    assert code == status, output
+    assert lines[-1] == (passed(case, NOMINAL) if status == 0 else f"shield: fail, breaks in {case} col")
 
 
 @pytest.mark.parametrize("case, status", [("nominal", 0), ("shield_split", 1)])

@@ -1,5 +1,4 @@
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -309,9 +308,6 @@ def test_command_line_without_arguments():
 
 
 def test_klayout_batch():
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    result = subprocess.run([klayout, "-zz", "-r", str(SCRIPT), "-rd", f"gds={layouts.BUILT} {layouts.DECLARED}"],
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.splitlines()[-1] == PASS
+    code, lines, output = case_files.klayout_batch(SCRIPT, f"{layouts.BUILT} {layouts.DECLARED}")
+    assert code == 0, output
+    assert lines[-1] == PASS

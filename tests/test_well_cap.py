@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT / "tests" / "cases"))
 import case_files  # noqa: E402
 import well_cap_layouts as layouts  # noqa: E402
 
+import bad_input  # noqa: E402
+
 WELL_LINE = re.compile(r"well_cap: (\S+): NWell \(\S+, \S+\) to \(\S+, \S+\) round (\d+) photodiodes?, "
                        r"area (\d+\.\d{6}) um2, perimeter (\d+\.\d{3}) um")
 PASS_LINE = re.compile(r"well_cap: pass, cwell = (\d+\.\d\d)f in (\S+), 0\.07013 fF/um2 and 0\.4713008 fF/um")
@@ -110,29 +112,10 @@ def test_two_top_cells(tmp_path):
 
 
 # BAD INPUT
-def test_missing_file(tmp_path):
-    code, lines = check(tmp_path / "missing.gds")
-    assert code == 1, lines
-    assert lines == [f"{tmp_path / 'missing.gds'}: no such file", UNREADABLE]
-
-
-@pytest.mark.parametrize("index", [0, 1], ids=["random", "truncated"])
-def test_garbled_layout(tmp_path, index):
-    path = layouts.write_garbled(layouts.write("rectangle", tmp_path), tmp_path)[index]
-    code, lines = check(path)
-    assert code == 1, lines
-    assert lines[0].startswith(f"{path}: cannot be read as GDS: ")
-    assert lines[-1] == UNREADABLE
-
-
-@pytest.mark.parametrize("index, reason", [(0, "empty layout"), (1, "empty layout"), (2, "cannot be read as GDS: ")],
-                         ids=["no_cells", "empty_top", "zero_bytes"])
-def test_empty_layout(tmp_path, index, reason):
-    path = layouts.write_empty(tmp_path)[index]
-    code, lines = check(path)
-    assert code == 1, lines
-    assert lines[0].startswith(f"{path}: {reason}")
-    assert lines[-1] == UNREADABLE
+class TestBadInput(bad_input.UnreadableLayout, bad_input.BrokenMeasurement):
+    check = staticmethod(check)
+    layouts, good, unreadable, name = layouts, "rectangle", UNREADABLE, "well_cap"
+    script, measured = script, "photodiode_well"
 
 
 @pytest.mark.parametrize("count", [0, 2])
@@ -141,16 +124,6 @@ def test_one_layout_expected(tmp_path, count):
     assert code == 1, lines
     assert lines[0] == "usage: well_cap.py LAYOUT.gds"
     assert lines[-1] == f"well_cap: fail, {'no layout' if count == 0 else '2 layouts'} given, one expected"
-
-
-def test_exception_fails(tmp_path, monkeypatch):
-    def broken(layout, top):
-        raise ValueError("broken measurement")
-
-    monkeypatch.setattr(script, "photodiode_well", broken)
-    code, lines = check(layouts.write("rectangle", tmp_path))
-    assert code == 1
-    assert lines[-1] == "well_cap: fail, ValueError: broken measurement"
 
 
 # COMMAND LINE

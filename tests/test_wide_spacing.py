@@ -1,6 +1,4 @@
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -292,13 +290,8 @@ def test_exception_fails(tmp_path, monkeypatch):
 # KLayout 0.30 ends a -zz -r run with the status that the script hands to sys.exit.
 @pytest.mark.parametrize("case, status", [("m1e_0p225", 0), ("m1e_0p215", 1)])
 def test_klayout_batch(tmp_path, case, status):
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    path = layouts.write(case, tmp_path)
-    result = subprocess.run([klayout, "-zz", "-r", str(SCRIPT), "-rd", f"gds={path}"],
-                            capture_output=True, text=True, timeout=300)
-    lines = result.stdout.splitlines()
-    assert result.returncode == status, result.stdout + result.stderr
+    code, lines, output = case_files.klayout_batch(SCRIPT, layouts.write(case, tmp_path))
+    assert code == status, output
     if status == 0:
         assert lines[-1] == passed("+0.005", case, "Metal1", "M1.e")
     else:

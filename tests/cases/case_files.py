@@ -3,6 +3,8 @@ import importlib.util
 import io
 import os
 import random
+import shutil
+import subprocess
 import sys
 from contextlib import redirect_stdout
 
@@ -81,3 +83,14 @@ def in_process(script):
         return code, output.getvalue().splitlines()
 
     return module, check
+
+
+# A check script started on its own in KLayout's batch mode, with the layouts in the variable gds.
+# KLayout 0.30 ends a -zz -r run with the status that the script hands to sys.exit.
+def klayout_batch(script, gds, env=None):
+    klayout = shutil.which("klayout")
+    assert klayout, "klayout is not on PATH"
+    result = subprocess.run([klayout, "-zz", "-r", str(script), "-rd", f"gds={gds}"], env=env,
+                            capture_output=True, text=True, timeout=300)
+    assert result.stdout.strip(), result.stderr
+    return result.returncode, result.stdout.splitlines(), result.stdout + result.stderr
