@@ -99,7 +99,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
    * - R17
      - The kit's SG13_dev library writes a fixed-name file (``bondpad_code_pre.py``) into the temporary folder while KLayout loads it, and deletes it afterwards. Helper calls that start together, as in ``make -j``, a fault run or a second build on the machine, fail with "library SG13_dev not found".
      - serious
-     - ``hop::device::generate_pcell`` runs each KLayout call with ``TMPDIR`` and ``KLAYOUT_HOME`` set to a folder of its own under ``build/tmp``, removed afterwards whatever the outcome. The helper writes its GDS and extents file there, and both are moved into ``build/devices`` under a lock file, the extents file first, so a reader never pairs one call's GDS with another call's extents.
+     - ``hop::device::generate_pcell`` runs each helper call (KLayout's Python module, which loads the kit's library as the klayout program does) with ``TMPDIR`` set to a folder of its own under ``build/tmp``, removed afterwards whatever the outcome. The helper writes its GDS and extents file there, and both are moved into ``build/devices`` under a lock file, the extents file first, so a reader never pairs one call's GDS with another call's extents.
      - tests/pcell_parallel.test: pcell-parallel-eight-calls (eight calls at once, two of them for one variant), pcell-parallel-no-leftovers, pcell-private-tmpdir, pcell-private-tmpdir-failed-call, pcell-lock-held, pcell-lock-cannot-make, pcell-install-keeps-first
    * - S1
      - Both binding scan rows sit on a 100 pA background, so the 10:1 edge reaches only 1 nA and bright light is never judged. At ss the network node is near 0.73 V at 100 pA and, at about 90 mV per decade, near 0.37 V at 1 uA. There an nmos-input follower or output amplifier, which needs V_GS plus about 0.12 V for its tail, can cut off.

@@ -1,4 +1,5 @@
-# Run as: klayout -zz -r marker.py -rd cell=NAME -rd out=FILE.gds -rd boxes="L/D X1 Y1 X2 Y2;..."
+# Run as: PYTHON marker.py cell=NAME out=FILE.gds boxes="L/D X1 Y1 X2 Y2;..."
+# PYTHON is a Python with KLayout's module (hop::python names it).
 import os
 import sys
 
@@ -10,9 +11,15 @@ def fail(message):
     sys.exit(2)
 
 
-cell_name = globals().get("cell", "")
-out = globals().get("out", "")
-text = globals().get("boxes", "")
+arguments = {}
+for word in sys.argv[1:]:
+    key, equals, value = word.partition("=")
+    if not equals or key not in ("cell", "out", "boxes"):
+        fail("argument '%s' is not cell=, out= or boxes=" % word)
+    arguments[key] = value
+cell_name = arguments.get("cell", "")
+out = arguments.get("out", "")
+text = arguments.get("boxes", "")
 if not cell_name or not out or not text.strip():
     fail("cell, out and boxes are required")
 

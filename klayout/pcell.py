@@ -1,4 +1,8 @@
-# Run as: klayout -zz -r pcell.py -rd model=NAME -rd cell=VARIANT -rd out=FILE.gds [-rd params="k=v k=v"]
+# Run as: PYTHON pcell.py model=NAME cell=VARIANT out=FILE.gds [params="k=v k=v"]
+# PYTHON is a Python with KLayout's module (hop::python names it), and KLAYOUT_PATH names the
+# kit's libs.tech/klayout folder, whose sg13g2 technology and SG13_dev library are loaded here
+# as KLayout's own start-up loads them. The module starts in about a fifth of the time that
+# the klayout program takes, which a build pays once for each variant.
 import os
 import sys
 
@@ -22,13 +26,30 @@ def parse_params(text):
     return params
 
 
-# KLayout hands -rd values in as globals
-model = globals().get("model", "")
-cell_name = globals().get("cell", "")
-out = globals().get("out", "")
-params = parse_params(globals().get("params", ""))
+arguments = {}
+for word in sys.argv[1:]:
+    key, equals, value = word.partition("=")
+    if not equals or key not in ("model", "cell", "out", "params"):
+        fail("argument '%s' is not model=, cell=, out= or params=" % word)
+    arguments[key] = value
+model = arguments.get("model", "")
+cell_name = arguments.get("cell", "")
+out = arguments.get("out", "")
+params = parse_params(arguments.get("params", ""))
 if not model or not cell_name or not out:
     fail("model, cell and out are required")
+
+# THE KIT
+kit = os.environ.get("KLAYOUT_PATH", "")
+technology_file = os.path.join(kit, "tech", "sg13g2.lyt")
+library_folder = os.path.join(kit, "python")
+if not kit or not os.path.isfile(technology_file) or not os.path.isdir(library_folder):
+    fail("KLAYOUT_PATH '%s' is not the kit's klayout folder (no tech/sg13g2.lyt and python/)" % kit)
+technology = pya.Technology.create_technology("sg13g2")
+technology.load(technology_file)
+sys.path.append(library_folder)
+sys.path.append(os.path.join(library_folder, "pycell4klayout-api", "source", "python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
@@ -65,7 +86,7 @@ if proxy is None:
 static = layout.cell(layout.convert_cell_to_static(proxy.cell_index()))
 layout.delete_cell(proxy.cell_index())
 if static.bbox().empty():
-    fail("PCell %s drew nothing for '%s'" % (model, globals().get("params", "")))
+    fail("PCell %s drew nothing for '%s'" % (model, arguments.get("params", "")))
 
 # named after the variant, so two variants of one model never share a cell name
 static.name = cell_name

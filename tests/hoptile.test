@@ -377,6 +377,42 @@ test device-helper-garbled-parameter {a parameter that is not key=value is refus
     list $failed [string match "*'w2u' is not key=value*" $message]
 } -result {1 1}
 
+# The helper is klayout/pcell.py in KLayout's Python module; these call it as generate_pcell does
+# and return its exit and the first line it printed.
+proc run_helper {klayout_path args} {
+    set command [list env KLAYOUT_PATH=$klayout_path TMPDIR=[hop::build_dir tmp] \
+        [hop::python] [file join $hop::root klayout pcell.py] {*}$args]
+    file mkdir [hop::build_dir tmp]
+    list [catch {exec {*}$command 2>@1} output] [lindex [split $output \n] 0]
+}
+
+test device-helper-not-the-kit {the helper refuses a KLAYOUT_PATH that is not the kit's klayout folder} -body {
+    lassign [run_helper [hop::build_dir nowhere] model=nmos cell=nmos_nowhere out=[hop::build_dir tmp nmos_nowhere.gds]] failed output
+    list $failed [string match "pcell.py: KLAYOUT_PATH '*nowhere' is not the kit's klayout folder*" $output] \
+        [file exists [hop::build_dir tmp nmos_nowhere.gds]]
+} -result {1 1 0}
+
+test device-helper-bad-argument {the helper refuses an argument that is not one of its four} -body {
+    run_helper [file join [hop::kit] libs.tech klayout] -rd model=nmos
+} -result {1 {pcell.py: argument '-rd' is not model=, cell=, out= or params=}}
+
+test device-helper-no-out {the helper refuses a call without out=} -body {
+    run_helper [file join [hop::kit] libs.tech klayout] model=nmos cell=nmos_no_out
+} -result {1 {pcell.py: model, cell and out are required}}
+
+test device-helper-no-python {a PYTHON_EXE that is not there stops the call, and nothing is installed} -body {
+    set saved [array get ::env PYTHON_EXE]
+    set ::env(PYTHON_EXE) [hop::build_dir no_such_python]
+    try {
+        set failed [catch {hop::device::generate_pcell nmos nmos_no_python "w=2u"} message]
+    } finally {
+        unset ::env(PYTHON_EXE)
+        array set ::env $saved
+    }
+    list $failed [string match "klayout: *no_such_python*" $message] \
+        [file exists [hop::build_dir devices nmos_no_python.gds]]
+} -result {1 1 0}
+
 proc activ_size {name} {
     lassign [hop::device::layer_box $name 1/0] x1 y1 x2 y2
     return [format "%.3f %.3f" [expr {$x2 - $x1}] [expr {$y2 - $y1}]]

@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 # R17: the kit's SG13_dev library writes a fixed-name file into the temporary folder while
-# KLayout loads it, so helper calls that start together must each run with a folder of
+# the helper loads it, so helper calls that start together must each run with a folder of
 # their own. These cases start the calls as separate processes, as make -j or a second
 # build on the machine does.
 
@@ -101,20 +101,19 @@ test pcell-parallel-no-leftovers {after the calls, no partial file and no privat
     join $left " "
 } -result {}
 
-# The stub klayout records the environment of the call (tests/cases/klayout_stub).
+# The stub Python records the environment of the call (tests/cases/pcell_stub).
 proc with_stub {build body} {
     global env root
-    set saved [list $env(PATH) [array get env HOPTILE_BUILD] [array get env STUB_FAIL] \
+    set saved [list [array get env PYTHON_EXE] [array get env HOPTILE_BUILD] [array get env STUB_FAIL] \
         [array get env STUB_RECORD]]
-    set env(PATH) [file join $root tests cases klayout_stub]:$env(PATH)
+    set env(PYTHON_EXE) [file join $root tests cases pcell_stub python]
     set env(HOPTILE_BUILD) $build
     set env(STUB_RECORD) [file join $build record]
     try {
         uplevel 1 $body
     } finally {
-        set env(PATH) [lindex $saved 0]
-        unset -nocomplain env(HOPTILE_BUILD) env(STUB_FAIL) env(STUB_RECORD)
-        foreach pairs [lrange $saved 1 end] {
+        unset -nocomplain env(PYTHON_EXE) env(HOPTILE_BUILD) env(STUB_FAIL) env(STUB_RECORD)
+        foreach pairs $saved {
             array set env $pairs
         }
     }
@@ -124,7 +123,7 @@ proc recorded {build} {
     return [string trim [read_text [file join $build record]]]
 }
 
-test pcell-private-tmpdir {each call gets a TMPDIR of its own under build/tmp, a folder while KLayout runs, gone afterwards} -body {
+test pcell-private-tmpdir {each call gets a TMPDIR of its own under build/tmp, a folder while the helper runs, gone afterwards} -body {
     set build [fresh_build stub_tmpdir]
     with_stub $build {
         hop::device::generate_pcell nmos stub_a "w=1u"
@@ -132,12 +131,11 @@ test pcell-private-tmpdir {each call gets a TMPDIR of its own under build/tmp, a
         hop::device::generate_pcell nmos stub_b "w=1u"
         set second [recorded $build]
     }
-    lassign $first tmp_a home_a state_a
-    lassign $second tmp_b home_b state_b
-    list [string match [file join $build tmp]/* $tmp_a] $state_a $state_b \
-        [expr {$tmp_a ne $tmp_b}] [expr {$home_a eq $tmp_a}] \
+    lassign $first tmp_a state_a
+    lassign $second tmp_b state_b
+    list [string match [file join $build tmp]/* $tmp_a] $state_a $state_b [expr {$tmp_a ne $tmp_b}] \
         [file exists $tmp_a] [file exists $tmp_b] [whole_stub $build stub_a] [whole_stub $build stub_b]
-} -result {1 folder folder 1 1 0 0 ok ok}
+} -result {1 folder folder 1 0 0 ok ok}
 
 test pcell-private-tmpdir-failed-call {a failing call removes its temporary folder and installs nothing} -body {
     set build [fresh_build stub_failed]

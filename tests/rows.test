@@ -157,6 +157,18 @@ test marker-bad-box {a marker box without its layer is refused} -body {
     set message
 } -result {hop::device::marker: box '0 0 1 1' of bad_marker is not {LAYER/DATATYPE x1 y1 x2 y2}}
 
+test marker-bad-argument {the marker helper refuses an argument that is not one of its three} -body {
+    set command [list [hop::python] [file join $hop::root klayout marker.py] cell=bad_marker \
+        out=[hop::build_dir devices bad_marker.gds] {boxes=1/0 0 0 1 1} -rd]
+    list [catch {exec {*}$command 2>@1} output] [lindex [split $output \n] 0]
+} -result {1 {marker.py: argument '-rd' is not cell=, out= or boxes=}}
+
+test marker-empty-box {a marker box of no area is refused by the helper, and no GDS is left} -body {
+    set failed [catch {hop::device::marker empty_marker {{1/23 0 0 0 1}}} message]
+    list $failed [string match "klayout: marker.py: box '1/23 0.000 0.000 0.000 1.000' is empty*" $message] \
+        [file exists [hop::build_dir devices empty_marker.gds]]
+} -result {1 1 0}
+
 # PIXEL CELLS
 # Both scripts draw from the subcircuits that the sizing script writes, and write them back. The
 # photoreceptor is drawn here, and the other cells are read as make built them, which make test needs.

@@ -80,7 +80,8 @@ proc hop::device::pcell_params {params} {
 }
 
 # KLAYOUT HELPER
-# Runs klayout/pcell.py once per variant. The GDS and its extents file are reused after that.
+# Runs klayout/pcell.py once per variant, in the Python that hop::python names. The GDS and
+# its extents file are reused after that.
 proc hop::device::generate {model params} {
     foreach key {w l} {
         if {[dict exists $params $key]} {
@@ -117,7 +118,7 @@ proc hop::device::check_drawn_size {model params extents} {
     }
 }
 
-# Each call runs KLayout with a temporary folder of its own, because the kit's SG13_dev
+# Each call runs the helper with a temporary folder of its own, because the kit's SG13_dev
 # library writes fixed-name files there while it loads (R17). The helper writes into that
 # folder, and the GDS and its extents file are moved into build/devices together. CHECK, when
 # given, is called with the variant's extents and stops the call with an error before anything
@@ -136,8 +137,8 @@ proc hop::device::generate_pcell {pcell name words {check {}}} {
         set script [file join $hop::root klayout pcell.py]
         set klayout_path [file join [hop::kit] libs.tech klayout]
         set out [file join $private $name.gds]
-        set command [list env KLAYOUT_PATH=$klayout_path KLAYOUT_HOME=$private TMPDIR=$private \
-            klayout -zz -r $script -rd model=$pcell -rd cell=$name -rd out=$out -rd params=$words]
+        set command [list env KLAYOUT_PATH=$klayout_path TMPDIR=$private \
+            [hop::python] $script model=$pcell cell=$name out=$out params=$words]
         if {[catch {exec {*}$command 2>@1} output]} {
             return -code error -errorcode {HOPTILE klayout} "klayout: [string trim $output]"
         }
@@ -242,9 +243,9 @@ proc hop::device::load {name} {
 
 # MARKER CELLS
 # Layers that Magic has no type for (the fill blocks 160/0, 1/23, 5/23) go into a cell of their
-# own, written by KLayout and read back as read-only, so that Magic copies it into every GDS it
-# writes. BOXES is a list of {LAYER/DATATYPE x1 y1 x2 y2} in um. The cell is written again on
-# every call, because its boxes follow the drawing.
+# own, written by KLayout's module and read back as read-only, so that Magic copies it into
+# every GDS it writes. BOXES is a list of {LAYER/DATATYPE x1 y1 x2 y2} in um. The cell is
+# written again on every call, because its boxes follow the drawing.
 proc hop::device::marker {name boxes} {
     variable loaded
     set words {}
@@ -258,7 +259,7 @@ proc hop::device::marker {name boxes} {
     file mkdir $directory
     set gds [file join $directory $name.gds]
     set script [file join $hop::root klayout marker.py]
-    if {[catch {exec klayout -zz -r $script -rd cell=$name -rd out=$gds -rd boxes=[join $words ";"] 2>@1} output]} {
+    if {[catch {exec [hop::python] $script cell=$name out=$gds boxes=[join $words ";"] 2>@1} output]} {
         return -code error -errorcode {HOPTILE klayout} "klayout: [string trim $output]"
     }
     if {[lsearch -exact [cellname list allcells] $name] >= 0} {

@@ -19,6 +19,15 @@ proc hop::kit {} {
     return [file join [pdk_root] ihp-sg13g2]
 }
 
+# The Python whose KLayout module runs the helpers under klayout/: PYTHON_EXE, as the
+# Makefile takes it, or python3.
+proc hop::python {} {
+    if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
+        return $::env(PYTHON_EXE)
+    }
+    return python3
+}
+
 proc hop::build_dir {args} {
     variable build
     if {[info exists ::env(HOPTILE_BUILD)] && $::env(HOPTILE_BUILD) ne ""} {

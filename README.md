@@ -14,7 +14,7 @@ hop::check colamp
 
 Magic must be started with the kit's rc file (`magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc`). `tcl/run.tcl` runs a script given in `HOPTILE_RUN` that way in batch, or remakes the block named in `HOPTILE_BLOCK` from its saved options, and exits 1 on an error.
 
-Each KLayout call of the helper runs with a temporary folder of its own under `build/tmp`, because the kit's PCell library writes fixed-name files into the temporary folder while it loads; builds may therefore run side by side, with `make -j` or in two checkouts at once.
+The helper runs in KLayout's Python module (`$PYTHON_EXE`, or `python3` when it is not set), which loads the kit's sg13g2 technology and SG13_dev library as the klayout program does and starts in about 0.5 s against the program's 2.6 s (one nmos variant on this machine). Each call runs with a temporary folder of its own under `build/tmp`, because the kit's PCell library writes fixed-name files into the temporary folder while it loads; builds may therefore run side by side, with `make -j` or in two checkouts at once.
 
 ## Commands
 
@@ -82,7 +82,7 @@ The retina pixel is designed on the schematic first. `blocks/pixel/sizing.tcl` h
 
 ## Building and testing
 
-The machine needs Magic 8.3, KLayout 0.30 with the kit's PCells, netgen, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command.
+The machine needs Magic 8.3, KLayout 0.30 with the kit's PCells and a Python with KLayout's module (`klayout` on PyPI; `$PYTHON_EXE` names it), netgen, ngspice, the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), and the `signoff` command.
 
 ```sh
 make          # every layout and netlist, and the merged LVS netlists in build/lvs/
