@@ -90,7 +90,7 @@ make test     # the Tcl tests, the request's session among them; closes with 'N 
 bash .ci/run  # what CI runs: build, tests, the own layout checks and sign-off
 ```
 
-A failing test that is listed as a `miss:NAME` row in `signoff/pending` is counted but does not fail `make test`. `tests/session.test` copies the tracked files into `build/test/session/hoptile`, types the request's session (`tests/cases/session.tcl`) into one Magic batch session there, and needs `hop::check colamp` to return a verdict line. It is the slowest test, a little over two minutes (135 s wall and 207 s of CPU when run alone at bb8ebd2), because it builds and signs off the amplifier in that copy and builds the pixel and tile_4x4 for `hop::array`.
+A failing test that is listed as a `miss:NAME` row in `signoff/pending` is counted but does not fail `make test`. `tests/session.test` copies the tracked files into `build/test/session/hoptile`, types the request's session (`tests/cases/session.tcl`) into one Magic batch session there, and needs `hop::check colamp` to return a verdict line. It is the slowest test, 90 s wall and 195 s of CPU when run alone at 7afa57d, because it builds and signs off the amplifier in that copy and builds the pixel and tile_4x4 for `hop::array`; at 62aed4f, when the PCell helper still started the klayout program for each variant, it took 216 s wall and 354 s of CPU on the same machine.
 
 `make check-guard` builds every layout and runs `klayout/rules/guard_ring.py` over each GDS in `build/gds`. It passes when every npn13G2 sits in an ntap ring that is closed in Activ and in Metal1, has a contact within 2.0 um of every point and carries exactly one labelled net. `make check-rules` measures two of the kit's rules on every GDS in `build/gds` with scripts of the project's own, and fails when either is broken.
 
