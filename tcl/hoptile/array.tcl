@@ -25,10 +25,8 @@ proc hop::array {cell args} {
     if {![dict get $options -abut]} {
         hop::fail $command "option -abut must be given; cells are placed by abutment only"
     }
+    array::port_lists $command $options {-share}
     set share [dict get $options -share]
-    if {![string is list [string map {, " "} $share]]} {
-        hop::fail $command "option -share '$share' is not a list of port names"
-    }
     if {$name eq $cell} {
         hop::fail $command "option -name '$name' is the cell's own name"
     }
@@ -41,6 +39,15 @@ proc hop::array {cell args} {
     array::check_halves $command $edges $ports
     set plan [array::plan $command $cell $ports $columns $rows $name $horizontal $vertical $shared]
     return [array::draw $cell $drawn $edges $plan]
+}
+
+# Each option of NAMES must be a list of port names, by spaces or commas.
+proc hop::array::port_lists {command options names} {
+    foreach option $names {
+        if {![string is list [string map {, " "} [dict get $options $option]]]} {
+            hop::fail $command "option $option '[dict get $options $option]' is not a list of port names"
+        }
+    }
 }
 
 # The array's columns, rows and name. Without -name it is tile_CxR.
@@ -80,17 +87,10 @@ proc hop::array::views {command cell} {
             hop::fail $command "cell '$cell' has no layout: [file tail $path] is not in [file dirname $path]"
         }
     }
-    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*?)\\s*\$" [read_file $spice] -> ports]} {
+    if {![regexp -line "^\\.subckt\\s+$cell\\s+(.*?)\\s*\$" [hop::read_file $spice] -> ports]} {
         hop::fail $command "$spice has no .subckt $cell line"
     }
     return [list $mag $ports]
-}
-
-proc hop::array::read_file {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # The cell's own paint and labels, in um, from its .mag: {scale rects {layer boxes} labels
@@ -100,7 +100,7 @@ proc hop::array::read_mag {command path} {
     set layer {}
     set rects [dict create]
     set labels {}
-    foreach line [split [read_file $path] \n] {
+    foreach line [split [hop::read_file $path] \n] {
         set fields [regexp -all -inline {\S+} $line]
         switch -glob -- [lindex $fields 0] {
             magscale {
@@ -463,11 +463,7 @@ proc hop::array::netlist {cell ports args} {
         {-name name {}}
     } $args]
     set options [dict merge {-share {} -horizontal {} -vertical {}} $options]
-    foreach option {-share -horizontal -vertical} {
-        if {![string is list [string map {, " "} [dict get $options $option]]]} {
-            hop::fail $command "option $option '[dict get $options $option]' is not a list of port names"
-        }
-    }
+    port_lists $command $options {-share -horizontal -vertical}
     lassign [size_and_name $command $cell $options] columns rows name
     set shared [shared_ports $command $ports [dict get $options -share]]
     set plan [plan $command $cell $ports $columns $rows $name \

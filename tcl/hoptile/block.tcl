@@ -83,9 +83,7 @@ proc hop::block::saved {command name} {
     if {![file exists $path]} {
         return {}
     }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
+    set text [hop::read_file $path]
     if {[catch {llength $text}]} {
         hop::fail $command "[file tail $path] is not a list of options"
     }

@@ -209,11 +209,8 @@ proc hop::device::info {name} {
 }
 
 proc hop::device::read_extents {path} {
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
     set result [dict create]
-    foreach line [split [string trim $text] \n] {
+    foreach line [split [string trim [hop::read_file $path]] \n] {
         dict set result [lindex $line 0] [lindex $line 1]
     }
     return $result

@@ -36,6 +36,16 @@ proc hop::build_dir {args} {
     return [file join $build {*}$args]
 }
 
+# FILES
+proc hop::read_file {path} {
+    set handle [open $path]
+    try {
+        return [read $handle]
+    } finally {
+        close $handle
+    }
+}
+
 # ERRORS
 proc hop::fail {command message} {
     return -code error -errorcode [list HOPTILE $command] "$command: $message"

@@ -42,9 +42,7 @@ proc hop::rows::read_subcircuit {name path} {
     if {![file readable $path]} {
         hop::fail hop::rows "option -netlist '$path' is not a readable file"
     }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [split [hop::read_file $path] \n]
 
     set inside 0
     set ports {}
