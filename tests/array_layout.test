@@ -137,6 +137,10 @@ test array-layout-unshared-supply {vss left out of -share is labelled on two edg
     refusal tile_2x2 hop::array unit -cols 2 -rows 2 -abut -share vdd
 } -result {{hop::array: port 'vss' is labelled on both the west and the south edge; only a shared net may be both a row and a column line} 0}
 
+test array-layout-no-share {without -share no net is shared, and a supply labelled on two edges is named} -body {
+    refusal tile_2x2 hop::array unit -cols 2 -rows 2 -abut
+} -result {{hop::array: port 'vdd' is labelled on both the west and the south edge; only a shared net may be both a row and a column line} 0}
+
 test array-layout-e-higher {e at another height than w is refused with both heights} -body {
     unit_cell unit_e {e {metal3 9.5 8.1 10 8.4} ew {metal3 0 8 10 8.4}}
     refusal tile_2x2 hop::array unit_e -cols 2 -rows 2 -abut -share vdd,gnd

@@ -25,6 +25,7 @@ proc hop::array {cell args} {
     if {![dict get $options -abut]} {
         hop::fail $command "option -abut must be given; cells are placed by abutment only"
     }
+    set options [dict merge {-share {}} $options]
     array::port_lists $command $options {-share}
     set share [dict get $options -share]
     if {$name eq $cell} {
