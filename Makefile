@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
-PACKAGE := $(wildcard tcl/hoptile/*.tcl) klayout/pcell.py tcl/run.tcl
+PACKAGE := $(wildcard tcl/hoptile/*.tcl) klayout/pcell.py klayout/marker.py klayout/helper_arguments.py tcl/run.tcl
 
 COLAMP_CELLS := pair_npn mirror_pmos mirror_nmos
 REQUEST_CELLS := qin mirror_pmos_w2u_l1u_1to1_centroid mirror_nmos_w2u_l1u_2to3

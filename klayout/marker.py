@@ -4,6 +4,7 @@ import os
 import sys
 
 import pya
+from helper_arguments import key_values
 
 
 def fail(message):
@@ -11,12 +12,7 @@ def fail(message):
     sys.exit(2)
 
 
-arguments = {}
-for word in sys.argv[1:]:
-    key, equals, value = word.partition("=")
-    if not equals or key not in ("cell", "out", "boxes"):
-        fail("argument '%s' is not cell=, out= or boxes=" % word)
-    arguments[key] = value
+arguments = key_values(("cell", "out", "boxes"), fail)
 cell_name = arguments.get("cell", "")
 out = arguments.get("out", "")
 text = arguments.get("boxes", "")

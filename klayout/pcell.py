@@ -7,6 +7,7 @@ import os
 import sys
 
 import pya
+from helper_arguments import key_values
 
 
 def fail(message):
@@ -26,12 +27,7 @@ def parse_params(text):
     return params
 
 
-arguments = {}
-for word in sys.argv[1:]:
-    key, equals, value = word.partition("=")
-    if not equals or key not in ("model", "cell", "out", "params"):
-        fail("argument '%s' is not model=, cell=, out= or params=" % word)
-    arguments[key] = value
+arguments = key_values(("model", "cell", "out", "params"), fail)
 model = arguments.get("model", "")
 cell_name = arguments.get("cell", "")
 out = arguments.get("out", "")
