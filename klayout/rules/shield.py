@@ -311,7 +311,8 @@ def underlay(track, sides, ground_metal1, column_via1, dbu):
 
 
 # LAYOUTS
-def check_column(name, column, nets, ground, box):
+# GROUND is the vss nets by cluster, and GROUND_METALS their shapes on Metal1, Metal2 and Metal3.
+def check_column(name, column, nets, ground, ground_metals, box):
     dbu = nets.dbu
     if column["net"].cluster_id in ground:
         print(f"shield: {name}: break, the line is on the vss net")
@@ -321,17 +322,16 @@ def check_column(name, column, nets, ground, box):
     track = db.Region([polygon for polygon in metal2.each()
                        if any(polygon.inside(point) for point in column["points"])])
     sides = sides_of(track, dbu)
-    ground_nets = list(ground.values())
-    ground_metal2 = nets.shapes(ground_nets, METAL2)
+    ground_metal1, ground_metal2, ground_metal3 = ground_metals
     other_metal2 = nets.metals[METAL2] - metal2 - ground_metal2
 
     margins = {}
     breaks = []
     margins["shields"], found = shields(sides, ground_metal2, other_metal2, box, dbu)
     breaks += found
-    margins["cover"], found = cover(track, sides, nets.shapes(ground_nets, METAL3), box, dbu)
+    margins["cover"], found = cover(track, sides, ground_metal3, box, dbu)
     breaks += found
-    margins["underlay"], found = underlay(track, sides, nets.shapes(ground_nets, METAL1),
+    margins["underlay"], found = underlay(track, sides, ground_metal1,
                                           nets.shapes([column["net"]], METAL1, via=True), dbu)
     breaks += found
 
@@ -355,12 +355,13 @@ def check_top(layout, top):
             print(f"shield: {top.name}: cannot be checked, {problem}")
         return [], True
 
+    ground_metals = [nets.shapes(list(ground.values()), level) for level in (METAL1, METAL2, METAL3)]
     results = []
     unmeasured = False
     for column in columns:
         name = f"{top.name} {column['name']}"
         try:
-            results.append((name, *check_column(name, column, nets, ground, top.bbox())))
+            results.append((name, *check_column(name, column, nets, ground, ground_metals, top.bbox())))
         except Unmeasured as error:
             print(f"shield: {name}: cannot be checked, {error}")
             unmeasured = True
