@@ -9,6 +9,8 @@ REQUEST_CELLS := qin mirror_pmos_w2u_l1u_1to1_centroid mirror_nmos_w2u_l1u_2to3
 PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
 PIXEL_LAYOUTS := photoreceptor hres follower outamp
 PIXEL_SCHEMATICS := pixel tile_4x4
+# the tile's periphery, drawn from its own subcircuits, one cell a line
+PERIPHERY :=
 
 .PHONY: all prims pairs-alone colamp tile pixel-alone pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules check-symmetry check-shield rules-kit-deck test clean
 .DELETE_ON_ERROR:
@@ -18,7 +20,7 @@ prims: build/lvs/prims.spice $(PRIMS:%=build/gds/%.gds)
 
 colamp: build/lvs/colamp.spice build/gds/colamp.gds
 
-tile: build/lvs/tile.spice $(PIXEL_LAYOUTS:%=build/gds/%.gds) build/gds/pixel.gds build/gds/tile_4x4.gds
+tile: build/lvs/tile.spice $(PIXEL_LAYOUTS:%=build/gds/%.gds) build/gds/pixel.gds build/gds/tile_4x4.gds $(PERIPHERY:%=build/gds/%.gds)
 
 # CELLS
 build/gds/%.gds build/spice/%.spice &: blocks/colamp/%.tcl $(PACKAGE)
@@ -80,7 +82,7 @@ build/lvs/colamp.spice: build/spice/colamp.spice
 
 # The laid-out pixel cells as their scripts write them, then the pixel as blocks/pixel/sizing.tcl
 # writes it and the tile as blocks/pixel/tile.tcl writes it, until those are laid out.
-build/lvs/tile.spice: $(PIXEL_LAYOUTS:%=build/spice/%.spice) $(PIXEL_SCHEMATICS:%=blocks/pixel/%.spice)
+build/lvs/tile.spice: $(PIXEL_LAYOUTS:%=build/spice/%.spice) $(PIXEL_SCHEMATICS:%=blocks/pixel/%.spice) $(PERIPHERY:%=build/spice/%.spice)
 	mkdir -p $(@D)
 	cat $^ > $@
 
