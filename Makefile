@@ -8,7 +8,7 @@ COLAMP_CELLS := pair_npn mirror_pmos mirror_nmos
 REQUEST_CELLS := qin mirror_pmos_w2u_l1u_1to1_centroid mirror_nmos_w2u_l1u_2to3
 PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
 PIXEL_LAYOUTS := photoreceptor hres follower outamp
-PIXEL_SCHEMATICS := pixel tile_4x4
+PIXEL_SCHEMATICS := tilebias pixel tile_4x4
 # the tile's periphery, drawn from its own subcircuits, one cell a line
 PERIPHERY :=
 

@@ -58,7 +58,7 @@ test sizing-window-ss {the node window at ss is at least 0.5 V} -body {
 
 test sizing-cells-current {the committed cells are those the sizing script writes} -body {
     set differ {}
-    foreach cell {photoreceptor hres follower outamp pixel} {
+    foreach cell {photoreceptor tilebias hres follower outamp pixel} {
         if {[read_text [file join $written $cell.spice]] ne [read_text [file join $root blocks pixel $cell.spice]]} {
             lappend differ $cell
         }
@@ -68,15 +68,15 @@ test sizing-cells-current {the committed cells are those the sizing script write
 
 test sizing-bench-sources {the benches bias the cells as the size table does, the image bench four pixels to a row line} -body {
     set output [lindex $design 1]
-    regexp -line {^size\.gate_drop = (\S+)$} $output -> drop
-    foreach name {ib ig io} { regexp -line "^size\\.$name = (\\S+)\$" $output -> size($name) }
+    foreach name {ib ig io bias_current} { regexp -line "^size\\.$name = (\\S+)\$" $output -> size($name) }
     set found {}
     set count 0
     foreach {bench pixels} {photo 1 hres 1 hres_step 1 image 4} {
         set deck [read_text [file join $root benches pixel $bench.sp]]
-        set bench_drop none
-        regexp -line {^vb vb 0 \{vdd-([0-9.]+)\}$} $deck -> bench_drop
-        lappend found [expr {$bench_drop == $drop}]
+        lappend found [regexp -line {^xbias vb iref vdd 0 tilebias$} $deck] [regexp -line {^v\w* vb } $deck]
+        set reference none
+        regexp -line {^iiref vdd iref (\S+)$} $deck -> reference
+        lappend found [expr {[string is double [string map {n e-9} $reference]] && abs([string map {n e-9} $reference] / $size(bias_current) - 1) < 1e-9}]
         foreach {- line current} [regexp -all -inline -line {^i\w+ vdd (ib|ibg|ibo)\w* (\S+)$} $deck] {
             incr count
             set name [dict get {ib ib ibg ig ibo io} $line]
@@ -84,7 +84,7 @@ test sizing-bench-sources {the benches bias the cells as the size table does, th
         }
     }
     list $count [lsort -unique $found]
-} -result {17 1}
+} -result {17 {0 1}}
 
 test sizing-well-cap-bench {the photo bench adds the well capacitance that the sizing script works out} -body {
     regexp -line {^well_cap_ff = (\S+)$} [lindex $design 1] -> hand
@@ -156,7 +156,7 @@ proc devices {{bend 121} {bias 0.15} {follower 0.12} {output 0.13}} {
     }
     # kappa 0.8 on both amplifiers: a gate step of U_T ln 2 / 0.8 at 27 C
     set step [expr {1.380649e-23 * 300.15 / 1.602176634e-19 * log(2) / 0.8}]
-    set result [dict create dim_v 0.70 bright_v 0.45 load_ohm 2e6 qd_dim_gate_v 0.81 qd_100n_gate_v 0.62 qd_top_gate_v 1.06 \
+    set result [dict create dim_v 0.70 bright_v 0.45 vb_v 0.60 level_v 0.58 load_ohm 2e6 qd_dim_gate_v 0.81 qd_100n_gate_v 0.62 qd_top_gate_v 1.06 \
         low_bias_v $bias low_follower_v $follower low_output_v $output swept $swept]
     foreach background {100p 100n} {
         dict set result pass_half_${background}_a 0.625e-9
@@ -238,13 +238,13 @@ proc ss_limits {} {
     return $path
 }
 
-test sizing-gate-break {a gate bias that breaks R6 exits 1 and names the gate margin} -body {
-    lassign [run_sizing -gate-drop 0.33 -limits [ss_limits]] code output
+test sizing-gate-break {a level 18 of 27 units up, whose pass gate at ss is just past R6, exits 1 and names the gate margin} -body {
+    lassign [run_sizing -divider 9,18 -limits [ss_limits]] code output
     list $code [regexp -line {^miss: ss\.gate_margin_v = -} $output] [regexp -line {^tt\.} $output]
 } -result {1 1 0}
 
 test sizing-out-of-reach {a device that can't reach its current in the run fails} -body {
-    run_sizing -gate-drop 0.2
+    run_sizing -divider 8,19
 } -match glob -result {1 *the run gave no qd_top_gate_v, so a device did not reach its current*}
 
 # A run's output as ngspice prints it: NAME = NUMBER lines, then the swept load's 121 levels.
@@ -255,7 +255,7 @@ proc device_output {names} {
     }
     join $lines \n
 }
-set required {dim_v bright_v load_ohm qd_dim_gate_v qd_100n_gate_v pass_half_100p_a pass_half_100n_a qd_top_gate_v low_bias_v
+set required {dim_v bright_v load_ohm vb_v level_v qd_dim_gate_v qd_100n_gate_v pass_half_100p_a pass_half_100n_a qd_top_gate_v low_bias_v
     low_follower_v working_follower_100p_v twice_follower_100p_v working_follower_100n_v twice_follower_100n_v
     low_output_v working_output_100p_v twice_output_100p_v working_output_100n_v twice_output_100n_v}
 
@@ -306,6 +306,10 @@ test sizing-no-value {an option without a value fails} -body {
 test sizing-bad-ib {a current that is not a number fails} -body {
     run_sizing -ib ten
 } -match glob -result {1 *-ib takes a current in amperes, not 'ten'*}
+
+test sizing-bad-divider {a divider that is not two whole numbers of units fails} -body {
+    run_sizing -divider 14:13
+} -match glob -result {1 *-divider takes the units above and below the level as ABOVE,BELOW, not '14:13'*}
 
 test sizing-no-kit {a kit that can't be read fails} -body {
     list [catch {exec env PDK_ROOT=[file join $work nokit] tclsh $sizing -work [file join $work devices]} output] $output

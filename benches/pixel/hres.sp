@@ -1,6 +1,7 @@
 hres: two cells joined at one connection, V1 - V2 swept to +-500 mV at the photoreceptor levels of 100 pA and 1 uA
 vdd vdd 0 {vdd}
-vb vb 0 {vdd-0.58}
+xbias vb iref vdd 0 tilebias
+iiref vdd iref 5n
 
 * LEVELS
 xdim dim vb vdd 0 photoreceptor

@@ -1,6 +1,7 @@
 hres bias loop: x follows a 10 mV step of the node; overshoot and rise time of the follower
 vdd vdd 0 {vdd}
-vb vb 0 {vdd-0.58}
+xbias vb iref vdd 0 tilebias
+iiref vdd iref 5n
 xlevel level vb vdd 0 photoreceptor
 ilevel level 0 1n
 

@@ -2,7 +2,8 @@ image: the 4x4 tile at the DC point of each image, every row selected in turn
 * Written by benches/pixel/image_deck.py from benches/pixel/images.py; edit those, not this file.
 xtile col_0 col_1 col_2 col_3 sel_0 sel_1 sel_2 sel_3 selb_0 selb_1 selb_2 selb_3 vref_0 vref_1 vref_2 vref_3 vb_0 vb_1 vb_2 vb_3 ib_0 ib_1 ib_2 ib_3 ibg_0 ibg_1 ibg_2 ibg_3 ibo_0 ibo_1 ibo_2 ibo_3 vdd 0 tile_4x4
 vdd vdd 0 {vdd}
-vb vb 0 {vdd-0.58}
+xbias vb iref vdd 0 tilebias
+iiref vdd iref 5n
 vref vref 0 0.9
 
 * ROW LINES

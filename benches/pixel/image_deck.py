@@ -8,9 +8,9 @@ import images
 
 HERE = Path(__file__).resolve().parent
 
-# per pixel, as in the size table of blocks/pixel/sizing.tcl
+# per pixel, and the bias cell's reference, as in the size table of blocks/pixel/sizing.tcl
 BIAS = {"ib": "10n", "ibg": "0.5n", "ibo": "40n"}
-GATE_DROP = "0.58"
+BIAS_CURRENT = "5n"
 VREF = "0.9"
 COLUMN_LOAD = "w=0.5u l=676u"
 HOLD_OPEN = "1e15"
@@ -39,7 +39,8 @@ def deck():
         "* Written by benches/pixel/image_deck.py from benches/pixel/images.py; edit those, not this file.",
         f"xtile {' '.join(ports)} vdd 0 tile_4x4",
         "vdd vdd 0 {vdd}",
-        f"vb vb 0 {{vdd-{GATE_DROP}}}",
+        "xbias vb iref vdd 0 tilebias",
+        f"iiref vdd iref {BIAS_CURRENT}",
         f"vref vref 0 {VREF}",
         "",
         "* ROW LINES",

@@ -1,7 +1,8 @@
 photoreceptor output against photocurrent, 100 pA to 1 uA at eight points a decade
 xdut out vb vdd 0 photoreceptor
 vdd vdd 0 {vdd}
-vb vb 0 {vdd-0.58}
+xbias vb iref vdd 0 tilebias
+iiref vdd iref 5n
 
 * photocurrent of 100 pA times 10^v(decade), beside the diode
 bphoto out 0 i = 1e-10 * pow(10, v(decade))

@@ -1,6 +1,7 @@
 row switches: a pixel with its hold switch and one with the series switch alone, each on its own column, deselected for 100 us and selected again
 vdd vdd 0 {vdd}
-vb vb 0 {vdd-0.58}
+xbias vb iref vdd 0 tilebias
+iiref vdd iref 5n
 
 * ROW DRIVER
 * selected, deselected at 10 us, selected again at 110 us, with 10 ns edges

@@ -14,7 +14,9 @@ set sizes {
     load_w        40e-6
     load_l        1e-6
     load_ng       4
-    gate_drop     0.58
+    bias_current  5e-9
+    divider       {14 13}
+    divider_unit  {0.5e-6 20e-6}
     ib            10e-9
     qd_units      4
     unit          {4e-6 1e-6 16e-6 1e-6 2}
@@ -30,6 +32,10 @@ set sizes {
     column_load   {0.5e-6 676e-6}
     vref          0.9
 }
+
+# The photoreceptor's gate bias: a replica of its load, its drain on vdd as the load's is, whose
+# source an amplifier holds at a level of divider_unit rhigh units, {above below} it, while a
+# sink draws bias_current from it. The level follows VDD and not the load's threshold.
 
 # The pixel's two amplifiers, whose nmos input pairs must keep their tails in saturation at the
 # brightest light.
@@ -101,6 +107,28 @@ proc photoreceptor_cell {sizes} {
         "xdiode vss out dpantenna w=[metres $diode_w] l=[metres $diode_l]" \
         [nmos xload vdd vb out $load_w $load_l $load_ng] \
         ".ends photoreceptor"]
+    return "[join $lines \n]\n"
+}
+
+proc tilebias_cell {sizes} {
+    dict with sizes {}
+    lassign $divider above below
+    lassign $divider_unit unit_w unit_l
+    set lines [list "* Written by blocks/pixel/sizing.tcl from its size table; edit that table, not this file." \
+        ".subckt tilebias vb iref vdd vss"]
+    lappend lines "* amplifier from the level against the replica's source to vb, and the replica's sink"
+    lappend lines {*}[amplifier xb_ level replica vb iref $source $input $mirror] {*}[stack xsink replica iref vss $source]
+    lappend lines "* replica of the photoreceptor's load" [nmos xreplica vdd vb replica $load_w $load_l $load_ng]
+    lappend lines "* level: [expr {$above + $below}] equal rhigh units from vdd to vss, $below of them below it"
+    set nodes vdd
+    for {set index 1} {$index < $above} {incr index} { lappend nodes upper$index }
+    lappend nodes level
+    for {set index 1} {$index < $below} {incr index} { lappend nodes lower$index }
+    lappend nodes vss
+    for {set index 0} {$index < $above + $below} {incr index} {
+        lappend lines "xdivider$index [lindex $nodes $index] [lindex $nodes [expr {$index + 1}]] vss rhigh w=[metres $unit_w] l=[metres $unit_l]"
+    }
+    lappend lines ".ends tilebias"
     return "[join $lines \n]\n"
 }
 
@@ -213,8 +241,9 @@ proc device_deck {corner sizes models osdi} {
         ".lib $models/cornerRES.lib res_$res" \
         ".temp [dict get $corner temp]" \
         ".options gmin=1e-15" \
-        "vdd vdd 0 $vdd" "vss vss 0 0" \
-        "vb vb 0 [expr {$vdd - $gate_drop}]"]
+        "vdd vdd 0 $vdd" "vss vss 0 0"]
+    lappend lines "* gate bias" {*}[lrange [split [tilebias_cell $sizes] \n] 1 end-1] \
+        "xbias vb iref vdd vss tilebias" "iiref vdd iref $bias_current"
     lappend lines "* log load" \
         [nmos xdim vdd vb dim $load_w $load_l $load_ng] "idim dim 0 $dimmest" \
         [nmos xlevel_100n vdd vb level_100n $load_w $load_l $load_ng] "ilevel_100n level_100n 0 100n" \
@@ -259,7 +288,8 @@ proc device_deck {corner sizes models osdi} {
         "xload load 0 vss rhigh w=[metres $load_width] l=[metres $load_length]"
     # ngspice's device load otherwise takes a second thread, which spins for as long again
     lappend lines ".control" "set num_threads=1" {*}[lmap path $osdi {format "pre_osdi %s" $path}] "op" \
-        "let dim_v = v(dim)" "let bright_v = v(bright)" "let load_ohm = -1 / i(vload)" "print dim_v bright_v load_ohm" \
+        "let dim_v = v(dim)" "let bright_v = v(bright)" "let load_ohm = -1 / i(vload)" \
+        "let vb_v = v(vb)" "let level_v = v(xbias.level)" "print dim_v bright_v load_ohm vb_v level_v" \
         "dc vqd_gate 0 2 0.5m" "meas dc qd_dim_gate_v when i(vqd_dim_drain)=-$unit_current" \
         "meas dc qd_100n_gate_v when i(vqd_100n_drain)=-$unit_current" \
         "meas dc qd_top_gate_v when i(vqd_top_drain)=-$unit_current" \
@@ -361,7 +391,8 @@ proc figures {corner sizes devices} {
         slope_mv_dec [expr {$slope * 1e3}] \
         load_slope_mv_dec [expr {$slope_low * 1e3}] \
         weak_end_ua [expr {$weak_end * 1e6}] \
-        vb_v [expr {$vdd - $gate_drop}] \
+        vb_v [dict get $devices vb_v] \
+        level_v [dict get $devices level_v] \
         dim_v $dim \
         bright_v $bright \
         swing_v [expr {$dim - $bright}] \
@@ -560,6 +591,7 @@ proc main {argv} {
     set series_path {}
     set work [file join $root build pixel_sizing]
     set limits [file join $root signoff tile.limits.toml]
+    set spec_limits $limits
     foreach {option value} $argv {
         switch -- $option {
             -cells { set cells_dir $value }
@@ -572,11 +604,13 @@ proc main {argv} {
             -series-cell {
                 set series_path $value
             }
-            -gate-drop {
-                if {![is_number $value]} { fail "-gate-drop takes a voltage, not '$value'" }
-                dict set sizes gate_drop $value
+            -divider {
+                if {![regexp {^([1-9][0-9]*),([1-9][0-9]*)$} $value -> above below]} {
+                    fail "-divider takes the units above and below the level as ABOVE,BELOW, not '$value'"
+                }
+                dict set sizes divider [list $above $below]
             }
-            default { fail "unknown option '$option'; usage: sizing.tcl ?-cells DIR? ?-series-cell FILE? ?-work DIR? ?-limits TOML? ?-ib AMPERES? ?-gate-drop VOLTS?" }
+            default { fail "unknown option '$option'; usage: sizing.tcl ?-cells DIR? ?-series-cell FILE? ?-work DIR? ?-limits TOML? ?-ib AMPERES? ?-divider ABOVE,BELOW?" }
         }
     }
     if {[llength $argv] % 2} {
@@ -611,12 +645,13 @@ proc main {argv} {
     puts [format "well_cap_ff = %.4g" [expr {([dict get $sizes well_area_um2] * $well_cap_per_um2
         + [dict get $sizes well_perimeter_um] * $well_cap_per_um) * 1e15}]]
 
-    set required {dim_v bright_v load_ohm qd_dim_gate_v qd_100n_gate_v pass_half_100p_a pass_half_100n_a qd_top_gate_v low_bias_v}
+    set required {dim_v bright_v load_ohm vb_v level_v qd_dim_gate_v qd_100n_gate_v pass_half_100p_a pass_half_100n_a qd_top_gate_v low_bias_v}
     foreach name [dict keys [amplifiers $sizes]] {
         lappend required low_${name}_v
         foreach background {100p 100n} { lappend required working_${name}_${background}_v twice_${name}_${background}_v }
     }
-    set spec [read_spec_limits $limits {edge_response surround_smoothing}]
+    # The image rows' bounds come from the specification, whichever file gives the corners.
+    set spec [read_spec_limits $spec_limits {edge_response surround_smoothing}]
     set misses {}
     foreach corner [read_corners $limits] {
         set name [dict get $corner name]
@@ -633,7 +668,7 @@ proc main {argv} {
 
     if {$cells_dir ne {}} {
         file mkdir $cells_dir
-        foreach {cell text} [list photoreceptor [photoreceptor_cell $sizes] hres [hres_cell $sizes] \
+        foreach {cell text} [list photoreceptor [photoreceptor_cell $sizes] tilebias [tilebias_cell $sizes] hres [hres_cell $sizes] \
             follower [follower_cell $sizes] outamp [outamp_cell $sizes] pixel [pixel_cell $sizes]] {
             set handle [open [file join $cells_dir $cell.spice] w]
             puts -nonewline $handle $text
