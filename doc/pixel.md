@@ -387,25 +387,29 @@ Before the tile was drawn, the image bench was run once on a 4x4 tile of extract
 
 ## Headroom
 
-The pass gates sit one V_GS of Q_d above their node and must stay at or below VDD - 0.15 V at the dimmest light (review finding R6). At the brightest light, the node must stay high enough for the nmos input pairs of the bias follower and of the pixel's follower G and output amplifier to keep their tails in saturation, at 4 U_T (second review, case 1). The sizing script runs each input pair at half its tail current, 0.25 nA for follower G and 20 nA for the output amplifier, and the output amplifier's sets the limit. The photoreceptor's gate bias is VDD - 0.58 V, which places the levels so that both limits hold with room at every corner.
+The pass gates sit one V_GS of Q_d above their node and must stay at or below VDD - 0.15 V at the dimmest light (review finding R6). At the brightest light, the node must stay high enough for the nmos input pairs of the bias follower and of the pixel's follower G and output amplifier to keep their tails in saturation, at 4 U_T (second review, case 1). The sizing script runs each input pair at half its tail current, 0.25 nA for follower G and 20 nA for the output amplifier, and the output amplifier's sets the limit.
+
+The photoreceptor's gate bias `vb` comes from `tilebias` (doc/tilebias.md). A replica of the log load carries the cell's 5 nA reference current, and an amplifier drives `vb` until the replica's source sits at a level of 13/27 VDD from a divider of equal rhigh units. The load's threshold cancels between the replica and the photoreceptor, so the level at photocurrent I_ph is 13/27 VDD + U_T ln(5 nA / I_ph), about 0.10 V above the divider at tt. The sizing script simulates the cell as written and prints `vb`, the divider's level and the photoreceptor's levels at every corner.
 
 The `hres` bench also places a 500 mV span at each level (section Benches), which needs the bias follower's window, from its input limit to the top set by Q_d's gate, to be at least 1 V less the swing of the photoreceptor. The script therefore also prints the margins of both ends of that sweep. It exits 1 when any margin is negative, when the window is under 0.5 V (review finding T4) or when the load leaves weak inversion below 1 uA.
 
 | Figure (V) | tt | ss | ff |
 |---|---|---|---|
 | VDD | 1.2 | 1.08 | 1.32 |
-| level at 100 pA | 0.703 | 0.650 | 0.741 |
-| pass gate at 100 pA | 0.811 | 0.719 | 0.896 |
+| `vb` from `tilebias` | 0.598 | 0.490 | 0.717 |
+| divider level, 13/27 VDD | 0.578 | 0.520 | 0.636 |
+| level at 100 pA | 0.683 | 0.641 | 0.721 |
+| pass gate at 100 pA | 0.789 | 0.709 | 0.873 |
 | VDD - 0.15 | 1.05 | 0.93 | 1.17 |
-| gate margin | 0.239 | 0.211 | 0.274 |
-| level at 1 uA | 0.452 | 0.358 | 0.541 |
+| gate margin | 0.261 | 0.221 | 0.297 |
+| level at 1 uA | 0.433 | 0.349 | 0.520 |
 | lowest node for the tails (the output amplifier's) | 0.194 | 0.188 | 0.204 |
-| lower margin | 0.259 | 0.170 | 0.337 |
-| bias follower window | 0.792 | 0.724 | 0.846 |
-| margin of the sweep's low end (100 pA level - 0.5 V) | 0.053 | 0.013 | 0.072 |
-| margin of the sweep's high end (1 uA level + 0.5 V) | 0.010 | 0.004 | 0.016 |
+| lower margin | 0.239 | 0.161 | 0.316 |
+| bias follower window | 0.794 | 0.725 | 0.848 |
+| margin of the sweep's low end (100 pA level - 0.5 V) | 0.033 | 0.004 | 0.051 |
+| margin of the sweep's high end (1 uA level + 0.5 V) | 0.032 | 0.014 | 0.038 |
 
-The two rows of the tails come from the designed amplifiers, on commit e3944af, and the others from commit a78b2cb, whose figures the sizing script still gives. The two sweep margins are the tightest figures of the design. They come from hand limits of 4 U_T across each current source, which the bench does not need in full. The bench's own Q_d and drive checks keep 2.3 % or more of margin at every corner (next section).
+The figures come from `tclsh blocks/pixel/sizing.tcl` on commit 30b06b2. With the fixed bias of VDD - 0.58 V that `tilebias` replaces, the two sweep margins were 0.053 and 0.010 V at tt, 0.013 and 0.004 V at ss and 0.072 and 0.016 V at ff (commit a78b2cb). They come from hand limits of 4 U_T across each current source and are the tightest figures of the design. The bench's own Q_d and drive checks keep 2.0 % or more of margin at every corner (section Benches).
 
 ## Benches
 
@@ -489,18 +493,34 @@ The tolerances are set to catch the mistakes that the review named. A slope of n
 
 ## Corner crossings
 
-`make pixel-crossings` runs the `photo` and `hres` benches on the schematic, and the sizing script, at the crossings that the specification's ranges allow and at the mixed MOS corners (benches/pixel/crossings.toml, same commit). The cells hold no resistor, capacitor or bipolar device, so the passive and bipolar corners do not apply.
+`make pixel-crossings` runs the `photo` and `hres` benches on the schematic, and the sizing script, at the crossings that the specification's ranges allow and at the mixed MOS corners (benches/pixel/crossings.toml), with `vb` from `tilebias`. The cells hold no capacitor or bipolar device, and `tilebias`'s divider is a ratio of one resistor type, so the passive and bipolar corners do not apply. The figures below are from commit 30b06b2.
 
-| Crossing | photo.log_error_pct | photo.slope_mv_dec | hres |
+| Crossing | photo.log_error_pct | photo.slope_mv_dec | level at 100 pA (V) | hres |
+|---|---|---|---|---|
+| ss, -40 C, 1.08 V | 0.247 | 49.07 | 0.603 | fails: the drive of the lower cell at the 1 uA level moves 98.4 % at -500 mV |
+| ff, 85 C, 1.08 V | 0.434 | 73.72 | 0.634 | fails: the drive of the first cell at the 100 pA level moves 45.0 % at -500 mV |
+| ss, -40 C, 1.32 V | 0.226 | 49.19 | 0.719 | fails: the drive of the first cell at the 1 uA level moves 25.5 % at +500 mV |
+| tt, 85 C, 1.08 V | 0.294 | 73.52 | 0.639 | fails: the drive of the second cell at the 100 pA level moves 10.2 % at +500 mV |
+| sf, 27 C, 1.2 V | 0.241 | 62.29 | 0.683 | sat_ratio 1.041 |
+| fs, 27 C, 1.2 V | 0.234 | 62.75 | 0.683 | sat_ratio 1.041 |
+
+To see where any gate bias would serve, `make pixel-vb-windows` runs the `hres` bench with `vb` from a source stepped from 0.3 to 0.9 V in 25 mV steps in place of `tilebias`, at the three corners and the six crossings, and `benches/pixel/vb_windows.py` prints where both bias checks hold (commit 83b8b3d).
+
+| Corner | `vb` that passes (V) | level at 100 pA over it (V) | level with `tilebias` (V) |
 |---|---|---|---|
-| ss, -40 C, 1.08 V | 0.217 | 49.3 | fails: Q_d of the lower cell at the 100 pA level moves 99 % at 500 mV |
-| ff, 85 C, 1.08 V | 0.441 | 73.4 | fails: the drive at the 1 uA level moves 7.0 % at 500 mV |
-| ss, -40 C, 1.32 V | 0.217 | 49.3 | sat_ratio 1.035 |
-| tt, 85 C, 1.08 V | 0.311 | 73.3 | sat_ratio 1.050 |
-| sf, 27 C, 1.2 V | 0.241 | 62.3 | sat_ratio 1.041 |
-| fs, 27 C, 1.2 V | 0.241 | 62.7 | sat_ratio 1.042 |
+| tt | 0.500 to 0.650 | 0.597 to 0.729 | 0.683 |
+| ss | 0.475 to 0.525 | 0.628 to 0.671 | 0.641 |
+| ff | 0.575 to 0.750 | 0.593 to 0.750 | 0.721 |
+| ss, -40 C, 1.08 V | none; least worse shift 54.7 % at 0.575 V | | 0.603 |
+| ff, 85 C, 1.08 V | none; least worse shift 6.97 % at 0.500 V | | 0.634 |
+| ss, -40 C, 1.32 V | 0.650 to 0.750 | 0.580 to 0.670 | 0.719 |
+| tt, 85 C, 1.08 V | 0.475 to 0.500 | 0.669 to 0.691 | 0.639 |
+| sf | 0.525 to 0.650 | 0.598 to 0.708 | 0.683 |
+| fs | 0.500 to 0.625 | 0.615 to 0.726 | 0.683 |
 
-At ss, -40 C and 1.08 V the levels fall to 0.442 V at 100 pA and 0.245 V at 1 uA, because the load's threshold rises while its gate bias follows VDD. The sweep's low end then lies below ground, and the level at 1 uA lies 32 mV under the lowest node that the amplifiers as then planned allow (sizing script). At ff, 85 C and 1.08 V the levels sit high, and the high end of the sweep at the 1 uA level leaves the bias follower's range. A gate bias that follows VDD cannot serve both crossings. The bias for `vb` will come from the tile's bias cell, which must place the levels from the load's own threshold. Until then both failures stand in `signoff/pending` under `unbuilt:crossings`, and the photoreceptor's slope at -40 C misses its stretch row by 0.7 mV.
+No gate bias serves the present `hres` cell at ss, -40 C, 1.08 V or at ff, 85 C, 1.08 V. At the cold crossing both ends of the bench's sweep fall outside the bias follower's range at once. The sizing script's hand figures there are a window of 0.447 V and sweep margins of -0.147 V at the low end and -0.171 V at the high end, so the cell is about 0.32 V short, not the 0.06 V that review finding V3 counted from the low end alone. At the hot crossing the best bias leaves the drive 6.97 % off its value at V1 = V2, against 5 %.
+
+The windows also move with the load's threshold. At 1.08 V and 85 C the bench holds at tt from 0.669 to 0.691 V and at ss from 0.628 to 0.671 V, and at 1.32 V and -40 C it holds at ss up to 0.670 V and at ff up to 0.750 V. A fixed `vb` below VDD moves the levels the same way, and the earlier bias of VDD - 0.58 V met both crossings (0.691 V at tt, 85 C and 0.661 V at ss, -40 C, 1.32 V, commit a78b2cb). `tilebias` holds the level whatever the threshold, so at 1.08 V and 85 C it can serve tt and ss together only within about 2 mV. We set its divider for the specification's corners, where the level sits 13 mV inside the ss window, 46 mV inside the tt window and 29 mV inside the ff window (each edge known to the sweep's 25 mV step of `vb`), and the two crossings stay open.
 
 ## What was run and what was left out
 
