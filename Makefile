@@ -10,7 +10,7 @@ PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
 PIXEL_LAYOUTS := photoreceptor hres follower outamp
 PIXEL_SCHEMATICS := pixel tile_4x4
 # the tile's periphery, drawn from its own subcircuits, one cell a line
-PERIPHERY :=
+PERIPHERY := rowdrv
 
 .PHONY: all prims pairs-alone colamp tile pixel-alone pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules check-symmetry check-shield rules-kit-deck test clean
 .DELETE_ON_ERROR:
