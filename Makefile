@@ -47,6 +47,9 @@ build/gds/tile_4x4.gds build/spice/tile_4x4.spice &: blocks/pixel/tile_4x4.tcl b
 # the tail mirror takes its ratio from the amplifier's script
 build/gds/mirror_nmos.gds build/spice/mirror_nmos.spice: blocks/colamp/colamp.tcl
 
+# the row driver takes the row lines' heights from the pixel's script
+build/gds/rowdrv.gds build/spice/rowdrv.spice: blocks/pixel/pixel.tcl
+
 # BLOCKS
 # hop::block draws the primitives that it places again, so it runs after their own rules. It
 # builds from the options saved beside the views, and a newer options file remakes the block.

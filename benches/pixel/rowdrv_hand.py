@@ -1,9 +1,5 @@
 """Hand figures of the row driver at tt: the row wire's capacitors in the extracted tile, and the
-edge times of selb from the first inverter's drive current into its load.
-
-    rowdrv_hand.py --wire EXTRACTED
-    rowdrv_hand.py --extracted EXTRACTED --bench RUN_LOG --work FOLDER
-"""
+edge times of selb from the first inverter's drive current into its load."""
 
 import argparse
 import math
@@ -233,10 +229,10 @@ def compare(hand_figures, bench, tolerance=TOLERANCE_PCT):
 
 def main(argv):
     parser = argparse.ArgumentParser(description="row driver hand figures at tt")
-    parser.add_argument("--wire")
-    parser.add_argument("--extracted")
-    parser.add_argument("--bench")
-    parser.add_argument("--work")
+    parser.add_argument("--wire", metavar="EXTRACTED", help="print the row wire's capacitors and stop")
+    parser.add_argument("--extracted", help="the extracted tile_4x4")
+    parser.add_argument("--bench", metavar="RUN_LOG", help="the rowdrv bench's log at tt")
+    parser.add_argument("--work", metavar="FOLDER", help="where the device deck runs")
     arguments = parser.parse_args(argv[1:])
     try:
         if arguments.wire:
