@@ -20,7 +20,7 @@ The subcircuit is `blocks/pixel/rowdrv.spice` (`.subckt rowdrv row sel selb vdd 
 
 Every device is the narrowest of the widths we tried (0.15, 0.2, 0.25 and 0.3 um) that `hop::rows` draws, at the kit's least length. The slowest edge at ss after extraction is 13.2 ns against 50 ns, so no device needs to be wider, and the pmos is left as wide as the nmos although the rising edges are then the slower ones.
 
-Narrower devices would still meet the limit. A scratch deck of ours with every device at W 0.15 um, the same load and the kit's ss models (ngspice, not committed) gave 16.7 ns at ss. `hop::rows` does not draw them, though. Under 0.3 um the kit's PCell makes the Activ at the contacts taller than the channel, and `hop::rows` starts its gate poly 0.18 um above that Activ, so the poly misses the device's own gate. At W 0.15, 0.2 and 0.25 um, `signoff extract signoff/tile.toml rowdrv` reported the gates of `row` and `selb` on nets of their own.
+Narrower devices would still meet the limit. A scratch deck of ours with every device at W 0.15 um, the same load and the kit's ss models (ngspice, not committed) gave 16.7 ns at ss. `hop::rows` does not draw them, though. Under 0.3 um the kit's PCell keeps the Activ 0.3 um tall at the contacts and ends its gate poly nearer to it (0.105 um past it at W 0.15 um), while `hop::rows` starts its own gate poly 0.18 um past that Activ, so the two do not meet. At W 0.15, 0.2 and 0.25 um, `signoff extract signoff/tile.toml rowdrv` reported the gates of `row` and `selb` on nets of their own.
 
 ## Edge time
 
@@ -88,7 +88,7 @@ The cell is 10 um wide and 110 um tall, 1100 um2 (`rowdrv.area_um2`). The two in
 
 Each output and `vdd` rise from their Metal2 spines through a via stack onto their Metal4 lines, which meet the pixel's lines of the same height and width at the pixel's left edge. `vss` runs on Metal2 through the whole height with a Via1 to each rail, so the two rails are one net inside the driver and the Metal2 abuts that of the next row's driver. No other shape comes within 1.75 um of the right edge.
 
-`signoff run signoff/tile.toml --only drc,lvs,pex` at 929d005 passes drc, lvs and pex on the driver, with 4 devices and 5 ports matched and 13.42 fF of wiring. `make check-rules` passes on it: the farthest N+ point lies 1.300 um from a tie (LU.b, at most 20 um), and the closest wide-line space is that of the Metal4 lines of `sel` and `selb`, 0.5 um against the 0.24 um of M4.e. A scratch layout of ours with the driver abutting two pixels, one above the other, passed the kit's DRC deck through `signoff run --only drc` (not committed).
+`signoff run signoff/tile.toml --only drc,lvs,pex` at 929d005 passes drc, lvs and pex on the driver, with 4 devices and 5 ports matched and 13.42 fF of wiring. `make check-rules` at db93896 passes on it: the farthest N+ point lies 1.300 um from a tie (LU.b, at most 20 um), and the closest wide-line space is that of the Metal4 lines of `sel` and `selb`, 0.5 um against the 0.24 um of M4.e. A scratch layout of ours with two drivers, one above the other, each abutting a pixel at its east edge, passed the kit's DRC deck through `signoff run --only drc` (not committed).
 
 ## What was run and what was left out
 
