@@ -10,7 +10,7 @@ PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
 PIXEL_LAYOUTS := photoreceptor hres follower outamp
 PIXEL_SCHEMATICS := tilebias pixel tile_4x4
 # the tile's periphery, drawn from its own subcircuits, one cell a line
-PERIPHERY :=
+PERIPHERY := rowdrv
 
 .PHONY: all prims pairs-alone colamp tile pixel-alone pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules check-symmetry check-shield rules-kit-deck test clean
 .DELETE_ON_ERROR:
@@ -46,6 +46,9 @@ build/gds/tile_4x4.gds build/spice/tile_4x4.spice &: blocks/pixel/tile_4x4.tcl b
 
 # the tail mirror takes its ratio from the amplifier's script
 build/gds/mirror_nmos.gds build/spice/mirror_nmos.spice: blocks/colamp/colamp.tcl
+
+# the row driver takes the row lines' heights from the pixel's script
+build/gds/rowdrv.gds build/spice/rowdrv.spice: blocks/pixel/pixel.tcl
 
 # BLOCKS
 # hop::block draws the primitives that it places again, so it runs after their own rules. It
