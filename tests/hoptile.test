@@ -58,6 +58,10 @@ test pair-option-no-name {the cell name is required} -body {
     lrange [error_and_views {} {hop::pair npn13G2 -nx 1}] 0 1
 } -result {1 {hop::pair: option -name is required}}
 
+test pair-option-finger-under-strap {a finger of 0.2 um, on the grid but under the 0.3 um that the gate strap reaches, is refused} -body {
+    error_and_views bad17 {hop::pair sg13_lv_nmos -name bad17 -w 0.4 -l 1 -ng 2}
+} -result {1 {hop::pair: option -w '0.4' gives 0.2 um a finger; hoptile joins the gates of fingers of 0.3 um or more} 0}
+
 test pair-option-finger-below-minimum {a finger narrower than the kit's 0.15 um is refused} -body {
     error_and_views bad16 {hop::pair sg13_lv_nmos -name bad16 -w 0.2 -l 1 -ng 2}
 } -result {1 {hop::pair: option -w '0.2' gives 0.1 um a finger, below the kit's 0.15 um} 0}

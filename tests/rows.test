@@ -33,6 +33,10 @@ test rows-garbled-size {a size that is not a SPICE number fails} -body {
     rows_error rows_size {{xone}}
 } -result {1 {hop::rows: option w of xone '1x' is not a size (such as 1p)} 0}
 
+test rows-narrow-finger {a finger just under 0.3 um, whose gate the strap would not reach, fails} -body {
+    rows_error rows_narrow {{xone}}
+} -result {1 {hop::rows: option -w '0.29u of xone' gives 0.29 um a finger; hoptile joins the gates of fingers of 0.3 um or more} 0}
+
 test rows-no-rows {an empty row list fails} -body {
     rows_error rows_small {}
 } -result {1 {hop::rows: option -rows is not a list of rows} 0}

@@ -30,7 +30,8 @@ proc hop::device::kind {model} {
 }
 
 # MOS SIZES
-# A finger under 0.3 um must sit on the 10 nm grid, or the kit's PCell draws it without contacts.
+# A finger under 0.3 um must sit on the 10 nm grid, or the kit's PCell draws it without contacts,
+# and hoptile draws no gate strap for one under 0.3 um.
 # GIVEN is the -w value as typed, WIDTH the width of the device drawn for it.
 proc hop::device::check_mos_size {command given width length fingers {context {}}} {
     set finger [expr {$width / $fingers}]
@@ -39,6 +40,11 @@ proc hop::device::check_mos_size {command given width length fingers {context {}
     }
     if {$finger < 0.3 && abs($finger * 100 - round($finger * 100)) > 1e-6} {
         hop::fail $command "option -w '$given' gives [format %.4g $finger] um a finger$context, which the kit's PCell draws without contacts unless it is a multiple of 10 nm"
+    }
+    # The gate strap starts 0.18 um past the Activ's box, which a narrower PCell's gate does
+    # not reach, so LVS alone would see the gate float.
+    if {$finger < 0.3 - 1e-9} {
+        hop::fail $command "option -w '$given' gives [format %.4g $finger] um a finger$context; hoptile joins the gates of fingers of 0.3 um or more"
     }
     if {$length < 0.13 - 1e-9} {
         hop::fail $command "option -l '$length' is below the kit's 0.13 um"

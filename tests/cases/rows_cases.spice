@@ -30,6 +30,11 @@ r1 a b 1k
 xone a b vss vss sg13_lv_nmos w=1x l=1u
 .ends rows_size
 
+* a finger of 0.29 um, on the grid but under the 0.3 um that the gate strap reaches
+.subckt rows_narrow a b vss
+xone a b vss vss sg13_lv_nmos w=0.29u l=0.13u
+.ends rows_narrow
+
 * two pmos rows on one bulk, one above the other
 .subckt rows_two_pmos a b vdd
 xlow a b vdd vdd sg13_lv_pmos w=2u l=1u

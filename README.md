@@ -29,7 +29,7 @@ The helper runs in KLayout's Python module (`$PYTHON_EXE`, or `python3` when it 
 | `hop::array CELL -cols C -rows R -abut -share LIST ?-name NAME?` | an array of C by R copies of a cell, placed on the pitch of its bounding box by abutment and never turned (row 0 south, column 0 west), named `tile_CxR` unless `-name` is given. The cell is one made earlier in the session, or else one that make builds (`build/gds/CELL.gds`, so `hop::array pixel` first runs `make build/gds/pixel.gds`). Its labels on the edges say how each port continues: a port labelled on the west edge is a row line and one on the south edge a column line, each of which must reach the opposite edge on the same metal, a net of `-share` must do both (`gnd` is taken as `vss`), and the halves `e`, `w`, `n`, `s`, `ne`, `sw` and `ft` must meet their partners on the opposite edge on the same metal over the same span. The array's ports are labelled at its edges: column lines `NAME_C` at the bottom, row lines `NAME_R` at the west edge, shared nets once. The netlist is written by `hop::array::netlist` from the same rules. A cell with no layout, a missing `-abut`, a size under 1, a shared net the cell lacks, a port that reaches no edge and a half that does not line up with its partner are errors that name the option or the ports, and nothing is written. |
 | `hop::array::netlist CELL PORTS -cols N -rows N -share LIST -horizontal PORTS -vertical PORTS ?-name NAME?` | the array's subcircuit from a port list, with the row and column lines named, as `blocks/pixel/tile.tcl` writes `blocks/pixel/tile_4x4.spice`. Its cells `xr{ROW}c{COLUMN}` take the vertical lines by column, the horizontal lines by row and the shared nets, in the cell's port order. A cell's `e` meets its east neighbour's `w` and its `n` the north neighbour's `s`, while its `ne`, the north neighbour's feed-through `ft` and the north-east neighbour's `sw` form one net. Every half without a neighbour is left open on a net of its own, and a port of the cell that is none of these is an error. |
 
-A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a finger narrower than the kit's 0.15 um or off the 10 nm grid below 0.3 um, a ratio with a zero or a term that is not a whole number, a `-centroid` ratio of more than 16 units a row, a model that the PCell library does not have, a current or capacitance that is not a SPICE number) raises a Tcl error that names the option and its value, and no file is written.
+A bad option (unknown name, missing value, a pattern letter other than A and B, a size of zero or below, a finger narrower than the kit's 0.15 um or off the 10 nm grid below 0.3 um, a finger under 0.3 um (whose gate the package's strap would not reach), a ratio with a zero or a term that is not a whole number, a `-centroid` ratio of more than 16 units a row, a model that the PCell library does not have, a current or capacitance that is not a SPICE number) raises a Tcl error that names the option and its value, and no file is written.
 
 Dummies are whole devices with every terminal on the emitter or source strap, so they are off, and LVS drops them as shorted devices.
 
