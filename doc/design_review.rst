@@ -139,8 +139,8 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
    * - T3
      - An nmos at zero gate voltage carries 0.6 nA at ss and 8.6 nA at ff and 85 C, so a deselected pixel's output amplifier on a 10 nA tail still drives the column.
      - serious
-     - The output amplifier's bias stays on. A pmos series switch on ``selb`` joins its output to the column, and a pmos hold switch on ``sel`` holds the output at ``vref`` while the row is deselected, both driven rail to rail by the row driver. The hold switch was chosen over a series switch alone by a reselection transient (doc/pixel.md, section Row switches).
-     - the image bench's lit-row images, rows ``edge_response_deselected`` at tt, ss and ff and ``edge_response_deselected_hot`` at ff and 85 C on the schematic (at most 0.0168 mV against 1 mV); tests/test_image_figures.py: test_deselect_largest_column, test_selected_switch_balance
+     - The output amplifier's bias stays on. A pmos series switch on ``selb`` joins its output to the column, and a pmos hold switch on ``sel`` holds the output at ``vref`` while the row is deselected, both driven rail to rail by ``rowdrv``, two inverters from the row bit that abut the row at its west edge. The hold switch was chosen over a series switch alone by a reselection transient (doc/pixel.md, section Row switches).
+     - the image bench's lit-row images, rows ``edge_response_deselected`` at tt, ss and ff and ``edge_response_deselected_hot`` at ff and 85 C on the schematic (at most 0.0168 mV against 1 mV); tests/test_image_figures.py: test_deselect_largest_column, test_selected_switch_balance; row ``rowdrv_edge`` holds the driver's slowest edge into a row's four switch gates and the extracted row wire to 50 ns (13.2 ns at ss after extraction, doc/rowdrv.md), and tests/test_rowdrv.py holds the bench to the hand figures at tt
    * - T4
      - A bias follower out of range at the 500 mV point lowers the current there, so the ratio can pass at ss on a cell that fails at tt.
      - minor
@@ -194,8 +194,8 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
    * - V3
      - At ss, -40 C and 1.08 V the node window is 0.44 V against the 0.5 V that the hres bench sweeps, whatever ``vb`` is.
      - serious
-     - The hres cell's window is widened at cold, by a bias follower that works lower or a lower gate step for Q_d and the pass devices scaled together.
-     - step 11 (``tilebias`` and the crossings with its ``vb``); listed in signoff/pending as ``unbuilt:crossings``
+     - ``tilebias`` gives ``vb`` from a replica of the load held at 13/27 VDD. The finding holds, and it is larger than counted: the bench's sweep needs both ends at once, and the sizing script's margins at that crossing are -0.147 V at the low end and -0.171 V at the high end. A swept ``vb`` (``make pixel-vb-windows``) passes the bench at no bias there, nor at ff, 85 C and 1.08 V (least worse shift 6.97 %), which the review took to be mendable by ``tilebias``. The windows follow the load's threshold, so ``tilebias`` also fails the bench at ss, -40 C, 1.32 V and at tt, 85 C, 1.08 V, which the fixed bias of VDD - 0.58 V met. Three attempts on the cell at the cold crossing (a wider follower input pair, wider Q_d and pass units, both) are recorded in doc/cold_window.md, and none mends it (doc/pixel.md, section Corner crossings).
+     - listed in signoff/pending as ``unbuilt:crossings`` with the figures; make pixel-crossings and make pixel-vb-windows on commits 30b06b2 and 83b8b3d
    * - V4
      - The scan costs 5.3 minutes a corner on the schematic at a 5 ns step, and the tile's allowance had no measured basis.
      - serious
