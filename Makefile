@@ -10,7 +10,7 @@ PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
 PIXEL_LAYOUTS := photoreceptor hres follower outamp
 PIXEL_SCHEMATICS := pixel tile_4x4
 # the tile's periphery, drawn from its own subcircuits, one cell a line
-PERIPHERY :=
+PERIPHERY := colsel
 
 .PHONY: all prims pairs-alone colamp tile pixel-alone pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules check-symmetry check-shield rules-kit-deck test clean
 .DELETE_ON_ERROR:
@@ -169,9 +169,10 @@ check-rules: all .venv/bin/pytest
 check-symmetry: colamp
 	$(PYTHON_EXE) klayout/rules/symmetry.py build/gds/colamp.gds build/colamp.symmetry
 
-# The column lines of the pixel and the tile against their shields, cover and underlay.
-check-shield: build/gds/pixel.gds build/gds/tile_4x4.gds
-	$(PYTHON_EXE) klayout/rules/shield.py build/gds/pixel.gds build/gds/tile_4x4.gds
+# The column lines of the pixel, the tile and the column readout cell against their shields,
+# cover and underlay.
+check-shield: build/gds/pixel.gds build/gds/tile_4x4.gds build/gds/colsel.gds
+	$(PYTHON_EXE) klayout/rules/shield.py build/gds/pixel.gds build/gds/tile_4x4.gds build/gds/colsel.gds
 
 # The kit's deck, through signoff's drc, on the test layouts at each side of each rule, beside
 # the own scripts on the same layouts. Outside CI.
