@@ -104,6 +104,25 @@ def hand_load(res, temp, geometry):
     return body + ends, leff
 
 
+# ON-RESISTANCE BY HAND
+def square_law(first, second):
+    """K and V_T of I = K / 2 (V - V_T)^2 through two saturation points (V, I)."""
+    (v1, i1), (v2, i2) = sorted((first, second))
+    if min(i1, i2) <= 0 or i2 <= i1 or v2 <= v1:
+        raise BenchError(f"saturation points {first} and {second} give no square law")
+    root = ((2 * i2) ** 0.5 - (2 * i1) ** 0.5) / (v2 - v1)
+    return root ** 2, v1 - (2 * i1) ** 0.5 / root
+
+
+def hand_on_resistance(pmos, nmos, source_gate, gate_source):
+    """1 / (K_p (V_SG - V_Tp) + K_n (V_GS - V_Tn)) in the triode region near zero drain voltage,
+    each device counted only above its threshold; PMOS and NMOS are (K, V_T)."""
+    conductance = sum(k * max(0.0, drive - vt) for (k, vt), drive in ((pmos, source_gate), (nmos, gate_source)))
+    if conductance <= 0:
+        raise BenchError(f"neither device is above its threshold at V_SG {source_gate:g} V and V_GS {gate_source:g} V")
+    return 1 / conductance
+
+
 def environment(name):
     text = os.environ.get(name)
     if not text:
@@ -127,8 +146,8 @@ def figures(argv):
     load = loads[0]
     hand, leff = hand_load(res, temp, load_geometry(netlist))
     print(f"load leff {leff * 1e6:.3f} um, res {res}, {temp:g} C")
-    print(f"load_mohm = {load / 1e6:.6g}")
-    print(f"load_hand_mohm = {hand / 1e6:.6g}")
+    print(f"load_mohm = {load / 1e6:.7g}")
+    print(f"load_hand_mohm = {hand / 1e6:.7g}")
     print(f"load_error_pct = {abs(load - hand) / hand * 100:.6g}")
 
     # ON-RESISTANCE
