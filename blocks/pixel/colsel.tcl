@@ -17,8 +17,9 @@ namespace eval hop::colsel {
     variable rows_at {4.5 -0.1}
     # the column's Metal1 from the line's end to the gate and the load
     variable column_y 13.2
-    # Metal4 lines across the cell, 0.5 um wide; vref runs at the load's lower contact
-    variable lines {out 13.0 vdd 13.8}
+    # Metal4 lines across the cell, 0.5 um wide; vdd lies over the column's Metal1, so that out
+    # does not, and vref runs at the load's lower contact
+    variable lines {vdd 13.2 out 14.0}
     # origin of the load, turned 90 degrees so that its segments run along x to the right of
     # the rows
     variable load_at {15.0 12.4}
