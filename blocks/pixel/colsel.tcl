@@ -2,7 +2,7 @@ package require hoptile
 
 # One column's readout at the pixel's width, so that four abut under the tile, one under each
 # column. The transmission gate and its inverter stand in two rows of hop::rows at the foot, the
-# rhigh load lies on its side above them, and the column line with its shields comes down from
+# rhigh load lies on its side to their right, and the column line with its shields comes down from
 # the top edge to a Via1 at its end. Coordinates are um from the cell's lower left corner.
 namespace eval hop::colsel {
     variable width 110.0
@@ -13,6 +13,8 @@ namespace eval hop::colsel {
     variable shield_x {1.9 3.1}
     variable cover {1.3 3.7}
     variable underlay {1.7 3.3}
+    # height of each shield's Via1 to the underlay, with its Via2 to the cover 0.6 um above
+    variable shield_tie 14.0
     # lower left of the rows' drawn extent
     variable rows_at {4.5 -0.1}
     # the column's Metal1 from the line's end to the gate and the load
@@ -57,13 +59,6 @@ proc hop::colsel::line_y {name} {
     return [dict get $lines $name]
 }
 
-proc hop::colsel::port_label {name level x1 y1 x2 y2 index} {
-    box [hop::route::fmt $x1] [hop::route::fmt $y1] [hop::route::fmt $x2] [hop::route::fmt $y2]
-    label $name c [hop::route::metal $level]
-    port make $index
-    select clear
-}
-
 proc hop::colsel::draw {} {
     variable width
     variable height
@@ -76,6 +71,7 @@ proc hop::colsel::draw {} {
     variable column_y
     variable load_at
     variable lines
+    variable shield_tie
 
     set netlist [file join $hop::root blocks pixel colsel.spice]
     lassign [rows_netlist $netlist] rows_path subcircuit
@@ -111,21 +107,18 @@ proc hop::colsel::draw {} {
     # COLUMN LINE
     # The line ends in a Via1 onto the column's Metal1. The underlay stops 0.22 um above that
     # Metal1, so the opening under the line is 0.52 um long.
-    set via_y $column_y
-    set line_end [expr {$via_y - 0.15}]
+    set line_end [expr {$column_y - 0.15}]
     lassign $cover c1 c2
     hop::route::rect metal3 $c1 [expr {$line_end - 0.45}] $c2 $height
     lassign $underlay u1 u2
-    hop::route::rect metal1 $u1 [expr {$via_y + 0.15 + 0.22}] $u2 $height
+    hop::route::rect metal1 $u1 [expr {$column_y + 0.15 + 0.22}] $u2 $height
     hop::route::wire 2 0.3 $column_x $line_end $column_x $height
     foreach x $shield_x {
         hop::route::wire 2 0.3 $x [expr {$line_end - 0.3}] $x $height
-        foreach y {14.0} {
-            hop::route::via 1 $x $y
-            hop::route::via 2 $x [expr {$y + 0.6}]
-        }
+        hop::route::via 1 $x $shield_tie
+        hop::route::via 2 $x [expr {$shield_tie + 0.6}]
     }
-    hop::route::via 1 $column_x $via_y
+    hop::route::via 1 $column_x $column_y
 
     # LOAD
     set load [dict get [dict get $subcircuit devices] xload]
@@ -134,8 +127,7 @@ proc hop::colsel::draw {} {
     foreach key {w l b ps} {
         lappend words "$key=[dict get $params $key]"
     }
-    set name [join [list rhigh [string map {. p} [join $words _]]] _]
-    set variant [hop::device::generate_pcell rhigh [string map {= {}} $name] [join $words " "]]
+    set variant [hop::device::generate_pcell rhigh "rhigh_[string map {. p = {}} [join $words _]]" [join $words " "]]
     hop::device::load $variant
     load colsel -silent
     lassign $load_at lx ly
@@ -183,16 +175,17 @@ proc hop::colsel::draw {} {
     foreach port $ports {
         dict set index $port [incr number]
     }
-    port_label col 2 [expr {$column_x - 0.15}] [expr {$height - 0.3}] [expr {$column_x + 0.15}] $height [dict get $index col]
-    port_label csel 2 [expr {$csel_x - 0.15}] 0 [expr {$csel_x + 0.15}] 0.3 [dict get $index csel]
+    hop::route::label_port col 2 [dict get $index col] \
+        [expr {$column_x - 0.15}] [expr {$height - 0.3}] [expr {$column_x + 0.15}] $height
+    hop::route::label_port csel 2 [dict get $index csel] [expr {$csel_x - 0.15}] 0 [expr {$csel_x + 0.15}] 0.3
     foreach name {out vref vdd} {
         set y [line_y $name]
         foreach x [list 0 [expr {$width - 0.5}]] {
-            port_label $name 4 $x [expr {$y - 0.25}] [expr {$x + 0.5}] [expr {$y + 0.25}] [dict get $index $name]
+            hop::route::label_port $name 4 [dict get $index $name] $x [expr {$y - 0.25}] [expr {$x + 0.5}] [expr {$y + 0.25}]
         }
     }
     foreach y [list 0 [expr {$height - $rail}]] {
-        port_label vss 1 0 $y 0.5 [expr {$y + $rail}] [dict get $index vss]
+        hop::route::label_port vss 1 [dict get $index vss] 0 $y 0.5 [expr {$y + $rail}]
     }
 
     # VIEWS
