@@ -38,7 +38,7 @@ with dT the temperature above 27 C, rsh from the corner's section of `cornerRES.
 
 The bench holds the gate over 0.78 to 1.0 V, which covers both ranges at the three corners.
 
-**Transmission gate.** The base current flows through the gate's on-resistance as well, so the gate must stay well under 100 kOhm for a read to 1 mV. At ss the nmos has only 0.18 V of gate drive at 0.9 V, so the pmos carries most of the current. At W 2 um and L 0.5 um it gives at most 9.42 kOhm at ss, where the base current drops 0.087 mV across it. A deselected gate sees its column at 0.78 to 1.0 V, so its nmos gate sits 0.78 V or more below its source and its pmos gate at least 0.08 V above its source (0.32 V at ff). The channel length of 0.5 um keeps the subthreshold current of both down. The inverter only drives the pmos gate, so it is the smallest that the rows draw.
+**Transmission gate.** The base current flows through the gate's on-resistance as well, so the gate must stay well under 100 kOhm for a read to 1 mV. At ss the nmos has only 0.18 V of gate drive at 0.9 V, so the pmos carries most of the current. At W 2 um and L 0.5 um it gives at most 9.42 kOhm at ss, where the base current drops 0.087 mV across it. A deselected gate sees its column at 0.78 to 1.0 V, so its nmos gate sits 0.78 V or more below its source and its pmos gate at least 0.08 V above its source (0.32 V at ff). The channel length of 0.5 um keeps the subthreshold current of both down. The inverter drives only the pmos gate, so it is small (W 0.5 and 1 um at L 0.13 um).
 
 ## Layout
 
@@ -48,11 +48,11 @@ The cell is 110 by 15 um (1650 um2 in `signoff`'s figure), and its wiring is 118
 
 The column line comes in at the top edge at x = 2.5 um with the pixel's shields (Metal2 at 1.9 and 3.1 um), cover (Metal3 from 1.3 to 3.7 um) and underlay (Metal1 from 1.7 to 3.3 um) and ends at y = 13.05 um in a Via1. The underlay stops 0.22 um above the column's Metal1, so it is open for 0.52 um under the line. From the Via1 the column runs on Metal1 under the `vdd` line to the gate's `col` spine and the load's contact, and `out` runs on the next Metal4 line up. The `vss` spine of the rows rises to the top rail, so both rails are one net in the cell.
 
-On the built layouts (`make check-shield`, `make check-rules`, commit 8ce6b87):
+The project's own checks on the built layouts of commit 8ce6b87 (`make check-shield`, `make check-rules`) give:
 
-- shield check: margins 0.000 um (shields), 0.150 um (cover) and 0.180 um (underlay), the same as the pixel's first two;
-- LU.b: the farthest N+ point lies 2.0 um from the ptap strip;
-- wide spacing: least margin +0.060 um, M4.e between the `vdd` and `out` lines, which is the least of all 14 layouts.
+- shield margins of 0.000 um (shields), 0.150 um (cover) and 0.180 um (underlay), where the pixel has 0.000, 0.150 and 0.040 um,
+- 2.0 um from the farthest N+ point to the ptap strip (LU.b, at most 20 um),
+- a least wide-spacing margin of +0.060 um (M4.e between the `vdd` and `out` lines), the least of the 14 layouts.
 
 `signoff` extracts the load with the PCell's own parameters (`rhigh l=83.45u w=0.5u b=7 ps=0.7u`), so the drawn, extracted and simulated resistance are one figure. The resistor's body comes out as a net of its own with 68 fF to `vss` and no device terminal, which the configuration's rshunt ties down. The kit's model carries the body's capacitance itself (64 fF from both ends to the bulk in an AC run at tt).
 
