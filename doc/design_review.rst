@@ -224,8 +224,8 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
    * - V9
      - The 676 um rhigh must be bent, Magic writes it without EXTBlock and nSD, and its body is not compared in LVS.
      - minor
-     - The extracted load is held to the hand figure from the kit's sheet resistance within 5 % at each corner.
-     - step 11 (``colsel``); listed in signoff/pending as ``unbuilt:cell:colsel``
+     - ``colsel`` draws the load as the kit's PCell with 7 bends, each segment 83.45 um, and ps 0.7 um, because the PCell leaves 0.04 um between the heads' pSD and EXTBlock and the bends' at an odd b with ps 0.4 um (pSD.b, EXTB.b), besides the even-b trap. ``signoff`` extracts it with the PCell's own parameters. The extracted load is held to the hand figure from the kit's sheet resistance, temperature coefficients and end resistances within 5 % at each corner.
+     - row ``colsel_load_error`` (at most 0.0022 % after extraction at tt, ss and ff, doc/colsel.md); tests/test_colsel_figures.py: loads 5.01 % and 4.99 % off in both directions
    * - V10
      - The filled tile's extraction and LVS time are unknown.
      - minor
