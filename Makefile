@@ -8,9 +8,9 @@ COLAMP_CELLS := pair_npn mirror_pmos mirror_nmos
 REQUEST_CELLS := qin mirror_pmos_w2u_l1u_1to1_centroid mirror_nmos_w2u_l1u_2to3
 PRIMS := $(COLAMP_CELLS) $(REQUEST_CELLS)
 PIXEL_LAYOUTS := photoreceptor hres follower outamp
-PIXEL_SCHEMATICS := tilebias pixel tile_4x4
+PIXEL_SCHEMATICS := pixel tile_4x4
 # the tile's periphery, drawn from its own subcircuits, one cell a line
-PERIPHERY :=
+PERIPHERY := tilebias
 
 .PHONY: all prims pairs-alone colamp tile pixel-alone pixel-diodes pixel-crossings pixel-plots colamp-alone colamp-side2 colamp-crossings check-guard check-rules check-symmetry check-shield rules-kit-deck test clean
 .DELETE_ON_ERROR:
