@@ -81,7 +81,7 @@ The retina pixel is designed on the schematic first. `blocks/pixel/sizing.tcl` h
 | `colsel` | one column's readout, the kit's rhigh (W 0.5 um, 675.98 um in 8 segments) from `col` to `vref` and a transmission gate from `col` to `out` with the inverter of `csel`; laid out 110 by 15 um under a column, its line and shields continued to the gate, `out` and `vref` across on Metal4 | `col csel out vref vdd vss` |
 | `tilebias` | the photoreceptor's gate bias: a replica of the log load, a symmetrical amplifier that holds the replica's source at 13/27 VDD from a divider of 27 rhigh units, and the sink of the reference current fed into `iref`; written by the sizing script, laid out at the pixel's height with `vb` on the row's vb line at the west edge | `vb iref vdd vss` |
 
-`signoff/tile.toml` judges them with the benches in `benches/pixel/`: `photo` (photoreceptor_log), `hres` (hres_saturation), `hres_step`, `rowdrv` (the driver's slowest edge into a row, row `rowdrv_edge`), `colsel` (the load against its hand figure, the gate's on-resistance and the leakage of three deselected gates, rows `colsel_*`), `tilebias` (its levels and the bias loop's phase margin), and `image`, which runs the 4x4 tile at the DC point of each image with every row selected in turn and holds its edge, spread and deselected rows to rows of its own, on the tile as `signoff` extracts it. The deck `image.sp` is written by `image_deck.py` from the table in `images.py`, and the figures come from `photo_figures.py`, `hres_figures.py` and `image_figures.py`. `benches/compare.tcl` holds the sizing script's slope, saturation current, edge and spreads against the benches at tt (`benches/pixel/hand_pairs.txt`). Outside CI, `make pixel-diodes` measures the kit's photodiodes at 0.5 V and 85 C, `make pixel-crossings` runs the photo and hres benches at the corner crossings, `make pixel-vb-windows` finds where the hres bench passes against a swept gate bias (`benches/pixel/vb_windows.py`), `make pixel-reselect` compares the row switches by a transient, and `make pixel-plots` and `make pixel-images` draw the datasheet's pictures with matplotlib in `.venv-plots`. `doc/pixel.md` holds the datasheet, and `doc/rowdrv.md`, `doc/colsel.md` and `doc/tilebias.md` those of the periphery.
+`signoff/tile.toml` judges them with the benches in `benches/pixel/`: `photo` (photoreceptor_log), `hres` (hres_saturation), `hres_step`, `rowdrv` (the driver's slowest edge into a row, row `rowdrv_edge`), `colsel` (the load against its hand figure, the gate's on-resistance and the leakage of three deselected gates, rows `colsel_*`), `tilebias` and `tilebias_loop` (its levels on the tile's sixteen loads, and the bias loop's phase margin, row `tilebias_phase_margin`), and `image`, which runs the 4x4 tile at the DC point of each image with every row selected in turn and holds its edge, spread and deselected rows to rows of its own, on the tile as `signoff` extracts it. The deck `image.sp` is written by `image_deck.py` from the table in `images.py`, and the figures come from `photo_figures.py`, `hres_figures.py` and `image_figures.py`. `benches/compare.tcl` holds the sizing script's slope, saturation current, edge and spreads against the benches at tt (`benches/pixel/hand_pairs.txt`). Outside CI, `make pixel-diodes` measures the kit's photodiodes at 0.5 V and 85 C, `make pixel-crossings` runs the photo and hres benches at the corner crossings, `make pixel-vb-windows` finds where the hres bench passes against a swept gate bias (`benches/pixel/vb_windows.py`), `make pixel-reselect` compares the row switches by a transient, and `make pixel-plots` and `make pixel-images` draw the datasheet's pictures with matplotlib in `.venv-plots`. `doc/pixel.md` holds the datasheet, and `doc/rowdrv.md`, `doc/colsel.md` and `doc/tilebias.md` those of the periphery.
 
 ## Building and testing
 
