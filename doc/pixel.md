@@ -11,7 +11,7 @@ The sizes are set in the table at the top of `blocks/pixel/sizing.tcl`. It print
 | `col` | output | column line, a current into the column's load while the row is selected |
 | `sel`, `selb` | input | row select and its complement, rail to rail from the row driver; `sel` high selects |
 | `vref` | input | 0.9 V, which holds the output amplifier's output while the row is deselected |
-| `vb` | input | gate of the photoreceptor's log load, VDD - 0.58 V in the benches |
+| `vb` | input | gate of the photoreceptor's log load, from `tilebias` in the benches |
 | `ib` | input | bias current of the `hres` cell, 10 nA into the pixel |
 | `ibg` | input | tail current of follower G, 0.5 nA into the pixel |
 | `ibo` | input | tail current of the output amplifier, 40 nA into the pixel |
@@ -284,7 +284,7 @@ The photodiode is the kit's `dpantenna`, p+ in NWell, with its p+ anode on `vss`
 | Port | Direction | Use |
 |---|---|---|
 | `out` | output | sense node, the NWell cathode; falls with light |
-| `vb` | input | gate of the log load, VDD - 0.58 V in the benches |
+| `vb` | input | gate of the log load, from `tilebias` in the benches |
 | `vdd`, `vss` | supply | 1.2 V nominal; `vss` is the photodiode's anode |
 
 | Device | Model | Size |
@@ -526,9 +526,9 @@ The windows also move with the load's threshold. At 1.08 V and 85 C the bench ho
 
 - Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script; the `image` bench at tt, ss, ff and at ff and 85 C; the `image` bench with 30 mismatch samples at tt and at ss; the reselection transient at tt, ss and ff.
 - The `photoreceptor` and `hres` cells are laid out, and `signoff run signoff/tile.toml` passes drc, lvs and pex on both and meets photoreceptor_log and hres_saturation after extraction at tt, ss and ff. The `photo`, `hres` and `hres_step` benches were run on the extracted cells at the three corners. The pixel is laid out from its four cells, and `signoff run signoff/tile.toml` passes drc, lvs and pex on it. The tile is drawn by `hop::array`, and `signoff run signoff/tile.toml` passes drc, lvs and pex on it and judges the image rows on its extraction at tt, ss and ff and at ff and 85 C. The tile's density is not checked, because it is not filled yet.
-- The corner crossings were run on the schematic only. The cells' DC figures after extraction agree with the schematic's to the second decimal, so the two crossing failures stand as before.
+- The corner crossings were run on the schematic only, with `tilebias` as written by the sizing script. The cells' DC figures after extraction agree with the schematic's to the second decimal (the photo and hres benches at tt, ss and ff, doc/tilebias.md).
 - The NWell junction of the photodiode is modelled only as a capacitance, from the nearest card of the kit (`ddnwpsub`).
-- `vb`, `vref`, the bias currents and the row selects are ideal sources in the benches, and the column load is the kit's resistor placed in the bench, until the row driver, the column cell and the bias cell are drawn.
+- `vb` comes from `tilebias`, on its extraction where `signoff` runs the benches after extraction. `vref`, the bias currents and the row selects are ideal sources in the benches, and the image bench's column load is the kit's resistor placed in the bench. `rowdrv` and `colsel` are drawn and have benches of their own (doc/rowdrv.md, doc/colsel.md), and the scan bench, which will join them to the tile, is not written yet.
 - The image bench lights the pixels by current sources on their inner photoreceptor nodes, which `signoff` finds by their schematic names in the extracted tile, and reads the deselected rows' part from held columns, with nets and bench sources only. The `hres` bench now reads Q_d through replicas and runs on extracted cells.
-- The image bench is not run at the corner crossings, where the photoreceptor's gate bias already fails the `hres` bench.
+- The image bench is not run at the corner crossings, where the `hres` bench already fails at four of the six.
 - The 0.3 pF of the reselection study stands in for the column; the drawn column is 197.3 fF for four pixels, before `colsel` and `colamp`, and the study was not run again.
