@@ -205,3 +205,20 @@ def test_open_cell_at_the_input(tmp_path):
 def test_open_cell_refused(tmp_path, text, message):
     with pytest.raises(BenchError, match=message):
         loop.open_cell(data.cell(tmp_path / "cells.spice", text), "vb")
+
+
+def test_loop_wiring_is_the_extracted_tiles():
+    """The vb wiring that signoff/tile.toml gives the loop bench against the extracted tile that make test builds."""
+    command = re.search(r'^command = "python3 benches/pixel/tilebias_loop.py (\S+)"$',
+                        (ROOT / "signoff" / "tile.toml").read_text(), re.M)
+    assert command, "signoff/tile.toml has no tilebias_loop command with its wiring"
+    extracted = loop.wiring_capacitance(ROOT / "build" / "extracted" / "tile_4x4.spice")
+    assert loop.spice_number(command.group(1)) == pytest.approx(extracted, abs=0.1e-15)
+
+
+@pytest.mark.parametrize("wiring", ["0f", "-5f", "lots"])
+def test_loop_refuses_a_wiring_that_is_no_capacitance(monkeypatch, tmp_path, wiring):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+        monkeypatch.setenv(name, str(tmp_path))
+    with pytest.raises(BenchError):
+        loop.figures(["tilebias_loop.py", wiring])

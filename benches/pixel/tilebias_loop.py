@@ -64,6 +64,8 @@ def logical_lines(text):
     return lines
 
 
+# The vb wiring is given to the bench as a number, since signoff runs it apart from make; a test
+# holds that number to the extracted tile.
 def wiring_capacitance(path):
     """Every capacitor of the extracted tile with a terminal on vb_0 to vb_3, in F."""
     try:
@@ -180,13 +182,15 @@ def margin(points):
 
 def figures(argv):
     if len(argv) not in (2, 3) or (len(argv) == 3 and argv[2] not in BREAKS):
-        raise BenchError("usage: tilebias_loop.py EXTRACTED_TILE [gate|input]")
+        raise BenchError("usage: tilebias_loop.py WIRING [gate|input]")
     net = BREAKS[argv[2] if len(argv) == 3 else "gate"]
     names = {name: os.environ.get(name) for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")}
     missing = [name for name, value in names.items() if not value]
     if missing:
         raise BenchError(f"{', '.join(missing)} not set")
-    wiring = wiring_capacitance(argv[1])
+    wiring = spice_number(argv[1])
+    if wiring <= 0:
+        raise BenchError(f"the vb wiring '{argv[1]}' is not a capacitance above zero")
     cell, moved = open_cell(names["SIGNOFF_NETLIST"], net)
     loads = "\n".join(PHOTORECEPTOR.format(k=k) for k in range(LOADS))
     folder = names["SIGNOFF_DIR"]
@@ -195,7 +199,7 @@ def figures(argv):
         handle.write(DECK.format(header=names["SIGNOFF_HEADER"], cell=cell, vdd=names["SIGNOFF_VDD"],
                                  wiring=f"{wiring:.6g}", loads=loads, net=net, extra=extra_port(net)))
     result = subprocess.run(["ngspice", "-b", "-o", "loop.log", "loop.sp"], cwd=folder,
-                            capture_output=True, text=True, timeout=600)
+                            capture_output=True, text=True)
     log = os.path.join(folder, "loop.log")
     with open(log) as handle:
         text = handle.read()

@@ -69,7 +69,7 @@ Note that `photoreceptor_slope` is met by 0.09 mV at ff (at least 50 mV), where 
 
 ## Loop stability
 
-`tilebias_loop.py` (the bench `tilebias_loop`, a command on the cell's netlist) opens the loop at the replica's gate. It moves every MOS gate on `vb` inside the cell to a new port, which a 1 F capacitor ties to the AC source and 1e12 H ties to `vb` for the operating point. The load on `vb` is 16 photoreceptors (the kit's dpantenna, the log load and the 29.85 fF well capacitance of the photo bench, each at 100 pA) and 605.8 fF, every capacitor on `vb_0` to `vb_3` of `build/extracted/tile_4x4.spice` (`make build/extracted/tile_4x4.spice`). The loop gain is -v(vb) / v(gate), and its phase is followed from 1 Hz.
+`tilebias_loop.py` (the bench `tilebias_loop`, a command on the cell's netlist) opens the loop at the replica's gate. It moves every MOS gate on `vb` inside the cell to a new port, which a 1 F capacitor ties to the AC source and 1e12 H ties to `vb` for the operating point. The load on `vb` is 16 photoreceptors (the kit's dpantenna, the log load and the 29.85 fF well capacitance of the photo bench, each at 100 pA) and 605.8 fF, every capacitor on `vb_0` to `vb_3` of `build/extracted/tile_4x4.spice` (`make build/extracted/tile_4x4.spice`). The bench takes that sum as its argument, because `signoff` runs it apart from make, and tests/test_tilebias_figures.py holds the argument in signoff/tile.toml to the extraction within 0.1 fF. The loop gain is -v(vb) / v(gate), and its phase is followed from 1 Hz.
 
 | Figure | tt extracted | tt schematic | ss extracted | ss schematic | ff extracted | ff schematic |
 |---|---|---|---|---|---|---|
@@ -83,7 +83,7 @@ The margin is above 45 deg at every corner, so no compensation is added. The sec
 
 ```sh
 SPICE_USERINIT_DIR=RUN/spice SIGNOFF_DIR=DIR/input SIGNOFF_HEADER=DIR/header.spice \
-    SIGNOFF_NETLIST=DIR/cells.spice SIGNOFF_VDD=VDD python3 benches/pixel/tilebias_loop.py build/extracted/tile_4x4.spice input
+    SIGNOFF_NETLIST=DIR/cells.spice SIGNOFF_VDD=VDD python3 benches/pixel/tilebias_loop.py 605.84f input
 ```
 
 Each way of opening the loop moves a few gate capacitances from the loop to the source, the replica's 4 fingers in the first and the 2 or 3 input devices in the second. The two agree within 3.4 % in frequency and 1.2 deg in margin.
