@@ -120,13 +120,12 @@ pixel-crossings: build/lvs/tile.spice
 
 # The hres bench with its gate bias from a source swept from 0.3 to 0.9 V in place of tilebias, at
 # the specification's corners and the crossings, and where its bias checks hold; outside CI.
-VB_SWEEP := $(shell seq -s, 0.300 0.025 0.900)
 .PHONY: pixel-vb-windows
 pixel-vb-windows: build/lvs/tile.spice
 	mkdir -p build/vb_windows
 	sed -e 's/^xbias vb iref vdd 0 tilebias$$/vb vb 0 {vbx}/' -e '/^iiref /d' benches/pixel/hres.sp >build/vb_windows/hres_vb.sp
 	-signoff sim benches/pixel/vb_windows.toml hres_vb --schematic --corner tt,ss,ff,ss_cold,ff_hot_low,ss_cold_high,tt_hot_low,sf,fs \
-		--at vbx=$(VB_SWEEP) --samples 0 --out build/signoff/pixel_vb_windows >build/vb_windows/sim.log 2>&1
+		--at vbx=$$(seq -s, 0.300 0.025 0.900) --samples 0 --out build/signoff/pixel_vb_windows >build/vb_windows/sim.log 2>&1
 	python3 benches/pixel/vb_windows.py build/signoff/pixel_vb_windows/spec/hres_vb
 
 # The pixel's row switches against a series switch alone, each row selected again after 100 us
