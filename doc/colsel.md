@@ -69,9 +69,9 @@ The runs are on commit 8ce6b87: `signoff sim signoff/tile.toml colsel --corner t
 | colsel.ron_kohm, highest from 0.78 to 1.0 V | 6.717 | 9.421 | 4.109 | 4.673 | 6.717 | 9.421 | 4.109 | 4.673 | | at most 10 (stretch) |
 | column level of the highest (V) | 0.79 | 0.78 | 0.93 | 0.98 | 0.79 | 0.78 | 0.93 | 0.98 | | |
 | colsel.ron_least_kohm | 4.723 | 5.437 | 3.360 | 4.069 | 4.723 | 5.437 | 3.360 | 4.069 | | |
-| colsel.leak_uv | 0.71 | 33.88 | 0.46 | 19.35 | 0.97 | 33.68 | 0.44 | 18.73 | | at most 100 at ff, 85 C |
+| colsel.leak_uv | 0.71 | 33.88 | 0.46 | 19.35 | 0.97 | 33.68 | 0.44 | 18.73 | | at most 100 |
 
-The rows are `colsel_load_error` (at most 5 %, at tt, ss and ff), the stretch row `colsel_on_resistance` and `colsel_deselected_hot`, which is judged at ff and 85 C alone, as the tile's `edge_response_deselected_hot` is. Its limit of 100 uV is a tenth of the 1 mV to which the scan reads, and the three deselected gates reach a fifth of it. At ff and 85 C the error is the same within 0.2 uV with the three columns at 0.78 V and at 1.0 V (+19.24 and +19.35 uV after extraction), so it comes from the deselected cells' own connections to `out` and not from current through their channels. At ss and 85 C, which the row does not judge, it is +12.5 uV at the low end and +33.9 uV at the high end.
+The rows are `colsel_load_error` (at most 5 %, at tt, ss and ff), the stretch row `colsel_on_resistance`, `colsel_deselected` at tt, ss and ff, and `colsel_deselected_hot`, which is judged at ff and 85 C, as the tile's `edge_response_deselected_hot` is. Its limit of 100 uV is a tenth of the 1 mV to which the scan reads, and the three deselected gates reach a fifth of it. At ff and 85 C the error is the same within 0.2 uV with the three columns at 0.78 V and at 1.0 V (+19.24 and +19.35 uV after extraction), so it comes from the deselected cells' own connections to `out` and not from current through their channels. At ss and 85 C, which `colsel_deselected` judges, it is +12.5 uV at the low end and +33.9 uV at the high end.
 
 The load agrees with the hand figure to 0.004 % or better at every corner, which is the model's own formula on the drawn parameters. The on-resistance was compared once with a hand figure (`tests/test_colsel_figures.py`, test_on_resistance_against_hand). At tt and 0.9 V, the square law through two saturation points of each of the gate's own devices, at the same source and bulk voltages, gives 6.68 kOhm against 5.78 kOhm from the gate in ngspice, and the test holds the two within a factor of 2.
 
