@@ -12,10 +12,10 @@ xtail2_b tail ib xtail2_mid vss sg13_lv_nmos w=16u l=2u ng=2
 xsink_a xsink_mid ib vss vss sg13_lv_nmos w=1u l=10u
 xsink_b x ib xsink_mid vss sg13_lv_nmos w=16u l=2u ng=2
 * follower amplifier, symmetrical, its output vg on the gates of Q_d and of the pass devices
-xin_a xin_mid node tail vss sg13_lv_nmos w=32u l=2u
-xin_b in_load node xin_mid vss sg13_lv_nmos w=64u l=1u ng=8
-xfeedback_a xfeedback_mid x tail vss sg13_lv_nmos w=32u l=2u
-xfeedback_b feedback_load x xfeedback_mid vss sg13_lv_nmos w=64u l=1u ng=8
+xin_a xin_mid node tail vss sg13_lv_nmos w=8u l=2u
+xin_b in_load node xin_mid vss sg13_lv_nmos w=16u l=1u ng=2
+xfeedback_a xfeedback_mid x tail vss sg13_lv_nmos w=8u l=2u
+xfeedback_b feedback_load x xfeedback_mid vss sg13_lv_nmos w=16u l=1u ng=2
 xin_load_a xin_load_mid in_load vdd vdd sg13_lv_pmos w=8u l=2u
 xin_load_b in_load in_load xin_load_mid vdd sg13_lv_pmos w=8u l=2u
 xfeedback_load_a xfeedback_load_mid feedback_load vdd vdd sg13_lv_pmos w=8u l=2u
