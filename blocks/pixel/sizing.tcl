@@ -19,7 +19,7 @@ set sizes {
     divider_unit  {0.5e-6 20e-6}
     ib            10e-9
     qd_units      4
-    unit          {16e-6 1e-6 64e-6 1e-6 8}
+    unit          {4e-6 1e-6 16e-6 1e-6 2}
     input         {8e-6 2e-6 16e-6 1e-6 2}
     source        {1e-6 10e-6 16e-6 2e-6 2}
     mirror        {8e-6 2e-6 8e-6 2e-6 1}
