@@ -40,26 +40,26 @@ i2bright vdd ib2bright 10n
 * sits at the source because the drain also carries the gate leakage, up to 15 pA a unit at ff.
 bgate1dim gate1dim 0 v = v(x1dim.vg)
 bsource1dim source1dim 0 v = v(x1dim.x)
-xreplica1dim_a mid1dim gate1dim sense1dim 0 sg13_lv_nmos w=16u l=1u
-xreplica1dim_b vdd gate1dim mid1dim 0 sg13_lv_nmos w=64u l=1u ng=8
+xreplica1dim_a mid1dim gate1dim sense1dim 0 sg13_lv_nmos w=4u l=1u
+xreplica1dim_b vdd gate1dim mid1dim 0 sg13_lv_nmos w=16u l=1u ng=2
 vreplica1dim sense1dim source1dim 0
 
 bgate2dim gate2dim 0 v = v(x2dim.vg)
 bsource2dim source2dim 0 v = v(x2dim.x)
-xreplica2dim_a mid2dim gate2dim sense2dim 0 sg13_lv_nmos w=16u l=1u
-xreplica2dim_b vdd gate2dim mid2dim 0 sg13_lv_nmos w=64u l=1u ng=8
+xreplica2dim_a mid2dim gate2dim sense2dim 0 sg13_lv_nmos w=4u l=1u
+xreplica2dim_b vdd gate2dim mid2dim 0 sg13_lv_nmos w=16u l=1u ng=2
 vreplica2dim sense2dim source2dim 0
 
 bgate1bright gate1bright 0 v = v(x1bright.vg)
 bsource1bright source1bright 0 v = v(x1bright.x)
-xreplica1bright_a mid1bright gate1bright sense1bright 0 sg13_lv_nmos w=16u l=1u
-xreplica1bright_b vdd gate1bright mid1bright 0 sg13_lv_nmos w=64u l=1u ng=8
+xreplica1bright_a mid1bright gate1bright sense1bright 0 sg13_lv_nmos w=4u l=1u
+xreplica1bright_b vdd gate1bright mid1bright 0 sg13_lv_nmos w=16u l=1u ng=2
 vreplica1bright sense1bright source1bright 0
 
 bgate2bright gate2bright 0 v = v(x2bright.vg)
 bsource2bright source2bright 0 v = v(x2bright.x)
-xreplica2bright_a mid2bright gate2bright sense2bright 0 sg13_lv_nmos w=16u l=1u
-xreplica2bright_b vdd gate2bright mid2bright 0 sg13_lv_nmos w=64u l=1u ng=8
+xreplica2bright_a mid2bright gate2bright sense2bright 0 sg13_lv_nmos w=4u l=1u
+xreplica2bright_b vdd gate2bright mid2bright 0 sg13_lv_nmos w=16u l=1u ng=2
 vreplica2bright sense2bright source2bright 0
 
 .options gmin=1e-15

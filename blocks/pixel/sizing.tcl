@@ -19,9 +19,8 @@ set sizes {
     divider_unit  {0.5e-6 20e-6}
     ib            10e-9
     qd_units      4
-    unit          {16e-6 1e-6 64e-6 1e-6 8}
+    unit          {4e-6 1e-6 16e-6 1e-6 2}
     input         {8e-6 2e-6 16e-6 1e-6 2}
-    bias_input    {32e-6 2e-6 64e-6 1e-6 8}
     source        {1e-6 10e-6 16e-6 2e-6 2}
     mirror        {8e-6 2e-6 8e-6 2e-6 1}
     ig            0.5e-9
@@ -142,7 +141,7 @@ proc hres_cell {sizes} {
     foreach name {xtail1 xtail2} { lappend lines {*}[stack $name tail ib vss $source] }
     lappend lines {*}[stack xsink x ib vss $source]
     lappend lines "* follower amplifier, symmetrical, its output vg on the gates of Q_d and of the pass devices"
-    lappend lines {*}[stack xin in_load node tail $bias_input] {*}[stack xfeedback feedback_load x tail $bias_input] \
+    lappend lines {*}[stack xin in_load node tail $input] {*}[stack xfeedback feedback_load x tail $input] \
         {*}[pstack xin_load in_load in_load vdd $mirror] {*}[pstack xfeedback_load feedback_load feedback_load vdd $mirror] \
         {*}[pstack xsource vg in_load vdd $mirror] {*}[pstack xturn turn feedback_load vdd $mirror] \
         {*}[stack xturn_load turn turn vss $source] {*}[stack xdrain vg turn vss $source]
@@ -268,7 +267,7 @@ proc device_deck {corner sizes models osdi} {
             {*}[stack xpass_$background pass_${background}_drain pass_${background}_gate pass_${background}_source $unit]
     }
     lappend lines "* inputs at the tails' saturation edge" "vedge edge 0 [expr {4 * $ut}]" "vinput_gate input_gate 0 0"
-    set inputs [list bias [expr {$ib / 2.0}] $bias_input]
+    set inputs [list bias [expr {$ib / 2.0}] $input]
     dict for {name amplifier} [amplifiers $sizes] {
         lappend inputs $name [expr {[dict get $amplifier tail] / 2.0}] [dict get $amplifier input]
     }
