@@ -15,7 +15,7 @@ set sizes {
     load_l        1e-6
     load_ng       4
     bias_current  5e-9
-    divider       {15 12}
+    divider       {14 13}
     divider_unit  {0.5e-6 20e-6}
     ib            10e-9
     qd_units      4

@@ -25,7 +25,7 @@ xsink_a xsink_mid iref vss vss sg13_lv_nmos w=1u l=10u
 xsink_b replica iref xsink_mid vss sg13_lv_nmos w=16u l=2u ng=2
 * replica of the photoreceptor's load
 xreplica vdd vb replica vss sg13_lv_nmos w=40u l=1u ng=4
-* level: 27 equal rhigh units from vdd to vss, 12 of them below it
+* level: 27 equal rhigh units from vdd to vss, 13 of them below it
 xdivider0 vdd upper1 vss rhigh w=0.5u l=20u
 xdivider1 upper1 upper2 vss rhigh w=0.5u l=20u
 xdivider2 upper2 upper3 vss rhigh w=0.5u l=20u
@@ -39,18 +39,18 @@ xdivider9 upper9 upper10 vss rhigh w=0.5u l=20u
 xdivider10 upper10 upper11 vss rhigh w=0.5u l=20u
 xdivider11 upper11 upper12 vss rhigh w=0.5u l=20u
 xdivider12 upper12 upper13 vss rhigh w=0.5u l=20u
-xdivider13 upper13 upper14 vss rhigh w=0.5u l=20u
-xdivider14 upper14 level vss rhigh w=0.5u l=20u
-xdivider15 level lower1 vss rhigh w=0.5u l=20u
-xdivider16 lower1 lower2 vss rhigh w=0.5u l=20u
-xdivider17 lower2 lower3 vss rhigh w=0.5u l=20u
-xdivider18 lower3 lower4 vss rhigh w=0.5u l=20u
-xdivider19 lower4 lower5 vss rhigh w=0.5u l=20u
-xdivider20 lower5 lower6 vss rhigh w=0.5u l=20u
-xdivider21 lower6 lower7 vss rhigh w=0.5u l=20u
-xdivider22 lower7 lower8 vss rhigh w=0.5u l=20u
-xdivider23 lower8 lower9 vss rhigh w=0.5u l=20u
-xdivider24 lower9 lower10 vss rhigh w=0.5u l=20u
-xdivider25 lower10 lower11 vss rhigh w=0.5u l=20u
-xdivider26 lower11 vss vss rhigh w=0.5u l=20u
+xdivider13 upper13 level vss rhigh w=0.5u l=20u
+xdivider14 level lower1 vss rhigh w=0.5u l=20u
+xdivider15 lower1 lower2 vss rhigh w=0.5u l=20u
+xdivider16 lower2 lower3 vss rhigh w=0.5u l=20u
+xdivider17 lower3 lower4 vss rhigh w=0.5u l=20u
+xdivider18 lower4 lower5 vss rhigh w=0.5u l=20u
+xdivider19 lower5 lower6 vss rhigh w=0.5u l=20u
+xdivider20 lower6 lower7 vss rhigh w=0.5u l=20u
+xdivider21 lower7 lower8 vss rhigh w=0.5u l=20u
+xdivider22 lower8 lower9 vss rhigh w=0.5u l=20u
+xdivider23 lower9 lower10 vss rhigh w=0.5u l=20u
+xdivider24 lower10 lower11 vss rhigh w=0.5u l=20u
+xdivider25 lower11 lower12 vss rhigh w=0.5u l=20u
+xdivider26 lower12 vss vss rhigh w=0.5u l=20u
 .ends tilebias
