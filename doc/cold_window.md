@@ -1,0 +1,151 @@
+## The hres cell's window at ss, -40 C and 1.08 V
+
+The bias follower of `hres` holds `x` at the network node, and Q_d, whose source is `x`, puts the gate `vg` of the pass devices one gate step above the node. The `hres` bench sweeps a node 0.5 V below the 100 pA level and 0.5 V above the 1 uA level, so the cell must work over a node span of 1 V less the photoreceptor's swing. The sizing script judges the low end against the follower's lowest input (`low_bias_v`, its tail at 4 U_T) and the high end against Q_d's gate at VDD - 4 U_T. With `tilebias`, both ends are short at ss, -40 C and 1.08 V (`ss_cold`), by 0.147 and 0.1705 V, and the bench's bias checks fail there.
+
+We made three attempts from the size table to widen the window at `ss_cold`, and one side run that moves the `tilebias` divider. None of them mends `ss_cold`. The changes that gained at the top of the sweep at -40 C lost at the bottom of the sweep at 85 C and 1.08 V, where the `ss` corner of the specification sits.
+
+### Runs
+
+Each attempt is a commit on branch `coldwindow`, and the next commit reverts it, so the branch ends with the design of 30b06b2. Every run was made with the same commands:
+
+- `tclsh blocks/pixel/sizing.tcl -work DIR` (tt, ss, ff) and `tclsh blocks/pixel/sizing.tcl -limits benches/pixel/crossings.toml -work DIR`
+- `make build/lvs/tile.spice build/gds/hres.gds`
+- `signoff sim benches/pixel/crossings.toml photo hres --schematic --corner ss_cold,ff_hot_low,ss_cold_high,tt_hot_low,sf,fs --samples 0 --out DIR`
+- `signoff sim signoff/tile.toml photo hres --schematic --corner tt,ss,ff --samples 0 --out DIR`
+
+The corners tt, ss and ff are those of `signoff/tile.limits.toml` (ss at 85 C and 1.08 V, ff at -40 C and 1.32 V), and the crossings those of `benches/pixel/crossings.toml`.
+
+| Run | Commit | Change |
+|---|---|---|
+| design | 30b06b2 | none |
+| attempt 1 | c7f942a | the follower input pair of `hres` four times wider, as a size of its own (`bias_input`, W 32 um by L 2 um under W 64 um by L 1 um in 8 fingers). Follower G, the output amplifier and `tilebias` keep `input`. |
+| attempt 2 | cf34e74 | the units of Q_d and the pass devices four times wider (`unit`, W 16 um under W 64 um in 8 fingers, both L 1 um), and the bench's Q_d replica with them |
+| attempt 3 | ebceb2f | attempts 1 and 2 together |
+| side run | aea4abd | the `tilebias` divider at 15 units above the level and 12 below, which puts the level at 12/27 of VDD and 40 mV lower at 1.08 V |
+
+The bench reads Q_d through a replica of one unit whose sizes are written in `benches/pixel/hres.sp`, and no test holds them to `unit`, so attempt 2 changes the bench as well.
+
+Attempt 3 leaves the two hand margins at `ss_cold` within 13 mV of each other, so a divider that splits them would move the levels by about 6 mV, and we did not use one there.
+
+### Hand figures
+
+Sizing script, in V, as printed.
+
+| Run | Figure | ss_cold | tt | ss | ff |
+|---|---|---|---|---|---|
+| design | window_v | 0.4473 | 0.7941 | 0.7251 | 0.8478 |
+| | sweep_low_margin_v | -0.147 | 0.0333 | 0.004047 | 0.05113 |
+| | sweep_high_margin_v | -0.1705 | 0.03161 | 0.01446 | 0.03835 |
+| | gate_margin_v | 0.09429 | 0.2608 | 0.2211 | 0.2967 |
+| attempt 1 | window_v | 0.5025 | 0.8626 | 0.8027 | 0.9053 |
+| | sweep_low_margin_v | -0.09176 | 0.1018 | 0.0816 | 0.1087 |
+| | sweep_high_margin_v | -0.1705 | 0.03161 | 0.01446 | 0.03835 |
+| | gate_margin_v | 0.09429 | 0.2608 | 0.2211 | 0.2967 |
+| attempt 2 | window_v | 0.5128 | 0.8679 | 0.808 | 0.9111 |
+| | sweep_low_margin_v | -0.147 | 0.0333 | 0.004047 | 0.05113 |
+| | sweep_high_margin_v | -0.1052 | 0.1055 | 0.09723 | 0.1019 |
+| | gate_margin_v | 0.1598 | 0.3346 | 0.3039 | 0.3599 |
+| attempt 3 | window_v | 0.568 | 0.9364 | 0.8855 | 0.9686 |
+| | sweep_low_margin_v | -0.09176 | 0.1018 | 0.0816 | 0.1087 |
+| | sweep_high_margin_v | -0.1052 | 0.1055 | 0.09723 | 0.1019 |
+| | gate_margin_v | 0.1598 | 0.3346 | 0.3039 | 0.3599 |
+| side run | window_v | 0.4516 | 0.799 | 0.7299 | 0.8527 |
+| | sweep_low_margin_v | -0.1869 | -0.01088 | -0.03561 | 0.002484 |
+| | sweep_high_margin_v | -0.1264 | 0.08081 | 0.05932 | 0.09177 |
+| | gate_margin_v | 0.1384 | 0.3099 | 0.2655 | 0.3502 |
+
+The sum of the two sweep margins at `ss_cold` is -0.3175 V for the design, -0.26226 for attempt 1, -0.2522 for attempt 2, -0.19696 for attempt 3 and -0.3133 for the side run. Attempt 1 lowers `low_bias_v` at `ss_cold` from 0.2499 to 0.1947 V, and attempt 2 lowers Q_d's gate step there from 0.2328 to 0.1673 V. Attempts 1 and 3 bring `window_v` above 0.5 V, but that figure takes its top from the gate limit at the dim level and not from the top of the sweep, so it passes while both sweep margins still fail.
+
+### Bench figures
+
+`hres` bench on the schematic. A figure in parentheses was not printed by the bench, whose script stops at the failed check before its ratios. It comes from `benches/pixel/hres_figures.py` run on the same run's `hres.txt` with `SHIFT_PCT` set to infinity, which gives the bench's own figures exactly wherever the bench passes.
+
+| Run | Figure | ss_cold | tt | ss | ff |
+|---|---|---|---|---|---|
+| design | qd_shift_pct | 1.91841 | 1.10143 | 2.94742 | 0.918368 |
+| | drive_shift_pct | 98.3498 | 1.33024 | 2.21004 | 2.02438 |
+| | sat_ratio | (1.02674) | 1.04067 | 1.04313 | 1.03759 |
+| | isat_na | (1.18139) | 1.16609 | 1.15974 | 1.17302 |
+| attempt 1 | qd_shift_pct | 1.93134 | 1.30009 | 3.00526 | 1.42508 |
+| | drive_shift_pct | 98.3611 | 1.35213 | 3.52341 | 1.66816 |
+| | sat_ratio | (1.02665) | 1.04067 | 1.0431 | 1.03632 |
+| | isat_na | (1.18138) | 1.16537 | 1.15957 | 1.17114 |
+| attempt 2 | qd_shift_pct | 1.89558 | 1.09319 | 2.60771 | 0.914843 |
+| | drive_shift_pct | 76.6902 | 4.60867 | 24.107 | 8.02821 |
+| | sat_ratio | (1.09086) | 1.0944 | (1.27954) | (1.12555) |
+| | isat_na | (1.08419) | 1.10482 | (1.11286) | (1.09428) |
+| attempt 3 | qd_shift_pct | 1.9252 | 1.29067 | 2.66491 | 1.41749 |
+| | drive_shift_pct | 77.6429 | 4.38848 | 24.1863 | 7.45288 |
+| | sat_ratio | (1.09047) | 1.0925 | (1.2797) | (1.12109) |
+| | isat_na | (1.08427) | 1.10415 | (1.11271) | (1.09258) |
+| side run | qd_shift_pct | 7.20476 | 1.80184 | 6.80933 | 0.986625 |
+| | drive_shift_pct | 89.3159 | 1.01948 | 3.97366 | 2.32765 |
+| | sat_ratio | (1.03044) | 1.0401 | (1.05881) | 1.0403 |
+| | isat_na | (1.17916) | 1.16458 | (1.15818) | 1.17237 |
+
+Both 5 % checks must hold. At `ss_cold` the Q_d check holds in every attempt and the drive check fails in every run. Attempt 1 keeps tt, ss and ff, with the drive shift at ss up from 2.21004 to 3.52341 %. Attempts 2 and 3 fail ss and ff, and their wider pass devices raise the ratio at tt from 1.04067 to 1.0944 and 1.0925, and to (1.27954) at ss, past the 1.15 of hres_saturation. The side run fails ss on Q_d (6.80933 %).
+
+### Crossings
+
+| Run | Figure | ff_hot_low | ss_cold_high | tt_hot_low | sf | fs |
+|---|---|---|---|---|---|---|
+| design | qd_shift_pct | 3.51089 | 0.84338 | 3.03957 | 1.10023 | 1.17062 |
+| | drive_shift_pct | 44.9711 | 25.4879 | 10.1982 | 1.95434 | 1.82423 |
+| | sat_ratio | (1.43667) | (1.03458) | (1.11739) | 1.04051 | 1.04103 |
+| | isat_na | (1.19139) | (1.17183) | (1.16199) | 1.16373 | 1.1693 |
+| attempt 1 | drive_shift_pct | 44.5962 | 25.7626 | 10.2229 | 1.98483 | 1.63876 |
+| attempt 2 | drive_shift_pct | 361.571 | 1.57559 | 95.4549 | 2.47882 | 9.23132 |
+| attempt 3 | drive_shift_pct | 363.627 | 1.61919 | 95.4958 | 2.357 | 8.82277 |
+| side run | drive_shift_pct | 141.517 | 2.44728 | 32.5342 | 0.984267 | 1.86196 |
+
+With `tilebias` as it stands (30b06b2), the `hres` bench fails at `ff_hot_low`, by a 44.97 % drive shift at the low end of the 100 pA level's sweep (V1 - V2 = -500 mV), against 7.0 % at the 1 uA level's high end with the fixed `vb` (section Corner crossings). It also fails at `ss_cold_high` (25.49 %, the high end of the 1 uA level) and at `tt_hot_low` (10.20 %, the low end of the 100 pA level), which both passed with the fixed `vb`. It passes at `sf` and `fs`. The Q_d check holds at every crossing of the design. The `photo` bench is unchanged by the three attempts.
+
+| Crossing | photo.log_error_pct | photo.slope_mv_dec | photo.dim_v | photo.bright_v |
+|---|---|---|---|---|
+| ss_cold | 0.24656 | 49.074 | 0.60295 | 0.40637 |
+| ff_hot_low | 0.43379 | 73.722 | 0.63413 | 0.33958 |
+| ss_cold_high | 0.22632 | 49.194 | 0.71875 | 0.5217 |
+| tt_hot_low | 0.2941 | 73.522 | 0.63923 | 0.34505 |
+| sf | 0.24088 | 62.287 | 0.68278 | 0.43331 |
+| fs | 0.23365 | 62.748 | 0.68329 | 0.43201 |
+
+The slope misses its stretch row (at least 50 mV a decade) at `ss_cold` and `ss_cold_high`.
+
+### What the bench shows at each end
+
+The bench does not fail where the hand figures say. We read the drive shift of single cells at each step of the sweep from the columns that `hres_figures.py` prints (Q_d current times exp(error/U_T)). At -500 mV this gives the bench's own drive_shift_pct in each run.
+
+- At `ss_cold` the low end holds. The lower cell at the 100 pA level works at a node of 0.103 V (Q_d 1.92 %), although the hand puts the follower's lowest input at 0.2499 V. Its tail sits at 2 mV there. With the side run's lower levels, Q_d moves 2.91 % at a node of 0.088 V and 7.20 % at 0.063 V.
+- At `ss_cold` the high end fails. At a node of 0.906 V (1 uA level + 0.5 V) `vg` reaches 1.0793 V, 0.7 mV under VDD, and the follower error is -82.8 mV. The upper cell's drive stays within 5 % up to the step below and fails from the step listed.
+
+| Run | Within 5 % up to (V1 - V2, shift) | Fails from |
+|---|---|---|
+| design | -350 mV, 2.69 % | -375 mV, 9.82 % |
+| attempt 1 | -350 mV, 2.73 % | -375 mV, 10.14 % |
+| attempt 2 | -400 mV, 1.81 % | -425 mV, 6.27 % |
+| attempt 3 | -400 mV, 1.85 % | -425 mV, 6.35 % |
+| side run | -400 mV, 4.59 % | -425 mV, 16.06 % |
+
+- At 85 C and 1.08 V the low end fails for a reason that the hand figures leave out. There Q_d's gate step is small or negative, and at the low end `vg` falls to 0.056 V at `ff_hot_low`, 0.095 V at `tt_hot_low` and 0.141 V at ss, where 4 U_T is 0.123 V. The follower's nmos output sink then has less than 4 U_T across it, and the error moves by up to 12.6 mV (`ff_hot_low`). The sizing script has no limit on `vg` at the low end, and it gives positive sweep margins at `ff_hot_low` (0.07966 and 0.1158 V) and `tt_hot_low` (0.04486 and 0.06685 V).
+
+The levels of `vg` and of the tail were printed from copies of the bench's run decks of 30b06b2 with `v(x1dim.vg)`, `v(x1dim.tail)` and `v(x2bright.vg)` added.
+
+On the bench, therefore, the design's cell at `ss_cold` works from a node between 0.063 and 0.088 V up to between 0.756 and 0.781 V, a span of 0.668 to 0.718 V against the 0.803 V that the sweep needs (1 V less the 0.197 V swing). Most of that shortfall of 0.085 to 0.135 V lies at the top, because the low end has only 15 to 40 mV to give. Four times wider units gave 50 mV of that at -40 C, and at 85 C the same units pull `vg` down at the low end, so ss fails by 24.107 %. The divider trades the two ends at one VDD. The side run, with levels 40 mV lower, gains 50 mV at the top at `ss_cold`, but Q_d fails at the bottom there (7.20476 %) and at ss (6.80933 %).
+
+### Area
+
+The gate area is the sum of W L over the 46 devices of `blocks/pixel/hres.spice`. The drawn cell is the bounding box of `build/gds/hres.gds` from `make build/gds/hres.gds` on the same netlist, with the layout script unchanged.
+
+| Run | Gate area (um2) | Drawn hres cell |
+|---|---|---|
+| design | 686 | 59.41 x 67.78 um, 4026.8 um2 |
+| attempt 1 | 878 | 66.57 x 93.58 um, 6229.6 um2 |
+| attempt 2 | 1286 | 97.69 x 89.18 um, 8712.0 um2 |
+| attempt 3 | 1478 | 99.69 x 104.58 um, 10425.6 um2 |
+
+### Outcome
+
+- No attempt mends `ss_cold`. The least total hand shortfall is that of attempt 3, -0.19696 V (-0.09176 at the low end, -0.1052 at the high end), against -0.3175 V for the design. Attempt 3 fails ss and ff on the bench.
+- The bench's best at `ss_cold` is attempt 2, with a drive shift of 76.6902 % and a worst Q_d shift of 1.89558 %. The worst Q_d shift at `ss_cold` stays between 1.89558 and 1.93134 % in all three attempts.
+- Attempt 1 is the only one that keeps tt, ss and ff on the bench. At `ss_cold` it leaves the bench where it was (98.3611 % against 98.3498 %), because it widens the end that the bench does not need.
+- The top of the sweep at -40 C and the bottom at 85 C, both at 1.08 V, pull Q_d's gate step in opposite directions. Closing `ss_cold` takes a change outside the size table, to the follower's output range or to the devices that set the gate step.
