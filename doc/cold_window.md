@@ -83,7 +83,7 @@ The sum of the two sweep margins at `ss_cold` is -0.3175 V for the design, -0.26
 | | sat_ratio | (1.03044) | 1.0401 | (1.05881) | 1.0403 |
 | | isat_na | (1.17916) | 1.16458 | (1.15818) | 1.17237 |
 
-Both 5 % checks must hold. At `ss_cold` the Q_d check holds in every attempt and the drive check fails in every run. Attempt 1 keeps tt, ss and ff, with the drive shift at ss up from 2.21004 to 3.52341 %. Attempts 2 and 3 fail ss and ff, and their wider pass devices raise the ratio at tt from 1.04067 to 1.0944 and 1.0925, and to (1.27954) at ss, past the 1.15 of hres_saturation. The side run fails ss on Q_d (6.80933 %).
+Both 5 % checks must hold. At `ss_cold` the Q_d check holds in every attempt and the drive check fails in every run. Attempt 1 keeps tt, ss and ff, with the drive shift at ss up from 2.21004 to 3.52341 %. Attempts 2 and 3 fail ss and ff, and their wider pass devices raise the ratio at tt from 1.04067 to 1.0944 and 1.0925, and to (1.27954) and (1.2797) at ss, past the 1.15 of hres_saturation. The side run fails ss on Q_d (6.80933 %).
 
 ### Crossings
 
@@ -98,7 +98,7 @@ Both 5 % checks must hold. At `ss_cold` the Q_d check holds in every attempt and
 | attempt 3 | drive_shift_pct | 363.627 | 1.61919 | 95.4958 | 2.357 | 8.82277 |
 | side run | drive_shift_pct | 141.517 | 2.44728 | 32.5342 | 0.984267 | 1.86196 |
 
-With `tilebias` as it stands (30b06b2), the `hres` bench fails at `ff_hot_low`, by a 44.97 % drive shift at the low end of the 100 pA level's sweep (V1 - V2 = -500 mV), against 7.0 % at the 1 uA level's high end with the fixed `vb` (section Corner crossings). It also fails at `ss_cold_high` (25.49 %, the high end of the 1 uA level) and at `tt_hot_low` (10.20 %, the low end of the 100 pA level), which both passed with the fixed `vb`. It passes at `sf` and `fs`. The Q_d check holds at every crossing of the design. The `photo` bench is unchanged by the three attempts.
+With `tilebias` as it stands (30b06b2), the `hres` bench fails at `ff_hot_low`, by a 44.97 % drive shift at the low end of the 100 pA level's sweep (V1 - V2 = -500 mV), against 7.0 % at the 1 uA level's high end with the fixed `vb` (doc/pixel.md, section Corner crossings). It also fails at `ss_cold_high` (25.49 %, the high end of the 1 uA level) and at `tt_hot_low` (10.20 %, the low end of the 100 pA level), which both passed with the fixed `vb`. It passes at `sf` and `fs`. The Q_d check holds at every crossing of the design. Attempts 2 and 3 and the side run mend `ss_cold_high`, and each of them breaks a corner of the specification. The `photo` bench is unchanged by the three attempts.
 
 | Crossing | photo.log_error_pct | photo.slope_mv_dec | photo.dim_v | photo.bright_v |
 |---|---|---|---|---|
