@@ -1,6 +1,6 @@
 * Written by blocks/pixel/sizing.tcl from its size table; edit that table, not this file.
 .subckt hres node e w n s ne sw ib vdd vss
-* current input, tail of Ib, and the sinks of Ib/2 that set the current of Q_d
+* current input, tail of Ib, and the sink of Ib/2 that sets the current of Q_d
 xbias1_a xbias1_mid ib vss vss sg13_lv_nmos w=1u l=10u
 xbias1_b ib ib xbias1_mid vss sg13_lv_nmos w=16u l=2u ng=2
 xbias2_a xbias2_mid ib vss vss sg13_lv_nmos w=1u l=10u
@@ -11,8 +11,6 @@ xtail2_a xtail2_mid ib vss vss sg13_lv_nmos w=1u l=10u
 xtail2_b tail ib xtail2_mid vss sg13_lv_nmos w=16u l=2u ng=2
 xsink_a xsink_mid ib vss vss sg13_lv_nmos w=1u l=10u
 xsink_b x ib xsink_mid vss sg13_lv_nmos w=16u l=2u ng=2
-xsink2_a xsink2_mid ib vss vss sg13_lv_nmos w=1u l=10u
-xsink2_b x ib xsink2_mid vss sg13_lv_nmos w=16u l=2u ng=2
 * follower amplifier, symmetrical, its output vg on the gates of Q_d and of the pass devices
 xin_a xin_mid node tail vss sg13_lv_nmos w=8u l=2u
 xin_b in_load node xin_mid vss sg13_lv_nmos w=16u l=1u ng=2

@@ -19,7 +19,6 @@ set sizes {
     divider_unit  {0.5e-6 20e-6}
     ib            10e-9
     qd_units      4
-    sink_units    2
     unit          {4e-6 1e-6 16e-6 1e-6 2}
     input         {8e-6 2e-6 16e-6 1e-6 2}
     source        {1e-6 10e-6 16e-6 2e-6 2}
@@ -137,13 +136,10 @@ proc hres_cell {sizes} {
     dict with sizes {}
     set lines [list "* Written by blocks/pixel/sizing.tcl from its size table; edit that table, not this file." \
         ".subckt hres node e w n s ne sw ib vdd vss"]
-    lappend lines "* current input, tail of Ib, and the sinks of Ib/2 that set the current of Q_d"
+    lappend lines "* current input, tail of Ib, and the sink of Ib/2 that sets the current of Q_d"
     foreach name {xbias1 xbias2} { lappend lines {*}[stack $name ib ib vss $source] }
     foreach name {xtail1 xtail2} { lappend lines {*}[stack $name tail ib vss $source] }
     lappend lines {*}[stack xsink x ib vss $source]
-    for {set index 2} {$index <= $sink_units} {incr index} {
-        lappend lines {*}[stack xsink$index x ib vss $source]
-    }
     lappend lines "* follower amplifier, symmetrical, its output vg on the gates of Q_d and of the pass devices"
     lappend lines {*}[stack xin in_load node tail $input] {*}[stack xfeedback feedback_load x tail $input] \
         {*}[pstack xin_load in_load in_load vdd $mirror] {*}[pstack xfeedback_load feedback_load feedback_load vdd $mirror] \
@@ -236,7 +232,7 @@ proc device_deck {corner sizes models osdi} {
     dict with sizes {}
     set vdd [dict get $corner vdd]
     set ut [thermal_voltage [dict get $corner temp]]
-    set unit_current [expr {$ib / 2.0 * $sink_units / $qd_units}]
+    set unit_current [expr {$ib / 2.0 / $qd_units}]
     set res typ
     if {[dict exists $corner res]} { set res [dict get $corner res] }
     lassign $column_load load_width load_length
@@ -374,10 +370,10 @@ proc figures {corner sizes devices} {
     # past the sweep's end, 100 uA
     if {$weak_end eq {}} { set weak_end [expr {$dimmest * 1e6}] }
 
-    # Saturation current: each pass device is one unit of Q_d, which carries its sink over its units
+    # Saturation current: each pass device is one unit of Q_d, which carries Ib/2 over its units
     set vgs_dim [expr {[dict get $devices qd_dim_gate_v] - $dim}]
     set vgs_top [expr {[dict get $devices qd_top_gate_v] - ($bright + $sweep)}]
-    set isat [expr {$ib / 2.0 * $sink_units / $qd_units}]
+    set isat [expr {$ib / 2.0 / $qd_units}]
 
     # Headroom
     set gate [expr {$dim + $vgs_dim}]
