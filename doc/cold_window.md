@@ -149,3 +149,121 @@ The gate area is the sum of W L over the 46 devices of `blocks/pixel/hres.spice`
 - The bench's best at `ss_cold` is attempt 2, with a drive shift of 76.6902 % and a worst Q_d shift of 1.89558 %. The worst Q_d shift at `ss_cold` stays between 1.89558 and 1.93134 % in all three attempts.
 - Attempt 1 is the only one that keeps tt, ss and ff on the bench. At `ss_cold` it leaves the bench where it was (98.3611 % against 98.3498 %), because it widens the end that the bench does not need.
 - The top of the sweep at -40 C and the bottom at 85 C, both at 1.08 V, pull Q_d's gate step in opposite directions. Closing `ss_cold` takes a change outside the size table, to the follower's output range or to the devices that set the gate step.
+
+## The hres cell at ff, 85 C and 1.08 V
+
+With `tilebias` as it stands (30b06b2) the `hres` bench fails at `ff_hot_low` by a drive shift of 44.97 % at the low end of the 100 pA level's sweep. At ff and 85 C Q_d's gate step is negative, so `vg` falls to 0.0559 V there (column `gate1dim` of the bench's `hres.txt`), about 1.8 U_T. The follower's output sink `xdrain` is a mirror of `xturn_load` in weak inversion, and with less than 4 U_T across it it sinks less than its diode. The follower's input then takes up the difference, and its error moves from -9.33 mV at V1 = V2 to +3.24 mV at the low end.
+
+A larger gate step lifts `vg` at every corner alike, and the high end of the sweep at ss (85 C and 1.08 V as well) has only 0.01446 V of hand margin. We made one attempt that moves the gate step and two that change the follower's output stage so that `vg` can go near ground without moving the follower's balance.
+
+### Runs
+
+Each attempt is a commit on branch `coldwindow`, reverted by the next commit, so the branch again ends with the design of 30b06b2. Every attempt was run as in the section above (`tclsh blocks/pixel/sizing.tcl -cells blocks/pixel`, then the sizing script with `-work DIR` for tt, ss and ff and with `-limits benches/pixel/crossings.toml` for the crossings, `make build/lvs/tile.spice build/gds/hres.gds`, and the two `signoff sim` runs). The attempts that change the loop were also run with `signoff sim signoff/tile.toml hres_step --schematic --corner tt,ss,ff --samples 0 --out DIR`, and attempt 3 with `signoff sim signoff/tile.toml image --schematic --corner tt,ss,ff --samples 0 --out DIR`. The design's step response comes from 8f6e772, the revert of attempt 2, whose tree equals that of 2c4b9bb. The design's image figures come from an export of 2c4b9bb.
+
+| Run | Commit | Change |
+|---|---|---|
+| attempt 1 | 5171059 | Q_d's source `x` sinks two units of Ib/2 (size `sink_units`, 2), so Q_d and each pass device carry 2.5 nA and the gate step rises by about n U_T ln 2 |
+| attempt 2 | 7a19737 | a second stage on `vg`. The follower's mirrors drive a node `first` (inputs kept, output mirrors swapped), `first` is the gate of the sink `xgain` on `vg` (size `gain`, W 0.5 um by L 20 um under W 4 um by L 2 um), `xlift` copies the node side's current onto `vg` (size `mirror`), and `xhold` is a gate of W 16 um by L 16 um on `first` with its source, drain and bulk on vss |
+| attempt 3 | e4a724b | attempt 2 with `xhold` at W 24 um by L 24 um |
+
+The bench's Q_d replica keeps its sizes in all three attempts, since `unit` does not change.
+
+### Hand figures
+
+Sizing script, in V, as printed. The script models no part of the follower's output stage, so attempts 2 and 3 print the design's figures.
+
+| Run | Corner | window_v | sweep_low_margin_v | sweep_high_margin_v | gate_margin_v | qd_vgs_v |
+|---|---|---|---|---|---|---|
+| design | ff_hot_low | 0.8984 | 0.07966 | 0.1158 | 0.3188 | -0.02429 |
+| | tt | 0.7941 | 0.0333 | 0.03161 | 0.2608 | 0.1058 |
+| | ss | 0.7251 | 0.004047 | 0.01446 | 0.2211 | 0.06823 |
+| | ff | 0.8478 | 0.05113 | 0.03835 | 0.2967 | 0.1528 |
+| attempt 1 | ff_hot_low | 0.873 | 0.07966 | 0.09058 | 0.2933 | 0.001202 |
+| | tt | 0.7728 | 0.0333 | 0.01048 | 0.2395 | 0.1271 |
+| | ss | 0.7 | 0.004047 | -0.01047 | 0.1959 | 0.09337 |
+| | ff | 0.831 | 0.05113 | 0.02169 | 0.2799 | 0.1696 |
+| attempts 2 and 3 | all four | as the design | | | | |
+
+Attempt 1 raises Q_d's gate step at `ff_hot_low` by 25.5 mV, against 1.3 U_T ln 2 = 27.8 mV by hand at 85 C. It misses the script's own limit at ss (`sweep_high_margin_v` -0.01047 V) and at sf (-0.01422 V).
+
+### Bench figures
+
+`hres` bench on the schematic. A figure in parentheses was not printed by the bench and comes from `hres_figures.py` with `SHIFT_PCT` set to infinity, as above.
+
+| Run | Corner | qd_shift_pct | drive_shift_pct | sat_ratio | isat_na | Bench |
+|---|---|---|---|---|---|---|
+| design | ff_hot_low | 3.51089 | 44.9711 | (1.43667) | (1.19139) | fails |
+| attempt 1 | ff_hot_low | 3.73007 | 23.0955 | (1.23241) | (2.37262) | fails |
+| | tt | 1.07971 | 1.86512 | 1.0407 | 2.32979 | passes |
+| | ss | 2.96665 | 3.58921 | 1.04335 | 2.31461 | passes |
+| | ff | 0.878079 | 1.99867 | 1.03717 | 2.34455 | passes |
+| | sf | 1.08703 | 3.73102 | 1.04064 | 2.3252 | passes |
+| | fs | 1.13558 | 1.70561 | 1.04079 | 2.33576 | passes |
+| | tt_hot_low | 3.11115 | 4.58235 | 1.06391 | 2.31819 | passes |
+| | ss_cold_high | 0.840693 | 42.5218 | (1.03435) | (2.34255) | fails |
+| | ss_cold | 1.91717 | 99.2055 | (1.02512) | (2.3615) | fails |
+| attempt 2 | ff_hot_low | 3.32632 | 1.76293 | 1.04711 | 1.82957 | passes |
+| | tt | 1.0986 | 0.978471 | 1.04058 | 1.2019 | passes |
+| | ss | 2.83546 | 2.52125 | 1.04315 | 1.27146 | passes |
+| | ff | 0.91924 | 0.747073 | 1.0361 | 1.19126 | passes |
+| | sf | 1.09827 | 0.95374 | 1.04049 | 1.19081 | passes |
+| | fs | 1.16653 | 1.01911 | 1.04079 | 1.22204 | passes |
+| | tt_hot_low | 2.84043 | 1.87291 | 1.04301 | 1.43363 | passes |
+| | ss_cold_high | 0.843467 | 0.824486 | 1.03491 | 1.18718 | passes |
+| | ss_cold | 1.91633 | 98.3166 | (1.02676) | (1.19473) | fails |
+| attempt 3 | ff_hot_low | 3.29659 | 2.17648 | 1.05068 | 1.85375 | passes |
+| | tt | 1.09753 | 0.954339 | 1.04059 | 1.20831 | passes |
+| | ss | 2.83151 | 2.50484 | 1.04315 | 1.27416 | passes |
+| | ff | 0.918884 | 0.698433 | 1.03609 | 1.20376 | passes |
+| | sf | 1.09759 | 0.938066 | 1.0405 | 1.19486 | passes |
+| | fs | 1.16487 | 0.978865 | 1.04079 | 1.23223 | passes |
+| | tt_hot_low | 2.83011 | 1.80677 | 1.043 | 1.44139 | passes |
+| | ss_cold_high | 0.843408 | 0.808031 | 1.03491 | 1.18959 | passes |
+| | ss_cold | 1.91055 | 98.3203 | (1.02676) | (1.19719) | fails |
+
+The `photo` bench prints the design's figures in every attempt. In the `signoff sim` runs at tt, ss and ff of attempts 2 and 3, the rows hres_saturation (at most 1.0432) and hres_isat (at least 1.1913 and 1.2038 nA) are met.
+
+- Attempt 1 lifts `vg` at the low end of the 100 pA sweep at `ff_hot_low` from 0.0559 to 0.0763 V. The drive stays within 5 % down to -425 mV (4.91 %), against -400 mV (4.79 %) in the design, and fails from -450 mV (7.33 %). The sweep needs another 75 mV, and at ss the drive shift has already grown from 2.21004 to 3.58921 %. It also doubles isat_na.
+- In attempts 2 and 3 `vg` still falls to 0.0608 V at that end, and the drive moves 1.76 and 2.18 %, because `xgain`'s gate takes up what its drain loses. The follower's error at V1 = V2 at `ff_hot_low` is +5.34 mV (attempt 2) against -9.33 mV in the design, so the pass devices carry more there and isat_na rises to 1.83 nA. Both attempts also mend `ss_cold_high` and `tt_hot_low`. `ss_cold` still fails at the high end of the 1 uA sweep, where Q_d's gate would have to rise above VDD.
+
+### Step response and image
+
+`hres_step` (printed, judged by no row), overshoot in % and rise time in us.
+
+| Run | Commit | tt | ss | ff |
+|---|---|---|---|---|
+| design | 8f6e772 | 12.863, 5.246 | 12.833, 6.1859 | 12.786, 4.0808 |
+| attempt 2 | 7a19737 | 38.857, 6.4823 | 39.208, 7.6616 | 37.094, 5.0861 |
+| attempt 3 | e4a724b | 20.112, 7.6596 | 20.525, 9.0266 | 18.918, 6.02 |
+
+The two stages settle, but they ring more than the design's single stage. The larger `xhold` of attempt 3 brings the overshoot to about 20 %.
+
+`image` bench on the 4x4 tile's schematic, attempt 3 against the design. Every row of the bench is met as in the design except the stretch row `edge_segmentation_image`, which both miss.
+
+| Corner | spread_ratio_100p | edge_mv_100p | segment_ratio |
+|---|---|---|---|
+| tt, design | 0.49728 | 68.532 | 0.80022 |
+| tt, attempt 3 | 0.50665 | 69.003 | 0.79317 |
+| ss, design | 0.49266 | 69.501 | 0.75024 |
+| ss, attempt 3 | 0.51522 | 70.677 | 0.7335 |
+| ff, design | 0.50132 | 61.395 | 0.79497 |
+| ff, attempt 3 | 0.50857 | 61.72 | 0.79056 |
+
+### Area and layout
+
+Gate area is the sum of W L over the devices of `blocks/pixel/hres.spice`, and the drawn cell is the bounding box of `build/gds/hres.gds` made from the same commit.
+
+| Run | Devices | Gate area (um2) | Drawn hres cell |
+|---|---|---|---|
+| design | 46 | 686 | 59.41 x 67.78 um, 4026.8 um2 |
+| attempt 1 | 48 | 728 | 60.01 x 68.98 um, 4139.5 um2 |
+| attempt 2 | 51 | 992 | 87.65 x 89.98 um, 7886.7 um2 |
+| attempt 3 | 51 | 1312 | 95.65 x 99.78 um, 9544.0 um2 |
+
+The pixel places `hres` at x = 40 um in its 110 um square, below the channel between its two bands of cells. Attempts 2 and 3 do not fit there. `make test` at e4a724b stops at `build/gds/tile_4x4.gds` with `hop::array: row line 'sel' (metal4 at 0.000 73.750 0.500 74.250 on the west edge) does not reach the east edge on that layer`, and `make build/gds/tile_4x4.gds` on an export of 7a19737 stops with the same message. The same target builds on exports of 2c4b9bb and of 5171059 (attempt 1).
+
+### Outcome
+
+- Attempts 2 and 3 pass `ff_hot_low` on the schematic with `vb` from `tilebias` (drive shifts 1.76293 and 2.17648 %), together with tt, ss, ff, sf, fs, `tt_hot_low` and `ss_cold_high`. Neither is left in place, because the drawn cell no longer fits the pixel and the tile's layout does not build.
+- Attempt 1 gets `ff_hot_low` down to 23.0955 %. A larger gate step cannot close it, because the high end of the sweep at ss, at the same temperature and VDD, has no room left.
+- An output stage as in attempt 2 needs a floorplan with room for `xgain`, `xlift` and the 256 um2 gate on `first`, and its loop rings more than the design's (38.857 % against 12.863 % overshoot at tt).
