@@ -11,7 +11,7 @@ xtail2_a xtail2_mid ib vss vss sg13_lv_nmos w=1u l=10u
 xtail2_b tail ib xtail2_mid vss sg13_lv_nmos w=16u l=2u ng=2
 xsink_a xsink_mid ib vss vss sg13_lv_nmos w=1u l=10u
 xsink_b x ib xsink_mid vss sg13_lv_nmos w=16u l=2u ng=2
-* follower amplifier, symmetrical, its output first on the gate of the output sink
+* follower amplifier, symmetrical, its output vg on the gates of Q_d and of the pass devices
 xin_a xin_mid node tail vss sg13_lv_nmos w=8u l=2u
 xin_b in_load node xin_mid vss sg13_lv_nmos w=16u l=1u ng=2
 xfeedback_a xfeedback_mid x tail vss sg13_lv_nmos w=8u l=2u
@@ -20,23 +20,14 @@ xin_load_a xin_load_mid in_load vdd vdd sg13_lv_pmos w=8u l=2u
 xin_load_b in_load in_load xin_load_mid vdd sg13_lv_pmos w=8u l=2u
 xfeedback_load_a xfeedback_load_mid feedback_load vdd vdd sg13_lv_pmos w=8u l=2u
 xfeedback_load_b feedback_load feedback_load xfeedback_load_mid vdd sg13_lv_pmos w=8u l=2u
-xsource_a xsource_mid feedback_load vdd vdd sg13_lv_pmos w=8u l=2u
-xsource_b first feedback_load xsource_mid vdd sg13_lv_pmos w=8u l=2u
-xturn_a xturn_mid in_load vdd vdd sg13_lv_pmos w=8u l=2u
-xturn_b turn in_load xturn_mid vdd sg13_lv_pmos w=8u l=2u
+xsource_a xsource_mid in_load vdd vdd sg13_lv_pmos w=8u l=2u
+xsource_b vg in_load xsource_mid vdd sg13_lv_pmos w=8u l=2u
+xturn_a xturn_mid feedback_load vdd vdd sg13_lv_pmos w=8u l=2u
+xturn_b turn feedback_load xturn_mid vdd sg13_lv_pmos w=8u l=2u
 xturn_load_a xturn_load_mid turn vss vss sg13_lv_nmos w=1u l=10u
 xturn_load_b turn turn xturn_load_mid vss sg13_lv_nmos w=16u l=2u ng=2
 xdrain_a xdrain_mid turn vss vss sg13_lv_nmos w=1u l=10u
-xdrain_b first turn xdrain_mid vss sg13_lv_nmos w=16u l=2u ng=2
-* output stage onto vg, the gates of Q_d and of the pass devices
-xlift_a xlift_mid in_load vdd vdd sg13_lv_pmos w=8u l=2u
-xlift_b vg in_load xlift_mid vdd sg13_lv_pmos w=8u l=2u
-xgain_a xgain_mid first vss vss sg13_lv_nmos w=0.25u l=10u
-xgain_b vg first xgain_mid vss sg13_lv_nmos w=0.25u l=10u
-xhold1 vss first vss vss sg13_lv_nmos w=8u l=8u
-xhold2 vss first vss vss sg13_lv_nmos w=8u l=8u
-xhold3 vss first vss vss sg13_lv_nmos w=8u l=8u
-xhold4 vss first vss vss sg13_lv_nmos w=8u l=8u
+xdrain_b vg turn xdrain_mid vss sg13_lv_nmos w=16u l=2u ng=2
 * Q_d, in saturation as the pass devices are, its source x held at the node
 xqd1_a xqd1_mid vg x vss sg13_lv_nmos w=4u l=1u
 xqd1_b vdd vg xqd1_mid vss sg13_lv_nmos w=16u l=1u ng=2

@@ -23,9 +23,6 @@ set sizes {
     input         {8e-6 2e-6 16e-6 1e-6 2}
     source        {1e-6 10e-6 16e-6 2e-6 2}
     mirror        {8e-6 2e-6 8e-6 2e-6 1}
-    gain          {0.25e-6 10e-6 0.25e-6 10e-6 1}
-    hold_gate     {8e-6 8e-6}
-    hold_units    4
     ig            0.5e-9
     follower_source {0.5e-6 20e-6 4e-6 2e-6 1}
     io            40e-9
@@ -143,20 +140,11 @@ proc hres_cell {sizes} {
     foreach name {xbias1 xbias2} { lappend lines {*}[stack $name ib ib vss $source] }
     foreach name {xtail1 xtail2} { lappend lines {*}[stack $name tail ib vss $source] }
     lappend lines {*}[stack xsink x ib vss $source]
-    lappend lines "* follower amplifier, symmetrical, its output first on the gate of the output sink"
+    lappend lines "* follower amplifier, symmetrical, its output vg on the gates of Q_d and of the pass devices"
     lappend lines {*}[stack xin in_load node tail $input] {*}[stack xfeedback feedback_load x tail $input] \
         {*}[pstack xin_load in_load in_load vdd $mirror] {*}[pstack xfeedback_load feedback_load feedback_load vdd $mirror] \
-        {*}[pstack xsource first feedback_load vdd $mirror] {*}[pstack xturn turn in_load vdd $mirror] \
-        {*}[stack xturn_load turn turn vss $source] {*}[stack xdrain first turn vss $source]
-    # The sink's gate swings, not its drain, so vg reaches within 2 U_T of either rail without
-    # an offset. The lift carries the node side's current straight to vg, and the gates of xhold
-    # slow first below it, so the loop settles.
-    lappend lines "* output stage onto vg, the gates of Q_d and of the pass devices"
-    lassign $hold_gate hold_w hold_l
-    lappend lines {*}[pstack xlift vg in_load vdd $mirror] {*}[stack xgain vg first vss $gain]
-    for {set index 1} {$index <= $hold_units} {incr index} {
-        lappend lines [nmos xhold$index vss first vss $hold_w $hold_l]
-    }
+        {*}[pstack xsource vg in_load vdd $mirror] {*}[pstack xturn turn feedback_load vdd $mirror] \
+        {*}[stack xturn_load turn turn vss $source] {*}[stack xdrain vg turn vss $source]
     lappend lines "* Q_d, in saturation as the pass devices are, its source x held at the node"
     for {set index 1} {$index <= $qd_units} {incr index} {
         lappend lines {*}[stack xqd$index vdd vg x $unit]
