@@ -154,7 +154,7 @@ The gate area is the sum of W L over the 46 devices of `blocks/pixel/hres.spice`
 
 With `tilebias` as it stands (30b06b2) the `hres` bench fails at `ff_hot_low` by a drive shift of 44.97 % at the low end of the 100 pA level's sweep. At ff and 85 C Q_d's gate step is negative, so `vg` falls to 0.0559 V there (column `gate1dim` of the bench's `hres.txt`), about 1.8 U_T. The follower's output sink `xdrain` is a mirror of `xturn_load` in weak inversion, and with less than 4 U_T across it it sinks less than its diode. The follower's input then takes up the difference, and its error moves from -9.33 mV at V1 = V2 to +3.24 mV at the low end.
 
-A larger gate step lifts `vg` at every corner alike, and the high end of the sweep at ss (85 C and 1.08 V as well) has only 0.01446 V of hand margin. We made one attempt that moves the gate step and two that change the follower's output stage so that `vg` can go near ground without moving the follower's balance.
+A larger gate step lifts `vg` at every corner alike, and the high end of the sweep at ss (85 C and 1.08 V as well) has only 0.01446 V of hand margin. We made one attempt that moves the gate step and three that change the follower's output stage so that `vg` can go near ground without moving the follower's balance. The fourth redraws the second so that the cell fits the pixel.
 
 ### Runs
 
@@ -165,12 +165,13 @@ Each attempt is a commit on branch `coldwindow`, reverted by the next commit, so
 | attempt 1 | 5171059 | Q_d's source `x` sinks two units of Ib/2 (size `sink_units`, 2), so Q_d and each pass device carry 2.5 nA and the gate step rises by about n U_T ln 2 |
 | attempt 2 | 7a19737 | a second stage on `vg`. The follower's mirrors drive a node `first` (inputs kept, output mirrors swapped), `first` is the gate of the sink `xgain` on `vg` (size `gain`, W 0.5 um by L 20 um under W 4 um by L 2 um), `xlift` copies the node side's current onto `vg` (size `mirror`), and `xhold` is a gate of W 16 um by L 16 um on `first` with its source, drain and bulk on vss |
 | attempt 3 | e4a724b | attempt 2 with `xhold` at W 24 um by L 24 um |
+| attempt 4 | 85f2d09 | attempt 2 drawn to fit the pixel: `gain` two devices of W 0.25 um by L 10 um, and `xhold` four gates of W 8 um by L 8 um (256 um2 as in attempt 2) at the ends of the rows of Q_d and of the pass devices |
 
-The bench's Q_d replica keeps its sizes in all three attempts, since `unit` does not change.
+The bench's Q_d replica keeps its sizes in every attempt, since `unit` does not change. Attempts 3 and 4 were also run with `make test`.
 
 ### Hand figures
 
-Sizing script, in V, as printed. The script models no part of the follower's output stage, so attempts 2 and 3 print the design's figures.
+Sizing script, in V, as printed. The script models no part of the follower's output stage, so attempts 2, 3 and 4 print the design's figures.
 
 | Run | Corner | window_v | sweep_low_margin_v | sweep_high_margin_v | gate_margin_v | qd_vgs_v |
 |---|---|---|---|---|---|---|
@@ -182,7 +183,7 @@ Sizing script, in V, as printed. The script models no part of the follower's out
 | | tt | 0.7728 | 0.0333 | 0.01048 | 0.2395 | 0.1271 |
 | | ss | 0.7 | 0.004047 | -0.01047 | 0.1959 | 0.09337 |
 | | ff | 0.831 | 0.05113 | 0.02169 | 0.2799 | 0.1696 |
-| attempts 2 and 3 | all four | as the design | | | | |
+| attempts 2 to 4 | all four | as the design | | | | |
 
 Attempt 1 raises Q_d's gate step at `ff_hot_low` by 25.5 mV, against 1.3 U_T ln 2 = 27.8 mV by hand at 85 C. It misses the script's own limit at ss (`sweep_high_margin_v` -0.01047 V) and at sf (-0.01422 V).
 
@@ -220,11 +221,20 @@ Attempt 1 raises Q_d's gate step at `ff_hot_low` by 25.5 mV, against 1.3 U_T ln 
 | | tt_hot_low | 2.83011 | 1.80677 | 1.043 | 1.44139 | passes |
 | | ss_cold_high | 0.843408 | 0.808031 | 1.03491 | 1.18959 | passes |
 | | ss_cold | 1.91055 | 98.3203 | (1.02676) | (1.19719) | fails |
+| attempt 4 | ff_hot_low | 3.26116 | 1.95442 | 1.04597 | 1.9009 | passes |
+| | tt | 1.09778 | 0.930536 | 1.04058 | 1.20655 | passes |
+| | ss | 2.8135 | 2.42562 | 1.04315 | 1.28677 | passes |
+| | ff | 0.919224 | 0.730052 | 1.0361 | 1.1906 | passes |
+| | sf | 1.09756 | 0.915381 | 1.0405 | 1.19485 | passes |
+| | fs | 1.16561 | 0.953216 | 1.04078 | 1.22722 | passes |
+| | tt_hot_low | 2.79837 | 1.80685 | 1.043 | 1.47023 | passes |
+| | ss_cold_high | 0.843415 | 0.802811 | 1.03491 | 1.1899 | passes |
+| | ss_cold | 1.91267 | 98.3208 | (1.02676) | (1.19756) | fails |
 
-The `photo` bench prints the design's figures in every attempt. In the `signoff sim` runs at tt, ss and ff of attempts 2 and 3, the rows hres_saturation (at most 1.0432) and hres_isat (at least 1.1913 and 1.2038 nA) are met.
+The `photo` bench prints the design's figures in every attempt. In the `signoff sim` runs at tt, ss and ff of attempts 2, 3 and 4, the rows hres_saturation (at most 1.0432) and hres_isat (at least 1.1913, 1.2038 and 1.1906 nA) are met.
 
 - Attempt 1 lifts `vg` at the low end of the 100 pA sweep at `ff_hot_low` from 0.0559 to 0.0763 V. The drive stays within 5 % down to -425 mV (4.91 %), against -400 mV (4.79 %) in the design, and fails from -450 mV (7.33 %). The sweep needs another 75 mV, and at ss the drive shift has already grown from 2.21004 to 3.58921 %. It also doubles isat_na.
-- In attempts 2 and 3 `vg` still falls to 0.0608 V at that end, and the drive moves 1.76 and 2.18 %, because `xgain`'s gate takes up what its drain loses. The follower's error at V1 = V2 at `ff_hot_low` is +5.34 mV (attempt 2) against -9.33 mV in the design, so the pass devices carry more there and isat_na rises to 1.83 nA. Both attempts also mend `ss_cold_high` and `tt_hot_low`. `ss_cold` still fails at the high end of the 1 uA sweep, where Q_d's gate would have to rise above VDD.
+- In attempt 3 `vg` still falls to 0.0608 V at that end, and in attempts 2, 3 and 4 the drive moves 1.76, 2.18 and 1.95 %, because `xgain`'s gate takes up what its drain loses. The follower's error at V1 = V2 at `ff_hot_low` is +5.34 mV (attempt 2) against -9.33 mV in the design, so the pass devices carry more there and isat_na rises to 1.83 nA. The three attempts also mend `ss_cold_high` and `tt_hot_low`. `ss_cold` still fails at the high end of the 1 uA sweep, where Q_d's gate would have to rise above VDD.
 
 ### Step response and image
 
@@ -235,6 +245,7 @@ The `photo` bench prints the design's figures in every attempt. In the `signoff 
 | design | 8f6e772 | 12.863, 5.246 | 12.833, 6.1859 | 12.786, 4.0808 |
 | attempt 2 | 7a19737 | 38.857, 6.4823 | 39.208, 7.6616 | 37.094, 5.0861 |
 | attempt 3 | e4a724b | 20.112, 7.6596 | 20.525, 9.0266 | 18.918, 6.02 |
+| attempt 4 | 85f2d09 | 36.26, 6.5442 | 34.586, 7.8727 | 39.13, 4.9519 |
 
 The two stages settle, but they ring more than the design's single stage. The larger `xhold` of attempt 3 brings the overshoot to about 20 %.
 
@@ -259,11 +270,12 @@ Gate area is the sum of W L over the devices of `blocks/pixel/hres.spice`, and t
 | attempt 1 | 48 | 728 | 60.01 x 68.98 um, 4139.5 um2 |
 | attempt 2 | 51 | 992 | 87.65 x 89.98 um, 7886.7 um2 |
 | attempt 3 | 51 | 1312 | 95.65 x 99.78 um, 9544.0 um2 |
+| attempt 4 | 54 | 979 | 69.29 x 71.98 um, 4987.5 um2 |
 
-The pixel places `hres` at x = 40 um in its 110 um square, below the channel between its two bands of cells. Attempts 2 and 3 do not fit there. `make test` at e4a724b stops at `build/gds/tile_4x4.gds` with `hop::array: row line 'sel' (metal4 at 0.000 73.750 0.500 74.250 on the west edge) does not reach the east edge on that layer`, and `make build/gds/tile_4x4.gds` on an export of 7a19737 stops with the same message. The same target builds on exports of 2c4b9bb and of 5171059 (attempt 1).
+The pixel places `hres` at x = 40 um in its 110 um square, below the channel between its two bands of cells. Attempts 2 and 3 do not fit there. `make test` at e4a724b stops at `build/gds/tile_4x4.gds` with `hop::array: row line 'sel' (metal4 at 0.000 73.750 0.500 74.250 on the west edge) does not reach the east edge on that layer`, and `make build/gds/tile_4x4.gds` on an export of 7a19737 stops with the same message. The same target builds on exports of 2c4b9bb and of 5171059 (attempt 1). Attempt 4 fits the width, and its tile is drawn, but the cell is 4.2 um taller than the design's, because the channels between its rows take more tracks (each row stands 0.6 to 1.2 um higher than the one below it did). `make test` at 85f2d09 then stops at the tile's extraction (`signoff extract signoff/tile.toml tile_4x4`): the ports `ib_0` to `ib_3` and `vdd` are shorted in the layout. The cell's top now lies at 72.18 um in the pixel, above the pin stacks at 68.6 and 69.4 um on which `blocks/pixel/pixel.tcl` places the risers of `ib` and `vdd`.
 
 ### Outcome
 
-- Attempts 2 and 3 pass `ff_hot_low` on the schematic with `vb` from `tilebias` (drive shifts 1.76293 and 2.17648 %), together with tt, ss, ff, sf, fs, `tt_hot_low` and `ss_cold_high`. Neither is left in place, because the drawn cell no longer fits the pixel and the tile's layout does not build.
+- Attempts 2, 3 and 4 pass `ff_hot_low` on the schematic with `vb` from `tilebias` (drive shifts 1.76293, 2.17648 and 1.95442 %), together with tt, ss, ff, sf, fs, `tt_hot_low` and `ss_cold_high`. None is left in place. The cells of attempts 2 and 3 do not fit the pixel, so the tile's layout is not drawn, and the cell of attempt 4 is drawn but shorts `ib` to `vdd` in the tile.
 - Attempt 1 gets `ff_hot_low` down to 23.0955 %. A larger gate step cannot close it, because the high end of the sweep at ss, at the same temperature and VDD, has no room left.
-- An output stage as in attempt 2 needs a floorplan with room for `xgain`, `xlift` and the 256 um2 gate on `first`, and its loop rings more than the design's (38.857 % against 12.863 % overshoot at tt).
+- An output stage as in attempt 2 needs about 4 um more height under the pixel's channel, or the pin stacks moved up, for `xgain`, `xlift`, the 256 um2 gate on `first` and their tracks, and its loop rings more than the design's (38.857 % against 12.863 % overshoot at tt).
