@@ -194,7 +194,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
    * - V3
      - At ss, -40 C and 1.08 V the node window is 0.44 V against the 0.5 V that the hres bench sweeps, whatever ``vb`` is.
      - serious
-     - ``tilebias`` gives ``vb`` from a replica of the load held at 13/27 VDD. The finding holds, and it is larger than counted: the bench's sweep needs both ends at once, and the sizing script's margins at that crossing are -0.147 V at the low end and -0.171 V at the high end. A swept ``vb`` (``make pixel-vb-windows``) passes the bench at no bias there, nor at ff, 85 C and 1.08 V (least worse shift 6.97 %), which the review took to be mendable by ``tilebias``. The windows follow the load's threshold, so ``tilebias`` also fails the bench at ss, -40 C, 1.32 V and at tt, 85 C, 1.08 V, which the fixed bias of VDD - 0.58 V met. Three attempts on the cell at the cold crossing (a wider follower input pair, wider Q_d and pass units, both) are recorded in doc/cold_window.md, and none mends it (doc/pixel.md, section Corner crossings).
+     - ``tilebias`` gives ``vb`` from a replica of the load held at 13/27 VDD. The finding holds, and it is larger than counted: the bench's sweep needs both ends at once, and the sizing script's margins at that crossing are -0.147 V at the low end and -0.171 V at the high end. A swept ``vb`` (``make pixel-vb-windows``) passes the bench at no bias there, nor at ff, 85 C and 1.08 V (least worse shift 6.97 %), which the review took to be mendable by ``tilebias``. The windows follow the load's threshold, so ``tilebias`` also fails the bench at ss, -40 C, 1.32 V and at tt, 85 C, 1.08 V, which the fixed bias of VDD - 0.58 V met. Three attempts on the cell at the cold crossing (a wider follower input pair, wider Q_d and pass units, both) and four at the hot one are recorded in doc/cold_window.md. None mends the cold crossing. A second gain stage onto ``vg`` passes the hot one on the schematic but needs 4.2 um more height than the pixel's floorplan leaves, so it is not drawn (doc/pixel.md, section Corner crossings).
      - listed in signoff/pending as ``unbuilt:crossings`` with the figures; make pixel-crossings and make pixel-vb-windows on commits 30b06b2 and 83b8b3d
    * - V4
      - The scan costs 5.3 minutes a corner on the schematic at a 5 ns step, and the tile's allowance had no measured basis.

@@ -1,3 +1,5 @@
+# The hres cell at the corner crossings
+
 ## The hres cell's window at ss, -40 C and 1.08 V
 
 The bias follower of `hres` holds `x` at the network node, and Q_d, whose source is `x`, puts the gate `vg` of the pass devices one gate step above the node. The `hres` bench sweeps a node 0.5 V below the 100 pA level and 0.5 V above the 1 uA level, so the cell must work over a node span of 1 V less the photoreceptor's swing. The sizing script judges the low end against the follower's lowest input (`low_bias_v`, its tail at 4 U_T) and the high end against Q_d's gate at VDD - 4 U_T. With `tilebias`, both ends are short at ss, -40 C and 1.08 V (`ss_cold`), by 0.147 and 0.1705 V, and the bench's bias checks fail there.

@@ -522,6 +522,8 @@ No gate bias serves the present `hres` cell at ss, -40 C, 1.08 V or at ff, 85 C,
 
 The windows also move with the load's threshold. At 1.08 V and 85 C the bench holds at tt from 0.669 to 0.691 V and at ss from 0.628 to 0.671 V, and at 1.32 V and -40 C it holds at ss up to 0.670 V and at ff up to 0.750 V. A fixed `vb` below VDD moves the levels the same way, and the earlier bias of VDD - 0.58 V met both crossings (0.691 V at tt, 85 C and 0.661 V at ss, -40 C, 1.32 V, commit a78b2cb). `tilebias` holds the level whatever the threshold, so at 1.08 V and 85 C it can serve tt and ss together only within about 2 mV. We set its divider for the specification's corners, where the level sits 13 mV inside the ss window, 46 mV inside the tt window and 29 mV inside the ff window (each edge known to the sweep's 25 mV step of `vb`), and the two crossings stay open.
 
+The attempts on the cell at the two crossings that no bias serves are in doc/cold_window.md. At ss, -40 C and 1.08 V three size changes (a wider follower input pair, wider Q_d and pass units, both) leave the drive shift at 76.7 % at best. At ff, 85 C and 1.08 V the low end fails because Q_d's gate step is negative there, so `vg` falls to 1.8 U_T and the follower's output sink leaves saturation. A second gain stage onto `vg` passes that crossing on the schematic (1.76 %), and tt, 85 C and ss, -40 C, 1.32 V with it, but its cell is 4.2 um taller than the pixel's floorplan leaves under the channel and its loop overshoots by 36 to 39 % against 13 %, so it is not drawn. Both crossings stay listed in `signoff/pending` under `unbuilt:crossings`.
+
 ## What was run and what was left out
 
 - Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script; the `image` bench at tt, ss, ff and at ff and 85 C; the `image` bench with 30 mismatch samples at tt and at ss; the reselection transient at tt, ss and ff.
