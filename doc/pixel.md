@@ -468,6 +468,23 @@ The two cells were extracted by `signoff` (Magic, wiring capacitance only) and t
 
 The wiring of `hres` (338.6 fF) slows the bias loop's step by 15 % and adds one point of overshoot, about 2 deg of phase margin. photoreceptor_log and hres_saturation are met after extraction at every corner and have left `signoff/pending`.
 
+The tables above were run with the fixed bias of VDD - 0.58 V. With `vb` from the extracted `tilebias`, `signoff run signoff/tile.toml` on commit 71d7016 gives the rows below. The level at 100 pA falls by 19.4 mV at tt, 8.9 mV at ss and 20.5 mV at ff (section Headroom).
+
+| Row | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| photoreceptor_log (%) | 0.236 | 0.299 | 0.208 | at most 10 |
+| photoreceptor_slope (mV) | 62.63 | 72.83 | 50.09 | 50 to 200 (stretch) |
+| hres_saturation | 1.041 | 1.043 | 1.036 | at most 1.15 |
+| hres_isat (nA) | 1.166 | 1.160 | 1.173 | 1 to 100 (stretch) |
+| edge_response_image_100p (mV) | 68.56 | 69.54 | 61.38 | at least 20 |
+| edge_response_image_100n (mV) | 68.92 | 70.90 | 61.66 | at least 20 |
+| surround_smoothing_image_100p | 0.4970 | 0.4924 | 0.5008 | 0.1 to 0.9 |
+| surround_smoothing_image_100n | 0.4968 | 0.4903 | 0.5013 | 0.1 to 0.9 |
+| edge_response_deselected (mV) | 0.0008 | 0.0149 | 0.0019 | at most 1 |
+| edge_segmentation_image | 0.802 | 0.751 | 0.796 | at least 2 (stretch, missed) |
+
+At ff and 85 C the deselected rows add 0.0205 mV (row edge_response_deselected_hot). The slope at ff meets its stretch row by 0.09 mV.
+
 ### Mismatch
 
 The rows carry no mismatch samples. We ran the `hres` bench with 30 samples at each corner (`signoff sim signoff/tile.toml hres --schematic --samples 30`, same commit). Every sample passed both 5 % checks.
