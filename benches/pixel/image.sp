@@ -83,6 +83,9 @@ bphoto_32 xtile.xr3c2.photo 0 i = pow(10, pwl(v(point), 0, -10, 1, -10, 2, -10, 
 bphoto_33 xtile.xr3c3.photo 0 i = pow(10, pwl(v(point), 0, -10, 1, -10, 2, -10, 3, -10, 4, -9, 5, -9, 6, -9, 7, -9, 8, -10, 9, -10, 10, -10, 11, -10, 12, -7, 13, -7, 14, -7, 15, -7, 16, -6, 17, -6, 18, -6, 19, -6, 20, -7, 21, -7, 22, -7, 23, -7, 24, -7, 25, -7, 26, -7, 27, -7, 28, -9.95861, 29, -10, 30, -10, 31, -10, 32, -6, 33, -6, 34, -10, 35, -6))
 
 .options gmin=1e-15
+* The held runs' operating point at tt took source stepping, 400 s, from ngspice's own start
+* with tilebias in the deck; a start for vb near its level converges in the usual steps.
+.nodeset v(vb)={0.5*vdd}
 
 .control
 set num_threads=1

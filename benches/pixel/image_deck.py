@@ -77,6 +77,9 @@ def deck():
     lines += [
         "",
         ".options gmin=1e-15",
+        "* The held runs' operating point at tt took source stepping, 400 s, from ngspice's own start",
+        "* with tilebias in the deck; a start for vb near its level converges in the usual steps.",
+        ".nodeset v(vb)={0.5*vdd}",
         "",
         ".control",
         "set num_threads=1",
