@@ -15,7 +15,7 @@ import colsel_bench_data as data  # noqa: E402
 
 KIT = os.environ.get("PDK_ROOT") or "/opt/pdk"
 
-# The load worked by hand from the kit's values: leff = 8 x 83.45 + 7 x (2 / 1.85 x 0.46 + 0.7)
+# The load's hand figure from the kit's values: leff = 8 x 83.45 + 7 x (2 / 1.85 x 0.46 + 0.7)
 # = 675.981 um over 0.5 - 0.04 - 0.04 = 0.42 um, and 80e-6 / 0.5e-6 = 160 Ohm at each end.
 # typ at 27 C: 1360 x 1609.479 + 320 = 2189211 Ohm. wcs at 85 C: the factor 1 - 2300e-6 x 58 +
 # 2.1e-6 x 58^2 = 0.873664 on 1700 x 1609.479 + 320, 2390725 Ohm. bcs at -40 C: 1.163527 on
@@ -170,7 +170,7 @@ def test_bad_setting_fails(tmp_path, case, message):
     assert "load_error_pct" not in figures
 
 
-# ON-RESISTANCE BY HAND
+# HAND FIGURE OF THE ON-RESISTANCE
 sys.path.insert(0, str(ROOT / "benches" / "pixel"))
 import colsel_figures as figures_module  # noqa: E402
 

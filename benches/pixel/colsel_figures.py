@@ -104,7 +104,7 @@ def hand_load(res, temp, geometry):
     return body + ends, leff
 
 
-# ON-RESISTANCE BY HAND
+# HAND FIGURE OF THE ON-RESISTANCE
 def square_law(first, second):
     """K and V_T of I = K / 2 (V - V_T)^2 through two saturation points (V, I)."""
     (v1, i1), (v2, i2) = sorted((first, second))

@@ -187,7 +187,7 @@ Sizing script, in V, as printed. The script models no part of the follower's out
 | | ff | 0.831 | 0.05113 | 0.02169 | 0.2799 | 0.1696 |
 | attempts 2 to 4 | all four | as the design | | | | |
 
-Attempt 1 raises Q_d's gate step at `ff_hot_low` by 25.5 mV, against 1.3 U_T ln 2 = 27.8 mV by hand at 85 C. It misses the script's own limit at ss (`sweep_high_margin_v` -0.01047 V) and at sf (-0.01422 V).
+Attempt 1 raises Q_d's gate step at `ff_hot_low` by 25.5 mV, against a hand figure of 1.3 U_T ln 2 = 27.8 mV at 85 C. It misses the script's own limit at ss (`sweep_high_margin_v` -0.01047 V) and at sf (-0.01422 V).
 
 ### Bench figures
 
