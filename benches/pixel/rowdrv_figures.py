@@ -8,15 +8,15 @@ from bench_data import BenchError, data_path, main
 EDGES = ["sel_rise_ns", "sel_fall_ns", "selb_rise_ns", "selb_fall_ns"]
 
 
-def read_edges(path):
-    """The last value printed under each edge's name in the run's log."""
+def read_edges(path, names=EDGES):
+    """The last value printed under each of NAMES in the run's log."""
     try:
         with open(path) as handle:
             text = handle.read()
     except OSError as error:
         raise BenchError(f"can't read {path}: {error.strerror}")
     edges = {}
-    for name in EDGES:
+    for name in names:
         values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
         if not values:
             raise BenchError(f"{path} has no figure {name}")
@@ -25,7 +25,7 @@ def read_edges(path):
         except ValueError:
             raise BenchError(f"{name} is '{values[-1]}' in {path}, not a number")
         if not math.isfinite(value) or value <= 0:
-            raise BenchError(f"{name} is {value:g} in {path}, not a time after the row bit's edge")
+            raise BenchError(f"{name} is {value:g} in {path}, not a time after the row bit's edge, so not an edge time")
         edges[name] = value
     return edges
 

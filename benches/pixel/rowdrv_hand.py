@@ -10,6 +10,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+from bench_data import BenchError
+from rowdrv_figures import read_edges
+
 ROOT = Path(__file__).resolve().parent.parent.parent
 LIMITS = ROOT / "signoff" / "tile.limits.toml"
 DRIVER = ROOT / "blocks" / "pixel" / "rowdrv.spice"
@@ -197,21 +200,9 @@ def hand(vdd, nmos, pmos, charges, ground_selb, between):
 # BENCH
 def bench_figures(path, names):
     try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise HandError(f"can't read {path}: {error.strerror}")
-    figures = {}
-    for name in names:
-        values = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", text, re.M)
-        if not values:
-            raise HandError(f"the bench log {path} has no figure {name}")
-        try:
-            figures[name] = float(values[-1])
-        except ValueError:
-            raise HandError(f"{name} is '{values[-1]}' in {path}, not a number")
-        if not math.isfinite(figures[name]) or figures[name] <= 0:
-            raise HandError(f"{name} is {figures[name]:g} in {path}, not an edge time")
-    return figures
+        return read_edges(path, names)
+    except BenchError as error:
+        raise HandError(f"the bench log: {error}")
 
 
 def compare(hand_figures, bench, tolerance=TOLERANCE_PCT):
