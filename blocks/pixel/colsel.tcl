@@ -27,33 +27,6 @@ namespace eval hop::colsel {
     variable load_at {15.0 12.4}
 }
 
-# The subcircuit's MOS devices under the ports that they reach, for hop::rows, which places
-# every device of the subcircuit that it reads and needs every port on one of them.
-proc hop::colsel::rows_netlist {netlist} {
-    set subcircuit [hop::rows::read_subcircuit colsel $netlist]
-    set reached {}
-    set lines {}
-    foreach line [split [hop::read_file $netlist] \n] {
-        set words [regexp -all -inline {\S+} $line]
-        set split [lsearch -glob $words *=*]
-        if {$split < 3 || ![hop::device::known [lindex $words [expr {$split - 1}]]]} continue
-        lappend lines $line
-        lappend reached {*}[lrange $words 1 [expr {$split - 2}]]
-    }
-    set ports [lmap port [dict get $subcircuit ports] {
-        if {$port ni $reached} continue
-        set port
-    }]
-    set path [hop::build_dir tmp colsel_rows.spice]
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle ".subckt colsel [join $ports]"
-    puts $handle [join $lines \n]
-    puts $handle ".ends colsel"
-    close $handle
-    return [list $path $subcircuit]
-}
-
 proc hop::colsel::line_y {name} {
     variable lines
     return [dict get $lines $name]
@@ -74,8 +47,8 @@ proc hop::colsel::draw {} {
     variable shield_tie
 
     set netlist [file join $hop::root blocks pixel colsel.spice]
-    lassign [rows_netlist $netlist] rows_path subcircuit
-    hop::rows colsel -netlist $rows_path -rows {{xinv_n xpass_n} {xinv_p xpass_p}}
+    set subcircuit [hop::rows::read_subcircuit colsel $netlist]
+    hop::rows colsel -netlist [hop::rows::mos_netlist colsel $netlist colsel] -rows {{xinv_n xpass_n} {xinv_p xpass_p}}
     set record [hop::record colsel colsel]
 
     # ROWS

@@ -29,24 +29,6 @@ namespace eval hop::tilebias {
     variable iref_y 95.0
 }
 
-# The subcircuit's MOS lines under the extra ports level and replica, for hop::rows.
-proc hop::tilebias::amplifier_netlist {netlist} {
-    set lines {}
-    foreach line [split [hop::read_file $netlist] \n] {
-        if {[regexp {^x\S*\s.*\ssg13_lv_[np]mos\s} $line]} {
-            lappend lines $line
-        }
-    }
-    set path [hop::build_dir tmp tilebias_amplifier.spice]
-    file mkdir [file dirname $path]
-    set handle [open $path w]
-    puts $handle ".subckt tilebias_amplifier vb iref vdd vss level replica"
-    puts $handle [join $lines \n]
-    puts $handle ".ends tilebias_amplifier"
-    close $handle
-    return $path
-}
-
 # The divider's units in order from vdd to vss, and the index of the first unit below level.
 proc hop::tilebias::divider_chain {devices} {
     set units [dict filter $devices script {name device} {expr {[dict get $device model] eq "rhigh"}}]
@@ -91,7 +73,7 @@ proc hop::tilebias::draw {} {
     set netlist [file join $hop::root blocks pixel tilebias.spice]
     set subcircuit [hop::rows::read_subcircuit tilebias $netlist]
     set devices [dict get $subcircuit devices]
-    hop::rows tilebias_amplifier -netlist [amplifier_netlist $netlist] -rows $rows
+    hop::rows tilebias_amplifier -netlist [hop::rows::mos_netlist tilebias $netlist tilebias_amplifier {level replica}] -rows $rows
     set amplifier [hop::record hop::tilebias tilebias_amplifier]
     lassign [divider_chain $devices] chain level_index
 

@@ -89,6 +89,35 @@ proc hop::rows::read_subcircuit {name path} {
     hop::fail hop::rows "option -netlist '$path' holds no subcircuit $name"
 }
 
+# The MOS lines of subcircuit NAME in NETLIST as a subcircuit CELL, written under the build for
+# hop::rows, for a cell whose other devices its own script draws: hop::rows labels every port of
+# the subcircuit that it reads, so CELL's ports are those of NAME that a MOS device reaches, then
+# EXTRA. Returns the file's path.
+proc hop::rows::mos_netlist {name netlist cell {extra {}}} {
+    set subcircuit [read_subcircuit $name $netlist]
+    set lines [split [hop::read_file $netlist] \n]
+    set kept {}
+    set reached {}
+    dict for {device info} [dict get $subcircuit devices] {
+        set model [dict get $info model]
+        if {![hop::device::known $model] || [dict get [hop::device::model_info $model] kind] ni {nmos pmos}} continue
+        lappend kept [lindex $lines [expr {[dict get $info line] - 1}]]
+        lappend reached {*}[dict get $info nets]
+    }
+    set ports [lmap port [dict get $subcircuit ports] {
+        if {$port ni $reached} continue
+        set port
+    }]
+    set path [hop::build_dir tmp ${cell}_mos.spice]
+    file mkdir [file dirname $path]
+    set handle [open $path w]
+    puts $handle ".subckt $cell [join [concat $ports $extra]]"
+    puts $handle [join $kept \n]
+    puts $handle ".ends $cell"
+    close $handle
+    return $path
+}
+
 # A SPICE size in metres as um (4u, 0.5u, 1e-6).
 proc hop::rows::um {device key value} {
     set metres [hop::quantity hop::rows "$key of $device" $value {} size]
