@@ -37,6 +37,10 @@ test rows-narrow-finger {a finger just under 0.3 um, whose gate the strap would 
     rows_error rows_narrow {{xone}}
 } -result {1 {hop::rows: option -w '0.29u of xone' gives 0.29 um a finger; hoptile joins the gates of fingers of 0.3 um or more} 0}
 
+test rows-mos-netlist {the MOS lines alone, under the ports that they reach and the extra ones} -body {
+    split [string trim [hop::read_file [hop::rows::mos_netlist rows_resistor $::cases rows_resistor_mos {level}]]] \n
+} -result {{.subckt rows_resistor_mos a b vss level} {xone a b vss vss sg13_lv_nmos w=1u l=1u} {.ends rows_resistor_mos}}
+
 test rows-no-rows {an empty row list fails} -body {
     rows_error rows_small {}
 } -result {1 {hop::rows: option -rows is not a list of rows} 0}

@@ -35,6 +35,12 @@ xone a b vss vss sg13_lv_nmos w=1x l=1u
 xone a b vss vss sg13_lv_nmos w=0.29u l=0.13u
 .ends rows_narrow
 
+* a MOS device and a resistor, whose port r reaches no MOS device
+.subckt rows_resistor a b r vss
+xone a b vss vss sg13_lv_nmos w=1u l=1u
+xres b r vss rhigh w=0.5u l=20u
+.ends rows_resistor
+
 * two pmos rows on one bulk, one above the other
 .subckt rows_two_pmos a b vdd
 xlow a b vdd vdd sg13_lv_pmos w=2u l=1u
