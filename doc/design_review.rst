@@ -5,6 +5,7 @@ The table holds the findings of a review of the plan, held against the design as
 R1 to R17 come from *Design review of the first release*, and S1 to S5 from a second review of *the hoptile architecture*.
 T1 to T4 come from the first document's review of the pixel plan, U2 to U7 from its review of the pixel assembly, as the findings there that concern the pixel's circuits and its netlist, and V1 to V10 from its review of the tile's periphery, fill and scan, each with the step of the plan's order of work that will cover it.
 L1 comes from a draw of single shapes deleted from the built column amplifier.
+P1 comes from a later finding on the extracted pixel's row lines.
 S1 and S3 concern the pixel as a whole. Their headroom limits and the place of the level shift are covered by the pixel sizing, and their images by the image bench on the schematic of the 4x4 tile, ahead of the scan bench. S4 and S5 are covered for the column amplifier. The fix of S2 is in the locked rows.
 
 .. list-table::
@@ -231,6 +232,11 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - minor
      - They are timed when the fill is first made. The unfilled ``tile_4x4`` took 11 s in lvs and 18 s in ``signoff extract`` on this machine.
      - step 12
+   * - P1
+     - A row select kicks each pixel's ``photo`` node through ``sel`` and ``selb`` (0.75, 0.17 fF). A dim pixel recovers slowly, so the row's first read fails scan_settling.
+     - minor
+     - None yet; *Retina pixel* states it.
+     - step 13
 
 
 Own rule scripts against the kit's deck

@@ -126,7 +126,7 @@ As drawn, the pitch is 110 um, as the floorplan planned, and the photodiode's we
 
 - The devices set a floor. The schematic's transistors draw 1,870 um2 of Activ (`hres` 933 um2, the two amplifiers about 750 um2, the log load 58 um2), three times a 25 um pixel before any spacing or wiring. Their sizes come from the nanoampere currents: current sources of W 1 um by L 10 um and W 0.5 um by L 20 um stay saturated at a quarter nanoampere at ss and 85 C, and the wide stacked pairs hold hres_saturation (review findings T2 and U7).
 - The row layout of `hop::rows` keeps channels and a Metal2 spine beside the rows, so Activ fills about a quarter of `hres`. A hand-packed layout with shared diffusion could perhaps reach 40 %, or a pitch near 75 um.
-- The photodiode is kept small on purpose. At 100 pA its node settles with C U_T / I_ph, about 34 us for some 130 fF (a hand sum at zero bias of the `dpantenna` card's 84 fF, the well's 30 fF, the load's source junction and the cell's 12 fF of wiring). In the drawn pixel the `photo` net carries 61.6 fF of wiring, with its Metal3 track to both amplifiers, so some 180 fF and about 47 us. A photodiode of 20 % of a 110 um pixel (49 um square) would have 24 times that capacitance and settle in about 0.8 ms.
+- The photodiode is kept small on purpose. At 100 pA its node settles with C U_T / I_ph, about 34 us for some 130 fF (a hand sum at zero bias of the `dpantenna` card's 84 fF, the well's 30 fF, the load's source junction and the cell's 12 fF of wiring). In the drawn pixel the `photo` net carries 61.6 fF of wiring, with its Metal3 track to both amplifiers, so at least 180 fF, and at 27 C at least 47 us, because the input gates of the two amplifiers are left out. A photodiode of 20 % of a 110 um pixel (49 um square) would have 24 times that capacitance and settle in about 0.8 ms.
 
 ## Network
 
@@ -379,7 +379,7 @@ The feed-through was tried in LVS with the pixel wired, not before as the review
 | `photo` net's wiring | 61.6 fF | 12 fF in the lone cell |
 | `node` net's wiring | 74.9 fF | |
 
-The column line's capacitance is the sum of the extracted capacitors on `col` in the pixel (`signoff extract signoff/tile.toml pixel`): 44.8 fF to `vss` through its shields, cover and underlay, 3.2 fF to `sel`, where the output amplifier's `col` and `sel` spines run side by side in its cell, 0.7 fF to `selb` and under 0.2 fF to each other net. A hand figure from the coefficients of the kit's Magic extraction deck gives 38.2 fF before fringes: the line's 0.3 um by 110 um over Metal1 and under Metal3, 2 x 2.22 fF at 67.2 aF/um2, and its two sides 0.3 um from the shields, 2 x 16.9 fF at 41.0 aF/um over (0.3 - 0.033) um. The tile's column of four pixels is then about 197 fF, and with the planned load of 2.19 MOhm at tt the column settles with a time constant of 0.43 us, eight of them in a dwell of 3.5 us, before `colsel` and `colamp` add their own. The `node` and `photo` tracks run side by side in the channel for about 90 um, and 20.7 fF of the `photo` net's wiring is to `node`. Both are DC levels of the images, so the coupling moves none of the figures below; it only adds to the photodiode's node capacitance (section Pitch and fill factor).
+The column line's capacitance is the sum of the extracted capacitors on `col` in the pixel (`signoff extract signoff/tile.toml pixel`): 44.8 fF to `vss` through its shields, cover and underlay, 3.2 fF to `sel`, where the output amplifier's `col` and `sel` spines run side by side in its cell, 0.7 fF to `selb` and under 0.2 fF to each other net. A hand figure from the coefficients of the kit's Magic extraction deck gives 38.2 fF before fringes: the line's 0.3 um by 110 um over Metal1 and under Metal3, 2 x 2.22 fF at 67.2 aF/um2, and its two sides 0.3 um from the shields, 2 x 16.9 fF at 41.0 aF/um over (0.3 - 0.033) um. The tile's column of four pixels is then about 197 fF, and with the planned load of 2.19 MOhm at tt the column settles with a time constant of 0.43 us, eight of them in a dwell of 3.5 us, before `colsel` and `colamp` add their own. That holds for a read whose row was selected before. The row lines run across the pixel above the `photo` track, and the extracted pixel holds 0.75 fF from `sel` and 0.17 fF from `selb` to `photo` (`signoff extract signoff/tile.toml pixel` on commit aae0f69). A row select couples into each pixel's photoreceptor node through the row lines, and a dim pixel's node recovers with its own time constant (section Pitch and fill factor), so a read that comes with its row's select is not within 1 mV after a 3.5 us dwell. scan_settling (stretch) fails for that read. The `node` and `photo` tracks run side by side in the channel for about 90 um, and 20.7 fF of the `photo` net's wiring is to `node`. Both are DC levels of the images, so the coupling moves none of the figures below; it only adds to the photodiode's node capacitance (section Pitch and fill factor).
 
 ### Images on extracted pixels
 
