@@ -46,12 +46,12 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - With a diode-connected load from VDD the network gate needs 1.17 V at ss, 85 C, 1.08 V and 100 pA, while the bias follower stops near 0.98 V. The saturation current falls about 100 times and the spread ratio drops far below 0.1.
      - serious
      - The load's gate is driven from a bias below VDD, so that each network gate stays at or below VDD - 0.15 V from 100 pA to 1 uA at every corner. The pixel sizing prints this inequality. The level shift in follower G, first offered as an alternative, is dropped under S3.
-     - ``tclsh blocks/pixel/sizing.tcl`` (gate_margin_v at tt, ss and ff, 0.239, 0.211 and 0.274 V; tests/pixel_sizing.test: sizing-design-passes, sizing-gate-break, limits-past-gate_margin_v) and the hres bench, which prints each gate at the 100 pA level against VDD - 0.15 V and fails above it (212 mV of margin at ss, doc/pixel.md; tests/test_pixel_figures.py: test_hres_gate_past_limit_fails, test_hres_gate_just_inside_passes). The lone-pixel and edge images on a 100 pA background: the image bench, rows ``edge_response_image_100p`` and ``surround_smoothing_image_100p`` on the schematic (61.3 to 69.5 mV, 0.493 to 0.501 at tt, ss and ff, doc/pixel.md, section Images)
+     - ``tclsh blocks/pixel/sizing.tcl`` (gate_margin_v at tt, ss and ff, 0.239, 0.211 and 0.274 V; tests/pixel_sizing.test: sizing-design-passes, sizing-gate-break, limits-past-gate_margin_v) and the hres bench, which prints each gate at the 100 pA level against VDD - 0.15 V and fails above it (212 mV of margin at ss, *Retina pixel*; tests/test_pixel_figures.py: test_hres_gate_past_limit_fails, test_hres_gate_just_inside_passes). The lone-pixel and edge images on a 100 pA background: the image bench, rows ``edge_response_image_100p`` and ``surround_smoothing_image_100p`` on the schematic (61.3 to 69.5 mV, 0.493 to 0.501 at tt, ss and ff, *Retina pixel*, section Images)
    * - R7
      - The photoreceptor voltage falls with light, so an output of photoreceptor minus network gives a negative ``scan.edge_mv`` at every corner.
      - serious
      - The pixel output is network minus photoreceptor, and a brighter pixel gives a higher output.
-     - the image bench's edge case, which prints both pixels' column voltages beside ``image.edge_mv_100p`` (0.922 against 0.853 V at tt, doc/pixel.md); tests/pixel_sizing.test: hand-bench-edge-sign, an edge of the wrong sign against the bench
+     - the image bench's edge case, which prints both pixels' column voltages beside ``image.edge_mv_100p`` (0.922 against 0.853 V at tt, *Retina pixel*); tests/pixel_sizing.test: hand-bench-edge-sign, an edge of the wrong sign against the bench
    * - R8
      - A ``psc`` painted in Magic gives Cnt.c and Cnt.g2 markers in the kit deck, and the plan drew every ring and tie that way.
      - serious
@@ -66,7 +66,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - At ss, 85 C and 1.08 V the gain row allows 0.81 uS of output conductance, and 0.36 uS of it does not depend on L. Halving the mirror L fails ``dc_gain`` only if the ss gain is below 42.8 dB (44.6 dB if DIBL dominates).
      - minor
      - None to the design, because a design is not weakened to catch a fault. The fault stays, and if the finished design does not catch it the miss is listed with these figures.
-     - fault mirror_l_halved in signoff/colamp.toml, not caught and listed in ``signoff/pending``. In signoff run signoff/colamp.toml on commit 007c441 the design gives 43.97 dB at ss after extraction, 1.17 dB above the 42.8 dB below which the fault would fail the row, and the fault gives 42.99 dB, still above the 40 dB row. ``blocks/colamp/sizing.tcl`` prints the four conductance terms at each corner (g_weak_us, g_length_us, g_base_us, g_early_us), and doubling the length term alone gives 41.8 dB by hand (doc/colamp.md, sections Gain at the slow corner and Faults).
+     - fault mirror_l_halved in signoff/colamp.toml, not caught and listed in ``signoff/pending``. In signoff run signoff/colamp.toml on commit 007c441 the design gives 43.97 dB at ss after extraction, 1.17 dB above the 42.8 dB below which the fault would fail the row, and the fault gives 42.99 dB, still above the 40 dB row. ``blocks/colamp/sizing.tcl`` prints the four conductance terms at each corner (g_weak_us, g_length_us, g_base_us, g_early_us), and doubling the length term alone gives 41.8 dB by hand (*Column amplifier*, sections Gain at the slow corner and Faults).
    * - R11
      - A gamma of 2 leaves out the tail and reference noise, which the 4:1 tail mirror multiplies by 16. The estimate rises from 91 uV to 101 to 121 uV rms, still under 150 uV.
      - minor
@@ -81,7 +81,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - At 0.625 uA per device Vbe is 0.57 V (ss) to 0.65 V (tt) against a validated 0.65 to 0.96 V, and Vce at ss is 0.32 V against 0.4 V.
      - minor
      - The datasheet states it. The offset and noise benches are run once on a variant with two devices a side at 1.25 uA per device.
-     - ``make colamp-side2`` (offset, noise and operating point of the variant on its schematic at tt, ss and ff), recorded in doc/colamp.md with the HBT operating points against the validated range
+     - ``make colamp-side2`` (offset, noise and operating point of the variant on its schematic at tt, ss and ff), recorded in *Column amplifier* with the HBT operating points against the validated range
    * - R14
      - ngspice reports a delivering supply as negative ``i(vdd)``, and I_ref drawn from vdd would be counted twice.
      - minor
@@ -126,22 +126,22 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - The crossings run only the ``op`` bench, which a collapsed tail passes. A tail falling from 5 uA to 1 uA at ss, -40 C and 1.08 V gives 2.25 uA of supply current, while G_m near 25 uS puts the crossover at 4 MHz against 5 MHz.
      - serious
      - At each crossing, colamp's ``op`` and ``loop`` benches and one nominal ``offset`` point are run against the existing limits. Other blocks run the benches of their binding rows.
-     - ``make colamp-crossings`` (benches/colamp/crossings.toml): op, loop and one nominal offset point after extraction at ss, -40 C, 1.08 V; ff, 85 C, 1.08 V; tt with slow and with fast passives and bipolars; and sf and fs, all met, recorded in doc/colamp.md. The tail drain is 0.149 V at ss and -40 C. The other blocks' crossings stand in signoff/pending as ``unbuilt:crossings``
+     - ``make colamp-crossings`` (benches/colamp/crossings.toml): op, loop and one nominal offset point after extraction at ss, -40 C, 1.08 V; ff, 85 C, 1.08 V; tt with slow and with fast passives and bipolars; and sf and fs, all met, recorded in *Column amplifier*. The tail drain is 0.149 V at ss and -40 C. The other blocks' crossings stand in signoff/pending as ``unbuilt:crossings``
    * - T1
      - The ``dantenna`` card leaks 225 pA at 0.5 V and 85 C whatever its size, more than the 100 pA at the dim end of the range, so the 100 pA background at ss is really 325 pA and the log error reaches 8 to 10 %.
      - serious
      - The photodiode is the kit's ``dpantenna`` with its p+ anode on ``vss`` and its NWell cathode as the sense node. The benches add the well's capacitance and set ``gmin`` below 1e-12 S. As drawn, the diode is the kit's PCell of 10 um by 10 um placed through the helper, its Metal1 grown 0.05 um (M1.c1), its well extended to an ntap1 that joins the load's source, and the well grown by 1 um carries the fill blocks. The well's junction to the substrate, which no card models, is 29.85 fF from the drawn area and perimeter at the ``ddnwpsub`` card's values.
-     - ``make pixel-diodes`` (benches/pixel/diodes.sp): dantenna 224 pA at ss and 85 C at 10 um by 10 um and at 1 um by 1 um, dpantenna 0.021 pA (doc/pixel.md). ``signoff run signoff/tile.toml``: drc, lvs (the diode extracted as ``dpantenna w=10u l=10u``) and pex pass for ``photoreceptor``, and photoreceptor_log after extraction is 0.240, 0.303 and 0.210 % at tt, ss and ff. tests/test_well_cap.py holds the photo bench's well capacitance to the drawn well
+     - ``make pixel-diodes`` (benches/pixel/diodes.sp): dantenna 224 pA at ss and 85 C at 10 um by 10 um and at 1 um by 1 um, dpantenna 0.021 pA (*Retina pixel*). ``signoff run signoff/tile.toml``: drc, lvs (the diode extracted as ``dpantenna w=10u l=10u``) and pex pass for ``photoreceptor``, and photoreceptor_log after extraction is 0.240, 0.303 and 0.210 % at tt, ss and ff. tests/test_well_cap.py holds the photo bench's well capacitance to the drawn well
    * - T2
      - Two plain sg13_lv_nmos pass devices in series give I(500 mV)/I(250 mV) of 1.34 at L 1 um and 1.13 to 1.14 even at 16 um, against 1.15.
      - serious
      - Each pass device is a stacked pair on one gate, W 4 um, L 1 um at the node and W 16 um, L 1 um towards the connection (U7).
-     - the hres bench (hres_saturation on the schematic: 1.041, 1.043 and 1.037 at tt, ss and ff, both polarities at the 100 pA and 1 uA levels; 1.036 to 1.047 over 30 mismatch samples at each corner, doc/pixel.md). After extraction (``signoff run signoff/tile.toml``, the cell drawn by ``hop::rows``): 1.041, 1.043 and 1.036
+     - the hres bench (hres_saturation on the schematic: 1.041, 1.043 and 1.037 at tt, ss and ff, both polarities at the 100 pA and 1 uA levels; 1.036 to 1.047 over 30 mismatch samples at each corner, *Retina pixel*). After extraction (``signoff run signoff/tile.toml``, the cell drawn by ``hop::rows``): 1.041, 1.043 and 1.036
    * - T3
      - An nmos at zero gate voltage carries 0.6 nA at ss and 8.6 nA at ff and 85 C, so a deselected pixel's output amplifier on a 10 nA tail still drives the column.
      - serious
-     - The output amplifier's bias stays on. A pmos series switch on ``selb`` joins its output to the column, and a pmos hold switch on ``sel`` holds the output at ``vref`` while the row is deselected, both driven rail to rail by ``rowdrv``, two inverters from the row bit that abut the row at its west edge. The hold switch was chosen over a series switch alone by a reselection transient (doc/pixel.md, section Row switches).
-     - the image bench's lit-row images, rows ``edge_response_deselected`` at tt, ss and ff and ``edge_response_deselected_hot`` at ff and 85 C on the schematic (at most 0.0168 mV against 1 mV); tests/test_image_figures.py: test_deselect_largest_column, test_selected_switch_balance; row ``rowdrv_edge`` holds the driver's slowest edge into a row's four switch gates and the extracted row wire to 50 ns (13.2 ns at ss after extraction, doc/rowdrv.md), and tests/test_rowdrv.py holds the bench to the hand figures at tt
+     - The output amplifier's bias stays on. A pmos series switch on ``selb`` joins its output to the column, and a pmos hold switch on ``sel`` holds the output at ``vref`` while the row is deselected, both driven rail to rail by ``rowdrv``, two inverters from the row bit that abut the row at its west edge. The hold switch was chosen over a series switch alone by a reselection transient (*Retina pixel*, section Row switches).
+     - the image bench's lit-row images, rows ``edge_response_deselected`` at tt, ss and ff and ``edge_response_deselected_hot`` at ff and 85 C on the schematic (at most 0.0168 mV against 1 mV); tests/test_image_figures.py: test_deselect_largest_column, test_selected_switch_balance; row ``rowdrv_edge`` holds the driver's slowest edge into a row's four switch gates and the extracted row wire to 50 ns (13.2 ns at ss after extraction, *Row driver*), and tests/test_rowdrv.py holds the bench to the hand figures at tt
    * - T4
      - A bias follower out of range at the 500 mV point lowers the current there, so the ratio can pass at ss on a cell that fails at tt.
      - minor
@@ -151,7 +151,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - A TopMetal2 light shield alone is 85 % of the tile against the 70 % of TM2.d, and slotting it opens silicon to light; slots lined up over abutted pixels make a line that TM2.bR wants 5 um wide.
      - serious
      - TopMetal2 slotted, with slots 3.5 um wide and 45 um long, 4.9 um of metal between them and 10 um between abutted slots' ends, over TopMetal1 strips 1 um past each slot at the sides and top and 3 um at the bottom, both on ``vss`` and open over the photodiode.
-     - the kit's density deck on the pixel of commit 986182c: TopMetal2 67.9 %, TopMetal1 52.6 % (doc/pixel.md, section Light shield, run once outside CI); ``signoff run signoff/tile.toml`` drc passes for ``pixel``, and ``make check-rules`` finds TM2.bR not triggered. The tile's drc item with ``density = true`` comes with the filled tile
+     - the kit's density deck on the pixel of commit 986182c: TopMetal2 67.9 %, TopMetal1 52.6 % (*Retina pixel*, section Light shield, run once outside CI); ``signoff run signoff/tile.toml`` drc passes for ``pixel``, and ``make check-rules`` finds TM2.bR not triggered. The tile's drc item with ``density = true`` comes with the filled tile
    * - U3
      - A vdd rail on Metal1 crosses every column line and cuts its underlay, and a cell with vdd at one edge and vss at the other shorts two rows' rails unless rows are mirrored, which removes the diagonals.
      - serious
@@ -181,7 +181,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - One shape of Metal1 to Metal3, Via1, Via2 or Cont deleted at random from colamp's top cell (ten seeds, nine distinct copies) passed ``signoff run signoff/colamp.toml --only drc,lvs`` three times. Two of those break the drawn design with every net the same: the only Via1 of one of the two stacks that tie the pair's ptap ring to ``vss``, and the Via2 at the foot of one of the two emitter feeds. Extraction and the benches see nothing either.
      - serious
      - The block declares its axis, its departures and its equal routes through ``hop::symmetry``, and ``make check-symmetry`` (klayout/rules/symmetry.py) measures every shape of the top cell on Cont, Metal1 to Metal5 and Via1 to Via4 and every instance against its mirror image, and the two sides of each equal route for length, area and cuts per layer. CI runs it.
-     - tests/test_symmetry.py: test_deleted_shape_fails (ptap_strap_cut, emitter_feed_cut, ptap_pad_cut), test_strap_moved_one_step_fails, test_instance_moved_one_step_fails, test_declared_departure_removed_fails, test_extra_via_on_one_leg_fails, test_leg_one_step_unequal_fails (longer and wider, each side); ``make check-symmetry`` passes colamp on commit ebcde7d (doc/colamp.md, section Mirrored wiring)
+     - tests/test_symmetry.py: test_deleted_shape_fails (ptap_strap_cut, emitter_feed_cut, ptap_pad_cut), test_strap_moved_one_step_fails, test_instance_moved_one_step_fails, test_declared_departure_removed_fails, test_extra_via_on_one_leg_fails, test_leg_one_step_unequal_fails (longer and wider, each side); ``make check-symmetry`` passes colamp on commit ebcde7d (*Column amplifier*, section Mirrored wiring)
    * - V1
      - A net that only capacitors touch leaves ngspice without a true operating point, and it goes on from a pseudo-transient one with exit status 0. The filled tile has thousands of such nets.
      - serious
@@ -191,17 +191,17 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - Selecting a column pulls it by ``colamp``'s base current times its load, 22 mV at ss, and a settling time measured against the end of the dwell sees a read 1.05 mV off as settled.
      - serious
      - The scan bench measures settling against each read's own DC point with ``colamp`` attached, and fails a read more than 1 mV from it.
-     - step 13 (the scan bench), with the column loads of step 11. The tile's column is 197 fF as extracted (doc/pixel.md, section Tile layout)
+     - step 13 (the scan bench), with the column loads of step 11. The tile's column is 197 fF as extracted (*Retina pixel*, section Tile layout)
    * - V3
      - At ss, -40 C and 1.08 V the node window is 0.44 V against the 0.5 V that the hres bench sweeps, whatever ``vb`` is.
      - serious
-     - ``tilebias`` gives ``vb`` from a replica of the load held at 13/27 VDD. The finding holds, and it is larger than counted: the bench's sweep needs both ends at once, and the sizing script's margins at that crossing are -0.147 V at the low end and -0.171 V at the high end. A swept ``vb`` (``make pixel-vb-windows``) passes the bench at no bias there, nor at ff, 85 C and 1.08 V (least worse shift 6.97 %), which the review took to be mendable by ``tilebias``. The windows follow the load's threshold, so ``tilebias`` also fails the bench at ss, -40 C, 1.32 V and at tt, 85 C, 1.08 V, which the fixed bias of VDD - 0.58 V met. Three attempts on the cell at the cold crossing (a wider follower input pair, wider Q_d and pass units, both) and four at the hot one are recorded in doc/cold_window.md. None mends the cold crossing. A second gain stage onto ``vg`` passes the hot one on the schematic but needs 4.2 um more height than the pixel's floorplan leaves, so it is not drawn (doc/pixel.md, section Corner crossings).
+     - ``tilebias`` gives ``vb`` from a replica of the load held at 13/27 VDD. The finding holds, and it is larger than counted: the bench's sweep needs both ends at once, and the sizing script's margins at that crossing are -0.147 V at the low end and -0.171 V at the high end. A swept ``vb`` (``make pixel-vb-windows``) passes the bench at no bias there, nor at ff, 85 C and 1.08 V (least worse shift 6.97 %), which the review took to be mendable by ``tilebias``. The windows follow the load's threshold, so ``tilebias`` also fails the bench at ss, -40 C, 1.32 V and at tt, 85 C, 1.08 V, which the fixed bias of VDD - 0.58 V met. Three attempts on the cell at the cold crossing (a wider follower input pair, wider Q_d and pass units, both) and four at the hot one are recorded in *The hres cell at the corner crossings*. None mends the cold crossing. A second gain stage onto ``vg`` passes the hot one on the schematic but needs 4.2 um more height than the pixel's floorplan leaves, so it is not drawn (*Retina pixel*, section Corner crossings).
      - listed in signoff/pending as ``unbuilt:crossings`` with the figures; make pixel-crossings and make pixel-vb-windows on commits 30b06b2 and 83b8b3d
    * - V4
      - The scan costs 5.3 minutes a corner on the schematic at a 5 ns step, and the tile's allowance had no measured basis.
      - serious
      - One scan corner is timed on the filled extraction before the bench's share of the tile's allowance is set; build and tests run with two jobs on two cores.
-     - steps 12 and 13. The image bench on the extracted tile is timed in doc/pixel.md (section Images on the extracted tile)
+     - steps 12 and 13. The image bench on the extracted tile is timed in *Retina pixel* (section Images)
    * - V5
      - At each image's DC point the scanner selects nothing, and a missing scanner library leaves every bridge low while ngspice exits 0.
      - serious
@@ -226,7 +226,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - The 676 um rhigh must be bent, Magic writes it without EXTBlock and nSD, and its body is not compared in LVS.
      - minor
      - ``colsel`` draws the load as the kit's PCell with 7 bends, each segment 83.45 um, and ps 0.7 um, because the PCell leaves 0.04 um between the heads' pSD and EXTBlock and the bends' at an odd b with ps 0.4 um (pSD.b, EXTB.b), besides the even-b trap. ``signoff`` extracts it with the PCell's own parameters. The extracted load is held to the hand figure from the kit's sheet resistance, temperature coefficients and end resistances within 5 % at each corner.
-     - row ``colsel_load_error`` (at most 0.0022 % after extraction at tt, ss and ff, doc/colsel.md); tests/test_colsel_figures.py: loads 5.01 % and 4.99 % off in both directions
+     - row ``colsel_load_error`` (at most 0.0022 % after extraction at tt, ss and ff, *Column readout cell*); tests/test_colsel_figures.py: loads 5.01 % and 4.99 % off in both directions
    * - V10
      - The filled tile's extraction and LVS time are unknown.
      - minor
@@ -282,4 +282,4 @@ The kit's deck approximates LU.b. It grows the tied ptap 40 times by 0.5 um octa
      - TM2.bR on the second only
      - margins +0.005 and -0.005 um
 
-The two disagree in two ways, and the own script is the stricter in both. The deck passes the two strips whose far ends lie beyond 20 um, as described above. It also passes a notch inside one polygon. The deck's M1.e statement, run alone in KLayout 0.30.8 in flat and deep mode, reports nothing for it, where a plain space check does. On the built cells both scripts pass, with the figures in doc/prims.md and doc/colamp.md, so no layout had to be mended.
+The two disagree in two ways, and the own script is the stricter in both. The deck passes the two strips whose far ends lie beyond 20 um, as described above. It also passes a notch inside one polygon. The deck's M1.e statement, run alone in KLayout 0.30.8 in flat and deep mode, reports nothing for it, where a plain space check does. On the built cells both scripts pass, with the figures in *Primitives of the column amplifier* and *Column amplifier*, so no layout had to be mended.

@@ -389,7 +389,7 @@ Before the tile was drawn, the image bench was run once on a 4x4 tile of extract
 
 The pass gates sit one V_GS of Q_d above their node and must stay at or below VDD - 0.15 V at the dimmest light (review finding R6). At the brightest light, the node must stay high enough for the nmos input pairs of the bias follower and of the pixel's follower G and output amplifier to keep their tails in saturation, at 4 U_T (second review, case 1). The sizing script runs each input pair at half its tail current, 0.25 nA for follower G and 20 nA for the output amplifier, and the output amplifier's sets the limit.
 
-The photoreceptor's gate bias `vb` comes from `tilebias` (doc/tilebias.md). A replica of the log load carries the cell's 5 nA reference current, and an amplifier drives `vb` until the replica's source sits at a level of 13/27 VDD from a divider of equal rhigh units. The load's threshold cancels between the replica and the photoreceptor, so the level at photocurrent I_ph is 13/27 VDD + U_T ln(5 nA / I_ph), about 0.10 V above the divider at tt. The sizing script simulates the cell as written and prints `vb`, the divider's level and the photoreceptor's levels at every corner.
+The photoreceptor's gate bias `vb` comes from `tilebias` (*Photoreceptor gate bias*). A replica of the log load carries the cell's 5 nA reference current, and an amplifier drives `vb` until the replica's source sits at a level of 13/27 VDD from a divider of equal rhigh units. The load's threshold cancels between the replica and the photoreceptor, so the level at photocurrent I_ph is 13/27 VDD + U_T ln(5 nA / I_ph), about 0.10 V above the divider at tt. The sizing script simulates the cell as written and prints `vb`, the divider's level and the photoreceptor's levels at every corner.
 
 The `hres` bench also places a 500 mV span at each level (section Benches), which needs the bias follower's window, from its input limit to the top set by Q_d's gate, to be at least 1 V less the swing of the photoreceptor. The script therefore also prints the margins of both ends of that sweep. It exits 1 when any margin is negative, when the window is under 0.5 V (review finding T4) or when the load leaves weak inversion below 1 uA.
 
@@ -539,15 +539,15 @@ No gate bias serves the present `hres` cell at ss, -40 C, 1.08 V or at ff, 85 C,
 
 The windows also move with the load's threshold. At 1.08 V and 85 C the bench holds at tt from 0.669 to 0.691 V and at ss from 0.628 to 0.671 V, and at 1.32 V and -40 C it holds at ss up to 0.670 V and at ff up to 0.750 V. A fixed `vb` below VDD moves the levels the same way, and the earlier bias of VDD - 0.58 V met both crossings (0.691 V at tt, 85 C and 0.661 V at ss, -40 C, 1.32 V, commit a78b2cb). `tilebias` holds the level whatever the threshold, so at 1.08 V and 85 C it can serve tt and ss together only within about 2 mV. We set its divider for the specification's corners, where the level sits 13 mV inside the ss window, 46 mV inside the tt window and 29 mV inside the ff window (each edge known to the sweep's 25 mV step of `vb`), and the two crossings stay open.
 
-The attempts on the cell at the two crossings that no bias serves are in doc/cold_window.md. At ss, -40 C and 1.08 V three size changes (a wider follower input pair, wider Q_d and pass units, both) leave the drive shift at 76.7 % at best. At ff, 85 C and 1.08 V the low end fails because Q_d's gate step is negative there, so `vg` falls to 1.8 U_T and the follower's output sink leaves saturation. A second gain stage onto `vg` passes that crossing on the schematic (1.76 %), and tt, 85 C and ss, -40 C, 1.32 V with it, but its cell is 4.2 um taller than the pixel's floorplan leaves under the channel and its loop overshoots by 36 to 39 % against 13 %, so it is not drawn. Both crossings stay listed in `signoff/pending` under `unbuilt:crossings`.
+The attempts on the cell at the two crossings that no bias serves are in *The hres cell at the corner crossings*. At ss, -40 C and 1.08 V three size changes (a wider follower input pair, wider Q_d and pass units, both) leave the drive shift at 76.7 % at best. At ff, 85 C and 1.08 V the low end fails because Q_d's gate step is negative there, so `vg` falls to 1.8 U_T and the follower's output sink leaves saturation. A second gain stage onto `vg` passes that crossing on the schematic (1.76 %), and tt, 85 C and ss, -40 C, 1.32 V with it, but its cell is 4.2 um taller than the pixel's floorplan leaves under the channel and its loop overshoots by 36 to 39 % against 13 %, so it is not drawn. Both crossings stay listed in `signoff/pending` under `unbuilt:crossings`.
 
 ## What was run and what was left out
 
 - Run: the `photo`, `hres` and `hres_step` benches on the schematic at tt, ss and ff; the `hres` bench with 30 mismatch samples at each corner; the crossings above; the diode run; the sizing script; the `image` bench at tt, ss, ff and at ff and 85 C; the `image` bench with 30 mismatch samples at tt and at ss; the reselection transient at tt, ss and ff.
 - The `photoreceptor` and `hres` cells are laid out, and `signoff run signoff/tile.toml` passes drc, lvs and pex on both and meets photoreceptor_log and hres_saturation after extraction at tt, ss and ff. The `photo`, `hres` and `hres_step` benches were run on the extracted cells at the three corners. The pixel is laid out from its four cells, and `signoff run signoff/tile.toml` passes drc, lvs and pex on it. The tile is drawn by `hop::array`, and `signoff run signoff/tile.toml` passes drc, lvs and pex on it and judges the image rows on its extraction at tt, ss and ff and at ff and 85 C. The tile's density is not checked, because it is not filled yet.
-- The corner crossings were run on the schematic only, with `tilebias` as written by the sizing script. The cells' DC figures after extraction agree with the schematic's to the second decimal (the photo and hres benches at tt, ss and ff, doc/tilebias.md).
+- The corner crossings were run on the schematic only, with `tilebias` as written by the sizing script. The cells' DC figures after extraction agree with the schematic's to the second decimal (the photo and hres benches at tt, ss and ff, *Photoreceptor gate bias*).
 - The NWell junction of the photodiode is modelled only as a capacitance, from the nearest card of the kit (`ddnwpsub`).
-- `vb` comes from `tilebias`, on its extraction where `signoff` runs the benches after extraction. `vref`, the bias currents and the row selects are ideal sources in the benches, and the image bench's column load is the kit's resistor placed in the bench. `rowdrv` and `colsel` are drawn and have benches of their own (doc/rowdrv.md, doc/colsel.md), and the scan bench, which will join them to the tile, is not written yet.
+- `vb` comes from `tilebias`, on its extraction where `signoff` runs the benches after extraction. `vref`, the bias currents and the row selects are ideal sources in the benches, and the image bench's column load is the kit's resistor placed in the bench. `rowdrv` and `colsel` are drawn and have benches of their own (*Row driver*, *Column readout cell*), and the scan bench, which will join them to the tile, is not written yet.
 - The image bench lights the pixels by current sources on their inner photoreceptor nodes, which `signoff` finds by their schematic names in the extracted tile, and reads the deselected rows' part from held columns, with nets and bench sources only. The `hres` bench now reads Q_d through replicas and runs on extracted cells.
 - The image bench is not run at the corner crossings, where the `hres` bench already fails at four of the six.
 - The 0.3 pF of the reselection study stands in for the column; the drawn column is 197.3 fF for four pixels, before `colsel` and `colamp`, and the study was not run again.
