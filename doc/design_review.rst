@@ -233,7 +233,7 @@ S1 and S3 concern the pixel as a whole. Their headroom limits and the place of t
      - They are timed when the fill is first made. The unfilled ``tile_4x4`` took 11 s in lvs and 18 s in ``signoff extract`` on this machine.
      - step 12
    * - P1
-     - A row select kicks each pixel's ``photo`` node through ``sel`` and ``selb`` (0.75, 0.17 fF). A dim pixel recovers slowly, so the row's first read fails scan_settling.
+     - A row select kicks each pixel's ``photo`` node through ``sel`` and ``selb``. A dim pixel recovers slowly, so the row's first read fails scan_settling.
      - minor
      - None yet; *Retina pixel* states it.
      - step 13

@@ -79,5 +79,5 @@ The load agrees with the hand figure to 0.004 % or better at every corner, which
 
 - Run on commit 8ce6b87: `make tile`, `make check-shield`, `make check-rules`, the bench as above, `make test` (842 passed, 0 failed), and `signoff run signoff/tile.toml`, which passes drc, lvs and pex on all five cells, colsel among them, meets the three colsel rows and ends SIGNOFF OPEN on the scan bench's rows that `signoff/pending` already lists.
 - The cell was not run at the corner crossings or with mismatch samples. The kit gives rhigh a sheet-resistance sigma of 5 %, which moves the columns' gains apart and is not judged here.
-- The bench is static. Charge that the gate's edges inject, the column's settling after a column select and the scan's reads belong to the scan bench, which is not written yet. A read that comes with its own row's select fails scan_settling (stretch): the row select couples into each pixel's photoreceptor node, which a dim pixel recovers with its own time constant (*Retina pixel*, section Pixel layout).
+- The bench is static. Charge that the gate's edges inject, the column's settling after a column select and the scan's reads belong to the scan bench, which is not written yet. A read that comes with its own row's select fails scan_settling (stretch), for the cause given in *Retina pixel*, section Pixel layout.
 - No layout of four `colsel` under `tile_4x4` is drawn by the project. One put together in KLayout's module from the built GDS files of commit 8ce6b87 (the tile 15 um up, the four cells at a pitch of 110 um, not committed) passes the kit's deck in `signoff run --only drc`, so the edges abut cleanly. It was not run through lvs or the shield check.
